@@ -1,0 +1,40 @@
+CONFIG  ?= signoff/wurtx.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+BENCHES := vco mmd outbuf loop coil bias pfd chargepump div2 monitor_div behavioural
+
+.PHONY: all deps cosim test main readme plots $(BENCHES) clean
+
+all: cosim
+
+# SET-UP
+deps:
+	bash scripts/install_deps.sh
+
+cosim:
+	bash scripts/build_cosim.sh build/cosim
+
+# ONE BENCH AT ONE CORNER
+$(BENCHES): cosim
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# SIGN-OFF AND TESTS
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+main: deps cosim
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) scripts/results_table.py --values build/signoff/wurtx.sim.loop/spec/values.csv --print
+
+readme:
+	$(PYTHON) scripts/results_table.py
+
+plots:
+	$(PYTHON) scripts/plot_tuning.py build/signoff/wurtx.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/wurtx.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,238 @@
+chargepump at one corner: up and down currents over the output range, matching, dummy tracking, trim and preset
+
+.include ../../blocks/bias.spice
+.include ../../blocks/chargepump.spice
+.include ../../blocks/loopfilter.spice
+
+* SUPPLIES
+vdd_bias vdd_bias 0 {vdd}
+vdd_up vdd_up 0 {vdd}
+vdd_dn vdd_dn 0 {vdd}
+vdd_pre vdd_pre 0 {vdd}
+vhi hi 0 {vdd}
+
+* BIAS
+* One bias cell per pump, because each iref_cp output feeds one diode.
+.subckt cp_bias en psel0 psel1 vmid vpreset iref vdd vss
+xb en psel0 psel1 vmid vpreset iref vco div out mon vdd vss bias
+xvco vco vco vss vss npn13G2 Nx=1
+xdiv div div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout out out vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon mon mon vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends cp_bias
+ren_b en_b hi 1k
+rp0_b p0_b 0 1k
+rp1_b p1_b 0 1k
+xbias_up en_b p0_b p1_b vmid vpre_up iref_up vdd_bias 0 cp_bias
+xbias_dn en_b p0_b p1_b vmid_dn vpre_dn iref_dn vdd_bias 0 cp_bias
+
+* CONTROLS
+* Static CMOS levels through 1 kohm. The up copy steers up into out and down into the
+* dummy; the down copy does the reverse.
+.subckt cp_drive pin level
+rdrive pin level 1k
+.ends cp_drive
+vtrim0 t0 0 {vdd}
+vtrim1 t1 0 0
+vac_up ac_up hi dc 0 ac 1
+xd_u1 up_u ac_up cp_drive
+xd_u2 upn_u 0 cp_drive
+xd_u3 upd_u 0 cp_drive
+xd_u4 updn_u hi cp_drive
+xd_u5 dn_u 0 cp_drive
+xd_u6 dnn_u hi cp_drive
+xd_u7 dnd_u hi cp_drive
+xd_u8 dndn_u 0 cp_drive
+xd_u9 pre_u 0 cp_drive
+xd_ua t0_u t0 cp_drive
+xd_ub t1_u t1 cp_drive
+xd_d1 up_d 0 cp_drive
+xd_d2 upn_d hi cp_drive
+xd_d3 upd_d hi cp_drive
+xd_d4 updn_d 0 cp_drive
+xd_d5 dn_d hi cp_drive
+xd_d6 dnn_d 0 cp_drive
+xd_d7 dnd_d 0 cp_drive
+xd_d8 dndn_d hi cp_drive
+xd_d9 pre_d 0 cp_drive
+xd_da t0_d t0 cp_drive
+xd_db t1_d t1 cp_drive
+
+* PUMPS ON A SWEPT OUTPUT
+* The replica amplifier can source or sink only about 30 uA, so in the up and down
+* copies the pulse left in the dummy pulls the dummy node to a rail. That does not
+* touch the measured current. Tracking is read on the idle copy, where both pulses
+* sit in the dummy as they do between reference edges.
+vsweep vout 0 {vdd/2}
+vaup vout out_up 0
+vadn vout out_dn 0
+vaidle vout out_idle 0
+xcp_up up_u upn_u dn_u dnn_u upd_u updn_u dnd_u dndn_u pre_u t0_u t1_u iref_up vpre_up out_up vdd_up 0 chargepump
+xcp_dn up_d upn_d dn_d dnn_d upd_d updn_d dnd_d dndn_d pre_d t0_d t1_d iref_dn vpre_dn out_dn vdd_dn 0 chargepump
+xbias_idle en_b p0_b p1_b vmid_idle vpre_idle iref_idle vdd_bias 0 cp_bias
+xd_i1 up_i 0 cp_drive
+xd_i2 upn_i hi cp_drive
+xd_i3 upd_i hi cp_drive
+xd_i4 updn_i 0 cp_drive
+xd_i5 dn_i 0 cp_drive
+xd_i6 dnn_i hi cp_drive
+xd_i7 dnd_i hi cp_drive
+xd_i8 dndn_i 0 cp_drive
+xd_i9 pre_i 0 cp_drive
+xd_ia t0_i t0 cp_drive
+xd_ib t1_i t1 cp_drive
+xcp_idle up_i upn_i dn_i dnn_i upd_i updn_i dnd_i dndn_i pre_i t0_i t1_i iref_idle vpre_idle out_idle vdd_idle 0 chargepump
+vdd_idle vdd_idle 0 {vdd}
+
+* PRESET COPY
+* Preset into the loop filter, both pulses steered into the dummy as the PFD holds them
+* while disabled. psel is stepped in the control section.
+vpsel0 ps0 0 0
+vpsel1 ps1 0 0
+rp0_p p0_p ps0 1k
+rp1_p p1_p ps1 1k
+xbias_pre en_b p0_p p1_p vmid_pre vpre_pre iref_pre vdd_pre 0 cp_bias
+xd_p1 up_p 0 cp_drive
+xd_p2 upn_p hi cp_drive
+xd_p3 upd_p hi cp_drive
+xd_p4 updn_p 0 cp_drive
+xd_p5 dn_p 0 cp_drive
+xd_p6 dnn_p hi cp_drive
+xd_p7 dnd_p hi cp_drive
+xd_p8 dndn_p 0 cp_drive
+xd_p9 pre_p hi cp_drive
+xd_pa t0_p t0 cp_drive
+xd_pb t1_p t1 cp_drive
+xcp_pre up_p upn_p dn_p dnn_p upd_p updn_p dnd_p dndn_p pre_p t0_p t1_p iref_pre vpre_pre vctrl vdd_pre 0 chargepump
+xlf vctrl vctrl_f 0 loopfilter
+xvar vdd vctrl_f vdd vdd sg13_lv_nmos w=10u l=1u ng=1 rfmode=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+.control
+set errors = 0
+
+* OPERATING POINT AT VMID
+op
+let vmid_v = v(vmid)
+let vdd_v = v(hi)
+let idd_ma = -1e3*i(vdd_idle)
+echo "vmid_v = $&vmid_v"
+echo "idd_ma = $&idd_ma"
+set vmid = "$&vmid_v"
+set vddv = "$&vdd_v"
+
+* GATE LOAD OF ONE SWITCH INPUT
+ac lin 1 100e6 100e6
+let cgate_up_ff = abs(imag(i(vac_up)))/(2*pi*100e6)*1e15
+echo "cgate_up_ff = $&cgate_up_ff"
+
+* SWEEP OF THE OUTPUT
+dc vsweep 0.2 1.06 0.005
+let iup = -1e6*i(vaup)
+let idn = 1e6*i(vadn)
+let track = 1e3*(v(xcp_idle.dmy) - v(vout))
+let vlo = $vmid - 0.2
+let vhi = $vmid + 0.2
+meas dc m_iup_mid find iup at=$vmid
+meas dc m_idn_mid find idn at=$vmid
+meas dc m_iup_lo find iup at=$&vlo
+meas dc m_idn_lo find idn at=$&vlo
+meas dc m_iup_hi find iup at=$&vhi
+meas dc m_idn_hi find idn at=$&vhi
+let iup_ua = m_iup_mid
+let idn_ua = m_idn_mid
+let iup_lo = m_iup_lo
+let idn_lo = m_idn_lo
+let iup_hi = m_iup_hi
+let idn_hi = m_idn_hi
+let mm_lo = 200*(iup_lo - idn_lo)/(iup_lo + idn_lo)
+let mm_mid = 200*(iup_ua - idn_ua)/(iup_ua + idn_ua)
+let mm_hi = 200*(iup_hi - idn_hi)/(iup_hi + idn_hi)
+let mismatch_pct = mm_mid
+if abs(mm_lo) > abs(mismatch_pct)
+  let mismatch_pct = mm_lo
+end
+if abs(mm_hi) > abs(mismatch_pct)
+  let mismatch_pct = mm_hi
+end
+echo "iup_ua = $&iup_ua"
+echo "idn_ua = $&idn_ua"
+echo "mismatch_lo_pct = $&mm_lo"
+echo "mismatch_mid_pct = $&mm_mid"
+echo "mismatch_hi_pct = $&mm_hi"
+echo "mismatch_pct = $&mismatch_pct"
+
+* compliance band at the lowest supply
+let clo = 0.30
+let chi = $vddv - 0.29
+meas dc m_iup_cmin min iup from=$&clo to=$&chi
+meas dc m_iup_cmax max iup from=$&clo to=$&chi
+meas dc m_idn_cmin min idn from=$&clo to=$&chi
+meas dc m_idn_cmax max idn from=$&clo to=$&chi
+let compliance_up_pct = 100*max(m_iup_cmax - iup_ua, iup_ua - m_iup_cmin)/iup_ua
+let compliance_dn_pct = 100*max(m_idn_cmax - idn_ua, idn_ua - m_idn_cmin)/idn_ua
+echo "compliance_up_pct = $&compliance_up_pct"
+echo "compliance_dn_pct = $&compliance_dn_pct"
+
+* dummy tracking over the window
+meas dc m_track_max max track from=$&vlo to=$&vhi
+meas dc m_track_min min track from=$&vlo to=$&vhi
+let track_mv = m_track_max
+if abs(m_track_min) > abs(m_track_max)
+  let track_mv = m_track_min
+end
+echo "track_mv = $&track_mv"
+wrdata sweep.txt iup idn track
+
+* TRIM CODES AT VMID
+* Every op opens a new plot, so each figure is printed or kept as a string at once.
+alter vsweep dc = $vmid
+alter vtrim0 dc = 0
+op
+let itrim00_ua = -1e6*i(vaup)
+let mtrim00_pct = -200*(i(vaup) + i(vadn))/(i(vadn) - i(vaup))
+echo "itrim00_ua = $&itrim00_ua"
+echo "mtrim00_pct = $&mtrim00_pct"
+alter vtrim1 dc = $vddv
+op
+let itrim10_ua = -1e6*i(vaup)
+let mtrim10_pct = -200*(i(vaup) + i(vadn))/(i(vadn) - i(vaup))
+echo "itrim10_ua = $&itrim10_ua"
+echo "mtrim10_pct = $&mtrim10_pct"
+alter vtrim0 dc = $vddv
+op
+let itrim11_ua = -1e6*i(vaup)
+let mtrim11_pct = -200*(i(vaup) + i(vadn))/(i(vadn) - i(vaup))
+echo "itrim11_ua = $&itrim11_ua"
+echo "mtrim11_pct = $&mtrim11_pct"
+alter vtrim0 dc = $vddv
+alter vtrim1 dc = 0
+
+* PRESET AT THE THREE PSEL SETTINGS
+op
+let pe = 1e3*(v(vctrl) - v(vpre_pre))
+let vc = v(vctrl)
+echo "vctrl_preset_mid_v = $&vc"
+set pe_mid = "$&pe"
+alter vpsel0 dc = $vddv
+op
+let pe = 1e3*(v(vctrl) - v(vpre_pre))
+let vc = v(vctrl)
+echo "vctrl_preset_lo_v = $&vc"
+set pe_lo = "$&pe"
+alter vpsel0 dc = 0
+alter vpsel1 dc = $vddv
+op
+let pe = 1e3*(v(vctrl) - v(vpre_pre))
+let vc = v(vctrl)
+echo "vctrl_preset_hi_v = $&vc"
+set pe_hi = "$&pe"
+let preset_error_mv = $pe_mid
+if abs($pe_lo) > abs(preset_error_mv)
+  let preset_error_mv = $pe_lo
+end
+if abs($pe_hi) > abs(preset_error_mv)
+  let preset_error_mv = $pe_hi
+end
+echo "preset_error_mv = $&preset_error_mv"
+.endc
+.end

@@ -1,0 +1,113 @@
+.subckt chargepump up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n preset trim0 trim1 iref vpreset out vdd vss
+
+* CONTROL INVERTERS
+xinv_t0 trim0_n trim0 vdd vss sg13g2_inv_1                       $ static trim, smallest cell
+xinv_t1 trim1_n trim1 vdd vss sg13g2_inv_1
+xinv_pre preset_n preset vdd vss sg13g2_inv_1
+
+* REFERENCE BRANCH
+* iref drops 0.17 V on xr_n, so the iref node sits one cascode Vgs above the bottom
+* drains. The drop is vmid times a ratio of rppd resistors and tracks only vdd.
+xr_n iref vbn vss rppd w=1u l=26u                                $ 6.8 kohm, 25.8 squares
+xm_ncr vbn iref tn_ref vss sg13_lv_nmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ cascode unit
+xm_nr tn_ref vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u            $ sink unit, 25 uA, W/L 10 for a low saturation voltage
+xp_iref iref vss cparasitic c=5f
+xp_vbn vbn vss cparasitic c=5f
+
+* PMOS BIAS BRANCH
+xm_nb tn_b vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u              $ sink unit at the same drain voltage as the down sink
+xm_ncb vcp iref tn_b vss sg13_lv_nmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u        $ cascode unit
+xr_p vbp vcp vss rppd w=1u l=26u                                 $ same as xr_n
+xm_pcb vbp vcp tp_b vdd sg13_lv_pmos w=160u l=1u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u        $ cascode unit
+xm_pb tp_b vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u          $ source unit, 25 uA
+xp_vcp vcp vss cparasitic c=5f
+xp_vbp vbp vss cparasitic c=5f
+
+* TRIM GATES
+* An unused trim group has its cascode gate pulled off, so no switch sits in the
+* current path.
+xtn_n0 iref trim0 cn_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static, small
+xtp_n0 iref trim0_n cn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_n0 cn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn_n1 iref trim1 cn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp_n1 iref trim1_n cn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_n1 cn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn_p0 vcp trim0 cp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp_p0 vcp trim0_n cp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_p0 cp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn_p1 vcp trim1 cp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp_p1 vcp trim1_n cp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_p1 cp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* DOWN SINK: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
+xm_nm sn_m vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ base 75 uA
+xm_n0 sn_t0 vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u             $ trim 25 uA
+xm_n1 sn_t1 vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u         $ trim 50 uA
+xm_ncm nd iref sn_m vss sg13_lv_nmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u     $ one cascode per unit
+xm_nc0 nd cn_t0 sn_t0 vss sg13_lv_nmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xm_nc1 nd cn_t1 sn_t1 vss sg13_lv_nmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xp_nd nd vss cparasitic c=10f
+xp_sn sn_m vss cparasitic c=5f
+
+* UP SOURCE: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
+xm_pm sp_m vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ base 75 uA
+xm_p0 sp_t0 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u         $ trim 25 uA
+xm_p1 sp_t1 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u     $ trim 50 uA
+xm_pcm np vcp sp_m vdd sg13_lv_pmos w=160u l=1u ng=1 m=3 as=54.4p ad=54.4p ps=320.68u pd=320.68u     $ one cascode per unit
+xm_pc0 np cp_t0 sp_t0 vdd sg13_lv_pmos w=160u l=1u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u
+xm_pc1 np cp_t1 sp_t1 vdd sg13_lv_pmos w=160u l=1u ng=1 m=2 as=54.4p ad=54.4p ps=320.68u pd=320.68u
+xp_np np vss cparasitic c=10f
+xp_sp sp_m vss cparasitic c=5f
+
+* OUTPUT SWITCHES
+* Main and dummy switches are identical, so each branch injects the same charge.
+* Gate width is capped by the 8 fF drive limit of the PFD cells.
+xsn_up np up out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ largest gate under 8 fF
+xsp_up np up_n out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ carries the top of the window
+xsn_ud np up_dmy dmy vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsp_ud np up_dmy_n dmy vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn_dn out dn nd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ carries the bottom of the window
+xsp_dn out dn_n nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn_dd dmy dn_dmy nd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsp_dd dmy dn_dmy_n nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp_out out vss cparasitic c=10f
+
+* AMPLIFIER INPUT SELECT
+xin_n out preset_n amp_in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ gate load only
+xin_p out preset amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpr_n vpreset preset amp_in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpr_p vpreset preset_n amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_amp_in amp_in vss cparasitic c=5f
+
+* REPLICA AMPLIFIER
+* Rail-to-rail folded cascode in unity gain. The NMOS pair covers the top of the window
+* and the PMOS pair the bottom, because neither alone reaches 0.37 to 0.77 V at 1.14 V.
+xa_tn tail_n vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u            $ sink unit, 25 uA
+xa_n1 fp1 amp_in tail_n vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ weak inversion for gm
+xa_n2 fp2 dmy tail_n vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xa_tp tail_p vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u        $ source unit, 25 uA
+xa_p1 fn1 amp_in tail_p vdd sg13_lv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u         $ weak inversion for gm
+xa_p2 fn2 dmy tail_p vdd sg13_lv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xa_pt1 fp1 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 2 source units, twice the tail
+xa_pt2 fp2 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xa_pc1 o1 vcp fp1 vdd sg13_lv_pmos w=160u l=1u ng=1 m=2 as=54.4p ad=54.4p ps=320.68u pd=320.68u      $ cascode units
+xa_pc2 dmy vcp fp2 vdd sg13_lv_pmos w=160u l=1u ng=1 m=2 as=54.4p ad=54.4p ps=320.68u pd=320.68u
+xa_nc1 o1 iref fn1 vss sg13_lv_nmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ cascode units
+xa_nc2 dmy iref fn2 vss sg13_lv_nmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xa_nb1 fn1 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ wide-swing mirror load
+xa_nb2 fn2 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xp_fp1 fp1 vss cparasitic c=5f
+xp_fp2 fp2 vss cparasitic c=5f
+xp_fn1 fn1 vss cparasitic c=5f
+xp_fn2 fn2 vss cparasitic c=5f
+xp_o1 o1 vss cparasitic c=5f
+xp_tail_n tail_n vss cparasitic c=5f
+xp_tail_p tail_p vss cparasitic c=5f
+xc_dmy dmy vss cap_cmim w=30u l=30u                              $ 1.35 pF, dominant pole and reservoir for steered pulses
+xp_dmy dmy vss cparasitic c=10f
+
+* PRESET OUTPUT
+xpo_n dmy preset out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ under 1 kohm, small against R2
+xpo_p dmy preset_n out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+.ends chargepump

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Writes the README's table of results from the last signoff run's spec/values.csv.
+
+Generated output: the block between the results markers in README.md is written by this script
+(`make readme`) and is not edited by hand.
+"""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+
+# Where each bench's figures come from
+SOURCES = {
+    "model": "model",
+    "logic": "logic simulation",
+    "flow": "OpenROAD flow",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def load_rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, in order."""
+    text = tomllib.loads(Path(config).read_text())
+    rows = []
+    include = text.get("include")
+    for name in [include] if isinstance(include, str) else include or []:
+        rows += load_rows(Path(config).parent.parent / name)
+    return rows + text.get("spec", [])
+
+
+def pending_keys(path):
+    keys = {}
+    if not Path(path).is_file():
+        return keys
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            keys[key] = reason.strip()
+    return keys
+
+
+def read_values(path):
+    """{row: [(value, where, netlist)]} from values.csv. A garbled line raises TableError."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} does not exist")
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: unexpected header {header}")
+        for number, line in enumerate(reader, 2):
+            if len(line) != 5:
+                raise TableError(f"{path}:{number}: expected 5 fields, got {len(line)}")
+            try:
+                value = float(line[2])
+            except ValueError:
+                raise TableError(f"{path}:{number}: {line[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: {line[2]!r} is not finite")
+            found.setdefault(line[0], []).append((value, line[1], line[4]))
+    return found
+
+
+def margin(row, value):
+    bars = [(1, row.get("min")), (-1, row.get("max"))]
+    return min((sign * (value - bar) for sign, bar in bars if bar is not None), default=0.0)
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f">= {low:g}{unit}"
+    if high is not None:
+        return f"<= {high:g}{unit}"
+    return "none"
+
+
+def source_of(row, netlist):
+    bench = row.get("figure", "").partition(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if netlist == "layout":
+        return "extracted layout"
+    return "schematic (transistors)"
+
+
+def table(rows, values, pending, name="wurtx"):
+    lines = ["| Row | Figure | Limit | Value | Status | Run | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = values.get(row["name"], [])
+        key = f"{name}:spec:{row['name']}"
+        stretch = " (stretch)" if row.get("stretch") else ""
+        if found:
+            value, where, netlist = min(found, key=lambda entry: margin(row, entry[0]))
+            shown = f"{value:.4g}"
+            met = all(margin(row, entry[0]) >= 0 for entry in found)
+            status = "pending" if key in pending else "met" if met else "missed"
+            run = f"signoff run, bench {row['figure'].partition('.')[0]}, worst at {where}"
+            source = source_of(row, netlist)
+        else:
+            shown, run, source = "", "not run yet", ""
+            status = "pending" if key in pending or row.get("stretch") else "not measured"
+        lines.append(f"| {row['name']}{stretch} | {row.get('figure', '')} | {limit_text(row)} | {shown} | {status} | {run} | {source} |")
+    return "\n".join(lines)
+
+
+def splice(readme, text):
+    old = Path(readme).read_text()
+    if BEGIN not in old or END not in old:
+        raise TableError(f"{readme} has no results markers")
+    head, rest = old.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    Path(readme).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--config", default="signoff/wurtx.toml")
+    parser.add_argument("--values", default="build/signoff/wurtx/spec/values.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--print", action="store_true", help="print the table instead of writing the README")
+    args = parser.parse_args(argv)
+    try:
+        text = table(load_rows(args.config), read_values(args.values), pending_keys(args.pending))
+        if args.print:
+            print(text)
+        else:
+            splice(args.readme, text)
+    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

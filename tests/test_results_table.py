@@ -1,0 +1,60 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parents[1] / "scripts"))
+import results_table  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def rows_by_name():
+    rows = results_table.load_rows(CASES / "results_config.toml")
+    values = results_table.read_values(CASES / "results_values.csv")
+    pending = results_table.pending_keys(CASES / "results_pending")
+    lines = results_table.table(rows, values, pending).splitlines()[2:]
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[1:-1]] for line in lines}
+
+
+def test_worst_of_a_max_row_is_the_highest():
+    # range_low is a max row: 3.07 at ss_hot misses even though 3.01 at tt meets
+    row = rows_by_name()["range_low"]
+    assert row[3] == "3.07"
+    assert row[4] == "missed"
+    assert "ss_hot" in row[5]
+
+
+def test_worst_of_a_min_row_is_the_lowest():
+    row = rows_by_name()["range_high"]
+    assert row[3] == "3.25"
+    assert row[4] == "met"
+    assert "ss_hot" in row[5]
+
+
+def test_two_sided_row_takes_the_side_that_misses():
+    row = rows_by_name()["out_duty"]
+    assert row[3] == "-2.5"
+    assert row[4] == "missed"
+
+
+def test_pending_and_source():
+    table = rows_by_name()
+    assert table["jitter"][4] == "pending"
+    assert table["range_high"][6] == "schematic (transistors)"
+
+
+def test_garbled_value_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(CASES / "results_garbled.csv")
+
+
+def test_missing_file_fails(tmp_path):
+    assert results_table.main(["--values", str(tmp_path / "none.csv"), "--print"]) == 1
+
+
+def test_truncated_line_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nrange_low,tt,3.0\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(path)

@@ -1,0 +1,46 @@
+# WURTX
+
+WURTX is a 3.125 GHz fractional-N PLL that clocks the half-rate serializer of a 6.25 Gb/s serial-link transmitter. It multiplies a 100 MHz reference to 3.05 to 3.20 GHz in steps of about 190.7 Hz on IHP SG13G2 at 1.2 V. A PFD with delayed reset drives a charge pump whose complementary switches steer the current into a dummy branch held at the output voltage by a unity-gain replica amplifier, so the pump's sources never switch off and the reference spur stays low. An npn13G2 LC oscillator with 32 coarse bands feeds the output buffer and a CML divide-by-2, and a multi-modulus divider of four 2/3 cells, dithered by a third-order delta-sigma modulator, closes the loop. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+
+```
+ ref 100 MHz --> pfd ==8==> chargepump --> loopfilter --vctrl--> vco <-- coil (pi model, Q = 10)
+                  ^                                                 | 3.05-3.20 GHz
+                  | div ~100 MHz                                    +--> outbuf --> serializer clock input
+                  |                                                 v
+                 mmd (R = 8..31) <----------- 1.53-1.60 GHz <----- div2 --> monitor_div (/16) --> logic counter
+                  ^ r[4:0]
+ ref (falling) -> dsm
+```
+
+## Results
+
+The table is written by `scripts/results_table.py` from the last sign-off run's `spec/values.csv` and is not edited by hand. Every figure names its bench and corner. Rows on the list of open items (`signoff/pending`) say pending, with the reason given there.
+
+<!-- results:begin -->
+<!-- results:end -->
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of `signoff/wurtx.toml` (the specification's limits in `signoff/wurtx.limits.toml` plus the project's own rows) at the typical, slow-hot and fast-cold corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+
+## Use
+
+On a fresh machine two commands do all the set-up and work:
+
+| Command | What it does |
+|---|---|
+| `make main` | installs the Python packages, builds the modulator's co-simulation, runs the transistor loop at tt and prints its results table |
+| `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
+
+One bench at one corner runs with `make BENCH CORNER=tt` (benches: vco, mmd, outbuf, loop, and the block benches coil, bias, pfd, chargepump, div2, monitor_div, behavioural). `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the PNGs in `doc/plots/` from the last bench runs.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one leaf subcircuit a file, and in `blocks/top/` the coil model, the MMD chain and the top level |
+| `rtl/` | the delta-sigma modulator and its co-simulation wrapper |
+| `benches/` | ngspice decks and their measurement scripts, one folder a bench |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `tests/` | pytest tests of the measurement scripts and the logic, with inputs in `tests/cases/` |
+| `doc/` | design review, notes on design failures, plots |
