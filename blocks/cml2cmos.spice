@@ -1,9 +1,8 @@
-* CML to rail-to-rail converter for the first MMD cell output.
 .subckt cml2cmos in_p in_n out ibias vdd vss
 
 * DIFFERENTIAL STAGE
 xtail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 4 bias units, 200 uA
-xin_p amp in_p tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u          $ small gate load on the 1 kohm CML output
+xin_p amp in_p tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u          $ small gate load on the 2.6 kohm CML output
 xin_n mirror in_n tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u       $ same as xin_p
 xmir_d mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ mirror pole well above 5 GHz
 xmir_o amp mirror vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ same as xmir_d

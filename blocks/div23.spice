@@ -1,10 +1,9 @@
-* CMOS 2/3 cell of the MMD, three TSPC flip-flops on the rising edge of in.
 .subckt div23 in mod_in p out mod_out vdd vss
 
 * INPUT INVERSIONS
-xiq_n out_n out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ minimum, two gates of load
+xiq_n out_n out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ minimum, two flip-flop inputs
 xiq_p out_n out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ twice the NMOS
-xim_n mod_n mod_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ minimum, one gate of load
+xim_n mod_n mod_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ minimum, one flip-flop input
 xim_p mod_n mod_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ twice the NMOS
 
 * SWALLOW ENABLE

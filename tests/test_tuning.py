@@ -87,6 +87,13 @@ def test_bad_table_fails(name, capsys):
     assert tuning.main(["tuning.py", case(name)]) != 0
 
 
+def test_table_from_run_folder(monkeypatch, tmp_path, capsys):
+    (tmp_path / tuning.TABLE_NAME).write_text(open(case("tuning_linear.txt")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tuning.main(["tuning.py"]) == 0
+    assert "band_overlap_pct = 50" in capsys.readouterr().out
+
+
 def test_no_table_given(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tuning.main(["tuning.py"]) != 0

@@ -60,13 +60,15 @@ xd_db t1_d t1 cp_drive
 
 * PUMPS ON A SWEPT OUTPUT
 * The replica amplifier can source or sink only about 30 uA, so in the up and down
-* copies the pulse left in the dummy pulls the dummy node to a rail. That does not
-* touch the measured current. Tracking is read on the idle copy, where both pulses
-* sit in the dummy as they do between reference edges.
+* copies the pulse left in the dummy pulls the dummy node to a rail, and leakage of
+* the off dummy switch adds to the current at 125 C. Matching is therefore read on
+* the overlap copy (both pulses in out, as during the reset delay) and tracking on
+* the idle copy (both pulses in the dummy, as between reference edges).
 vsweep vout 0 {vdd/2}
 vaup vout out_up 0
 vadn vout out_dn 0
 vaidle vout out_idle 0
+vaboth vout out_both 0
 xcp_up up_u upn_u dn_u dnn_u upd_u updn_u dnd_u dndn_u pre_u t0_u t1_u iref_up vpre_up out_up vdd_up 0 chargepump
 xcp_dn up_d upn_d dn_d dnn_d upd_d updn_d dnd_d dndn_d pre_d t0_d t1_d iref_dn vpre_dn out_dn vdd_dn 0 chargepump
 xbias_idle en_b p0_b p1_b vmid_idle vpre_idle iref_idle vdd_bias 0 cp_bias
@@ -83,6 +85,20 @@ xd_ia t0_i t0 cp_drive
 xd_ib t1_i t1 cp_drive
 xcp_idle up_i upn_i dn_i dnn_i upd_i updn_i dnd_i dndn_i pre_i t0_i t1_i iref_idle vpre_idle out_idle vdd_idle 0 chargepump
 vdd_idle vdd_idle 0 {vdd}
+vdd_both vdd_both 0 {vdd}
+xbias_both en_b p0_b p1_b vmid_both vpre_both iref_both vdd_bias 0 cp_bias
+xd_b1 up_b hi cp_drive
+xd_b2 upn_b 0 cp_drive
+xd_b3 upd_b 0 cp_drive
+xd_b4 updn_b hi cp_drive
+xd_b5 dn_b hi cp_drive
+xd_b6 dnn_b 0 cp_drive
+xd_b7 dnd_b 0 cp_drive
+xd_b8 dndn_b hi cp_drive
+xd_b9 pre_b 0 cp_drive
+xd_ba t0_b t0 cp_drive
+xd_bb t1_b t1 cp_drive
+xcp_both up_b upn_b dn_b dnn_b upd_b updn_b dnd_b dndn_b pre_b t0_b t1_b iref_both vpre_both out_both vdd_both 0 chargepump
 
 * PRESET COPY
 * Preset into the loop filter, both pulses steered into the dummy as the PFD holds them
@@ -129,6 +145,7 @@ echo "cgate_up_ff = $&cgate_up_ff"
 dc vsweep 0.2 1.06 0.005
 let iup = -1e6*i(vaup)
 let idn = 1e6*i(vadn)
+let inet = -1e6*i(vaboth)
 let track = 1e3*(v(xcp_idle.dmy) - v(vout))
 let vlo = $vmid - 0.2
 let vhi = $vmid + 0.2
@@ -138,15 +155,14 @@ meas dc m_iup_lo find iup at=$&vlo
 meas dc m_idn_lo find idn at=$&vlo
 meas dc m_iup_hi find iup at=$&vhi
 meas dc m_idn_hi find idn at=$&vhi
+meas dc m_inet_lo find inet at=$&vlo
+meas dc m_inet_mid find inet at=$vmid
+meas dc m_inet_hi find inet at=$&vhi
 let iup_ua = m_iup_mid
 let idn_ua = m_idn_mid
-let iup_lo = m_iup_lo
-let idn_lo = m_idn_lo
-let iup_hi = m_iup_hi
-let idn_hi = m_idn_hi
-let mm_lo = 200*(iup_lo - idn_lo)/(iup_lo + idn_lo)
-let mm_mid = 200*(iup_ua - idn_ua)/(iup_ua + idn_ua)
-let mm_hi = 200*(iup_hi - idn_hi)/(iup_hi + idn_hi)
+let mm_lo = 200*m_inet_lo/(m_iup_lo + m_idn_lo)
+let mm_mid = 200*m_inet_mid/(m_iup_mid + m_idn_mid)
+let mm_hi = 200*m_inet_hi/(m_iup_hi + m_idn_hi)
 let mismatch_pct = mm_mid
 if abs(mm_lo) > abs(mismatch_pct)
   let mismatch_pct = mm_lo
@@ -181,7 +197,7 @@ if abs(m_track_min) > abs(m_track_max)
   let track_mv = m_track_min
 end
 echo "track_mv = $&track_mv"
-wrdata sweep.txt iup idn track
+wrdata sweep.txt iup idn inet track
 
 * TRIM CODES AT VMID
 * Every op opens a new plot, so each figure is printed or kept as a string at once.
@@ -189,19 +205,19 @@ alter vsweep dc = $vmid
 alter vtrim0 dc = 0
 op
 let itrim00_ua = -1e6*i(vaup)
-let mtrim00_pct = -200*(i(vaup) + i(vadn))/(i(vadn) - i(vaup))
+let mtrim00_pct = -200*i(vaboth)/(i(vadn) - i(vaup))
 echo "itrim00_ua = $&itrim00_ua"
 echo "mtrim00_pct = $&mtrim00_pct"
 alter vtrim1 dc = $vddv
 op
 let itrim10_ua = -1e6*i(vaup)
-let mtrim10_pct = -200*(i(vaup) + i(vadn))/(i(vadn) - i(vaup))
+let mtrim10_pct = -200*i(vaboth)/(i(vadn) - i(vaup))
 echo "itrim10_ua = $&itrim10_ua"
 echo "mtrim10_pct = $&mtrim10_pct"
 alter vtrim0 dc = $vddv
 op
 let itrim11_ua = -1e6*i(vaup)
-let mtrim11_pct = -200*(i(vaup) + i(vadn))/(i(vadn) - i(vaup))
+let mtrim11_pct = -200*i(vaboth)/(i(vadn) - i(vaup))
 echo "itrim11_ua = $&itrim11_ua"
 echo "mtrim11_pct = $&mtrim11_pct"
 alter vtrim0 dc = $vddv

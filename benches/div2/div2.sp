@@ -47,9 +47,16 @@ run
 let t_first = 0
 let t_last = 0
 let idd_avg = 1
+let i_peak = 0
+let v_peak = 0
+let v_mid = 0
 meas tran t_first when v(out_p)=v(out_n) rise=20
 meas tran t_last when v(out_p)=v(out_n) rise=30
 meas tran idd_avg avg i(vdut) from=10n to=20n
+let i_in = (v(src_p) - v(tank_p)) / 150
+meas tran i_peak max i_in from=10n to=20n
+meas tran v_peak max v(tank_p) from=10n to=20n
+meas tran v_mid avg v(tank_p) from=10n to=20n
 if t_first <= 10n
   echo "ERROR: div2 output did not toggle"
   quit 1
@@ -62,10 +69,17 @@ if idd_avg >= 0
   echo "ERROR: supply current not measured"
   quit 1
 end
+if i_peak <= 0 | v_peak <= v_mid
+  echo "ERROR: input current not measured"
+  quit 1
+end
 let out_freq_ghz = 10 / (t_last - t_first) / 1e9
 let idd_ma = -idd_avg * 1000
+* Peak input current over peak swing at 3.125 GHz, taken as capacitive, seen by one tank side.
+let tank_load_ff = i_peak / (2 * pi * 3.125e9 * (v_peak - v_mid)) * 1e15
 echo "out_freq_ghz = $&out_freq_ghz"
 echo "idd_ma = $&idd_ma"
+echo "tank_load_ff = $&tank_load_ff"
 quit 0
 .endc
 

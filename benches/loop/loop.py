@@ -14,15 +14,27 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "behavioural"))
 from window_frequency import rising_crossings, window_error_ppm  # noqa: E402
 
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF = 100e6
 INT_PART, FRAC = 15, 655360          # N = 2 x (15 + 655360 / 2^20) = 31.25
 TARGET = 2 * (INT_PART + FRAC / 2**20) * FREF
 STEPS_PER_CYCLE = 50
-STOP = 3e-6
+STOP = 3e-6                          # the whole transistor deck, make loop-full
+TEN_CYCLES = 110e-9                  # ten reference cycles after the PFD is enabled
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
 WINDOW_HALF = 0.2                    # vctrl window is vmid +/- 0.2 V
+
+
+# 60 fF of gate and 40 fF of wire a side, and a flip-flop clock pin on the monitor output
+SERIALIZER = [
+    "xgate_p out_p 0 cap_cmim w=6.3u l=6.3u",
+    "xgate_n out_n 0 cap_cmim w=6.3u l=6.3u",
+    "xwire_p out_p 0 cparasitic c=40f",
+    "xwire_n out_n 0 cparasitic c=40f",
+    "xmon_load mon_out 0 cparasitic c=20f",
+]
 
 
 class BenchError(Exception):
@@ -67,6 +79,7 @@ def header(corner):
         f"WURTX loop at {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
+        f".include {KIT_CELLS}",
         f".include {ROOT}/blocks/top/coil.spice",
         f".include {ROOT}/blocks/top/mmd.spice",
         f".include {ROOT}/blocks/top/wurtx.spice",
@@ -95,14 +108,7 @@ def top(bits, pfd_enable):
         "xtop ref r0 r1 r2 r3 r4 b0 b1 b2 b3 b4 en pfd_en psel0 psel1 preset trim0 trim1 mon_en",
         "+ out_p out_n div mon_out vctrl tank_p tank_n vdd_ip 0 wurtx",
         "",
-        "* SERIALIZER CLOCK INPUT",
-        "xgate_p out_p 0 cap_cmim w=6.3u l=6.3u",
-        "xgate_n out_n 0 cap_cmim w=6.3u l=6.3u",
-        "xwire_p out_p 0 cparasitic c=40f",
-        "xwire_n out_n 0 cparasitic c=40f",
-        "",
-        "* MONITOR CLOCK LOAD",
-        "xmon_load mon_out 0 cparasitic c=20f",
+        *SERIALIZER,
     ]
     return "\n".join(lines)
 
@@ -117,7 +123,7 @@ def reference(delay):
     ])
 
 
-def modulator():
+def modulator(vvp="dsm_cosim.vvp"):
     """The modulator in Icarus through d_cosim, on the reference edge; the word reaches the MMD through kit buffers."""
     return "\n".join([
         "* MODULATOR",
@@ -125,7 +131,7 @@ def modulator():
         "adsm_bridge [ref dsm_rst_n] [dsm_clk_d dsm_rst_n_d] to_logic",
         ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p",
         "adsm [dsm_rst_n_d dsm_clk_d] [r4_d r3_d r2_d r1_d r0_d] dsm_word",
-        '.model dsm_word d_cosim simulation="ivlng" sim_args=["dsm_cosim.vvp"]',
+        f'.model dsm_word d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         "aword [r4_d r3_d r2_d r1_d r0_d] [r4_dac r3_dac r2_dac r1_dac r0_dac] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         *[f"xword{bit} r{bit} r{bit}_dac vdd_bench 0 sg13g2_buf_1" for bit in range(5)],
@@ -142,7 +148,11 @@ def step():
 
 # OSCILLATOR AT THE CORNER
 def oscillator(corner, points, folder, name):
-    """Frequency of each (band, vctrl) point with the pump idle, the whole top loading the tank."""
+    """Frequency of each (band, vctrl) point, the tank loaded as in the top and vctrl forced.
+
+    The MMD beyond its first cell is left out because it loads only the divide-by-2 output and its
+    operating point needs ngspice's slow transient fallback.
+    """
     control = ["set noaskquit"]
     for index, (band, vctrl) in enumerate(points):
         control += [f"alterparam vforce={vctrl:.6f}"]
@@ -153,11 +163,16 @@ def oscillator(corner, points, folder, name):
                     f"let f{index} = 20/(t_last - t_first)", f"print f{index}"]
     body = "\n".join([
         header(corner),
-        top([f"bit{bit}" for bit in range(5)], "0"),
+        "vsup vdd 0 {vdd}",
         ".param vforce=0.6 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0",
+        *[f"vb{bit} b{bit} 0 {{bit{bit}*vdd}}" for bit in range(5)],
         "vforce vctrl 0 {vforce}",
-        "vref ref 0 0",
-        *[f"vr{bit} r{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_bits(INT_PART))],
+        "xbias vdd 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd 0 bias",
+        "xclock tank_p tank_n vctrl b0 b1 b2 b3 b4 vdd out_p out_n half_p half_n mon_out",
+        "+ ibias_vco ibias_div ibias_out ibias_mon vdd 0 wurtx_clock",
+        "xcell1 half_p half_n 0 vdd cell1_p cell1_n mod1 ibias_div vdd 0 div23_cml",
+        "xconvert cell1_p cell1_n cell1 ibias_div vdd 0 cml2cmos",
+        *SERIALIZER,
         f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
         ".control", *control, ".endc", ".end", "",
     ])
@@ -193,128 +208,190 @@ def preset(corner, folder):
     if vctrl is None or abs(vctrl - vmid) > WINDOW_HALF:
         raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz inside the vctrl window: {hertz}")
     kvco = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
+    points = list(zip(volts, hertz))
     for attempt in range(3):
         [now] = oscillator(corner, [(band, vctrl)], folder, f"refine{attempt}")
+        points.append((vctrl, now))
         correction = (TARGET - now) / kvco
         vctrl += correction
         if abs(correction) < PRESET_TOLERANCE:
             break
     else:
         raise BenchError(f"the vctrl preset did not settle within {PRESET_TOLERANCE * 1e3:g} mV")
-    return band, vctrl, kvco
+    return band, vctrl, kvco, points
 
 
 # LOOP DECKS
-def loop_deck(corner, band, vctrl, delay, pfd_enable, stop, saved):
-    presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl,
-               "tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15}
-    return "\n".join([
-        header(corner),
-        top(band_bits(band), pfd_enable),
-        reference(delay),
-        modulator(),
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()),
-        ".control",
+def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_models=None):
+    """The loop on transistors, or with the fitted behavioural oscillator and dividers where clock_models is given."""
+    presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl}
+    if clock_models is None:
+        circuit = top(band_bits(band), pfd_enable)
+        presets |= {"tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15}
+    else:
+        circuit = settle_circuit(pfd_enable, clock_models)
+        presets = {"vctrl": vctrl, "cp_out": vctrl, "xlf.n2": vctrl}
+    control = [
         "set noaskquit",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {' '.join(saved)}",
-        f"tran {step():.4e} {stop:.4e} 0 {step():.4e}",
-        f"meas tran isup avg i(vsup) from={WINDOWS[-2]:.4e} to={WINDOWS[-1]:.4e}" if stop >= WINDOWS[-1] else "",
-        f"wrdata wave.txt {' '.join(saved[:-1] if stop >= WINDOWS[-1] else saved)}",
-        ".endc", ".end", "",
+        # The MMD's operating point needs the transient fallback, so go to it directly.
+        "optran 0 0 0 20p 4n 0",
+        f"save {' '.join(saved)} i(vsup)",
+        f"tran {step():.4e} {stop:.4e} 0 {step() if clock_models is None else 20e-12:.4e}",
+        "rusage all",
+        f"meas tran isup avg i(vsup) from={stop - 50e-9:.4e} to={stop:.4e}",
+        f"wrdata wave.txt {' '.join(saved)}",
+    ]
+    return "\n".join([header(corner), circuit, reference(delay), modulator(),
+                      ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()),
+                      ".control", *control, ".endc", ".end", ""])
+
+
+def settle_circuit(pfd_enable, clock_models):
+    """PFD, pump, filter and bias as transistors; oscillator, divide-by-2 and MMD as XSPICE models."""
+    volts, hertz = clock_models
+    return "\n".join([
+        "* SUPPLIES AND CONTROLS",
+        "vsup vdd_ip 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vtrim0 trim0 0 {vdd}",
+        "vtrim1 trim1 0 0",
+        f"vpfd_en pfd_en 0 {pfd_enable}",
+        "",
+        "* TRANSISTORS",
+        "xbias en 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd_ip 0 bias",
+        "xpfd ref div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd_ip 0 pfd",
+        "xcp up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n 0 trim0 trim1 iref_cp vpreset cp_out vdd_ip 0 chargepump",
+        "xlf cp_out vctrl 0 loopfilter",
+        "xw_cp_out cp_out 0 cparasitic c=20f",
+        "xw_vctrl vctrl 0 cparasitic c=20f",
+        "",
+        "* FITTED OSCILLATOR AND DIVIDERS",
+        "avco vctrl vco_d vco_fit",
+        f".model vco_fit d_osc cntl_array=[{' '.join(f'{volt:.6f}' for volt in volts)}]",
+        f"+ freq_array=[{' '.join(f'{value:.6e}' for value in hertz)}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
+        "adiv2 vco_d div2_d halve",
+        ".model halve d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p",
+        "aword_in [r4 r3 r2 r1 r0] [r4_m r3_m r2_m r1_m r0_m] to_logic",
+        "xmmd div2_d r4_m r3_m r2_m r1_m r0_m div_d mmd_model",
+        f".include {ROOT}/benches/behavioural/mmd_model.spice",
+        "adiv_out [div_d vco_d] [div_dac vco] to_analog",
+        "xdiv_buffer div div_dac vdd_bench 0 sg13g2_buf_2",
+        "xw_div div 0 cparasitic c=10f",
+        "xw_word r0 0 cparasitic c=5f",
+        "xw_word1 r1 0 cparasitic c=5f",
+        "xw_word2 r2 0 cparasitic c=5f",
+        "xw_word3 r3 0 cparasitic c=5f",
+        "xw_word4 r4 0 cparasitic c=5f",
     ])
+
+
+def run_deck(name, body, folder):
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    target = run / "dsm_cosim.vvp"
+    if not target.exists():
+        target.symlink_to(folder / "cosim" / "dsm_cosim.vvp")
+    text, seconds = ngspice(name, body, run)
+    return text, seconds, np.loadtxt(run / "wave.txt", skiprows=1, ndmin=2)
 
 
 def edges(times, values, level):
     return np.array(rising_crossings(list(times), list(values), level))
 
 
-def first_div_edge(corner, band, vctrl, folder):
-    """Time of the first div edge with the pump idle and no reference edge yet."""
-    run = folder / "first_edge"
-    run.mkdir(exist_ok=True)
-    link_cosim(run)
-    ngspice("first_edge", loop_deck(corner, band, vctrl, 40e-9, "0", 30e-9, ["v(div)"]), run)
-    wave = np.loadtxt(run / "wave.txt", skiprows=1)
-    found = edges(wave[:, 0], wave[:, 1], corner["vdd"] / 2)
+def start_phase(corner, band, vctrl, folder, prefix, clock_models=None):
+    """First div edge with the pump idle and no reference edge, then the mean div phase against the reference.
+
+    The reference is then placed so that it leads the mean div edge by PHASE_ERROR.
+    """
+    level = corner["vdd"] / 2
+    _, _, wave = run_deck(f"{prefix}_first", closed_deck(corner, band, vctrl, 60e-9, "0", 40e-9, ["v(div)"],
+                                                         clock_models), folder)
+    found = edges(wave[:, 0], wave[:, 1], level)
     if not len(found):
-        raise BenchError("no div edge in the first 30 ns")
-    return found[0]
-
-
-def mean_phase(corner, band, vctrl, delay, folder):
-    """Mean time of the div edges after the reference edges, with the pump idle and the modulator running."""
-    run = folder / "phase"
-    run.mkdir(exist_ok=True)
-    link_cosim(run)
-    ngspice("phase", loop_deck(corner, band, vctrl, delay, "0", 200e-9, ["v(div)", "v(ref)"]), run)
-    wave = np.loadtxt(run / "wave.txt", skiprows=1)
-    div = edges(wave[:, 0], wave[:, 1], corner["vdd"] / 2)
-    ref = edges(wave[:, 0], wave[:, 2], corner["vdd"] / 2)
+        raise BenchError(f"{prefix}: no div edge in the first 40 ns")
+    delay = found[0] + 10e-9
+    _, _, wave = run_deck(f"{prefix}_phase", closed_deck(corner, band, vctrl, delay, "0", delay + 120e-9,
+                                                         ["v(div)", "v(ref)"], clock_models), folder)
+    div = edges(wave[:, 0], wave[:, 1], level)
+    ref = edges(wave[:, 0], wave[:, 2], level)
     ref = ref[ref > delay + 15e-9]
-    if len(ref) < 12:
-        raise BenchError(f"only {len(ref)} reference edges in the phase run")
-    offsets = [div[np.argmin(abs(div - edge))] - edge for edge in ref]
-    return float(np.mean(offsets))
+    if len(ref) < 8 or len(div) < 8:
+        raise BenchError(f"{prefix}: only {len(ref)} reference and {len(div)} div edges in the phase run")
+    offset = float(np.mean([div[np.argmin(abs(div - edge))] - edge for edge in ref]))
+    return found[0], delay + offset - PHASE_ERROR
 
 
-def link_cosim(folder):
-    """d_cosim takes the compiled modulator from the run folder, where the path has no capitals."""
-    target = folder / "dsm_cosim.vvp"
-    if not target.exists():
-        target.symlink_to(folder.parent / "cosim" / "dsm_cosim.vvp")
+def enable_after(time):
+    return f"pwl(0 0 {time:.6e} 0 {time + 40e-12:.6e} {{vdd}})"
 
 
-def build_cosim(folder):
-    subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh"), str(folder / "cosim")], check=True,
-                   stdout=subprocess.DEVNULL)
+def ten_cycles(corner, band, vctrl, folder):
+    """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction."""
+    first, delay = start_phase(corner, band, vctrl, folder, "transistors")
+    saved = ["v(div)", "v(ref)", "v(vctrl)", "v(xtop.xlf.n2)"]
+    stop = delay + TEN_CYCLES
+    text, seconds, wave = run_deck("ten_cycles", closed_deck(corner, band, vctrl, delay, enable_after(first + 2e-9),
+                                                              stop, saved), folder)
+    level = corner["vdd"] / 2
+    times = wave[:, 0]
+    ref = edges(times, wave[:, 2], level)
+    ref = ref[(ref > first + 2e-9) & (ref < stop - 5e-9)][:10]
+    div = edges(times, wave[:, 1], level)
+    if len(ref) < 10:
+        raise BenchError(f"ten_cycles: only {len(ref)} reference edges")
+    counted = int(np.sum((div > ref[0] - 5e-9) & (div <= ref[-1] + 5e-9)))
+    phase = [div[np.argmin(abs(div - edge))] - edge for edge in ref]
+    start = float(np.interp(ref[0], times, wave[:, 4]))
+    end = float(np.interp(ref[-1] + 5e-9, times, wave[:, 4]))
+    print(f"ten_cycle_div_edges = {counted}")
+    print(f"ten_cycle_count_error = {counted - len(ref)}")
+    # The reference leads, so up wins and the charge on C2 must rise.
+    print(f"ten_cycle_c2_step_mv = {(end - start) * 1e3:.3f}")
+    print(f"ten_cycle_right_sign = {int(end > start)}")
+    print(f"ten_cycle_first_phase_ps = {phase[0] * 1e12:.1f}")
+    print(f"ten_cycle_last_phase_ps = {phase[-1] * 1e12:.1f}")
+    print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
+    print(f"ten_cycle_cpu_minutes = {seconds / 60:.2f}")
+    return seconds
 
 
-# MAIN
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
-    try:
-        build_cosim(folder)
-        band, vctrl, kvco = preset(corner, folder)
-        print(f"lock_band = {band}")
-        print(f"vctrl_preset_v = {vctrl:.5f}")
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+def settle(corner, band, vctrl, points, folder):
+    """The settling run: transistor PFD, pump, filter and bias with the oscillator and dividers fitted at this corner."""
+    unique = dict(sorted((round(volt, 4), value) for volt, value in points))
+    models = (list(unique), list(unique.values()))
+    first, delay = start_phase(corner, band, vctrl, folder, "settle", models)
+    saved = ["v(vco)", "v(vctrl)"]
+    text, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(first + 2e-9), STOP,
+                                                          saved, models), folder)
+    crossings = rising_crossings(list(wave[:, 0]), list(wave[:, 1]), corner["vdd"] / 2)
+    for start, stop in zip(WINDOWS, WINDOWS[1:]):
+        print(f"settle_freq_error_ppm = {window_error_ppm(crossings, start, stop, TARGET):.3f}")
+    final = float(np.mean(wave[wave[:, 0] >= WINDOWS[-2], 2]))
+    print(f"settle_vctrl_final_v = {final:.5f}")
+    print(f"settle_cpu_minutes = {seconds / 60:.2f}")
+    trace(wave[:, 0], wave[:, 2], np.array(crossings), folder / "lock_trace.csv")
 
-        start = first_div_edge(corner, band, vctrl, folder)
-        delay = start + 10e-9
-        phase = mean_phase(corner, band, vctrl, delay, folder)
-        delay += phase - PHASE_ERROR
-        print(f"first_div_edge_ns = {start * 1e9:.4f}")
-        print(f"reference_delay_ns = {delay * 1e9:.4f}")
 
-        run = folder / "closed"
-        run.mkdir(exist_ok=True)
-        link_cosim(run)
-        enable = f"pwl(0 0 {start + 2e-9:.6e} 0 {start + 2.04e-9:.6e} {{vdd}})"
-        saved = ["v(tank_p)", "v(tank_n)", "v(vctrl)", "v(div)", "i(vsup)"]
-        text, seconds = ngspice("closed", loop_deck(corner, band, vctrl, delay, enable, STOP, saved), run)
-        (folder / "cpu_time.log").write_text(f"closed loop run at {corner['name']}: {seconds:.1f} s CPU\n")
-        print(f"cpu_minutes = {seconds / 60:.2f}")
-
-        wave = np.loadtxt(run / "wave.txt", skiprows=1)
-        times = wave[:, 0]
-        crossings = np.array(rising_crossings(list(times), list(wave[:, 1] - wave[:, 2]), 0.0))
-        for start_time, stop_time in zip(WINDOWS, WINDOWS[1:]):
-            print(f"freq_error_ppm = {window_error_ppm(list(crossings), start_time, stop_time, TARGET):.3f}")
-
-        last = times >= WINDOWS[-2]
-        final = float(np.mean(wave[last, 3]))
-        print(f"vctrl_final_v = {final:.5f}")
-        print(f"preset_error_mv = {(vctrl - final) * 1e3:.2f}")
-        print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
-        trace(times, wave[:, 3], crossings, folder / "lock_trace.csv")
-    except (BenchError, OSError, ValueError, subprocess.CalledProcessError) as error:
-        print(f"Error: loop bench: {error}")
-        return 1
-    return 0
+def full(corner, band, vctrl, folder):
+    """The whole transistor deck for 3 us from the phase error: the rows lock_transistors_tt and lock_transistors."""
+    first, delay = start_phase(corner, band, vctrl, folder, "transistors")
+    saved = ["v(tank_p)", "v(tank_n)", "v(vctrl)", "v(div)"]
+    text, seconds, wave = run_deck("full", closed_deck(corner, band, vctrl, delay, enable_after(first + 2e-9), STOP,
+                                                        saved), folder)
+    times = wave[:, 0]
+    crossings = rising_crossings(list(times), list(wave[:, 1] - wave[:, 2]), 0.0)
+    for start, stop in zip(WINDOWS, WINDOWS[1:]):
+        print(f"freq_error_ppm = {window_error_ppm(crossings, start, stop, TARGET):.3f}")
+    final = float(np.mean(wave[times >= WINDOWS[-2], 3]))
+    print(f"vctrl_final_v = {final:.5f}")
+    print(f"preset_error_mv = {(vctrl - final) * 1e3:.2f}")
+    print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
+    print(f"cpu_minutes = {seconds / 60:.2f}")
+    trace(times, wave[:, 3], np.array(crossings), folder / "lock_trace.csv")
 
 
 def trace(times, vctrl, crossings, path):
@@ -328,6 +405,30 @@ def trace(times, vctrl, crossings, path):
             frequency = (len(inside) - 1) / (inside[-1] - inside[0])
             rows.append((grid[index], float(np.interp(grid[index], times, vctrl)), (frequency / TARGET - 1) * 1e6))
     np.savetxt(path, rows, delimiter=",", header="time_s,vctrl_v,freq_error_ppm", comments="")
+
+
+# MAIN
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    whole = os.environ.get("WURTX_LOOP") == "full"
+    try:
+        subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh"), str(folder / "cosim")], check=True,
+                       stdout=subprocess.DEVNULL)
+        band, vctrl, kvco, points = preset(corner, folder)
+        print(f"lock_band = {band}")
+        print(f"vctrl_preset_v = {vctrl:.5f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        if whole:
+            full(corner, band, vctrl, folder)
+        else:
+            ten_cycles(corner, band, vctrl, folder)
+            settle(corner, band, vctrl, points, folder)
+    except (BenchError, OSError, ValueError, IndexError, subprocess.CalledProcessError) as error:
+        print(f"Error: loop bench: {error}")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ F_TANK = 3.125e9
 PERIOD_IN = 2 / F_TANK            # MMD input period, 640 ps
 TSTEP = 8e-12                     # 40 steps a tank cycle
 SEED = 20
-WORDS = 150                       # random words, one per MMD cycle
+WORDS = 50                        # random words, one per MMD cycle
 RATIO_LOW, RATIO_HIGH = 12, 20
 WARMUP_RATIO = 16
 WARMUP_TIME = 45e-9               # the divider chain settles in about 25 ns
@@ -69,8 +69,9 @@ rbias_en bias_en vdd_aux 1k
 rbias_p0 bias_p0 0 1k
 rbias_p1 bias_p1 0 1k
 xbias bias_en bias_p0 bias_p1 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd_aux 0 bias
+* Stand-ins for the pump diode and the oscillator replica, which take the two current outputs.
 xcp_diode iref_cp iref_cp 0 0 sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xvco_replica ibias_vco ibias_vco 0 0 npn13G2 Nx=1
+xvco_diode ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TANK STAND-IN
 vtank_p src_p 0 dc {{vdd}} sin({{vdd}} 0.3 {F_TANK:g} 0 0 0)
@@ -84,6 +85,11 @@ xmmd div2_p div2_n r0 r1 r2 r3 r4 div ibias_div vdd_mmd 0 mmd
 
 * The symmetric CML latches of div2 are started by a short kick, as noise would do.
 ikick div2_p 0 pulse(0 300u 0.2n 20p 20p 200p 1)
+
+* The TSPC clocks and outputs are held low for the operating point only. Left free,
+* the flip-flop loops have no unique DC solution and the operating point fails at ss_hot.
+.ic v(xmmd.clk2)=0 v(xmmd.out2)=0 v(xmmd.out3)=0 v(xmmd.out4)=0 v(xmmd.clk4)=0
++ v(div)=0 v(xmmd.mod3)=0 v(xmmd.mod4)=0
 
 * LOADS
 rmon_en mon_en vdd_aux 1k

@@ -27,6 +27,7 @@ rsrc_n src_n div_n {rsource}
 
 * ENABLE
 * Low for the first 5 ns to read the disabled current, then high through a kit buffer.
+* Currents are averaged over whole input cycles, so coupling through the gates cancels.
 ven en_src 0 pwl(0 0 {ton} 0 {ton+50p} {vdd})
 xen_buf en en_src vdd_aux 0 sg13g2_buf_1
 
@@ -46,9 +47,9 @@ let tin = 1/1.5625e9
 
 * SUPPLY CURRENT
 let idd_off = 1
-meas tran idd_off avg i(vdut) from=2n to=5n
+meas tran idd_off avg i(vdut) from=1.28n to=4.48n
 let idd_on = 1
-meas tran idd_on avg i(vdut) from=40n to=240n
+meas tran idd_on avg i(vdut) from=35.2n to=240n
 if idd_on >= 0
   echo "ERROR: supply current not measured"
   quit 1
@@ -86,6 +87,10 @@ let ratio = 1.5625e3/out_freq_mhz
 echo "out_freq_mhz = $&out_freq_mhz"
 echo "ratio = $&ratio"
 echo "ratio_errors = $&errors"
+if errors > 0
+  echo "ERROR: output periods that are not 16 input periods"
+  quit 1
+end
 quit 0
 .endc
 

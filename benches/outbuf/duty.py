@@ -55,15 +55,22 @@ def measure(times, values, min_cycles=MIN_CYCLES):
 
     # whole periods from one rising crossing to the next
     rises = [i for i, (_, rising) in enumerate(edges) if rising]
+    pairs = list(zip(rises, rises[1:]))
+    if len(pairs) < min_cycles:
+        raise MeasureError(f"{len(pairs)} whole cycles, at least {min_cycles} needed")
+
+    # a glitch through zero splits a period, so every period must be close to the median
+    periods = sorted(edges[stop][0] - edges[start][0] for start, stop in pairs)
+    median = periods[len(periods) // 2]
+    if periods[0] < 0.9 * median or periods[-1] > 1.1 * median:
+        raise MeasureError("irregular period (glitch or garbled data)")
+
     duties, swings = [], []
-    for start, stop in zip(rises, rises[1:]):
+    for start, stop in pairs:
         t_rise, t_fall, t_next = edges[start][0], edges[start + 1][0], edges[stop][0]
         duties.append(100.0 * (t_fall - t_rise) / (t_next - t_rise) - 50.0)
         inside = [v for t, v in zip(times, values) if t_rise <= t <= t_next]
         swings.append(1000.0 * (max(inside) - min(inside)))
-
-    if len(duties) < min_cycles:
-        raise MeasureError(f"{len(duties)} whole cycles, at least {min_cycles} needed")
 
     return {
         "swing_mvppd": min(swings),

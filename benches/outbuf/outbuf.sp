@@ -1,6 +1,7 @@
 outbuf into the serializer clock input model
 
 .include ../../blocks/outbuf.spice
+.include ../../blocks/bias.spice
 
 .param freq=3.125e9 amp=0.3 rsource=150
 
@@ -9,7 +10,6 @@ vdut vdd_dut 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
 * BIAS
-.include ../../blocks/bias.spice
 rbias_en bias_en vdd_aux 1k
 rbias_p0 bias_p0 0 1k
 rbias_p1 bias_p1 0 1k

@@ -92,7 +92,15 @@ while band < 32
     meas tran v_high max v(tank_p) from=1n
     meas tran v_low min v(tank_p) from=1n
     meas tran supply_a avg i(v_dd_vco) from=1n
-    let freq_ghz = 5 / (t_last - t_first) / 1e9
+
+    * A failed meas keeps the zero set above, so the point is written with frequency 0 and
+    * tuning.py fails the run.
+    let freq_ghz = 0
+    if t_first >= 1e-9
+      if t_last > t_first
+        let freq_ghz = 5 / (t_last - t_first) / 1e9
+      end
+    end
     let amp_v = (v_high - v_low) / 2
     let supply_ma = -1000 * supply_a
     echo "$&band $&vctrl_value $&freq_ghz $&amp_v $&supply_ma" >> vco_table.txt

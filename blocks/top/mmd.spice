@@ -1,4 +1,3 @@
-* Multi-modulus divider, ratio 8 to 31 from the div2 output to the CMOS output div.
 .subckt mmd in_p in_n r0 r1 r2 r3 r4 div ibias vdd vss
 
 * FIRST CELL AND CONVERTER

@@ -1,0 +1,136 @@
+PFD pulse widths, switch overlap, complement skew and supply current
+.include ../../blocks/pfd.spice
+
+* SUPPLY
+vsup vdd 0 {vdd}
+vmeter vdd vdd_pfd 0
+
+* REFERENCE, 100 MHz through a kit buffer
+vref ref_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+xref_buf ref ref_src vdd 0 sg13g2_buf_1
+xc_ref ref 0 cparasitic c=5f
+
+* DIVIDER OUTPUT
+* Edges at 2 to 32 ns are in phase with ref, at 42.3 and 52.3 ns 300 ps late, at 61.7 and 71.7 ns 300 ps early.
+vdiv div_src 0 pwl(0 0
++ 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0
++ 12n 0 12.05n {vdd} 17n {vdd} 17.05n 0
++ 22n 0 22.05n {vdd} 27n {vdd} 27.05n 0
++ 32n 0 32.05n {vdd} 37n {vdd} 37.05n 0
++ 42.3n 0 42.35n {vdd} 47.3n {vdd} 47.35n 0
++ 52.3n 0 52.35n {vdd} 57.3n {vdd} 57.35n 0
++ 61.7n 0 61.75n {vdd} 66.7n {vdd} 66.75n 0
++ 71.7n 0 71.75n {vdd} 76.7n {vdd} 76.75n 0)
+xdiv_buf div div_src vdd 0 sg13g2_buf_1
+xc_div div 0 cparasitic c=5f
+
+* ENABLE, low for the first two clock edges
+ven en_src 0 pwl(0 0 15n 0 15.05n {vdd})
+xen_buf en en_src vdd 0 sg13g2_buf_1
+
+xdut ref div en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd_pfd 0 pfd
+
+* PUMP SWITCH GATES, 8 fF of gate and 5 fF of wire each
+.subckt pfd_switch_gate gate vss
+xgate gate vss cap_cmim w=2.31u l=2.31u
+xwire gate vss cparasitic c=5f
+.ends pfd_switch_gate
+xload_up up 0 pfd_switch_gate
+xload_up_n up_n 0 pfd_switch_gate
+xload_dn dn 0 pfd_switch_gate
+xload_dn_n dn_n 0 pfd_switch_gate
+xload_up_dmy up_dmy 0 pfd_switch_gate
+xload_up_dmy_n up_dmy_n 0 pfd_switch_gate
+xload_dn_dmy dn_dmy 0 pfd_switch_gate
+xload_dn_dmy_n dn_dmy_n 0 pfd_switch_gate
+
+.control
+tran 1p 80n 0 2p
+let half = vdd[0]/2
+
+* EN LOW
+meas tran en_up_max max v(up) from=1n to=14n
+meas tran en_dn_max max v(dn) from=1n to=14n
+meas tran en_up_dmy_min min v(up_dmy) from=1n to=14n
+meas tran en_dn_dmy_min min v(dn_dmy) from=1n to=14n
+let en_low_on_max_mv = en_up_max * 1e3
+if en_dn_max gt en_up_max
+  let en_low_on_max_mv = en_dn_max * 1e3
+end
+let en_low_dummy_min_mv = en_up_dmy_min * 1e3
+if en_dn_dmy_min lt en_up_dmy_min
+  let en_low_dummy_min_mv = en_dn_dmy_min * 1e3
+end
+
+* EDGE TIMES
+* Each case is read on its second cycle, after one cycle at the same offset. Every time is preset
+* to -1 because a failed meas leaves the old value in place.
+let missing = 0
+foreach s up up_n up_dmy up_dmy_n dn dn_n dn_dmy dn_dmy_n
+  let t_zero_{$s}_r = -1
+  let t_zero_{$s}_f = -1
+  let t_lead_{$s}_r = -1
+  let t_lead_{$s}_f = -1
+  let t_lag_{$s}_r = -1
+  let t_lag_{$s}_f = -1
+  meas tran t_zero_{$s}_r when v($s)=$&half rise=1 td=31.5n
+  meas tran t_zero_{$s}_f when v($s)=$&half fall=1 td=31.5n
+  meas tran t_lead_{$s}_r when v($s)=$&half rise=1 td=51.5n
+  meas tran t_lead_{$s}_f when v($s)=$&half fall=1 td=51.5n
+  meas tran t_lag_{$s}_r when v($s)=$&half rise=1 td=71n
+  meas tran t_lag_{$s}_f when v($s)=$&half fall=1 td=71n
+  let missing = missing + (t_zero_{$s}_r lt 0) + (t_zero_{$s}_f lt 0)
+  let missing = missing + (t_lead_{$s}_r lt 0) + (t_lead_{$s}_f lt 0)
+  let missing = missing + (t_lag_{$s}_r lt 0) + (t_lag_{$s}_f lt 0)
+end
+if missing gt 0
+  echo "Error: $&missing switch edges were not found, the pulses did not reach mid-rail"
+  quit 1
+end
+
+* WIDTHS
+let up_width_ps = (t_zero_up_f - t_zero_up_r) * 1e12
+let dn_width_ps = (t_zero_dn_f - t_zero_dn_r) * 1e12
+let width_mismatch_ps = up_width_ps - dn_width_ps
+let lead_up_width_ps = (t_lead_up_f - t_lead_up_r) * 1e12
+let lead_dn_width_ps = (t_lead_dn_f - t_lead_dn_r) * 1e12
+let lag_up_width_ps = (t_lag_up_f - t_lag_up_r) * 1e12
+let lag_dn_width_ps = (t_lag_dn_f - t_lag_dn_r) * 1e12
+
+* OVERLAP AND SKEW
+* Overlap is dummy off minus main on, and main off minus dummy on, so a gap reads negative.
+let overlaps = unitvec(12)
+let skews = unitvec(24)
+let k = 0
+let j = 0
+foreach case zero lead lag
+  foreach p up dn
+    let overlaps[k] = t_{$case}_{$p}_dmy_f - t_{$case}_{$p}_r
+    let overlaps[k + 1] = t_{$case}_{$p}_f - t_{$case}_{$p}_dmy_r
+    let k = k + 2
+    let skews[j] = t_{$case}_{$p}_n_f - t_{$case}_{$p}_r
+    let skews[j + 1] = t_{$case}_{$p}_n_r - t_{$case}_{$p}_f
+    let skews[j + 2] = t_{$case}_{$p}_dmy_n_r - t_{$case}_{$p}_dmy_f
+    let skews[j + 3] = t_{$case}_{$p}_dmy_n_f - t_{$case}_{$p}_dmy_r
+    let j = j + 4
+  end
+end
+let up_overlap_on_ps = overlaps[0] * 1e12
+let up_overlap_off_ps = overlaps[1] * 1e12
+let dn_overlap_on_ps = overlaps[2] * 1e12
+let dn_overlap_off_ps = overlaps[3] * 1e12
+let overlap_min_ps = vecmin(overlaps) * 1e12
+let overlap_max_ps = vecmax(overlaps) * 1e12
+let skew_max_ps = vecmax(abs(skews)) * 1e12
+
+* SUPPLY CURRENT, one in-phase period
+meas tran idd_avg avg i(vmeter) from=30n to=40n
+let idd_ua = idd_avg * 1e6
+
+print up_width_ps dn_width_ps width_mismatch_ps
+print lead_up_width_ps lead_dn_width_ps lag_up_width_ps lag_dn_width_ps
+print up_overlap_on_ps up_overlap_off_ps dn_overlap_on_ps dn_overlap_off_ps
+print overlap_min_ps overlap_max_ps skew_max_ps
+print idd_ua en_low_on_max_mv en_low_dummy_min_mv
+.endc
+.end
