@@ -2,14 +2,14 @@
 
 * ENABLE AND PRESET DECODE
 xinv_en en_n en vdd vss sg13g2_inv_1                             $ drives three gates only
-xinv_p0 psel0_n psel0 vdd vss sg13g2_inv_1
-xinv_p1 psel1_n psel1 vdd vss sg13g2_inv_1
+xinv_p0 psel0_n psel0 vdd vss sg13g2_inv_1                       $ smallest cell
+xinv_p1 psel1_n psel1 vdd vss sg13g2_inv_1                       $ smallest cell
 xnor_lo sel_lo psel0_n psel1 vdd vss sg13g2_nor2_1               $ 01 selects vmid - vdd/6
 xnor_hi sel_hi psel1_n psel0 vdd vss sg13g2_nor2_1               $ 10 selects vmid + vdd/6
 xnor_mid sel_mid sel_lo sel_hi vdd vss sg13g2_nor2_1             $ 00 and 11 select vmid
-xinv_lo sel_lo_n sel_lo vdd vss sg13g2_inv_1
-xinv_hi sel_hi_n sel_hi vdd vss sg13g2_inv_1
-xinv_mid sel_mid_n sel_mid vdd vss sg13g2_inv_1
+xinv_lo sel_lo_n sel_lo vdd vss sg13g2_inv_1                     $ smallest cell
+xinv_hi sel_hi_n sel_hi vdd vss sg13g2_inv_1                     $ smallest cell
+xinv_mid sel_mid_n sel_mid vdd vss sg13g2_inv_1                  $ smallest cell
 
 * LADDER
 * Six equal segments give vmid and the two preset taps at vdd/2 +/- vdd/6.
@@ -23,18 +23,18 @@ xr6 vlo2 vss vss rppd w=0.5u l=78u                              $ 40 kohm segmen
 xc_vmid vmid vss cap_cmim w=20u l=20u                            $ 600 fF, 36 ns with the 60 kohm tap
 xc_vhi vhi vss cap_cmim w=10u l=10u                              $ 150 fF tap filter
 xc_vlo vlo vss cap_cmim w=10u l=10u                              $ 150 fF tap filter
-xp_vhi2 vhi2 vss cparasitic c=3f
-xp_vlo2 vlo2 vss cparasitic c=3f
+xp_vhi2 vhi2 vss cparasitic c=3f                                 $ estimated wire load
+xp_vlo2 vlo2 vss cparasitic c=3f                                 $ estimated wire load
 
 * PRESET SELECT
 xtn_lo vlo sel_lo vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ small, 53 kohm source
-xtp_lo vlo sel_lo_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn_mid vmid sel_mid vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp_mid vmid sel_mid_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn_hi vhi sel_hi vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp_hi vhi sel_hi_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp_lo vlo sel_lo_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pairs with xtn_lo
+xtn_mid vmid sel_mid vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, 40 kohm source
+xtp_mid vmid sel_mid_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pairs with xtn_mid
+xtn_hi vhi sel_hi vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ small, 53 kohm source
+xtp_hi vhi sel_hi_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pairs with xtn_hi
 xc_vpreset vpreset vss cap_cmim w=10u l=10u                      $ 150 fF holds vpreset across select changes
-xp_vpreset vpreset vss cparasitic c=5f
+xp_vpreset vpreset vss cparasitic c=5f                           $ estimated wire load
 
 * AMPLIFIER TAIL BIAS
 * The tail is fed from a resistor, not from the reference mirror, so the loop has no
@@ -43,7 +43,7 @@ xsw_tail rtop en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xr_tail rtop ntail vss rppd w=0.5u l=240u                        $ about 124 kohm, 7 uA
 xm_tdio ntail ntail vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ long, for a 1:1 tail copy
 xm_toff ntail en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ clamps the tail off
-xp_ntail ntail vss cparasitic c=3f
+xp_ntail ntail vss cparasitic c=3f                               $ estimated wire load
 
 * REFERENCE AMPLIFIER
 * The feedback input (vx) drives the diode side of the load, so pgate falls when vx is low.
@@ -52,8 +52,8 @@ xm_in1 pgate vmid tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68
 xm_in2 amp_d vx tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         $ pairs with xm_in1
 xm_ld2 amp_d amp_d vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ long load for gain
 xm_ld1 pgate amp_d vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ pairs with xm_ld2
-xp_tail tail vss cparasitic c=3f
-xp_amp_d amp_d vss cparasitic c=3f
+xp_tail tail vss cparasitic c=3f                                 $ estimated wire load
+xp_amp_d amp_d vss cparasitic c=3f                               $ estimated wire load
 
 * REFERENCE CURRENT
 * vmid is forced across xr_ref, so the reference is vdd/2 over rppd like the loop resistors.
@@ -61,7 +61,7 @@ xm_ref vx pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 as=10.9p ad=10.9p ps=64.7u 
 xr_ref vx vss vss rppd w=1u l=93u                                $ 24 kohm, 92 squares, same width as the loop filter resistors
 xm_off pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ turns every mirror off
 xc_pgate pgate vdd cap_cmim w=20u l=20u                          $ 600 fF, dominant pole, holds Vgs against supply steps
-xp_vx vx vss cparasitic c=5f
+xp_vx vx vss cparasitic c=5f                                     $ estimated wire load
 
 * MIRROR OUTPUTS
 xm_cp iref_cp pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=1 as=10.9p ad=10.9p ps=64.7u pd=64.7u      $ 25 uA to the pump
@@ -69,8 +69,8 @@ xm_vco ibias_vco pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=4 as=10.9p ad=10.9
 xm_sdiv ibias_div pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=2 as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ 50 uA
 xm_sout ibias_out pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=2 as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ 50 uA
 xm_smon ibias_mon pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=2 as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ 50 uA
-xp_cp iref_cp vss cparasitic c=5f
-xp_vco ibias_vco vss cparasitic c=5f
+xp_cp iref_cp vss cparasitic c=5f                                $ estimated wire load
+xp_vco ibias_vco vss cparasitic c=5f                             $ estimated wire load
 
 * NMOS GATE LINES
 xm_ddiv ibias_div ibias_div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ unit device of every consumer

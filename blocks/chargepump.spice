@@ -2,8 +2,8 @@
 
 * CONTROL INVERTERS
 xinv_t0 trim0_n trim0 vdd vss sg13g2_inv_1                       $ static trim, smallest cell
-xinv_t1 trim1_n trim1 vdd vss sg13g2_inv_1
-xinv_pre preset_n preset vdd vss sg13g2_inv_1
+xinv_t1 trim1_n trim1 vdd vss sg13g2_inv_1                       $ static trim, smallest cell
+xinv_pre preset_n preset vdd vss sg13g2_inv_1                    $ static, smallest cell
 
 * REFERENCE BRANCH
 * iref drops 0.17 V on xr_n, so the iref node sits one cascode Vgs above the bottom
@@ -11,8 +11,8 @@ xinv_pre preset_n preset vdd vss sg13g2_inv_1
 xr_n iref vbn vss rppd w=1u l=26u                                $ 6.8 kohm, 25.8 squares
 xm_ncr vbn iref tn_ref vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u         $ cascode unit
 xm_nr tn_ref vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ sink unit, 25 uA, W/L 20 for a low saturation voltage
-xp_iref iref vss cparasitic c=5f
-xp_vbn vbn vss cparasitic c=5f
+xp_iref iref vss cparasitic c=5f                                 $ estimated wire load
+xp_vbn vbn vss cparasitic c=5f                                   $ estimated wire load
 
 * PMOS BIAS BRANCH
 xm_nb tn_b vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u            $ sink unit at the same drain voltage as the down sink
@@ -20,77 +20,77 @@ xm_ncb vcp iref tn_b vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u
 xr_p vbp vcp vss rppd w=1u l=26u                                 $ same as xr_n
 xm_pcb vbp vcp tp_b vdd sg13_lv_pmos w=160u l=1u ng=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u        $ cascode unit
 xm_pb tp_b vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u          $ source unit, 25 uA
-xp_vcp vcp vss cparasitic c=5f
-xp_vbp vbp vss cparasitic c=5f
+xp_vcp vcp vss cparasitic c=5f                                   $ estimated wire load
+xp_vbp vbp vss cparasitic c=5f                                   $ estimated wire load
 
 * TRIM GATES
 * An unused trim group has both its unit and its cascode gates pulled off. The stack
 * keeps the off group leakage far below 0.1 uA at 125 C, where a lone off cascode of
 * this width leaks about 0.5 uA.
 xtn_n0 iref trim0 cn_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static, small
-xtp_n0 iref trim0_n cn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff_n0 cn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbn_n0 vbn trim0 bn_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp_n0 vbn trim0_n bn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbo_n0 bn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn_n1 iref trim1 cn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp_n1 iref trim1_n cn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff_n1 cn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbn_n1 vbn trim1 bn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp_n1 vbn trim1_n bn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbo_n1 bn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn_p0 vcp trim0 cp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp_p0 vcp trim0_n cp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff_p0 cp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbn_p0 vbp trim0 bp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp_p0 vbp trim0_n bp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbo_p0 bp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn_p1 vcp trim1 cp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp_p1 vcp trim1_n cp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff_p1 cp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbn_p1 vbp trim1 bp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp_p1 vbp trim1_n bp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbo_p1 bp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp_n0 iref trim0_n cn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
+xoff_n0 cn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
+xbn_n0 vbn trim0 bn_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xbp_n0 vbn trim0_n bn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xbo_n0 bn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xtn_n1 iref trim1 cn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static gate switch, minimum size
+xtp_n1 iref trim1_n cn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
+xoff_n1 cn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
+xbn_n1 vbn trim1 bn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xbp_n1 vbn trim1_n bn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xbo_n1 bn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xtn_p0 vcp trim0 cp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xtp_p0 vcp trim0_n cp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xoff_p0 cp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static gate switch, minimum size
+xbn_p0 vbp trim0 bp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xbp_p0 vbp trim0_n bp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xbo_p0 bp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xtn_p1 vcp trim1 cp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xtp_p1 vcp trim1_n cp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xoff_p1 cp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static gate switch, minimum size
+xbn_p1 vbp trim1 bp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
+xbp_p1 vbp trim1_n bp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
+xbo_p1 bp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
 
 * DOWN SINK: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
 xm_nm sn_m vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u        $ base 75 uA
 xm_n0 sn_t0 bn_t0 vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ trim 25 uA
 xm_n1 sn_t1 bn_t1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ trim 50 uA
 xm_ncm nd iref sn_m vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u        $ one cascode per unit
-xm_nc0 nd cn_t0 sn_t0 vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u
-xm_nc1 nd cn_t1 sn_t1 vss sg13_lv_nmos w=40u l=1u ng=2 m=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u
-xp_nd nd vss cparasitic c=10f
-xp_sn sn_m vss cparasitic c=5f
+xm_nc0 nd cn_t0 sn_t0 vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u          $ cascode unit
+xm_nc1 nd cn_t1 sn_t1 vss sg13_lv_nmos w=40u l=1u ng=2 m=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u      $ cascode units
+xp_nd nd vss cparasitic c=10f                                    $ estimated wire load
+xp_sn sn_m vss cparasitic c=5f                                   $ estimated wire load
 
 * UP SOURCE: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
 xm_pm sp_m vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ base 75 uA
 xm_p0 sp_t0 bp_t0 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u       $ trim 25 uA
 xm_p1 sp_t1 bp_t1 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u   $ trim 50 uA
 xm_pcm np vcp sp_m vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u     $ one cascode per unit
-xm_pc0 np cp_t0 sp_t0 vdd sg13_lv_pmos w=160u l=1u ng=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u
-xm_pc1 np cp_t1 sp_t1 vdd sg13_lv_pmos w=160u l=1u ng=2 m=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u
-xp_np np vss cparasitic c=10f
-xp_sp sp_m vss cparasitic c=5f
+xm_pc0 np cp_t0 sp_t0 vdd sg13_lv_pmos w=160u l=1u ng=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u      $ cascode unit
+xm_pc1 np cp_t1 sp_t1 vdd sg13_lv_pmos w=160u l=1u ng=2 m=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u  $ cascode units
+xp_np np vss cparasitic c=10f                                    $ estimated wire load
+xp_sp sp_m vss cparasitic c=5f                                   $ estimated wire load
 
 * OUTPUT SWITCHES
 * Main and dummy switches are identical, so each branch injects the same charge.
 * Gate width is capped by the 8 fF drive limit of the PFD cells.
 xsn_up np up out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ largest gate under 8 fF
 xsp_up np up_n out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ carries the top of the window
-xsn_ud np up_dmy dmy vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsp_ud np up_dmy_n dmy vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn_ud np up_dmy dmy vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ matches xsn_up
+xsp_ud np up_dmy_n dmy vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ matches xsp_up
 xsn_dn out dn nd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ carries the bottom of the window
-xsp_dn out dn_n nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsn_dd dmy dn_dmy nd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsp_dd dmy dn_dmy_n nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp_out out vss cparasitic c=10f
+xsp_dn out dn_n nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ matches xsp_up
+xsn_dd dmy dn_dmy nd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ matches xsn_dn
+xsp_dd dmy dn_dmy_n nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ matches xsp_dn
+xp_out out vss cparasitic c=10f                                  $ estimated wire load
 
 * AMPLIFIER INPUT SELECT
 xin_n out preset_n amp_in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ gate load only
-xin_p out preset amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpr_n vpreset preset amp_in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpr_p vpreset preset_n amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_amp_in amp_in vss cparasitic c=5f
+xin_p out preset amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ gate load only
+xpr_n vpreset preset amp_in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ gate load only
+xpr_p vpreset preset_n amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate load only
+xp_amp_in amp_in vss cparasitic c=5f                             $ estimated wire load
 
 * REPLICA AMPLIFIER
 * Rail-to-rail folded cascode and an NMOS common-source stage, Miller compensated.
@@ -100,36 +100,36 @@ xp_amp_in amp_in vss cparasitic c=5f
 * is shared onto out at each switch change.
 xa_tn tail_n vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u      $ 2 sink units
 xa_n1 fp1 dmy tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ weak inversion, large area for offset
-xa_n2 fp2 amp_in tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xa_n2 fp2 amp_in tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u       $ pairs with xa_n1
 xa_tp tail_p vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u    $ 2 source units
 xa_p1 fn1 dmy tail_p vdd sg13_lv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ weak inversion, large area for offset
-xa_p2 fn2 amp_in tail_p vdd sg13_lv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xa_p2 fn2 amp_in tail_p vdd sg13_lv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u       $ pairs with xa_p1
 xa_pt1 fp1 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 3 source units
-xa_pt2 fp2 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xa_pt2 fp2 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ pairs with xa_pt1
 xa_pc1 o1 vcp fp1 vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u      $ cascode units
-xa_pc2 stage1 vcp fp2 vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u
+xa_pc2 stage1 vcp fp2 vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u  $ pairs with xa_pc1
 xa_nc1 o1 iref fn1 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u         $ cascode units
-xa_nc2 stage1 iref fn2 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u
+xa_nc2 stage1 iref fn2 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u     $ pairs with xa_nc1
 xa_nb1 fn1 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ wide-swing mirror load
-xa_nb2 fn2 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xa_nb2 fn2 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ pairs with xa_nb1
 xa_out dmy stage1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ same density as xa_nb1, so stage1 rests at o1
 xa_src dmy vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 2 source units, 50 uA
-xa_rz stage1 comp vss rppd w=1u l=12u                            $ nulling resistor, about 1/gm of xa_out
+xa_rz stage1 comp vss rppd w=1u l=12u                            $ 3.2 kohm, above 1/gm of xa_out so the zero is in the left half-plane
 xa_cc comp dmy cap_cmim w=60u l=60u                              $ 5.4 pF Miller capacitor
-xp_fp1 fp1 vss cparasitic c=5f
-xp_fp2 fp2 vss cparasitic c=5f
-xp_fn1 fn1 vss cparasitic c=5f
-xp_fn2 fn2 vss cparasitic c=5f
-xp_o1 o1 vss cparasitic c=5f
-xp_tail_n tail_n vss cparasitic c=5f
-xp_tail_p tail_p vss cparasitic c=5f
-xp_stage1 stage1 vss cparasitic c=5f
-xp_comp comp vss cparasitic c=5f
+xp_fp1 fp1 vss cparasitic c=5f                                   $ estimated wire load
+xp_fp2 fp2 vss cparasitic c=5f                                   $ estimated wire load
+xp_fn1 fn1 vss cparasitic c=5f                                   $ estimated wire load
+xp_fn2 fn2 vss cparasitic c=5f                                   $ estimated wire load
+xp_o1 o1 vss cparasitic c=5f                                     $ estimated wire load
+xp_tail_n tail_n vss cparasitic c=5f                             $ estimated wire load
+xp_tail_p tail_p vss cparasitic c=5f                             $ estimated wire load
+xp_stage1 stage1 vss cparasitic c=5f                             $ estimated wire load
+xp_comp comp vss cparasitic c=5f                                 $ estimated wire load
 xc_dmy dmy vss cap_cmim w=20u l=20u                              $ 0.60 pF reservoir for steered pulses
-xp_dmy dmy vss cparasitic c=10f
+xp_dmy dmy vss cparasitic c=10f                                  $ estimated wire load
 
 * PRESET OUTPUT
 xpo_n dmy preset out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ under 1 kohm, small against R2
-xpo_p dmy preset_n out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpo_p dmy preset_n out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ twice the NMOS width for similar strength
 
 .ends chargepump

@@ -67,10 +67,10 @@ xw_mo mod_out vss cparasitic c=3f
 xtail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 3 bias units, 150 uA for 0.4 V on 2.6 kohm
 xck_t track ck tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u         $ 50 uA/um, switched by the buffered clock
 xck_h hold ck_b tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ same as xck_t
-xd_p q_n d_p track vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ 19 uA/um, low overdrive for a gain near 3
-xd_n q_p d_n track vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ same as xd_p
-xh_p q_n q_p hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ regenerates the held state
-xh_n q_p q_n hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ same as xh_p
+xd_p q_n d_p track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u          $ 9 uA/um, low overdrive keeps the gain at ss_hot
+xd_n q_p d_n track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u          $ same as xd_p
+xh_p q_n q_p hold vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u           $ regenerates the held state
+xh_n q_p q_n hold vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u           $ same as xh_p
 xrl_p vdd q_p vss rppd w=0.5u l=5u                     $ about 2.6 kohm, 0.4 V inside the cell for the NOR margin
 xrl_n vdd q_n vss rppd w=0.5u l=5u                     $ same as xrl_p
 xw_tail tail vss cparasitic c=2f
@@ -84,11 +84,11 @@ xw_hold hold vss cparasitic c=2f
 xtail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 3 bias units, 150 uA
 xck_t track ck tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u         $ as in div23_cml_latch
 xck_h hold ck_b tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ same as xck_t
-xd_a q_p a track vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ wide, steers with the 0.2 V margin to vref
-xd_b q_p b track vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ same as xd_a
-xd_r q_n vref track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u         $ twice xd_a, so it outweighs two low inputs
-xh_p q_n q_p hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ regenerates to full swing
-xh_n q_p q_n hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ same as xh_p
+xd_a q_p a track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ wide, steers with the 0.2 V margin to vref
+xd_b q_p b track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ same as xd_a
+xd_r q_n vref track vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19.4u pd=19.4u         $ twice xd_a, so it outweighs two low inputs
+xh_p q_n q_p hold vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u           $ regenerates to full swing
+xh_n q_p q_n hold vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u           $ same as xh_p
 xrl_p vdd q_p vss rppd w=0.5u l=5u                     $ about 2.6 kohm, 0.4 V inside the cell for the NOR margin
 xrl_n vdd q_n vss rppd w=0.5u l=5u                     $ same as xrl_p
 xw_tail tail vss cparasitic c=2f

@@ -16,6 +16,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the loop bench's run folder, holding lock_trace.csv")
     parser.add_argument("png")
+    parser.add_argument("--title", default="loop bench run", help="what the run was, for the plot's title")
     args = parser.parse_args(argv)
     path = Path(args.run) / "lock_trace.csv"
     try:
@@ -36,7 +37,7 @@ def main(argv=None):
     lower.set_ylabel("frequency error (ppm, 10 ns bins)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right")
-    upper.set_title(Path(args.run).name + ": transistor loop from a 100 ps phase error (schematic)")
+    upper.set_title(args.title, fontsize=10)
     figure.tight_layout()
     figure.savefig(args.png)
     return 0

@@ -33,15 +33,17 @@ xhi en_hi p0_hi p1_hi vmid_hi vpre_hi cp_hi vco_hi div_hi out_hi mon_hi vdd_hi 0
 xoff en_off p0_off p1_off vmid_off vpre_off cp_off vco_off div_off out_off mon_off vdd_off 0 bias
 
 * LOADS
-* Pump reference diode and oscillator replica as drawn in their blocks. Each gate line
-* drives one consumer unit device whose drain sits at a CML tail level of 0.5 V.
+* The pump input is its drop resistor on a unit sink diode (the pump cascode is left
+* out), and the oscillator replica is one npn13G2 diode. Each gate line drives one
+* consumer unit device whose drain sits at a CML tail level of 0.5 V.
 .subckt bias_loads cp vco div out mon tail vss
 vacp cp cpd 0
 vavco vco vcod 0
 vadiv tail ddiv 0
 vaout tail dout 0
 vamon tail dmon 0
-xcp cpd cpd vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrcp cpd cpb vss rppd w=1u l=26u
+xcp cpb cpb vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xvco vcod vcod vss vss npn13G2 Nx=1
 xudiv ddiv div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xuout dout out vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -96,10 +98,10 @@ echo "idd_ma = $&idd_ma"
 echo "idd_off_ua = $&idd_off_ua"
 
 tran 1n 3u
-meas tran icp_end find i(v.xl_up.vacp) at=3u
-let level = 0.99*icp_end
-meas tran t_settle when i(v.xl_up.vacp)=level rise=last
-let startup_ns = 1e9*(t_settle - 100n)
+meas tran m_icp_end find i(v.xl_up.vacp) at=3u
+let level = 0.99*m_icp_end
+meas tran m_settle when i(v.xl_up.vacp)=level rise=last
+let startup_ns = 1e9*(m_settle - 100n)
 
 if startup_ns < 0
   echo "bias: start-up measure failed"

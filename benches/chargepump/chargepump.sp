@@ -12,13 +12,14 @@ vdd_pre vdd_pre 0 {vdd}
 vhi hi 0 {vdd}
 
 * BIAS
-* One bias cell per pump, because each iref_cp output feeds one diode.
+* One bias cell per pump, because each iref_cp output feeds one diode. The gate
+* lines drive the tails of their consumers (8 units each).
 .subckt cp_bias en psel0 psel1 vmid vpreset iref vdd vss
 xb en psel0 psel1 vmid vpreset iref vco div out mon vdd vss bias
 xvco vco vco vss vss npn13G2 Nx=1
-xdiv div div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xout out out vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmon mon mon vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiv vdd div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout vdd out vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon vdd mon vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends cp_bias
 ren_b en_b hi 1k
 rp0_b p0_b 0 1k
@@ -59,7 +60,7 @@ xd_da t0_d t0 cp_drive
 xd_db t1_d t1 cp_drive
 
 * PUMPS ON A SWEPT OUTPUT
-* The replica amplifier can source or sink only about 30 uA, so in the up and down
+* The replica amplifier can source only about 50 uA, so in the up and down
 * copies the pulse left in the dummy pulls the dummy node to a rail, and leakage of
 * the off dummy switch adds to the current at 125 C. Matching is therefore read on
 * the overlap copy (both pulses in out, as during the reset delay) and tracking on
@@ -124,7 +125,6 @@ xlf vctrl vctrl_f 0 loopfilter
 xvar vdd vctrl_f vdd vdd sg13_lv_nmos w=10u l=1u ng=1 rfmode=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 .control
-set errors = 0
 
 * OPERATING POINT AT VMID
 op

@@ -24,7 +24,6 @@ TEN_CYCLES = 110e-9                  # ten reference cycles after the PFD is ena
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
-WINDOW_HALF = 0.2                    # vctrl window is vmid +/- 0.2 V
 
 
 # 60 fF of gate and 40 fF of wire a side, and a flip-flop clock pin on the monitor output
@@ -35,6 +34,11 @@ SERIALIZER = [
     "xwire_n out_n 0 cparasitic c=40f",
     "xmon_load mon_out 0 cparasitic c=20f",
 ]
+
+
+# The TSPC clocks and outputs of the MMD have no unique DC solution, so the operating point holds
+# them low. The divide-by-2 outputs start apart, as noise would start the symmetric latches.
+MMD_HELD = ["clk2", "out2", "out3", "out4", "clk4", "mod3", "mod4"]
 
 
 class BenchError(Exception):
@@ -181,9 +185,12 @@ def oscillator(corner, points, folder, name):
 
 
 def preset(corner, folder):
-    """The band nearest the target at vmid, then the vctrl that gives the target in that band."""
+    """The band nearest the target at vmid, then the vctrl that gives the target in that band.
+
+    The tank capacitance grows about linearly with the band code, so 1/f^2 of the two end bands
+    predicts the band, and each further count moves the prediction by one band at most.
+    """
     vmid = corner["vdd"] / 2
-    low, high = 0, 31
     found = {}
 
     def frequency(band):
@@ -191,22 +198,24 @@ def preset(corner, folder):
             found[band] = oscillator(corner, [(band, vmid)], folder, f"band{band:02d}")[0]
         return found[band]
 
-    if frequency(low) < TARGET or frequency(high) > TARGET:
-        raise BenchError(f"the bands span {frequency(high) / 1e9:.4f} to {frequency(low) / 1e9:.4f} GHz at vmid")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) > TARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda code: abs(frequency(code) - TARGET))
+    fast, slow = frequency(0), frequency(31)
+    if not slow < TARGET < fast:
+        raise BenchError(f"the bands span {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz at vmid")
+    band = min(31, max(0, round(31 * (TARGET**-2 - fast**-2) / (slow**-2 - fast**-2))))
+    for _ in range(4):
+        step = 1 if frequency(band) > TARGET else -1
+        if not 0 <= band + step <= 31 or abs(frequency(band + step) - TARGET) >= abs(frequency(band) - TARGET):
+            break
+        band += step
+    else:
+        raise BenchError("the band search did not settle in four steps")
 
     volts = [vmid - 0.1, vmid, vmid + 0.1]
     hertz = oscillator(corner, [(band, volts[0]), (band, volts[2])], folder, "window")
     hertz.insert(1, frequency(band))
-    vctrl = float(np.interp(TARGET, hertz, volts)) if hertz[0] < TARGET < hertz[2] else None
-    if vctrl is None or abs(vctrl - vmid) > WINDOW_HALF:
-        raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz inside the vctrl window: {hertz}")
+    if not hertz[0] < TARGET < hertz[2]:
+        raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz within vmid +/- 0.1 V: {hertz}")
+    vctrl = float(np.interp(TARGET, hertz, volts))
     kvco = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
     points = list(zip(volts, hertz))
     for attempt in range(3):
@@ -227,7 +236,9 @@ def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_model
     presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl}
     if clock_models is None:
         circuit = top(band_bits(band), pfd_enable)
-        presets |= {"tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15}
+        presets |= {"tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15,
+                    "xtop.half_p": corner["vdd"] - 0.05, "xtop.half_n": corner["vdd"] - 0.3}
+        presets |= dict.fromkeys(["div", *(f"xtop.xmmd.{node}" for node in MMD_HELD)], 0.0)
     else:
         circuit = settle_circuit(pfd_enable, clock_models)
         presets = {"vctrl": vctrl, "cp_out": vctrl, "xlf.n2": vctrl}
@@ -235,10 +246,8 @@ def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_model
         "set noaskquit",
         "set wr_singlescale",
         "set wr_vecnames",
-        # The MMD's operating point needs the transient fallback, so go to it directly.
-        "optran 0 0 0 20p 4n 0",
         f"save {' '.join(saved)} i(vsup)",
-        f"tran {step():.4e} {stop:.4e} 0 {step() if clock_models is None else 20e-12:.4e}",
+        f"tran {step():.4e} {stop:.4e} 0 {step() if clock_models is None else 200e-12:.4e}",
         "rusage all",
         f"meas tran isup avg i(vsup) from={stop - 50e-9:.4e} to={stop:.4e}",
         f"wrdata wave.txt {' '.join(saved)}",
@@ -277,7 +286,7 @@ def settle_circuit(pfd_enable, clock_models):
         "aword_in [r4 r3 r2 r1 r0] [r4_m r3_m r2_m r1_m r0_m] to_logic",
         "xmmd div2_d r4_m r3_m r2_m r1_m r0_m div_d mmd_model",
         f".include {ROOT}/benches/behavioural/mmd_model.spice",
-        "adiv_out [div_d vco_d] [div_dac vco] to_analog",
+        "adiv_out [div_d] [div_dac] to_analog",
         "xdiv_buffer div div_dac vdd_bench 0 sg13g2_buf_2",
         "xw_div div 0 cparasitic c=10f",
         "xw_word r0 0 cparasitic c=5f",
@@ -303,84 +312,102 @@ def edges(times, values, level):
 
 
 def start_phase(corner, band, vctrl, folder, prefix, clock_models=None):
-    """First div edge with the pump idle and no reference edge, then the mean div phase against the reference.
+    """First div edge and mean div phase against the reference, with the pump idle.
 
-    The reference is then placed so that it leads the mean div edge by PHASE_ERROR.
+    Returns the reference delay that makes the reference lead the mean div edge by PHASE_ERROR, and
+    the time at which the PFD is enabled: the middle of the first reference cycle after a div edge.
     """
-    level = corner["vdd"] / 2
-    _, _, wave = run_deck(f"{prefix}_first", closed_deck(corner, band, vctrl, 60e-9, "0", 40e-9, ["v(div)"],
-                                                         clock_models), folder)
-    found = edges(wave[:, 0], wave[:, 1], level)
-    if not len(found):
-        raise BenchError(f"{prefix}: no div edge in the first 40 ns")
-    delay = found[0] + 10e-9
-    _, _, wave = run_deck(f"{prefix}_phase", closed_deck(corner, band, vctrl, delay, "0", delay + 120e-9,
+    level, delay = corner["vdd"] / 2, 15e-9
+    _, _, wave = run_deck(f"{prefix}_phase", closed_deck(corner, band, vctrl, delay, "0", delay + 47e-9,
                                                          ["v(div)", "v(ref)"], clock_models), folder)
     div = edges(wave[:, 0], wave[:, 1], level)
     ref = edges(wave[:, 0], wave[:, 2], level)
+    if not len(div):
+        raise BenchError(f"{prefix}: no div edge in the phase run")
+    # The first modulator word takes effect one cycle after the first falling reference edge.
     ref = ref[ref > delay + 15e-9]
-    if len(ref) < 8 or len(div) < 8:
-        raise BenchError(f"{prefix}: only {len(ref)} reference and {len(div)} div edges in the phase run")
-    offset = float(np.mean([div[np.argmin(abs(div - edge))] - edge for edge in ref]))
-    return found[0], delay + offset - PHASE_ERROR
+    if len(ref) < 3:
+        raise BenchError(f"{prefix}: only {len(ref)} reference edges in the phase run")
+    offsets = np.array([div[np.argmin(abs(div - edge))] - edge for edge in ref])
+    offset = float(np.mean((offsets + 5e-9) % 10e-9 - 5e-9))
+    delay += offset - PHASE_ERROR
+    first_ref = delay + 10e-9 * np.ceil((div[0] - delay) / 10e-9)
+    return delay, first_ref + 5e-9
 
 
 def enable_after(time):
     return f"pwl(0 0 {time:.6e} 0 {time + 40e-12:.6e} {{vdd}})"
 
 
+def ten_cycle_figures(times, div, ref, charge, level, enable):
+    """Count of div edges over the first ten compared reference cycles, the mean phase by which the
+    reference leads, and the change of the charge on C2 over those cycles."""
+    ref_edges = edges(times, ref, level)
+    ref_edges = ref_edges[ref_edges > enable][:10]
+    if len(ref_edges) < 10:
+        raise BenchError(f"ten cycles: only {len(ref_edges)} reference edges after the PFD is enabled")
+    div_edges = edges(times, div, level)
+    window = (div_edges > ref_edges[0] - 5e-9) & (div_edges <= ref_edges[-1] + 5e-9)
+    lead = np.array([div_edges[np.argmin(abs(div_edges - edge))] - edge for edge in ref_edges])
+    start = float(np.interp(ref_edges[0] - 5e-9, times, charge))
+    end = float(np.interp(ref_edges[-1] + 5e-9, times, charge))
+    return {"count_error": int(np.sum(window)) - len(ref_edges), "lead_ps": float(np.mean(lead)) * 1e12,
+            "step_mv": (end - start) * 1e3}
+
+
 def ten_cycles(corner, band, vctrl, folder):
     """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction."""
-    first, delay = start_phase(corner, band, vctrl, folder, "transistors")
-    saved = ["v(div)", "v(ref)", "v(vctrl)", "v(xtop.xlf.n2)"]
-    stop = delay + TEN_CYCLES
-    text, seconds, wave = run_deck("ten_cycles", closed_deck(corner, band, vctrl, delay, enable_after(first + 2e-9),
+    delay, enable = start_phase(corner, band, vctrl, folder, "transistors")
+    saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)"]
+    stop = enable + 106e-9
+    text, seconds, wave = run_deck("ten_cycles", closed_deck(corner, band, vctrl, delay, enable_after(enable),
                                                               stop, saved), folder)
-    level = corner["vdd"] / 2
-    times = wave[:, 0]
-    ref = edges(times, wave[:, 2], level)
-    ref = ref[(ref > first + 2e-9) & (ref < stop - 5e-9)][:10]
-    div = edges(times, wave[:, 1], level)
-    if len(ref) < 10:
-        raise BenchError(f"ten_cycles: only {len(ref)} reference edges")
-    counted = int(np.sum((div > ref[0] - 5e-9) & (div <= ref[-1] + 5e-9)))
-    phase = [div[np.argmin(abs(div - edge))] - edge for edge in ref]
-    start = float(np.interp(ref[0], times, wave[:, 4]))
-    end = float(np.interp(ref[-1] + 5e-9, times, wave[:, 4]))
-    print(f"ten_cycle_div_edges = {counted}")
-    print(f"ten_cycle_count_error = {counted - len(ref)}")
-    # The reference leads, so up wins and the charge on C2 must rise.
-    print(f"ten_cycle_c2_step_mv = {(end - start) * 1e3:.3f}")
-    print(f"ten_cycle_right_sign = {int(end > start)}")
-    print(f"ten_cycle_first_phase_ps = {phase[0] * 1e12:.1f}")
-    print(f"ten_cycle_last_phase_ps = {phase[-1] * 1e12:.1f}")
+    found = ten_cycle_figures(wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3], corner["vdd"] / 2, enable)
+    print(f"ten_cycle_count_error = {found['count_error']}")
+    print(f"ten_cycle_lead_ps = {found['lead_ps']:.1f}")
+    print(f"ten_cycle_c2_step_mv = {found['step_mv']:.3f}")
+    # A leading reference must charge C2 up, and a lagging one down.
+    print(f"ten_cycle_right_sign = {int(found['step_mv'] * found['lead_ps'] > 0)}")
     print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
     print(f"ten_cycle_cpu_minutes = {seconds / 60:.2f}")
-    return seconds
 
 
 def settle(corner, band, vctrl, points, folder):
-    """The settling run: transistor PFD, pump, filter and bias with the oscillator and dividers fitted at this corner."""
+    """The settling run: transistor PFD, pump, filter and bias with the oscillator and dividers fitted at this corner.
+
+    The fitted oscillator runs at the frequency that its table gives for vctrl, so the mean frequency of a
+    window is the mean of that table over vctrl in the window.
+    """
     unique = dict(sorted((round(volt, 4), value) for volt, value in points))
     models = (list(unique), list(unique.values()))
-    first, delay = start_phase(corner, band, vctrl, folder, "settle", models)
-    saved = ["v(vco)", "v(vctrl)"]
-    text, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(first + 2e-9), STOP,
-                                                          saved, models), folder)
-    crossings = rising_crossings(list(wave[:, 0]), list(wave[:, 1]), corner["vdd"] / 2)
+    delay, enable = start_phase(corner, band, vctrl, folder, "settle", models)
+    text, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
+                                                          ["v(vctrl)"], models), folder)
+    times, control = wave[:, 0], wave[:, 1]
+    frequency = np.interp(control, *models)
     for start, stop in zip(WINDOWS, WINDOWS[1:]):
-        print(f"settle_freq_error_ppm = {window_error_ppm(crossings, start, stop, TARGET):.3f}")
-    final = float(np.mean(wave[wave[:, 0] >= WINDOWS[-2], 2]))
-    print(f"settle_vctrl_final_v = {final:.5f}")
+        print(f"settle_freq_error_ppm = {table_window_ppm(times, frequency, start, stop):.3f}")
+    print(f"settle_vctrl_final_v = {float(np.mean(control[times >= WINDOWS[-2]])):.5f}")
     print(f"settle_cpu_minutes = {seconds / 60:.2f}")
-    trace(wave[:, 0], wave[:, 2], np.array(crossings), folder / "lock_trace.csv")
+    rows = [(time, float(np.interp(time, times, control)), table_window_ppm(times, frequency, time - 5e-9, time + 5e-9))
+            for time in np.arange(enable + 10e-9, STOP - 10e-9, 10e-9)]
+    np.savetxt(folder / "lock_trace.csv", rows, delimiter=",", header="time_s,vctrl_v,freq_error_ppm", comments="")
+
+
+def table_window_ppm(times, frequency, start, stop):
+    """Time average of a frequency waveform over [start, stop], in ppm of the target."""
+    inside = (times >= start) & (times <= stop)
+    if np.sum(inside) < 2 or times[inside][-1] - times[inside][0] < 0.9 * (stop - start):
+        raise BenchError(f"the waveform does not cover {start:g} to {stop:g} s")
+    mean = np.trapezoid(frequency[inside], times[inside]) / (times[inside][-1] - times[inside][0])
+    return (mean / TARGET - 1) * 1e6
 
 
 def full(corner, band, vctrl, folder):
     """The whole transistor deck for 3 us from the phase error: the rows lock_transistors_tt and lock_transistors."""
-    first, delay = start_phase(corner, band, vctrl, folder, "transistors")
+    delay, enable = start_phase(corner, band, vctrl, folder, "transistors")
     saved = ["v(tank_p)", "v(tank_n)", "v(vctrl)", "v(div)"]
-    text, seconds, wave = run_deck("full", closed_deck(corner, band, vctrl, delay, enable_after(first + 2e-9), STOP,
+    text, seconds, wave = run_deck("full", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
                                                         saved), folder)
     times = wave[:, 0]
     crossings = rising_crossings(list(times), list(wave[:, 1] - wave[:, 2]), 0.0)

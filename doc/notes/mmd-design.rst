@@ -29,10 +29,13 @@ periods.
 Retiming and extension
 ----------------------
 
-The cells read their bits during the last 7 input periods of a cycle and at
-the first-cell read one period after the output edge. ``mmd_ext`` takes the
-word on the falling edge of ``div``, one to two input periods after the
-output edge, when no cell is reading. All five bits then change together.
+Counted from an output edge, the fourth cell reads r3 six input periods
+before the next output edge, the third cell reads r2 two periods before it,
+the second cell reads r1 at the edge itself and the first cell reads r0 two
+periods after it. ``mmd_ext`` takes the word on the falling edge of ``div``.
+That edge is launched by the same first-cell edge that ends the r0 read, about
+0.5 ns later, so the word changes after the last read of one cycle and well
+before the first read of the next. All five bits change together.
 
 The extension uses two state bits: ``ext`` (the retimed r4) and
 ``ext_late``, which follows ``ext`` on the next rising edge of the third
@@ -81,7 +84,7 @@ Ports
    * - ibias
      - in
      - gate bias
-     - ``ibias_div`` line, 24 unit devices in all
+     - ``ibias_div`` line, 34 unit devices in all (1.7 mA nominal)
    * - vdd, vss
      - supply
      -
@@ -106,7 +109,38 @@ period. The bench prints ``period_errors`` and ``periods_checked`` and fails
 when fewer than 52 periods were checked. It runs trap at 8 ps (40 steps a
 tank cycle).
 
-RESULTS_TABLE
+.. list-table:: ``mmd`` bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - period_errors
+     - periods_checked
+     - div2 current
+     - MMD current
+     - CPU
+   * - tt
+     - 0
+     - 52
+     - 1.09 mA
+     - 1.67 mA
+     - 15 min
+   * - ff_cold
+     - 0
+     - 52
+     - 1.35 mA
+     - 2.03 mA
+     - 15 min
+   * - ss_hot
+     - not met
+     -
+     -
+     -
+     -
+
+At ss_hot the first cell does not swallow (see ``mmd-ss-hot-first-cell``).
+The bench takes 15 minutes of CPU for 50 words, above the 10 minutes we
+aimed at. The MMD holds 272 MOS devices, and a shorter sequence is the only
+lever left in the bench (WORDS in ``benches/mmd/mmd.py``).
 
 Timing hazards
 --------------
