@@ -133,7 +133,8 @@ def modulator(vvp="dsm_cosim.vvp"):
         "* MODULATOR",
         "vdsm_reset dsm_rst_n 0 pwl(0 0 1n 0 1.04n {vdd})",
         "adsm_bridge [ref dsm_rst_n] [dsm_clk_d dsm_rst_n_d] to_logic",
-        ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p",
+        # One threshold: a band between two would pass through X, which Verilog takes as a second edge.
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "adsm [dsm_rst_n_d dsm_clk_d] [r4_d r3_d r2_d r1_d r0_d] dsm_word",
         f'.model dsm_word d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         "aword [r4_d r3_d r2_d r1_d r0_d] [r4_dac r3_dac r2_dac r1_dac r0_dac] to_analog",

@@ -124,23 +124,24 @@ tank cycle).
      - 1.09 mA
      - 1.67 mA
      - 15 min
+   * - ss_hot
+     - 0
+     - 52
+     - 0.85 mA
+     - 1.35 mA
+     - 14 min
    * - ff_cold
      - 0
      - 52
      - 1.35 mA
      - 2.03 mA
      - 15 min
-   * - ss_hot
-     - not met
-     -
-     -
-     -
-     -
 
-At ss_hot the first cell does not swallow (see ``mmd-ss-hot-first-cell``).
+The ff_cold row was run with 4 um pairs in the first cell, before the change
+for ss_hot (see ``mmd-ss-hot-first-cell``), and has not been repeated since.
 The bench takes 15 minutes of CPU for 50 words, above the 10 minutes we
 aimed at. The MMD holds 272 MOS devices, and a shorter sequence is the only
-lever left in the bench (WORDS in ``benches/mmd/mmd.py``).
+lever left in the bench (``WORDS`` in ``benches/mmd/mmd.py``).
 
 Timing hazards
 --------------

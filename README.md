@@ -19,6 +19,22 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 <!-- results:begin -->
 <!-- results:end -->
 
+## Loop runs
+
+The whole transistor deck costs about 30 ms of CPU a time point at 50 steps a VCO cycle, so the
+3 us closed-loop run of the plan would take 2 to 4 hours a corner (`doc/notes/loop-cpu-time.rst`).
+The `loop` bench therefore runs the two-run form of the specification at every corner, and each
+figure names its run:
+
+| Run | What is transistors | Figures |
+|---|---|---|
+| oscillator preset | bias, vco, coil model, div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v` |
+| ten reference cycles | the whole deck with the modulator in Icarus, from a 100 ps phase error | `ten_cycle_count_error`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_right_sign`, `power_mw` |
+| settling run, 3 us | bias, PFD, pump and filter; oscillator and dividers are XSPICE models fitted to the preset run's points at that corner | `settle_freq_error_ppm` (last two 0.5 us windows), `settle_vctrl_final_v` |
+
+The rows `lock_transistors_tt` and `lock_transistors` need the whole deck for 3 us and stay open
+in `signoff/pending`. The CPU time of each run is printed beside its figures (`*_cpu_minutes`).
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of `signoff/wurtx.toml` (the specification's limits in `signoff/wurtx.limits.toml` plus the project's own rows) at the typical, slow-hot and fast-cold corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
