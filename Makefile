@@ -35,7 +35,7 @@ readme:
 plots:
 	$(PYTHON) scripts/plot_tuning.py build/signoff/wurtx.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py build/signoff/wurtx.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png \
-	    --title "Settling run at tt from a 100 ps phase error: PFD, pump, filter and bias as transistors (schematic), oscillator and dividers fitted"
+	    --title "Settling run at tt from a 100 ps phase error: PFD, pump, filter and bias as transistors (schematic), oscillator and dividers fitted to the bench's own oscillator runs"
 
 clean:
 	rm -rf build

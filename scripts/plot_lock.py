@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -37,7 +38,7 @@ def main(argv=None):
     lower.set_ylabel("frequency error (ppm, 10 ns bins)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right")
-    upper.set_title(args.title, fontsize=10)
+    upper.set_title(textwrap.fill(args.title, 90), fontsize=9)
     figure.tight_layout()
     figure.savefig(args.png)
     return 0

@@ -385,6 +385,9 @@ def settle(corner, band, vctrl, points, folder):
     text, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
                                                           ["v(vctrl)"], models), folder)
     times, control = wave[:, 0], wave[:, 1]
+    held = control[times >= enable]
+    if held.min() < models[0][0] or held.max() > models[0][-1]:
+        raise BenchError(f"settle: vctrl left the fitted points ({held.min():.4f} to {held.max():.4f} V)")
     frequency = np.interp(control, *models)
     for start, stop in zip(WINDOWS, WINDOWS[1:]):
         print(f"settle_freq_error_ppm = {table_window_ppm(times, frequency, start, stop):.3f}")

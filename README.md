@@ -19,6 +19,29 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 <!-- results:begin -->
 <!-- results:end -->
 
+## Blocks
+
+Every block is one subcircuit in `blocks/`, on the kit's devices, with the reason for each size beside
+it. The figures below are from each block's own bench at tt (`signoff sim signoff/wurtx.toml BENCH --corner tt`,
+schematic), run while the blocks were designed.
+
+| Block | Function | Supply current at tt | MOS devices |
+|---|---|---|---|
+| `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines | 0.32 mA | 52 |
+| `pfd` | two kit flip-flops with a C-element reset, eight make-before-break controls | 0.075 mA | 160 |
+| `chargepump` | cascoded 100 uA sources, transmission-gate switches, dummy branch held by a replica amplifier, 2-bit trim, preset | 0.36 mA | 78 |
+| `loopfilter` | C1 2 pF, R2 17 kohm + C2 120 pF, R3 6 kohm, C3 3 pF (rppd, cap_cmim) | none | 0 |
+| `vco` | npn13G2 pair, three PMOS varactor units at offset biases, 5-bit MIM bank | 7.0 to 7.9 mA | 33 |
+| `div2` | CML master-slave divide-by-2, AC-coupled from the tank | 1.09 mA | 14 |
+| `div23_cml`, `cml2cmos`, `div23` (x3), `mmd_ext` | MMD of four 2/3 cells with range extension and the retiming register | 1.67 mA for the chain | 272 |
+| `monitor_div` | divide-by-16 of the div2 output to a CMOS clock | 0.39 mA | 56 |
+| `outbuf` | CML buffer into the serializer clock input | 2.60 mA | 3 |
+
+The varactors are `sg13_lv_pmos` devices with rfmode = 1, not the accumulation-MOS varactor of the
+specification, because the kit's svaricap model stops a transient above 50 C. The coil is a pi model
+with ideal L, R and C outside the `vco` cell (`blocks/top/coil.spice`), because the kit has no
+inductor model.
+
 ## Loop runs
 
 The whole transistor deck costs about 30 ms of CPU a time point at 50 steps a VCO cycle, so the
