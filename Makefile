@@ -21,9 +21,7 @@ $(BENCHES): cosim
 # SIGN-OFF AND TESTS
 test: cosim
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "OPEN ITEMS (signoff/pending)"
-	@cat signoff/pending
+	@signoff run $(CONFIG); status=$$?; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 main: deps cosim
 	signoff sim $(CONFIG) loop --corner tt

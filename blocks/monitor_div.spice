@@ -1,4 +1,3 @@
-* Divide-by-16 of the div2 output to a CMOS monitor clock.
 .subckt monitor_div in_p in_n en out ibias vdd vss
 
 * CML TO CMOS AMPLIFIER

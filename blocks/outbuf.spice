@@ -1,4 +1,3 @@
-* CML clock buffer from the tank to the serializer clock input.
 .subckt outbuf in_p in_n out_p out_n ibias vdd vss
 
 * INPUT COUPLING

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, and each fault below
-was shown by a worked case. We keep each one with its fix and the test or run that covers it. A fault
-whose test belongs to a part that is not built yet stands in ``signoff/pending`` until that part lands.
+Before design work the plan was read against the specification by readers who had no part in it, and
+each fault below came with a worked case. We keep each one with its fix and the test or run that covers
+it. A fault whose test belongs to a part that is not built yet stands in ``signoff/pending`` until that
+part lands.
 
 First review of the plan
 ------------------------
@@ -78,7 +79,9 @@ First review of the plan
      - serious
      - A 100 ps step, vctrl preset within 5 mV of the settled value found from the bench's own
        oscillator measurement, a 45 minute bench limit, and no fault aimed at a loop row.
-     - ``loop`` bench at tt, row ``lock_transistors_tt``, with its CPU time in the log.
+     - Row ``lock_transistors_tt``, still open. The whole transistor deck costs about 30 ms of CPU a
+       time point, so 3 us takes 2 to 4 hours a corner. The ``loop`` bench runs the two-run form at
+       every corner instead, and prints the CPU time of each run.
    * - DR8
      - "Each band over 40 MHz wide" needs 100 MHz/V over 0.4 V, which contradicts the Kvco window, and
        the unity-gain frequency is 0.62 MHz, not 0.68 MHz.
@@ -89,8 +92,10 @@ First review of the plan
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan and the specification. Each was checked against the plan
-as it stands and held.
+These cases came from a second reading of the plan and the specification, with no simulation. We read
+each one against the plan as it stands and found nothing in the plan that prevents it. Only DR10 has
+been seen in a run so far: the settling run of the ``loop`` bench wanders by up to 22 ppm where the
+ideal loop settles to under 4 ppm.
 
 .. list-table::
    :header-rows: 1

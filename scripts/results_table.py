@@ -105,13 +105,13 @@ def table(rows, values, pending, name="wurtx"):
         stretch = " (stretch)" if row.get("stretch") else ""
         if found:
             value, where, netlist = min(found, key=lambda entry: margin(row, entry[0]))
-            shown = f"{value:.4g}"
+            shown = f"{value + 0.0:.4g}"  # no negative zero
             met = all(margin(row, entry[0]) >= 0 for entry in found)
             status = "pending" if key in pending else "met" if met else "missed"
             run = f"signoff run, bench {row['figure'].partition('.')[0]}, worst at {where}"
             source = source_of(row, netlist)
         else:
-            shown, run, source = "", "not run yet", ""
+            shown, run, source = "", "no value in the last run", ""
             status = "pending" if key in pending or row.get("stretch") else "not measured"
         lines.append(f"| {row['name']}{stretch} | {row.get('figure', '')} | {limit_text(row)} | {shown} | {status} | {run} | {source} |")
     return "\n".join(lines)

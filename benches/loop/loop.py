@@ -19,8 +19,8 @@ FREF = 100e6
 INT_PART, FRAC = 15, 655360          # N = 2 x (15 + 655360 / 2^20) = 31.25
 TARGET = 2 * (INT_PART + FRAC / 2**20) * FREF
 STEPS_PER_CYCLE = 50
-STOP = 3e-6                          # the whole transistor deck, make loop-full
-TEN_CYCLES = 110e-9                  # ten reference cycles after the PFD is enabled
+STOP = 3e-6                          # settling run, and the whole deck where WURTX_LOOP=full
+TEN_CYCLES = 106e-9                  # ten reference cycles after the PFD is enabled, and a margin
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
@@ -360,7 +360,7 @@ def ten_cycles(corner, band, vctrl, folder):
     """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction."""
     delay, enable = start_phase(corner, band, vctrl, folder, "transistors")
     saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)"]
-    stop = enable + 106e-9
+    stop = enable + TEN_CYCLES
     text, seconds, wave = run_deck("ten_cycles", closed_deck(corner, band, vctrl, delay, enable_after(enable),
                                                               stop, saved), folder)
     found = ten_cycle_figures(wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3], corner["vdd"] / 2, enable)

@@ -17,6 +17,37 @@ WURTX is a 3.125 GHz fractional-N PLL that clocks the half-rate serializer of a 
 The table is written by `scripts/results_table.py` from the last sign-off run's `spec/values.csv` and is not edited by hand. Every figure names its bench and corner. Rows on the list of open items (`signoff/pending`) say pending, with the reason given there.
 
 <!-- results:begin -->
+| Row | Figure | Limit | Value | Status | Run | Source |
+|---|---|---|---|---|---|---|
+| range_low | vco.fmin_ghz | <= 3.05 GHz | 3.016 | met | signoff run, bench vco, worst at ff_cold | schematic (transistors) |
+| range_high | vco.fmax_ghz | >= 3.2 GHz | 3.256 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
+| band_overlap | vco.band_overlap_pct | >= 20 % | 45.46 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
+| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc |  | pending | no value in the last run |  |
+| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
+| static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps |  | pending | no value in the last run |  |
+| jitter | model.jitter_rms_ps | <= 1.5 ps |  | pending | no value in the last run |  |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz |  | pending | no value in the last run |  |
+| peaking | model.peaking_db | <= 1.5 dB |  | pending | no value in the last run |  |
+| lock_time | model.lock_time_us | <= 30 us |  | pending | no value in the last run |  |
+| monitor_flags_offset | model.monitor_missed | <= 0 |  | pending | no value in the last run |  |
+| monitor_quiet_locked | model.monitor_false_flags | <= 0 |  | pending | no value in the last run |  |
+| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
+| lock_transistors_tt | loop.freq_error_ppm | -20 to 20 ppm |  | pending | no value in the last run |  |
+| lock_transistors | loop.freq_error_ppm | -20 to 20 ppm |  | pending | no value in the last run |  |
+| power | loop.power_mw | <= 90 mW | 16.42 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
+| model_agreement | loop.agreement_pct | <= 20 % |  | pending | no value in the last run |  |
+| logic_failures | logic.failures | <= 0 |  | pending | no value in the last run |  |
+| logic_unreachable_target | logic.unreachable_target_reported | >= 1 |  | pending | no value in the last run |  |
+| logic_unknown_outputs | logic.unknown_outputs | <= 0 |  | pending | no value in the last run |  |
+| flow_route_violations | flow.route_violations | <= 0 |  | pending | no value in the last run |  |
+| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns |  | pending | no value in the last run |  |
+| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns |  | pending | no value in the last run |  |
+| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns |  | pending | no value in the last run |  |
+| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns |  | pending | no value in the last run |  |
+| out_swing | outbuf.swing_mvppd | >= 400 mV | 670.6 | met | signoff run, bench outbuf, worst at ss_hot | schematic (transistors) |
+| out_duty | outbuf.duty_error_pct | -2 to 2 % | 0 | met | signoff run, bench outbuf, worst at tt | schematic (transistors) |
+| chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
+| mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
 <!-- results:end -->
 
 ## Blocks
@@ -40,7 +71,7 @@ schematic), run while the blocks were designed.
 The varactors are `sg13_lv_pmos` devices with rfmode = 1, not the accumulation-MOS varactor of the
 specification, because the kit's svaricap model stops a transient above 50 C. The coil is a pi model
 with ideal L, R and C outside the `vco` cell (`blocks/top/coil.spice`), because the kit has no
-inductor model.
+inductor model. The coil bench reads a Q of 10.0 and 1.51 nH at 3.125 GHz (`coil` bench at tt).
 
 ## Loop runs
 
@@ -51,12 +82,23 @@ figure names its run:
 
 | Run | What is transistors | Figures |
 |---|---|---|
-| oscillator preset | bias, vco, coil model, div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v` |
-| ten reference cycles | the whole deck with the modulator in Icarus, from a 100 ps phase error | `ten_cycle_count_error`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_right_sign`, `power_mw` |
+| oscillator preset | bias, vco (with the coil model), div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v` |
+| ten reference cycles | the whole deck with the modulator in Icarus, the reference placed 100 ps ahead of the mean div edge of a three-cycle phase run | `ten_cycle_count_error`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_right_sign`, `power_mw` |
 | settling run, 3 us | bias, PFD, pump and filter; oscillator and dividers are XSPICE models fitted to the preset run's points at that corner | `settle_freq_error_ppm` (last two 0.5 us windows), `settle_vctrl_final_v` |
 
 The rows `lock_transistors_tt` and `lock_transistors` need the whole deck for 3 us and stay open
 in `signoff/pending`. The CPU time of each run is printed beside its figures (`*_cpu_minutes`).
+In the last `signoff run` (schematic, 8 cores shared by all benches, about 45 minutes in all) the loop bench gave:
+
+| Corner | Band, preset vctrl | Ten transistor cycles: count error, reference lead, C2 step, CPU | Settling run: last two windows, CPU | Power (ten-cycle run) |
+|---|---|---|---|---|
+| tt | 15, 0.6748 V | 0, 137.9 ps, +0.51 mV, 14.7 min | +17.8 ppm, -14.0 ppm, 8.4 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | 0, 138.6 ps, +0.37 mV, 11.3 min | +20.1 ppm, -22.0 ppm, 7.4 min | 11.2 mW |
+| ff_cold | 24, 0.7046 V | 0, 141.8 ps, +0.67 mV, 16.9 min | +21.5 ppm, -9.6 ppm, 9.4 min | 21.3 mW |
+
+The settling run wanders by about 2 mV of vctrl where the ideal behavioural loop settles to under
+4 ppm, because the transistor pump folds the modulator's phase steps into low-frequency charge
+(`doc/notes/loop-settle-wander.rst`). The lock transient at tt is in `doc/plots/lock_transient_tt.png`.
 
 ## Sign-off
 
