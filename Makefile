@@ -37,4 +37,3 @@ plots:
 
 clean:
 	rm -rf build
-

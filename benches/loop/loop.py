@@ -127,7 +127,7 @@ def reference(delay):
     ])
 
 
-def modulator(vvp="dsm_cosim.vvp"):
+def modulator():
     """The modulator in Icarus through d_cosim, on the reference edge; the word reaches the MMD through kit buffers."""
     return "\n".join([
         "* MODULATOR",
@@ -136,7 +136,7 @@ def modulator(vvp="dsm_cosim.vvp"):
         # One threshold: a band between two would pass through X, which Verilog takes as a second edge.
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "adsm [dsm_rst_n_d dsm_clk_d] [r4_d r3_d r2_d r1_d r0_d] dsm_word",
-        f'.model dsm_word d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        '.model dsm_word d_cosim simulation="ivlng" sim_args=["dsm_cosim.vvp"]',
         "aword [r4_d r3_d r2_d r1_d r0_d] [r4_dac r3_dac r2_dac r1_dac r0_dac] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         *[f"xword{bit} r{bit} r{bit}_dac vdd_bench 0 sg13g2_buf_1" for bit in range(5)],
@@ -234,11 +234,11 @@ def preset(corner, folder):
 # LOOP DECKS
 def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_models=None):
     """The loop on transistors, or with the fitted behavioural oscillator and dividers where clock_models is given."""
-    presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl}
     if clock_models is None:
         circuit = top(band_bits(band), pfd_enable)
-        presets |= {"tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15,
-                    "xtop.half_p": corner["vdd"] - 0.05, "xtop.half_n": corner["vdd"] - 0.3}
+        presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl,
+                   "tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15,
+                   "xtop.half_p": corner["vdd"] - 0.05, "xtop.half_n": corner["vdd"] - 0.3}
         presets |= dict.fromkeys(["div", *(f"xtop.xmmd.{node}" for node in MMD_HELD)], 0.0)
     else:
         circuit = settle_circuit(pfd_enable, clock_models)
