@@ -1,7 +1,7 @@
 CONFIG  ?= signoff/wurtx.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco mmd outbuf loop coil bias pfd chargepump div2 monitor_div behavioural
+BENCHES := vco mmd outbuf settle loop coil bias pfd chargepump div2 monitor_div behavioural
 
 .PHONY: all deps cosim test main readme plots $(BENCHES) clean
 
@@ -32,7 +32,7 @@ readme:
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py build/signoff/wurtx.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png
-	$(PYTHON) scripts/plot_lock.py build/signoff/wurtx.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png \
+	$(PYTHON) scripts/plot_lock.py build/signoff/wurtx.sim.settle/spec/settle/tt doc/plots/lock_transient_tt.png \
 	    --title "Settling run at tt from a 100 ps phase error: PFD, pump, filter and bias as transistors (schematic), oscillator and dividers fitted to the bench's own oscillator runs"
 
 clean:

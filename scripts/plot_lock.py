@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the lock transient of a loop bench run (generates doc/plots/lock_transient_tt.png)."""
+"""Draws the lock transient of a settling run (generates doc/plots/lock_transient_tt.png)."""
 
 import argparse
 import sys
@@ -15,9 +15,9 @@ import numpy as np  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the loop bench's run folder, holding lock_trace.csv")
+    parser.add_argument("run", help="a run folder holding lock_trace.csv (settle bench, or the loop bench's whole-deck run)")
     parser.add_argument("png")
-    parser.add_argument("--title", default="loop bench run", help="what the run was, for the plot's title")
+    parser.add_argument("--title", default="settling run", help="what the run was, for the plot's title")
     args = parser.parse_args(argv)
     path = Path(args.run) / "lock_trace.csv"
     try:

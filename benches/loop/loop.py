@@ -373,42 +373,8 @@ def ten_cycles(corner, band, vctrl, folder):
     print(f"ten_cycle_cpu_minutes = {seconds / 60:.2f}")
 
 
-def settle(corner, band, vctrl, points, folder):
-    """The settling run: transistor PFD, pump, filter and bias with the oscillator and dividers fitted at this corner.
-
-    The fitted oscillator runs at the frequency that its table gives for vctrl, so the mean frequency of a
-    window is the mean of that table over vctrl in the window.
-    """
-    unique = dict(sorted((round(volt, 4), value) for volt, value in points))
-    models = (list(unique), list(unique.values()))
-    delay, enable = start_phase(corner, band, vctrl, folder, "settle", models)
-    text, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
-                                                          ["v(vctrl)"], models), folder)
-    times, control = wave[:, 0], wave[:, 1]
-    held = control[times >= enable]
-    if held.min() < models[0][0] or held.max() > models[0][-1]:
-        raise BenchError(f"settle: vctrl left the fitted points ({held.min():.4f} to {held.max():.4f} V)")
-    frequency = np.interp(control, *models)
-    for start, stop in zip(WINDOWS, WINDOWS[1:]):
-        print(f"settle_freq_error_ppm = {table_window_ppm(times, frequency, start, stop):.3f}")
-    print(f"settle_vctrl_final_v = {float(np.mean(control[times >= WINDOWS[-2]])):.5f}")
-    print(f"settle_cpu_minutes = {seconds / 60:.2f}")
-    rows = [(time, float(np.interp(time, times, control)), table_window_ppm(times, frequency, time - 5e-9, time + 5e-9))
-            for time in np.arange(enable + 10e-9, STOP - 10e-9, 10e-9)]
-    np.savetxt(folder / "lock_trace.csv", rows, delimiter=",", header="time_s,vctrl_v,freq_error_ppm", comments="")
-
-
-def table_window_ppm(times, frequency, start, stop):
-    """Time average of a frequency waveform over [start, stop], in ppm of the target."""
-    inside = (times >= start) & (times <= stop)
-    if np.sum(inside) < 2 or times[inside][-1] - times[inside][0] < 0.9 * (stop - start):
-        raise BenchError(f"the waveform does not cover {start:g} to {stop:g} s")
-    mean = np.trapezoid(frequency[inside], times[inside]) / (times[inside][-1] - times[inside][0])
-    return (mean / TARGET - 1) * 1e6
-
-
 def full(corner, band, vctrl, folder):
-    """The whole transistor deck for 3 us from the phase error: the rows lock_transistors_tt and lock_transistors."""
+    """The whole transistor deck for 3 us from the phase error, a long run recorded outside CI."""
     delay, enable = start_phase(corner, band, vctrl, folder, "transistors")
     saved = ["v(tank_p)", "v(tank_n)", "v(vctrl)", "v(div)"]
     text, seconds, wave = run_deck("full", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
@@ -438,12 +404,12 @@ def trace(times, vctrl, crossings, path):
     np.savetxt(path, rows, delimiter=",", header="time_s,vctrl_v,freq_error_ppm", comments="")
 
 
-# MAIN
-def main():
+# BENCH
+def run_bench(bench, measure):
+    """Builds the modulator, finds the oscillator preset at the corner and runs measure from it."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
               "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
-    whole = os.environ.get("WURTX_LOOP") == "full"
     try:
         subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh"), str(folder / "cosim")], check=True,
                        stdout=subprocess.DEVNULL)
@@ -451,15 +417,17 @@ def main():
         print(f"lock_band = {band}")
         print(f"vctrl_preset_v = {vctrl:.5f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-        if whole:
-            full(corner, band, vctrl, folder)
-        else:
-            ten_cycles(corner, band, vctrl, folder)
-            settle(corner, band, vctrl, points, folder)
+        measure(corner, band, vctrl, points, folder)
     except (BenchError, OSError, ValueError, IndexError, subprocess.CalledProcessError) as error:
-        print(f"Error: loop bench: {error}")
+        print(f"Error: {bench} bench: {error}")
         return 1
     return 0
+
+
+# MAIN
+def main():
+    run = full if os.environ.get("WURTX_LOOP") == "full" else ten_cycles
+    return run_bench("loop", lambda corner, band, vctrl, points, folder: run(corner, band, vctrl, folder))
 
 
 if __name__ == "__main__":

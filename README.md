@@ -76,19 +76,33 @@ inductor model. The coil bench reads a Q of 10.0 and 1.51 nH at 3.125 GHz (`coil
 ## Loop runs
 
 The whole transistor deck costs about 30 ms of CPU a time point at 50 steps a VCO cycle, so the
-3 us closed-loop run of the plan would take 2 to 4 hours a corner (`doc/notes/loop-cpu-time.rst`).
-The `loop` bench therefore runs the two-run form of the specification at every corner, and each
-figure names its run:
+3 us closed-loop run of the plan would take 2 to 4 hours a corner (note "Loop: the whole transistor
+deck is far over its CPU budget"). Two benches therefore run the two-run form of the specification
+at every corner. Benches share no results, so each one first finds its own oscillator preset.
 
-| Run | What is transistors | Figures |
-|---|---|---|
-| oscillator preset | bias, vco (with the coil model), div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v` |
-| ten reference cycles | the whole deck with the modulator in Icarus, the reference placed 100 ps ahead of the mean div edge of a three-cycle phase run | `ten_cycle_count_error`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_right_sign`, `power_mw` |
-| settling run, 3 us | bias, PFD, pump and filter; oscillator and dividers are XSPICE models fitted to the preset run's points at that corner | `settle_freq_error_ppm` (last two 0.5 us windows), `settle_vctrl_final_v` |
+| Bench | Run | What is transistors | Figures |
+|---|---|---|---|
+| `settle`, `loop` | oscillator preset | bias, vco (with the coil model), div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v` |
+| `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted to the preset run's points at that corner | `freq_error_ppm` (last two 0.5 us windows), `vctrl_final_v`, `cpu_minutes` |
+| `loop` | ten reference cycles | the whole deck with the modulator in Icarus, the reference placed 100 ps ahead of the mean div edge of a three-cycle phase run | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `power_mw`, `ten_cycle_cpu_minutes` |
 
-The rows `lock_transistors_tt` and `lock_transistors` need the whole deck for 3 us and stay open
-in `signoff/pending`. The CPU time of each run is printed beside its figures (`*_cpu_minutes`).
-In the last `signoff run` (schematic, 8 cores shared by all benches, about 45 minutes in all) the loop bench gave:
+The rows `lock_transistors_tt` and `lock_transistors` judge the settling run, and
+`lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. The row
+`model_agreement` compares the real-number model with the settling run. The model is not built yet,
+so the settle bench prints no agreement and the row stays open. With `WURTX_LOOP=full` the loop
+bench runs the whole transistor deck for 3 us in place of the ten cycles. That run is recorded
+outside CI.
+
+So far each bench has been run once at tt on its own (`signoff sim signoff/wurtx.toml BENCH
+--corner tt`, schematic, on a machine shared with other simulations):
+
+| Bench | Band, preset vctrl | Figures | CPU of the main run | CPU of the whole bench |
+|---|---|---|---|---|
+| `settle` | 15, 0.6748 V | +17.8 ppm and -14.0 ppm in the last two windows, vctrl settles at 0.6743 V | 15.3 min | 19 min |
+| `loop` | 15, 0.6748 V | count error 0, right sign 1, reference lead 137.9 ps, C2 step +0.51 mV, power 16.4 mW | 26.0 min | 44 min |
+
+In the last `signoff run`, made while one `loop` bench still held both runs (schematic, 8 cores
+shared by all benches, about 45 minutes in all), the runs gave:
 
 | Corner | Band, preset vctrl | Ten transistor cycles: count error, reference lead, C2 step, CPU | Settling run: last two windows, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|
@@ -97,8 +111,11 @@ In the last `signoff run` (schematic, 8 cores shared by all benches, about 45 mi
 | ff_cold | 24, 0.7046 V | 0, 141.8 ps, +0.67 mV, 16.9 min | +21.5 ppm, -9.6 ppm, 9.4 min | 21.3 mW |
 
 The settling run wanders by about 2 mV of vctrl where the ideal behavioural loop settles to under
-4 ppm, because the transistor pump folds the modulator's phase steps into low-frequency charge
-(`doc/notes/loop-settle-wander.rst`). The lock transient at tt is in `doc/plots/lock_transient_tt.png`.
+4 ppm, because the transistor pump and PFD fold the modulator's phase steps into low-frequency charge
+(note "Loop: transistor pump and PFD leave about 20 ppm of slow wander", and design review DR13).
+It is within the specification's 20 ppm at tt, but it was not at ss_hot and ff_cold in the last
+`signoff run`, so `lock_transistors` stays open. The lock transient of the settling run at tt is in
+`doc/plots/lock_transient_tt.png`.
 
 ## Sign-off
 
@@ -110,10 +127,10 @@ On a fresh machine two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the Python packages, builds the modulator's co-simulation, runs the transistor loop at tt and prints its results table |
+| `make main` | installs the Python packages, builds the modulator's co-simulation, runs the ten-cycle `loop` bench at tt and prints its results table |
 | `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
 
-One bench at one corner runs with `make BENCH CORNER=tt` (benches: vco, mmd, outbuf, loop, and the block benches coil, bias, pfd, chargepump, div2, monitor_div, behavioural). `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the PNGs in `doc/plots/` from the last bench runs.
+One bench at one corner runs with `make BENCH CORNER=tt` (benches: vco, mmd, outbuf, settle, loop, and the block benches coil, bias, pfd, chargepump, div2, monitor_div, behavioural). `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the PNGs in `doc/plots/` from the last bench runs.
 
 ## Layout of the repository
 
