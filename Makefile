@@ -1,7 +1,7 @@
 CONFIG  ?= signoff/wurtx.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco mmd outbuf settle loop coil bias pfd chargepump div2 monitor_div behavioural
+BENCHES := vco mmd outbuf settle loop coil bias pfd chargepump pump_charge div2 monitor_div behavioural
 
 .PHONY: all deps cosim test main readme plots $(BENCHES) clean
 

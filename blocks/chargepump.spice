@@ -6,71 +6,62 @@ xinv_t1 trim1_n trim1 vdd vss sg13g2_inv_1                       $ static trim, 
 xinv_pre preset_n preset vdd vss sg13g2_inv_1                    $ static, smallest cell
 
 * REFERENCE BRANCH
-* iref drops 0.17 V on xr_n, so the iref node sits one cascode Vgs above the bottom
-* drains. The drop is vmid times a ratio of rppd resistors and tracks only vdd.
-xr_n iref vbn vss rppd w=1u l=26u                                $ 6.8 kohm, 25.8 squares
-xm_ncr vbn iref tn_ref vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u         $ cascode unit
+* The reference current drops 0.17 V on xr_n, so vcn sits one cascode Vgs above the
+* bottom drains. The drop is vmid times a ratio of rppd resistors and tracks only vdd.
+* The shared output cascode runs at four times the unit's current density, so its gate
+* takes 65 mV more from xr_nx.
+xr_nx iref vcn vss rppd w=1u l=10u                               $ 2.6 kohm, puts the down sink drains at tn_ref
+xr_n vcn vbn vss rppd w=1u l=26u                                 $ 6.8 kohm, 25.8 squares
+xm_ncr vbn vcn tn_ref vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u          $ cascode unit
 xm_nr tn_ref vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ sink unit, 25 uA, W/L 20 for a low saturation voltage
-xp_iref iref vss cparasitic c=5f                                 $ estimated wire load
+xp_vcn vcn vss cparasitic c=5f                                   $ estimated wire load
 xp_vbn vbn vss cparasitic c=5f                                   $ estimated wire load
 
 * PMOS BIAS BRANCH
 xm_nb tn_b vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u            $ sink unit at the same drain voltage as the down sink
-xm_ncb vcp iref tn_b vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u           $ cascode unit
-xr_p vbp vcp vss rppd w=1u l=26u                                 $ same as xr_n
+xm_ncb vcp vcn tn_b vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u            $ cascode unit
+xr_p vbp vcp_out vss rppd w=1u l=21u                             $ with xr_p2 the same 6.8 kohm as xr_n
+xr_p2 vcp_out vcp vss rppd w=1u l=5u                             $ tap 33 mV above vcp puts the up source drains at tp_b
 xm_pcb vbp vcp tp_b vdd sg13_lv_pmos w=160u l=1u ng=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u        $ cascode unit
 xm_pb tp_b vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u          $ source unit, 25 uA
 xp_vcp vcp vss cparasitic c=5f                                   $ estimated wire load
 xp_vbp vbp vss cparasitic c=5f                                   $ estimated wire load
+xp_vcp_out vcp_out vss cparasitic c=5f                           $ estimated wire load
 
 * TRIM GATES
-* An unused trim group has both its unit and its cascode gates pulled off. The stack
-* keeps the off group leakage far below 0.1 uA at 125 C, where a lone off cascode of
-* this width leaks about 0.5 uA.
-xtn_n0 iref trim0 cn_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static, small
-xtp_n0 iref trim0_n cn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
-xoff_n0 cn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
+* An unused trim group has its unit gates pulled to the rail. The units share one
+* cascode per polarity, so no cascode gate is switched.
 xbn_n0 vbn trim0 bn_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
 xbp_n0 vbn trim0_n bn_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
 xbo_n0 bn_t0 trim0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
-xtn_n1 iref trim1 cn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static gate switch, minimum size
-xtp_n1 iref trim1_n cn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
-xoff_n1 cn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ static gate switch, minimum size
 xbn_n1 vbn trim1 bn_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
 xbp_n1 vbn trim1_n bn_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
 xbo_n1 bn_t1 trim1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
-xtn_p0 vcp trim0 cp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
-xtp_p0 vcp trim0_n cp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
-xoff_p0 cp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static gate switch, minimum size
 xbn_p0 vbp trim0 bp_t0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
 xbp_p0 vbp trim0_n bp_t0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
 xbo_p0 bp_t0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
-xtn_p1 vcp trim1 cp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
-xtp_p1 vcp trim1_n cp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
-xoff_p1 cp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static gate switch, minimum size
 xbn_p1 vbp trim1 bp_t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
 xbp_p1 vbp trim1_n bp_t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static gate switch, minimum size
 xbo_p1 bp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static gate switch, minimum size
 
 * DOWN SINK: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
-xm_nm sn_m vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u        $ base 75 uA
-xm_n0 sn_t0 bn_t0 vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ trim 25 uA
-xm_n1 sn_t1 bn_t1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ trim 50 uA
-xm_ncm nd iref sn_m vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u        $ one cascode per unit
-xm_nc0 nd cn_t0 sn_t0 vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u          $ cascode unit
-xm_nc1 nd cn_t1 sn_t1 vss sg13_lv_nmos w=40u l=1u ng=2 m=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u      $ cascode units
+* One small cascode serves all units, so the switched node nd holds only its drain and
+* the switches, about 60 fF. With a cascode per unit it held several hundred fF, which
+* shared charge with out in proportion to the phase error.
+xm_nm s_n vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ base 75 uA
+xm_n0 s_n bn_t0 vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ trim 25 uA
+xm_n1 s_n bn_t1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u      $ trim 50 uA
+xm_ncm nd iref s_n vss sg13_lv_nmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u           $ shared cascode, drain on the middle strip
 xp_nd nd vss cparasitic c=10f                                    $ estimated wire load
-xp_sn sn_m vss cparasitic c=5f                                   $ estimated wire load
+xp_sn s_n vss cparasitic c=5f                                    $ estimated wire load
 
 * UP SOURCE: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
-xm_pm sp_m vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ base 75 uA
-xm_p0 sp_t0 bp_t0 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u       $ trim 25 uA
-xm_p1 sp_t1 bp_t1 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u   $ trim 50 uA
-xm_pcm np vcp sp_m vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u     $ one cascode per unit
-xm_pc0 np cp_t0 sp_t0 vdd sg13_lv_pmos w=160u l=1u ng=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u      $ cascode unit
-xm_pc1 np cp_t1 sp_t1 vdd sg13_lv_pmos w=160u l=1u ng=2 m=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u  $ cascode units
+xm_pm s_p vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u       $ base 75 uA
+xm_p0 s_p bp_t0 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u        $ trim 25 uA
+xm_p1 s_p bp_t1 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u    $ trim 50 uA
+xm_pcm np vcp_out s_p vdd sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u        $ shared cascode, wide for headroom at the top of the window
 xp_np np vss cparasitic c=10f                                    $ estimated wire load
-xp_sp sp_m vss cparasitic c=5f                                   $ estimated wire load
+xp_sp s_p vss cparasitic c=5f                                    $ estimated wire load
 
 * OUTPUT SWITCHES
 * Main and dummy switches are identical, so each branch injects the same charge.
@@ -108,8 +99,8 @@ xa_pt1 fp1 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160
 xa_pt2 fp2 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=3 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ pairs with xa_pt1
 xa_pc1 o1 vcp fp1 vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u      $ cascode units
 xa_pc2 stage1 vcp fp2 vdd sg13_lv_pmos w=160u l=1u ng=2 m=3 as=54.4p ad=27.2p ps=321.36u pd=160.68u  $ pairs with xa_pc1
-xa_nc1 o1 iref fn1 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u         $ cascode units
-xa_nc2 stage1 iref fn2 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u     $ pairs with xa_nc1
+xa_nc1 o1 vcn fn1 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u          $ cascode units
+xa_nc2 stage1 vcn fn2 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u      $ pairs with xa_nc1
 xa_nb1 fn1 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ wide-swing mirror load
 xa_nb2 fn2 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ pairs with xa_nb1
 xa_out dmy stage1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ same density as xa_nb1, so stage1 rests at o1
@@ -125,7 +116,7 @@ xp_tail_n tail_n vss cparasitic c=5f                             $ estimated wir
 xp_tail_p tail_p vss cparasitic c=5f                             $ estimated wire load
 xp_stage1 stage1 vss cparasitic c=5f                             $ estimated wire load
 xp_comp comp vss cparasitic c=5f                                 $ estimated wire load
-xc_dmy dmy vss cap_cmim w=20u l=20u                              $ 0.60 pF reservoir for steered pulses
+xc_dmy dmy vss cap_cmim w=36.5u l=36.5u                          $ 2.0 pF reservoir, dmy moves under 45 mV in a 1.5 ns step
 xp_dmy dmy vss cparasitic c=10f                                  $ estimated wire load
 
 * PRESET OUTPUT

@@ -4,10 +4,15 @@ xff_up q_up q_up_n ref vdd rst_b vdd vss sg13g2_dfrbp_1
 xff_dn q_dn q_dn_n div vdd rst_b vdd vss sg13g2_dfrbp_1
 
 * RESET
+* The C-element sees buffered copies of Q. Driven from Q itself, its stack switched under
+* the flip-flop that was set last and delayed that side's pulse by about 6 ps, an error
+* with the sign of the phase error.
 xen_inv en_n en vdd vss sg13g2_inv_1
-xboth q_up q_dn en_n both_n vdd vss pfd_celem
-xn_delay both both_n vss vss sg13_lv_nmos w=0.38u l=0.13u ng=1 as=0.1292p ad=0.1292p ps=1.44u pd=1.44u $ weak on purpose, sets the pulse width (198 ps at tt)
-xp_delay both both_n vdd vdd sg13_lv_pmos w=0.52u l=0.13u ng=1 as=0.1768p ad=0.1768p ps=1.72u pd=1.72u $ weak on purpose, sets the pulse width (198 ps at tt)
+xqbuf_up qc_up q_up vdd vss sg13g2_buf_1
+xqbuf_dn qc_dn q_dn vdd vss sg13g2_buf_1
+xboth qc_up qc_dn en_n both_n vdd vss pfd_celem
+xn_delay both both_n vss vss sg13_lv_nmos w=0.38u l=0.3u ng=1 as=0.1292p ad=0.1292p ps=1.44u pd=1.44u $ weak on purpose, 400 ps pulse at tt, longer than the control chain's latency
+xp_delay both both_n vdd vdd sg13_lv_pmos w=0.52u l=0.3u ng=1 as=0.1768p ad=0.1768p ps=1.72u pd=1.72u $ weak on purpose, 400 ps pulse at tt, longer than the control chain's latency
 xrst_drv rst_b both vdd vss sg13g2_inv_2
 
 * SWITCH CONTROL
@@ -17,6 +22,8 @@ xgen_dn q_dn rst_b dn dn_n dn_dmy dn_dmy_n vdd vss pfd_phase
 * WIRE LOAD
 xc_q_up q_up vss cparasitic c=3f
 xc_q_dn q_dn vss cparasitic c=3f
+xc_qc_up qc_up vss cparasitic c=2f
+xc_qc_dn qc_dn vss cparasitic c=2f
 xc_both_n both_n vss cparasitic c=2f
 xc_both both vss cparasitic c=2f
 xc_rst_b rst_b vss cparasitic c=5f

@@ -143,3 +143,129 @@ ideal loop settles to under 4 ppm.
      - Draw the ``pfd`` cell too, with its own analog configuration, and keep ``ref_spur`` pending until
        the spur bench uses both extracted netlists.
      - ``pump_spur`` bench on both extracted cells. Not built yet (pending).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read at a review of its netlists, its loop bench and the settling and
+ten-cycle waveforms at three corners. The cases below continue the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - At fraction 0.625 the settling run read +17.8/-14.0 ppm at tt and +20.1/-22.0 ppm at ss_hot in
+       its last two 0.5 us windows, against under 4 ppm for the behavioural loop. The transistor PFD
+       and pump turned the modulator's phase swings (up to about 1.2 ns) into low-frequency charge.
+     - blocking
+     - Built. Single phase steps into the transistor PFD, pump and filter found a +/-27 ps pulse width
+       error with the sign of the phase error in the PFD, and a 9 to 12 % difference between the
+       lead and lag slopes of the pump's charge (notes "PFD: pulse width error that follows the sign
+       of the phase error" and "Charge pump: switched-node charge sharing folds the modulator's phase
+       swings"). The PFD's C-element now sees buffered copies of Q behind a 400 ps reset, and the pump
+       has one small cascode per polarity and a 2 pF dummy reservoir.
+     - ``settle`` bench, rows ``lock_transistors_tt`` and ``lock_transistors`` at three corners.
+       ``pump_charge`` bench (charge against phase at vmid and both window ends, every corner). The
+       model's use of the curve for the jitter row is not built yet (pending).
+   * - DR14
+     - The ten-cycle run proves only the sign of the correction, yet its gain sets the bandwidth and the
+       agreement. At tt the C2 step read +0.51 mV where Icp x lead through the filter gives 0.43 to
+       0.48 mV.
+     - minor
+     - Not built. The loop bench is to print the measured over the expected C2 step.
+     - ``loop`` bench figure ``ten_cycle_gain_ratio`` (pending).
+   * - DR15
+     - The MMD covers ratios 8 to 31, but the ``mmd`` bench runs only random 12 to 20 at 3.125 GHz,
+       while the tank reaches 3.016 GHz at ff_cold and 3.256 GHz at ss_hot.
+     - serious
+     - Not built. Every static ratio 8 to 31, and the random sequence at the corner's lowest and
+       highest tank frequency.
+     - ``mmd`` bench, row ``mmd_period_errors`` (pending).
+   * - DR16
+     - The tank amplitude is set by PMOS clamps that draw most of the oscillator's current, and their
+       noise and loading of the tank Q are unknown.
+     - serious
+     - Not built. The noise budget gives the clamp's share at 1 and 10 MHz offset.
+     - Noise budget, row ``jitter`` (pending).
+   * - DR17
+     - The whole transistor deck costs about 30 ms of CPU a time point, so a 3 us closed-loop run
+       takes 3 to 4 hours a corner and the rows that asked for it could not be met in CI.
+     - serious
+     - Built. The settling run (bench ``settle``) and ten reference cycles of the whole deck (bench
+       ``loop``) serve, and the locked rows judge exactly those.
+     - Rows ``lock_transistors_tt``, ``lock_transistors``, ``lock_ten_cycles_count`` and
+       ``lock_ten_cycles_sign``. The whole deck's 3 us run at tt is a make target outside CI and has
+       not been recorded yet (pending).
+   * - DR18
+     - A bench that includes a block without listing it in ``cell`` (the ``mmd`` bench with ``bias``
+       and ``monitor_div``) would keep simulating the schematic after that block is drawn.
+     - minor
+     - Not built. Every block that a bench includes goes in its ``cell``.
+     - Read at the next review (pending).
+
+Review of the PFD and pump change
+---------------------------------
+
+The DR13 fix doubles the PFD's reset pulse and changes the pump's output stage, which the plan
+fixes, so it went to a reviewer who had no part in it and read only the specification and the
+changed plan. The reviewer worked the cases below by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - Up and down currents at ss_hot differ by +3.0 % at vmid - 0.2 V and -1.9 % at vmid + 0.2 V
+       (schematic, no mismatch). With the 576 ps reset this alone is about 17 ps of static phase
+       error, which leaves about 8 ps of the specification's 25 ps for 3 sigma of mismatch, a 3 sigma
+       current mismatch of about 1.5 %.
+     - blocking
+     - Not mended. The static error is the current difference times the reset width at each window
+       end and corner. The pump's split and the reset width are to be set against it once the
+       offset bench exists.
+     - ``pump_offset`` bench at vmid and both window ends at every corner, row
+       ``static_phase_error`` (pending).
+   * - DR20
+     - At 1.14 V and 125 C each current moves about 2 uA across the vctrl window (about 200 kohm),
+       and the up current falls at the top of the window, because the shared PMOS cascode and the
+       switch drop of about 0.1 V leave little headroom. At tt and vmid + 0.2 V the lead slope of the
+       charge curve is 3.8 % under the lag slope.
+     - serious
+     - Not mended. Widening the up side's PMOS and the down side's NMOS switch halves to 8 um
+       brought the kink within 1 % at tt (``pump_charge``, schematic), but raised the PFD's
+       complement skew to 30 ps at tt and 44 ps at ss_hot with those loads, so the PFD drivers must
+       be resized with it.
+     - ``chargepump`` bench mismatch figures at the window ends, ``pump_charge`` bench at the window
+       ends, and the crossings (pending).
+   * - DR21
+     - The pump delivers about 92 uA of charge per unit of phase error at an Icp of 101 uA. With that
+       gain the plan's worst case (1.14 V, N = 32, Kvco 70 MHz/V, passives 10 % low) gives 0.74 MHz
+       of bandwidth, under the specification's 0.75 MHz. The first cut delivered 82 to 87 uA by the
+       same measure, so the fault was already there.
+     - serious
+     - Not mended. The loop model takes the measured gain at each corner, and the filter is
+       rescaled if the model's worst case misses.
+     - ``model`` rows ``bandwidth`` and ``peaking`` with the ``pump_charge`` gain (pending).
+   * - DR22
+     - The make-before-break overlap reads 27.9 ps at ff_cold and 57.5 ps at ss_hot, outside the
+       plan's 30 to 50 ps.
+     - minor
+     - Not mended. Both are positive, so no switch pair opens a gap.
+     - ``pfd`` bench at three corners, open item ``pfd_overlap_corners``.
+   * - DR23
+     - The ``pump_charge`` bench at three vctrl points and three corners costs about 30 CPU-minutes,
+       against a sign-off budget of about 200 CPU-minutes with no ledger per bench.
+     - serious
+     - See the CPU figures of the last sign-off run in the README.
+     - The CPU time of each bench in the last ``signoff run`` (README).

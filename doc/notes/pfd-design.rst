@@ -5,15 +5,18 @@ The detector is the classic pair of flip-flops. Two ``sg13g2_dfrbp_1`` with ``D`
 clocked by ``ref`` and ``div``, and a common reset clears both once both are set. The reset is not
 a plain AND. A C-element (``pfd_celem``) pulls ``both_n`` low when both ``Q`` are high and lets it
 go only when both are low again, so a flip-flop that clears late can never be released half reset.
-A deliberately weak inverter (0.38 um / 0.52 um) and an ``sg13g2_inv_2`` follow it and drive
-``rst_b`` into both flip-flops. ``en`` enters the C-element as a third term, so ``en`` low holds
+Each ``Q`` reaches the C-element through an ``sg13g2_buf_1``, so that the C-element's switching
+does not load the ``Q`` that starts a pulse (note "PFD: pulse width error that follows the sign of
+the phase error"). A deliberately weak inverter (0.38 um / 0.52 um, 0.3 um long) and an
+``sg13g2_inv_2`` follow it and drive ``rst_b`` into both flip-flops. ``en`` enters the C-element as a third term, so ``en`` low holds
 ``rst_b`` low.
 
 The kit flip-flop needs about 280 ps from ``RESET_B`` to ``Q`` at tt, which would make every pulse
 far longer than the pump needs. We therefore do not use ``Q`` as the pulse. Each side gates its
 ``Q`` with ``rst_b`` (``pulse_n = NAND(q, rst_b)``), so the pulse ends one gate after the reset is
-asserted. The pulse width is then set by the C-element, the weak inverter and the driver, and is
-198 ps at tt.
+asserted. The pulse width is then set by the buffers, the C-element, the weak inverter and the
+driver, and is 408 ps at tt. It is kept longer than the control chain's latency (about 300 ps at
+tt), so that both edges of a pulse are never inside the chain together.
 
 Switch control
 --------------
@@ -125,41 +128,41 @@ Results
      - ss_hot
      - ff_cold
    * - ``up_width_ps``, ``dn_width_ps``
-     - 198.3
-     - 279.9
-     - 137.0
+     - 408.4
+     - 576.2
+     - 291.5
    * - ``width_mismatch_ps``
      - 0.0
      - 0.0
      - 0.0
    * - ``lead_up_width_ps``, ``lag_dn_width_ps``
-     - 508.1
-     - 596.6
-     - 444.9
+     - 704.9
+     - 871.3
+     - 588.7
    * - ``lead_dn_width_ps``, ``lag_up_width_ps``
-     - 180.9
-     - 253.5
-     - 123.3
+     - 404.7
+     - 571.0
+     - 288.6
    * - ``up_overlap_on_ps`` / ``up_overlap_off_ps``
-     - 39.0 / 43.5
-     - 58.6 / 69.5
-     - 29.0 / 33.4
+     - 38.8 / 37.6
+     - 57.5 / 56.4
+     - 28.9 / 27.9
    * - ``overlap_min_ps``
-     - 37.4
-     - 56.2
-     - 27.8
+     - 37.6
+     - 56.4
+     - 27.9
    * - ``overlap_max_ps``
-     - 50.0
-     - 82.9
-     - 39.1
+     - 38.8
+     - 57.5
+     - 28.9
    * - ``skew_max_ps``
-     - 6.2
-     - 17.1
-     - 7.5
+     - 5.6
+     - 8.2
+     - 3.8
    * - ``idd_ua``
-     - 75.2
-     - 71.0
-     - 78.7
+     - 81.4
+     - 77.7
+     - 85.8
 
 With ``en`` low and both clocks running, the main outputs stayed below 2 uV and the dummies at vdd
 at every corner.
@@ -167,13 +170,9 @@ at every corner.
 Open points
 -----------
 
-- At ss_hot the skew is 8.3 ps for in-phase inputs, but 17.1 ps on the short pulse with a 300 ps
-  offset. There the dummy is off for only about 130 ps and its two gate signals have not settled
-  when it turns back on. We tried stacked NOR pull-ups of 2.0 and 3.0 um (pull-downs 0.6 to
-  0.75 um) at ss_hot. The error moved between edges and the worst skew grew to 23 to 38 ps, so the
-  2.4 um stack stays. A longer reset delay would help, at the cost of a pulse over 200 ps at tt.
-- ``overlap_max_ps`` at tt sits at the 50 ps limit, on the same short pulse.
-- The reset is held until both flip-flops have cleared, about 0.6 ns at tt. An edge that arrives in
-  that time is lost, which only matters far from lock. A 250 ns run by hand with ``div`` at a
-  10.7 ns period showed the up pulse growing by 0.7 ns a cycle, a clean wrap at the cycle
-  slip, and no instant with both switches of a pair off.
+- The make-before-break overlap is 27.9 ps at ff_cold and 57.5 ps at ss_hot, outside the 30 to
+  50 ps of the plan. Both are positive, so no switch pair opens a gap.
+- The reset is held until both flip-flops have cleared, about 0.7 ns at tt. An edge that arrives in
+  that time is lost, which only matters far from lock.
+- The figures above are from the schematic with the bench's 8 fF gate loads. The spur bench needs
+  the PFD drawn and extracted (design review DR12).

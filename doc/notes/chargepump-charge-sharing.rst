@@ -1,0 +1,52 @@
+Charge pump: switched-node charge sharing folds the modulator's phase swings
+===========================================================================
+
+The settling run read up to 22 ppm in its last windows where the ideal loop reads under 4 ppm (note
+"Loop: transistor pump and PFD leave about 20 ppm of slow wander"). We drove the transistor PFD,
+pump and loop filter with single phase steps of -1.5 to +1.5 ns at tt, vctrl 0.6 V, and summed the
+charge into the filter over the cycles that follow each step. Leading steps delivered 82 uA times
+the step and lagging steps 92 uA, a kink of 12 % between the two slopes, and the curve bent by up to
+5.9 fC from a straight line.
+
+Cause
+-----
+
+The switched nodes are the cascode drains ``np`` and ``nd``. Each carried the drains of six cascode
+units (three base units and three trim units), a few hundred fF, with more on ``np`` than on
+``nd``. The second switch of a cycle closes when ``out`` has already moved by Icp x dt / C1, about
+50 mV/ns on the 2 pF of C1, and the dummy node has moved the other way, since the replica amplifier
+can source only 50 uA and the dummy node held only 0.6 pF. The node then shares C x (V(out) -
+V(dmy)) with ``out``, in proportion to the phase error and with ``nd`` for a leading step and
+``np`` for a lagging one.
+
+Fix
+---
+
+- One cascode per polarity now carries all source units, base and trim. The trim switches act only
+  on the unit gates. ``np`` and ``nd`` each hold one 40/0.5 um cascode drain (middle strip), the
+  four switch drains and 10 fF of wire, about 60 fF.
+- The shared cascode runs at four times the unit's current density. Its gates are moved to keep the
+  source drains at the reference branch's drains: the NMOS gate takes 65 mV from a 2.6 kohm rppd
+  above ``vcn``, and the PMOS gate comes from a tap 5/26 of the way up ``xr_p``. At tt the drains sit
+  within 6 mV of ``tn_ref`` and 10 mV of ``tp_b``.
+- The dummy reservoir grew from 0.6 pF to 2.0 pF, so a 1.5 ns step moves the dummy node by about
+  45 mV against 85 mV.
+
+The same steps now give 92 uA per unit of phase error on both sides, a kink of 0.2 % and a largest
+departure of 0.5 % of full scale at vmid (event runs at tt, schematic). The ``pump_charge`` bench
+reads the curve at vmid and both window ends at every corner. The settling run now reads within
+7 ppm at all three corners (README, section "Loop runs").
+
+What it costs
+-------------
+
+- The shared PMOS cascode needs more headroom than six wide ones. At tt the up current falls from
+  101.2 uA at vmid to 100.6 uA at vmid + 0.2 V, and at ss_hot from 86.8 uA to 85.0 uA, against
+  86.7 uA for the first cut. At the top of the window the lead slope of the charge curve is lower
+  than the lag slope (``pump_charge`` bench).
+- The up and down currents at ss_hot differ by +3.0 % at vmid - 0.2 V and -1.9 % at vmid + 0.2 V,
+  against -0.3 % and -2.1 % for the first cut (chargepump bench and a DC sweep of ``out``,
+  schematic).
+- Some of each step's charge arrives one to four cycles late, because the replica amplifier settles
+  over several cycles. The sum over six cycles is linear, so the loop sees it as a small change of
+  the filter's response far above its bandwidth.

@@ -59,8 +59,8 @@ schematic), run while the blocks were designed.
 | Block | Function | Supply current at tt | MOS devices |
 |---|---|---|---|
 | `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines | 0.32 mA | 52 |
-| `pfd` | two kit flip-flops with a C-element reset, eight make-before-break controls | 0.075 mA | 160 |
-| `chargepump` | cascoded 100 uA sources, transmission-gate switches, dummy branch held by a replica amplifier, 2-bit trim, preset | 0.36 mA | 78 |
+| `pfd` | two kit flip-flops, buffered into a C-element reset of about 400 ps, eight make-before-break controls | 0.081 mA | 168 |
+| `chargepump` | 100 uA sources with one shared cascode per polarity, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir, 2-bit trim, preset | 0.36 mA | 62 |
 | `loopfilter` | C1 2 pF, R2 17 kohm + C2 120 pF, R3 6 kohm, C3 3 pF (rppd, cap_cmim) | none | 0 |
 | `vco` | npn13G2 pair, three PMOS varactor units at offset biases, 5-bit MIM bank | 7.0 to 7.9 mA | 33 |
 | `div2` | CML master-slave divide-by-2, AC-coupled from the tank | 1.09 mA | 14 |
@@ -130,7 +130,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make main` | installs the Python packages, builds the modulator's co-simulation, runs the ten-cycle `loop` bench at tt and prints its results table |
 | `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
 
-One bench at one corner runs with `make BENCH CORNER=tt` (benches: vco, mmd, outbuf, settle, loop, and the block benches coil, bias, pfd, chargepump, div2, monitor_div, behavioural). `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the PNGs in `doc/plots/` from the last bench runs.
+One bench at one corner runs with `make BENCH CORNER=tt` (benches: vco, mmd, outbuf, settle, loop, and the block benches coil, bias, pfd, chargepump, pump_charge, div2, monitor_div, behavioural). `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the PNGs in `doc/plots/` from the last bench runs.
 
 ## Layout of the repository
 
