@@ -46,7 +46,7 @@ xbo_p1 bp_t1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 
 * DOWN SINK: 3 UNITS, PLUS 1 (TRIM0) AND 2 (TRIM1)
 * One small cascode serves all units, so the switched node nd holds only its drain and
-* the switches, about 60 fF. With a cascode per unit it held several hundred fF, which
+* the switches (tens of fF). A cascode per unit put several hundred fF there, which
 * shared charge with out in proportion to the phase error.
 xm_nm s_n vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ base 75 uA
 xm_n0 s_n bn_t0 vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ trim 25 uA
@@ -116,7 +116,7 @@ xp_tail_n tail_n vss cparasitic c=5f                             $ estimated wir
 xp_tail_p tail_p vss cparasitic c=5f                             $ estimated wire load
 xp_stage1 stage1 vss cparasitic c=5f                             $ estimated wire load
 xp_comp comp vss cparasitic c=5f                                 $ estimated wire load
-xc_dmy dmy vss cap_cmim w=36.5u l=36.5u                          $ 2.0 pF reservoir, dmy moves under 45 mV in a 1.5 ns step
+xc_dmy dmy vss cap_cmim w=36.5u l=36.5u                          $ 2.0 pF reservoir, dmy moves about 40 mV in a 1.5 ns step
 xp_dmy dmy vss cparasitic c=10f                                  $ estimated wire load
 
 * PRESET OUTPUT

@@ -79,9 +79,9 @@ First review of the plan
      - serious
      - A 100 ps step, vctrl preset within 5 mV of the settled value found from the bench's own
        oscillator measurement, a 45 minute bench limit, and no fault aimed at a loop row.
-     - Row ``lock_transistors_tt``, still open. The whole transistor deck costs about 30 ms of CPU a
-       time point, so 3 us takes 2 to 4 hours a corner. The ``loop`` bench runs the two-run form at
-       every corner instead, and prints the CPU time of each run.
+     - Rows ``lock_transistors_tt`` and ``lock_transistors`` on the ``settle`` bench. The whole
+       transistor deck costs about 30 ms of CPU a time point, so 3 us takes 2 to 4 hours a corner,
+       and the two-run form serves (DR17). Each bench prints the CPU time of its runs.
    * - DR8
      - "Each band over 40 MHz wide" needs 100 MHz/V over 0.4 V, which contradicts the Kvco window, and
        the unity-gain frequency is 0.62 MHz, not 0.68 MHz.
@@ -94,8 +94,8 @@ Second review of the plan
 
 These cases came from a second reading of the plan and the specification, with no simulation. We read
 each one against the plan as it stands and found nothing in the plan that prevents it. Only DR10 has
-been seen in a run so far: the settling run of the ``loop`` bench wanders by up to 22 ppm where the
-ideal loop settles to under 4 ppm.
+been seen in a run: the settling run wandered by up to 22 ppm where the ideal loop settles to under
+4 ppm, and was mended under DR13.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,8 @@ ten-cycle waveforms at three corners. The cases below continue the numbering abo
        swings"). The PFD's C-element now sees buffered copies of Q behind a 400 ps reset, and the pump
        has one small cascode per polarity and a 2 pF dummy reservoir.
      - ``settle`` bench, rows ``lock_transistors_tt`` and ``lock_transistors`` at three corners.
-       ``pump_charge`` bench (charge against phase at vmid and both window ends, every corner). The
-       model's use of the curve for the jitter row is not built yet (pending).
+       ``pump_charge`` bench (charge against phase at vmid and both window ends, run with ``make
+       pump_charge``). The model's use of the curve for the jitter row is not built yet (pending).
    * - DR14
      - The ten-cycle run proves only the sign of the correction, yet its gain sets the bandwidth and the
        agreement. At tt the C2 step read +0.51 mV where Icp x lead through the filter gives 0.43 to
@@ -267,5 +267,7 @@ changed plan. The reviewer worked the cases below by hand.
      - The ``pump_charge`` bench at three vctrl points and three corners costs about 30 CPU-minutes,
        against a sign-off budget of about 200 CPU-minutes with no ledger per bench.
      - serious
-     - See the CPU figures of the last sign-off run in the README.
-     - The CPU time of each bench in the last ``signoff run`` (README).
+     - None needed now. ``signoff run`` runs only the benches that a row uses, so ``pump_charge``
+       (no row) runs only with ``make pump_charge``, about 11 CPU-minutes a corner. It enters CI when
+       the model takes its curve, and the budget is to be set then.
+     - The CPU time of the last ``signoff run`` (README) and the open item ``ci_time``.

@@ -17,6 +17,7 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 # Where each bench's figures come from
 SOURCES = {
     "model": "model",
+    "settle": "schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted)",
     "logic": "logic simulation",
     "flow": "OpenROAD flow",
 }

@@ -58,3 +58,9 @@ def test_truncated_line_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nrange_low,tt,3.0\n")
     with pytest.raises(results_table.TableError):
         results_table.read_values(path)
+
+
+def test_settling_run_names_its_fitted_clocks():
+    row = {"name": "lock_transistors", "figure": "settle.freq_error_ppm"}
+    assert "fitted" in results_table.source_of(row, "configured")
+    assert results_table.source_of({"figure": "loop.power_mw"}, "configured") == "schematic (transistors)"

@@ -258,10 +258,13 @@ def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_model
                       ".control", *control, ".endc", ".end", ""])
 
 
-def settle_circuit(pfd_enable, clock_models):
-    """PFD, pump, filter and bias as transistors; oscillator, divide-by-2 and MMD as XSPICE models."""
-    volts, hertz = clock_models
-    return "\n".join([
+def pump_core(pfd_enable, probe=False):
+    """Bias, PFD, pump and filter as transistors on the IP supply, with the static controls.
+
+    With probe, a 0 V source between the pump output and the filter carries the pump's current.
+    """
+    pump_out = "cp_pin" if probe else "cp_out"
+    return [
         "* SUPPLIES AND CONTROLS",
         "vsup vdd_ip 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
@@ -273,10 +276,19 @@ def settle_circuit(pfd_enable, clock_models):
         "* TRANSISTORS",
         "xbias en 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd_ip 0 bias",
         "xpfd ref div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd_ip 0 pfd",
-        "xcp up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n 0 trim0 trim1 iref_cp vpreset cp_out vdd_ip 0 chargepump",
+        f"xcp up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n 0 trim0 trim1 iref_cp vpreset {pump_out} vdd_ip 0 chargepump",
+        *(["vcharge cp_pin cp_out 0"] if probe else []),
         "xlf cp_out vctrl 0 loopfilter",
         "xw_cp_out cp_out 0 cparasitic c=20f",
         "xw_vctrl vctrl 0 cparasitic c=20f",
+    ]
+
+
+def settle_circuit(pfd_enable, clock_models):
+    """PFD, pump, filter and bias as transistors; oscillator, divide-by-2 and MMD as XSPICE models."""
+    volts, hertz = clock_models
+    return "\n".join([
+        *pump_core(pfd_enable),
         "",
         "* FITTED OSCILLATOR AND DIVIDERS",
         "avco vctrl vco_d vco_fit",

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
-from loop import KIT_CELLS, BenchError, ngspice  # noqa: E402
+from loop import KIT_CELLS, BenchError, ngspice, pump_core  # noqa: E402
 
 PERIOD = 10e-9
 START = 20e-9                         # first reference edge with the PFD enabled
@@ -47,22 +47,7 @@ def deck(corner, vctrl, errors):
         f".include {corner['netlist']}",
         f".include {KIT_CELLS}",
         "",
-        "* SUPPLIES AND CONTROLS",
-        "vsup vdd_ip 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vtrim0 trim0 0 {vdd}",
-        "vtrim1 trim1 0 0",
-        f"vpfd_en pfd_en 0 pwl(0 0 {START - 8e-9:.4e} 0 {START - 7.95e-9:.4e} {{vdd}})",
-        "",
-        "* BLOCKS",
-        "xbias en 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd_ip 0 bias",
-        "xpfd ref div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd_ip 0 pfd",
-        "xcp up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n 0 trim0 trim1 iref_cp vpreset cp_pin vdd_ip 0 chargepump",
-        "vcharge cp_pin cp_out 0",
-        "xlf cp_out vctrl 0 loopfilter",
-        "xw_cp_out cp_out 0 cparasitic c=20f",
-        "xw_vctrl vctrl 0 cparasitic c=20f",
+        *pump_core(f"pwl(0 0 {START - 8e-9:.4e} 0 {START - 7.95e-9:.4e} {{vdd}})", probe=True),
         "",
         "* REFERENCE AND DIVIDER EDGES",
         f"vref ref_source 0 {pulses(references)}",

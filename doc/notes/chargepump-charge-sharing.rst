@@ -2,11 +2,12 @@ Charge pump: switched-node charge sharing folds the modulator's phase swings
 ===========================================================================
 
 The settling run read up to 22 ppm in its last windows where the ideal loop reads under 4 ppm (note
-"Loop: transistor pump and PFD leave about 20 ppm of slow wander"). We drove the transistor PFD,
-pump and loop filter with single phase steps of -1.5 to +1.5 ns at tt, vctrl 0.6 V, and summed the
-charge into the filter over the cycles that follow each step. Leading steps delivered 82 uA times
-the step and lagging steps 92 uA, a kink of 12 % between the two slopes, and the curve bent by up to
-5.9 fC from a straight line.
+"Loop: transistor pump and PFD leave about 20 ppm of slow wander"). The ``pump_charge`` bench drives
+the transistor PFD, pump and loop filter with single phase steps of -1.5 to +1.5 ns and sums the
+charge into the filter over the six cycles that follow each step. On the first cut at tt the lead
+slope was 7 to 12 % under the lag slope at the three vctrl points, and the curve left a straight line
+by 4.4 % of full scale. With the PFD already mended, the first-cut pump alone still gave a kink of
+4.3 % and a departure of 1.7 % at vmid (single-step run, tt, schematic).
 
 Cause
 -----
@@ -24,18 +25,18 @@ Fix
 
 - One cascode per polarity now carries all source units, base and trim. The trim switches act only
   on the unit gates. ``np`` and ``nd`` each hold one 40/0.5 um cascode drain (middle strip), the
-  four switch drains and 10 fF of wire, about 60 fF.
+  four switch drains and 10 fF of wire, some tens of fF by the device sizes.
 - The shared cascode runs at four times the unit's current density. Its gates are moved to keep the
   source drains at the reference branch's drains: the NMOS gate takes 65 mV from a 2.6 kohm rppd
   above ``vcn``, and the PMOS gate comes from a tap 5/26 of the way up ``xr_p``. At tt the drains sit
   within 6 mV of ``tn_ref`` and 10 mV of ``tp_b``.
-- The dummy reservoir grew from 0.6 pF to 2.0 pF, so a 1.5 ns step moves the dummy node by about
-  45 mV against 85 mV.
+- The dummy reservoir grew from 0.6 pF to 2.0 pF, so a 1.5 ns step moves the dummy node by 40 to
+  45 mV against 85 mV (single-step runs at tt).
 
-The same steps now give 92 uA per unit of phase error on both sides, a kink of 0.2 % and a largest
-departure of 0.5 % of full scale at vmid (event runs at tt, schematic). The ``pump_charge`` bench
-reads the curve at vmid and both window ends at every corner. The settling run now reads within
-7 ppm at all three corners (README, section "Loop runs").
+The ``pump_charge`` bench (``make pump_charge``, tt, schematic) now reads a kink of +0.3, +1.3 and
+-3.8 % at vmid - 0.2 V, vmid and vmid + 0.2 V, with departures of 0.1 to 1.2 % of full scale. The settling run reads
+within 7 ppm at all three corners (note "Loop: transistor pump and PFD leave about 20 ppm of slow
+wander").
 
 What it costs
 -------------

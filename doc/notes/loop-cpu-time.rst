@@ -14,9 +14,9 @@ devices). We timed the whole deck at tt with every block as transistors (668 PSP
 At 50 steps a VCO cycle the 3 us run therefore needs about 2 to 4 hours of CPU a corner, five to ten
 times the bench's 45 minute limit. Halving the MOS count would still leave it over an hour.
 
-The loop bench now runs the two-run form of the specification at every corner: ten reference cycles
-of the whole transistor deck from the 100 ps phase error (count and sign of the correction), and a
-3 us settling run with the transistor PFD, pump, filter and bias around an oscillator and dividers
-fitted to the bench's own oscillator measurement at that corner. Each figure names its run. The rows
-that need the whole deck for 3 us (``lock_transistors_tt``, ``lock_transistors``) stay open until the
-deck is cheap enough to run, or until a longer run is recorded outside CI.
+Two benches now run the two-run form of the specification at every corner. The ``loop`` bench runs
+ten reference cycles of the whole transistor deck from the 100 ps phase error (count and sign of the
+correction), and the ``settle`` bench a 3 us settling run with the transistor PFD, pump, filter and
+bias around an oscillator and dividers fitted to its own oscillator measurement at that corner. Each
+figure names its run, and the locked rows judge exactly those two runs. The whole deck's 3 us run
+is a make target outside CI (``WURTX_LOOP=full``).

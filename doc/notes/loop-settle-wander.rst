@@ -30,5 +30,30 @@ modulator moves the div edge by up to 1.2 ns each cycle, and any up and down mis
 the pump turns that into charge that the loop sees at low frequency, which is the folding of design
 review DR10. The bench of the pump reads 0.4% to 1.2% up and down mismatch at vmid.
 
-Not mended yet. The model must carry the pump's measured charge-against-phase curve before the jitter
-row can be trusted, and the pump's matching target comes from that result.
+Mended
+------
+
+Phase steps into the transistor PFD, pump and filter traced the wander to two faults: a pulse width
+error of +/-27 ps with the sign of the phase error in the PFD, and charge shared between the pump's
+switched nodes and ``out`` in proportion to the phase error. Together they made the lead and lag
+slopes of the charge against phase differ by 7 to 12 % at tt (notes "PFD: pulse width error that follows the sign of the
+phase error" and "Charge pump: switched-node charge sharing folds the modulator's phase swings").
+With both mended, the ``settle`` bench of ``signoff run`` (schematic) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.0 to 2.5 us
+     - 2.5 to 3.0 us
+   * - tt
+     - -0.2 ppm
+     - -1.6 ppm
+   * - ss_hot
+     - -2.2 ppm
+     - -0.2 ppm
+   * - ff_cold
+     - +1.8 ppm
+     - -6.6 ppm
+
+The model must still take the pump's measured charge curve before the jitter row can be judged.

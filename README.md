@@ -32,10 +32,12 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | monitor_flags_offset | model.monitor_missed | <= 0 |  | pending | no value in the last run |  |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 |  | pending | no value in the last run |  |
 | frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
-| lock_transistors_tt | loop.freq_error_ppm | -20 to 20 ppm |  | pending | no value in the last run |  |
-| lock_transistors | loop.freq_error_ppm | -20 to 20 ppm |  | pending | no value in the last run |  |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -1.63 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -6.555 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
+| lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | power | loop.power_mw | <= 90 mW | 16.42 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | loop.agreement_pct | <= 20 % |  | pending | no value in the last run |  |
+| model_agreement | settle.agreement_pct | <= 20 % |  | pending | no value in the last run |  |
 | logic_failures | logic.failures | <= 0 |  | pending | no value in the last run |  |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 |  | pending | no value in the last run |  |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 |  | pending | no value in the last run |  |
@@ -46,6 +48,7 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns |  | pending | no value in the last run |  |
 | out_swing | outbuf.swing_mvppd | >= 400 mV | 670.6 | met | signoff run, bench outbuf, worst at ss_hot | schematic (transistors) |
 | out_duty | outbuf.duty_error_pct | -2 to 2 % | 0 | met | signoff run, bench outbuf, worst at tt | schematic (transistors) |
+| out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -1.737 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
 | chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
 | mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
 <!-- results:end -->
@@ -93,29 +96,22 @@ so the settle bench prints no agreement and the row stays open. With `WURTX_LOOP
 bench runs the whole transistor deck for 3 us in place of the ten cycles. That run is recorded
 outside CI.
 
-So far each bench has been run once at tt on its own (`signoff sim signoff/wurtx.toml BENCH
---corner tt`, schematic, on a machine shared with other simulations):
+In the last `signoff run` (schematic, all benches in parallel on 8 cores, 49 minutes and 268
+CPU-minutes in all) the two benches gave:
 
-| Bench | Band, preset vctrl | Figures | CPU of the main run | CPU of the whole bench |
+| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Ten transistor cycles: count error, reference lead, C2 step, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|
-| `settle` | 15, 0.6748 V | +17.8 ppm and -14.0 ppm in the last two windows, vctrl settles at 0.6743 V | 15.3 min | 19 min |
-| `loop` | 15, 0.6748 V | count error 0, right sign 1, reference lead 137.9 ps, C2 step +0.51 mV, power 16.4 mW | 26.0 min | 44 min |
+| tt | 15, 0.6748 V | -0.2 ppm, -1.6 ppm, 16.5 min | 0, 137.9 ps, +0.54 mV, 21.6 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | -2.2 ppm, -0.2 ppm, 15.3 min | 0, 138.3 ps, +0.41 mV, 17.7 min | 11.2 mW |
+| ff_cold | 24, 0.7046 V | +1.8 ppm, -6.6 ppm, 17.1 min | 0, 141.5 ps, +0.72 mV, 21.8 min | 21.3 mW |
 
-In the last `signoff run`, made while one `loop` bench still held both runs (schematic, 8 cores
-shared by all benches, about 45 minutes in all), the runs gave:
-
-| Corner | Band, preset vctrl | Ten transistor cycles: count error, reference lead, C2 step, CPU | Settling run: last two windows, CPU | Power (ten-cycle run) |
-|---|---|---|---|---|
-| tt | 15, 0.6748 V | 0, 137.9 ps, +0.51 mV, 14.7 min | +17.8 ppm, -14.0 ppm, 8.4 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | 0, 138.6 ps, +0.37 mV, 11.3 min | +20.1 ppm, -22.0 ppm, 7.4 min | 11.2 mW |
-| ff_cold | 24, 0.7046 V | 0, 141.8 ps, +0.67 mV, 16.9 min | +21.5 ppm, -9.6 ppm, 9.4 min | 21.3 mW |
-
-The settling run wanders by about 2 mV of vctrl where the ideal behavioural loop settles to under
-4 ppm, because the transistor pump and PFD fold the modulator's phase steps into low-frequency charge
-(note "Loop: transistor pump and PFD leave about 20 ppm of slow wander", and design review DR13).
-It is within the specification's 20 ppm at tt, but it was not at ss_hot and ff_cold in the last
-`signoff run`, so `lock_transistors` stays open. The lock transient of the settling run at tt is in
-`doc/plots/lock_transient_tt.png`.
+Before the PFD and pump were mended, the same settling run read +17.8/-14.0 ppm at tt, +20.1/-22.0
+ppm at ss_hot and +21.5/-9.6 ppm at ff_cold. The transistor PFD and pump had folded the modulator's
+phase swings into low-frequency charge, through a pulse width error with the sign of the phase
+error and through charge shared between the pump's switched nodes and the filter (design review
+DR13, note "Loop: transistor pump and PFD leave about 20 ppm of slow wander"). The `pump_charge`
+bench (no row, run with `make pump_charge`) measures the charge against phase error that the model
+will take. The lock transient of the settling run at tt is in `doc/plots/lock_transient_tt.png`.
 
 ## Sign-off
 
