@@ -214,7 +214,7 @@ Review of the PFD and pump change
 
 The DR13 fix doubles the PFD's reset pulse and changes the pump's output stage, which the plan
 fixes, so it went to a reviewer who had no part in it and read only the specification and the
-changed plan. The reviewer worked the cases below by hand.
+changed plan. The reviewer worked DR19 to DR23 by hand. DR24 came from a later run.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +239,8 @@ changed plan. The reviewer worked the cases below by hand.
    * - DR20
      - At 1.14 V and 125 C each current moves about 2 uA across the vctrl window (about 200 kohm),
        and the up current falls at the top of the window, because the shared PMOS cascode and the
-       switch drop of about 0.1 V leave little headroom. At tt and vmid + 0.2 V the lead slope of the
-       charge curve is 3.8 % under the lag slope.
+       switch drop of about 0.1 V leave little headroom. At vmid + 0.2 V the lead slope of the charge
+       curve is under the lag slope by 3.8 % at tt and 9.0 % at ss_hot.
      - serious
      - Not mended. Widening the up side's PMOS and the down side's NMOS switch halves to 8 um
        brought the kink within 1 % at tt (``pump_charge``, schematic), but raised the PFD's
@@ -271,3 +271,10 @@ changed plan. The reviewer worked the cases below by hand.
        (no row) runs only with ``make pump_charge``, about 11 CPU-minutes a corner. It enters CI when
        the model takes its curve, and the budget is to be set then.
      - The CPU time of the last ``signoff run`` (README) and the open item ``ci_time``.
+   * - DR24
+     - Found after the review, by the ``pump_charge`` deck at ff_cold: a kink of 8.8 % at vmid - 0.2 V
+       and departures of 3 to 4 % of full scale, with a sign-dependent error of about 2 fC on 0.25 ns
+       steps. The settling run at ff_cold still reads within 7 ppm.
+     - serious
+     - Not mended. Cause not traced.
+     - ``pump_charge`` bench at ff_cold, open item ``pump_charge_ff_cold``.

@@ -18,6 +18,10 @@ STEPS = (0.25e-9, -0.25e-9, 0.75e-9, -0.75e-9, 1.5e-9, -1.5e-9)
 WINDOW = 0.2                          # vctrl points at vmid and vmid +/- this
 # A 50 ps step moved the lead-lag kink by 2.8 points against 20 ps, and 10 ps by 0.2.
 MAX_STEP = 20e-12
+# Divider edges sit 1 ps after the reference's, so the two sources never share a breakpoint. With
+# shared breakpoints the time step collapsed on quiet cycles at tt and ss_hot. The common 1 ps (0.1 fC a
+# cycle) goes into the quiet charge.
+DIV_SKEW = 1e-12
 
 
 # STIMULUS
@@ -39,7 +43,7 @@ def pulses(edges):
 
 def deck(corner, vctrl, errors):
     references = [START + PERIOD * cycle for cycle in range(len(errors))]
-    divs = [edge + error for edge, error in zip(references, errors)]
+    divs = [edge + error + DIV_SKEW for edge, error in zip(references, errors)]
     stop = references[-1] + PERIOD
     return "\n".join([
         f"PFD and pump charge against phase error at {corner['name']}, vctrl {vctrl:.3f} V",

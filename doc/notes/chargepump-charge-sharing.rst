@@ -33,10 +33,32 @@ Fix
 - The dummy reservoir grew from 0.6 pF to 2.0 pF, so a 1.5 ns step moves the dummy node by 40 to
   45 mV against 85 mV (single-step runs at tt).
 
-The ``pump_charge`` bench (``make pump_charge``, tt, schematic) now reads a kink of +0.3, +1.3 and
--3.8 % at vmid - 0.2 V, vmid and vmid + 0.2 V, with departures of 0.1 to 1.2 % of full scale. The settling run reads
-within 7 ppm at all three corners (note "Loop: transistor pump and PFD leave about 20 ppm of slow
-wander").
+The ``pump_charge`` bench deck (schematic) now reads, as the lead-lag kink and the largest
+departure from a straight line in % of full scale:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vmid - 0.2 V
+     - vmid
+     - vmid + 0.2 V
+   * - tt
+     - +0.8, 0.1
+     - +1.1, 0.5
+     - -3.8, 1.2
+   * - ss_hot
+     - +3.3, 0.6
+     - +2.0, 0.3
+     - -9.0, 2.2
+   * - ff_cold
+     - +8.8, 4.0
+     - +2.1, 3.0
+     - -3.0, 1.2
+
+At vmid this is about a fifth of the first cut's kink at tt. The window ends and ff_cold are not
+mended (see below). The settling run reads within 7 ppm at all three corners (note "Loop:
+transistor pump and PFD leave about 20 ppm of slow wander").
 
 What it costs
 -------------
@@ -48,6 +70,8 @@ What it costs
 - The up and down currents at ss_hot differ by +3.0 % at vmid - 0.2 V and -1.9 % at vmid + 0.2 V,
   against -0.3 % and -2.1 % for the first cut (chargepump bench and a DC sweep of ``out``,
   schematic).
+- At ff_cold a quarter-nanosecond step gives 26 fC leading and 22 fC lagging, a sign-dependent
+  error of about 2 fC that a 10 ps time step does not move. Its cause is not traced yet.
 - Some of each step's charge arrives one to four cycles late, because the replica amplifier settles
   over several cycles. The sum over six cycles is linear, so the loop sees it as a small change of
   the filter's response far above its bandwidth.
