@@ -77,7 +77,8 @@ def deck(corner, vctrl, errors):
 
 # MEASUREMENT
 def cycle_charges(times, current, cycles):
-    """Charge of each reference cycle, from 4 ns after its edge to 4 ns after the next."""
+    """Charge of each reference cycle, from 6 ns before its edge to 4 ns after it, so that a lagging step's
+    pulse falls in its own cycle."""
     if len(times) < 2 or np.any(np.diff(times) < 0):
         raise BenchError("the current waveform is empty or its time runs backwards")
     bounds = START + PERIOD * np.arange(cycles + 1) - PERIOD + 4e-9
