@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, the linear loop's bandwidth and peaking, and the real-number model's scenarios."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = str(Path(__file__).resolve().parent)
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
+import pump_charge  # noqa: E402
+from loop import FREF, SERIALIZER, BenchError, band_bits, header, measured, ngspice, pump_core, step  # noqa: E402
+
+# This folder holds model.py, which hides the package model from any later import while the folder is on
+# the path, so it is there only while its own modules load.
+sys.path.insert(0, HERE)
+from loop_response import LoopError, response_figures, worst_cases  # noqa: E402
+from parameters import (ParameterError, band_tables, end_slopes, fit_bands, fit_error_hz, lock_point,  # noqa: E402
+                        model_curve, nearest_band, parameter_text, slope_about_zero)
+sys.path.remove(HERE)
+
+WINDOW = 0.2                          # vctrl window about vmid
+OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+MIDDLE_BAND, END_BANDS, CHECK_BANDS = 16, (0, 31), (8, 24)
+# Counting starts at the sixth rise, about 1.7 ns after the kick, once the swing has settled. The frequency
+# then drifts by under 20 ppm over 30 ns. At 2.7 GHz the last rise comes by 5.1 ns.
+FIRST_RISE, PERIODS, OSCILLATOR_STOP = 6, 8, 5.4e-9
+NOMINAL_N, N_RANGE = 31.25, (30.5, 32.0)
+END_STEPS = (0.25e-9, -0.25e-9)       # pump steps at the window ends, enough for the slope about zero
+AC_FREQUENCY = 1e6
+SCENARIOS = {"lock_time": ("lock_time_us",), "monitor": ("monitor_missed", "monitor_false_flags"),
+             "frac_spur": ("frac_spur_dbc",)}
+PARAMETER_FILE = "model_params.txt"
+
+
+# OSCILLATOR
+def clock_circuit(vforce):
+    """The oscillator loaded as in the top, with vctrl and the band bits forced, as the loop bench measures it."""
+    return [
+        "vsup vdd 0 {vdd}",
+        f".param vforce={vforce:.6f} bit0=0 bit1=0 bit2=0 bit3=0 bit4=0",
+        *[f"vb{bit} b{bit} 0 {{bit{bit}*vdd}}" for bit in range(5)],
+        "vforce vctrl 0 dc {vforce} ac 1",
+        "xbias vdd 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd 0 bias",
+        "xclock tank_p tank_n vctrl b0 b1 b2 b3 b4 vdd out_p out_n half_p half_n mon_out",
+        "+ ibias_vco ibias_div ibias_out ibias_mon vdd 0 wurtx_clock",
+        "xcell1 half_p half_n 0 vdd cell1_p cell1_n mod1 ibias_div vdd 0 div23_cml",
+        "xconvert cell1_p cell1_n cell1 ibias_div vdd 0 cml2cmos",
+        *SERIALIZER,
+    ]
+
+
+def oscillator(corner, points, folder):
+    """Frequency of each (band, vctrl) point from a short kicked run."""
+    control = ["set noaskquit"]
+    for index, (band, vctrl) in enumerate(points):
+        control += [f"alterparam vforce={vctrl:.6f}"]
+        control += [f"alterparam bit{bit}={value}" for bit, value in enumerate(band_bits(band))]
+        control += ["reset", f"tran {step():.4e} {OSCILLATOR_STOP:.4e} 0 {step():.4e}",
+                    f"meas tran first{index} when v(tank_p)=v(tank_n) rise={FIRST_RISE}",
+                    f"meas tran last{index} when v(tank_p)=v(tank_n) rise={FIRST_RISE + PERIODS}",
+                    f"let f{index} = {PERIODS}/(last{index} - first{index})", f"print f{index}"]
+    body = "\n".join([
+        header(corner), *clock_circuit(corner["vdd"] / 2),
+        f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
+        ".control", *control, ".endc", ".end", "",
+    ])
+    text, seconds = ngspice("oscillator", body, folder)
+    hertz = [measured(text, f"f{index}") for index in range(len(points))]
+    for (band, vctrl), value in zip(points, hertz):
+        if not 2e9 < value < 5e9:
+            raise BenchError(f"band {band} at {vctrl:.3f} V reads {value:g} Hz")
+    return hertz, seconds
+
+
+def oscillator_plan(vmid):
+    """The middle band across the window, the end bands at the window ends, and two check bands at vmid."""
+    points = [(MIDDLE_BAND, vmid + offset) for offset in OFFSETS]
+    points += [(band, vmid + offset) for band in END_BANDS for offset in (-WINDOW, WINDOW)]
+    points += [(band, vmid) for band in CHECK_BANDS]
+    return points
+
+
+def band_fit(points, hertz, vmid):
+    """Fit from the middle and end bands checked against the check bands, then the fit of every point."""
+    rows = [(band, vctrl, value) for (band, vctrl), value in zip(points, hertz)]
+    fitted = [row for row in rows if row[0] not in CHECK_BANDS]
+    checked = [row for row in rows if row[0] in CHECK_BANDS]
+    held_out = fit_error_hz(fit_bands(fitted, vmid, WINDOW), checked, vmid, WINDOW)
+    coefficients = fit_bands(rows, vmid, WINDOW)
+    return coefficients, held_out, fit_error_hz(coefficients, rows, vmid, WINDOW)
+
+
+# PASSIVES
+def subcircuit_lines(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", text)
+    if not found:
+        raise BenchError(f"no subcircuit {name} in {netlist}")
+    lines = [line.split("$")[0].strip() for line in found.group(1).splitlines()]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def filter_elements(netlist):
+    """Instances of the loop filter and the wire loads on its two ports, as (name, kind, terminals other than
+    vss, model and parameters)."""
+    lines = subcircuit_lines(netlist, "loopfilter")
+    wires = {"cp_out": "in", "vctrl": "out", "0": "vss"}
+    for line in pump_core("0"):
+        words = line.split()
+        if words and words[0] in ("xw_cp_out", "xw_vctrl"):
+            lines.append(" ".join([words[0], *(wires[word] for word in words[1:3]), *words[3:]]))
+    elements = []
+    for line in lines:
+        words = line.split()
+        settings = [index for index, word in enumerate(words) if "=" in word]
+        model_index = (settings[0] if settings else len(words)) - 1
+        model, nodes = words[model_index], words[1:model_index]
+        kind = {"cap_cmim": "c", "cparasitic": "c", "rppd": "r"}.get(model)
+        if kind is None or not words[0].lower().startswith("x"):
+            raise BenchError(f"loop filter element {words[0]} ({model}) is neither rppd nor a capacitor")
+        terminals = [node for node in nodes[:2] if node != "vss"]
+        elements.append((words[0], kind, terminals, " ".join(words[model_index:])))
+    return elements
+
+
+def filter_values(elements, values):
+    """C1, R2, C2, R3 and C3 from the elements' measured values, by where each element sits."""
+    found = dict.fromkeys(("c1", "r2", "c2", "r3", "c3"), 0.0)
+    inner = {node for _, _, terminals, _ in elements for node in terminals} - {"in", "out"}
+    if len(inner) != 1:
+        raise BenchError(f"the loop filter has internal nodes {sorted(inner)}, not one")
+    for name, kind, terminals, _ in elements:
+        where = tuple(sorted(terminals))
+        key = {("c", ("in",)): "c1", ("c", ("out",)): "c3", ("c", tuple(inner)): "c2",
+               ("r", ("in", "out")): "r3", ("r", tuple(sorted(("in", *inner)))): "r2"}.get((kind, where))
+        if key is None:
+            raise BenchError(f"loop filter element {name} sits between {terminals}, outside the plan's topology")
+        if key in ("r2", "r3") and found[key]:
+            raise BenchError(f"the loop filter has a second {key.upper()}")
+        found[key] += values[name]
+    missing = [key for key, value in found.items() if value <= 0]
+    if missing:
+        raise BenchError(f"the loop filter lacks {', '.join(missing)}")
+    return found
+
+
+def passives(corner, folder):
+    """Each loop filter element alone at the corner, and the varactor load on vctrl with the tank at rest."""
+    elements = filter_elements(corner["netlist"])
+    circuit = []
+    for name, kind, terminals, rest in elements:
+        pins = [f"{name}_a", "0", "0"] if kind == "r" else [f"{name}_a", "0"]
+        circuit += [f"v_{name} {name}_a 0 dc {1 if kind == 'r' else 0} ac 1", f"{name} {' '.join(pins)} {rest}"]
+    control = ["set noaskquit", "op"]
+    control += [f"let value_{name} = 1/abs(i(v_{name}))" for name, kind, _, _ in elements if kind == "r"]
+    control += [f"print value_{name}" for name, kind, _, _ in elements if kind == "r"]
+    control += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+    control += [f"let value_{name} = abs(imag(i(v_{name})))/(2*pi*{AC_FREQUENCY:g})"
+                for name, kind, _, _ in elements if kind == "c"]
+    control += [f"print value_{name}" for name, kind, _, _ in elements if kind == "c"]
+    control += [f"let cvar = abs(imag(i(vforce)))/(2*pi*{AC_FREQUENCY:g})", "print cvar"]
+    body = "\n".join([header(corner), *clock_circuit(corner["vdd"] / 2), *circuit,
+                      ".control", *control, ".endc", ".end", ""])
+    text, seconds = ngspice("passives", body, folder)
+    values = {name: measured(text, f"value_{name}") for name, _, _, _ in elements}
+    found = filter_values(elements, values)
+    found["cvar"] = measured(text, "cvar")
+    return found, seconds
+
+
+# PUMP
+def pump_curve(corner, vctrl, steps, folder):
+    """Charge against phase error at one vctrl point from the pump_charge deck, as the model takes it."""
+    charges, errors, starts, seconds = pump_charge.run(corner, vctrl, folder, steps)
+    offset, curve = pump_charge.charge_curve(charges, errors, starts)
+    return model_curve(offset, curve, pump_charge.DIV_SKEW), seconds
+
+
+# LINEAR LOOP
+def loop_cases(tables, gains, filter_found, vmid):
+    """Bandwidth and peaking over N across the range and vctrl at both window ends.
+
+    Each N takes the band nearest its target at vmid, and each window end its own Kvco from that band's
+    table and its own pump gain from the curve measured there.
+    """
+    cases = []
+    for n in np.linspace(*N_RANGE, 7):
+        band = nearest_band(tables, n * FREF, vmid)
+        for end, kvco in zip(("low", "high"), end_slopes(tables[band])):
+            bandwidth, peaking = response_figures(gains[end], kvco, float(n), filter_found)
+            cases.append({"n": float(n), "band": band, "end": end, "kvco": kvco, "gain": gains[end],
+                          "bandwidth_hz": bandwidth, "peaking_db": peaking})
+    return cases
+
+
+def describe(case):
+    return (f"N {case['n']:.2f}, band {case['band']}, window {case['end']} end, Kvco {case['kvco'] / 1e6:.2f} MHz/V, "
+            f"pump {case['gain'] * 1e6:.2f} uA: {case['bandwidth_hz'] / 1e6:.4f} MHz, {case['peaking_db']:.3f} dB")
+
+
+# MODEL AND NOISE BUDGET
+def run_model(scenario, parameter_file, folder, options=()):
+    """One scenario of the real-number model; returns its log text."""
+    script = ROOT / "model" / "run_model.py"
+    if not script.exists():
+        raise BenchError(f"{script.relative_to(ROOT)} is missing, so the model's {scenario} scenario cannot run")
+    run_folder = folder / f"model_{scenario}"
+    run_folder.mkdir(exist_ok=True)
+    with open(run_folder / "run_model.log", "w") as stream:
+        done = subprocess.run([sys.executable, str(script), scenario, "--params", str(parameter_file),
+                               "--folder", str(run_folder), *options], cwd=ROOT, stdout=subprocess.PIPE,
+                              stderr=stream, stdin=subprocess.DEVNULL, text=True)
+        stream.write(done.stdout)
+    if done.returncode:
+        raise BenchError(f"the model's {scenario} scenario failed (exit {done.returncode}); "
+                         f"see {run_folder}/run_model.log")
+    return done.stdout
+
+
+def jitter(folder, loop):
+    """Integrated jitter from the noise budget, an estimate from simulated sensitivities and device noise."""
+    if not (ROOT / "model" / "noise_budget.py").exists():
+        raise BenchError("model/noise_budget.py is missing, so there is no jitter estimate")
+    # Run as a script, this folder is first on the path and hides the package model.
+    sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if str(Path(entry or ".").resolve()) != HERE]
+    from model.noise_budget import estimate
+    result = estimate(dict(os.environ), folder, loop)
+    return float(result["jitter_rms_ps"]), result
+
+
+# BENCH
+def measure(corner, folder):
+    """Block figures, parameter file and the linear loop's figures; returns what the model steps need."""
+    vmid = corner["vdd"] / 2
+
+    points = oscillator_plan(vmid)
+    hertz, oscillator_seconds = oscillator(corner, points, folder)
+    coefficients, held_out, residual = band_fit(points, hertz, vmid)
+    tables = band_tables(coefficients, vmid, WINDOW)
+    print(f"band_fit_error_mhz = {held_out / 1e6:.3f}")
+    print(f"band_fit_residual_mhz = {residual / 1e6:.3f}")
+    print(f"band0_vmid_ghz = {tables[0][len(tables[0]) // 2][1] / 1e9:.4f}")
+    print(f"band31_vmid_ghz = {tables[31][len(tables[31]) // 2][1] / 1e9:.4f}")
+
+    filter_found, passive_seconds = passives(corner, folder)
+    for key in ("c1", "c2", "c3", "cvar"):
+        print(f"{key}_pf = {filter_found[key] * 1e12:.4f}")
+    for key in ("r2", "r3"):
+        print(f"{key}_kohm = {filter_found[key] / 1e3:.4f}")
+
+    runs = {"mid": pump_curve(corner, vmid, pump_charge.STEPS, folder),
+            "low": pump_curve(corner, vmid - WINDOW, END_STEPS, folder),
+            "high": pump_curve(corner, vmid + WINDOW, END_STEPS, folder)}
+    curves = {where: curve for where, (curve, _) in runs.items()}
+    pump_seconds = sum(seconds for _, seconds in runs.values())
+    print(f"Simulation CPU: oscillator {oscillator_seconds / 60:.2f} min, passives {passive_seconds / 60:.2f} min, "
+          f"pump {pump_seconds / 60:.2f} min")
+    gains = {where: slope_about_zero(curve) for where, curve in curves.items()}
+    for where in ("low", "mid", "high"):
+        print(f"pump_gain_{where}_ua = {gains[where] * 1e6:.2f}")
+
+    band = nearest_band(tables, NOMINAL_N * FREF, vmid)
+    vctrl, kvco = lock_point(tables[band], NOMINAL_N * FREF)
+    low_kvco, high_kvco = end_slopes(tables[band])
+    print(f"lock_band = {band}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"kvco_window_low_mhz_per_v = {low_kvco / 1e6:.2f}")
+    print(f"kvco_window_high_mhz_per_v = {high_kvco / 1e6:.2f}")
+
+    parameter_file = folder / PARAMETER_FILE
+    parameter_file.write_text(parameter_text(corner["vdd"], vmid, WINDOW, FREF, filter_found, curves["mid"], tables))
+
+    worst = worst_cases(loop_cases(tables, gains, filter_found, vmid))
+    print(f"Lowest bandwidth (linear loop from the measured parameters): {describe(worst['lowest'])}")
+    print(f"Highest bandwidth (linear loop from the measured parameters): {describe(worst['highest'])}")
+    print(f"Highest peaking (linear loop from the measured parameters): {describe(worst['peaking'])}")
+    print(f"bandwidth_mhz = {worst['lowest']['bandwidth_hz'] / 1e6:.4f}")
+    print(f"bandwidth_mhz = {worst['highest']['bandwidth_hz'] / 1e6:.4f}")
+    print(f"peaking_db = {worst['peaking']['peaking_db']:.3f}")
+
+    # The noise budget takes the curve measured at vmid, the nearest to the lock point.
+    curve = [(error - pump_charge.DIV_SKEW, charge) for error, charge in curves["mid"]]
+    return parameter_file, {"n": NOMINAL_N, "fref_hz": FREF, "kvco_hz_per_v": kvco, "charge_curve": curve,
+                            "gain_a": gains["mid"], "filter": dict(filter_found), "band": band, "vctrl_v": vctrl}
+
+
+def cpu_minutes():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    try:
+        parameter_file, loop = measure(corner, folder)
+    except (BenchError, ParameterError, LoopError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"Error: model bench: {error}")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        return 1
+
+    failed = 0
+    for scenario, names in SCENARIOS.items():
+        try:
+            text = run_model(scenario, parameter_file, folder)
+            for name in names:
+                print(f"{name} = {measured(text, name):g}")
+        except (BenchError, OSError) as error:
+            print(f"Error: model bench: {error}")
+            failed = 1
+
+    if corner["name"] == "tt":
+        try:
+            value, result = jitter(folder, loop)
+            print("Integrated jitter 10 kHz to 50 MHz below is an estimate from simulated sensitivities and device "
+                  "noise (noise budget), not a measured random jitter")
+            print(f"jitter_rms_ps = {value:.3f}")
+        except (BenchError, RuntimeError, OSError, ValueError, KeyError, ImportError) as error:
+            print(f"Error: model bench: noise budget: {error}")
+            failed = 1
+
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return failed
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+"""Oscillator band fit, pump charge curve and the model parameter file built from block measurements."""
+
+import math
+
+import numpy as np
+
+BANDS = 32
+TABLE_POINTS = 9                     # vctrl points a band over the window, 50 mV apart
+FILTER_ORDER = ("c1", "r2", "c2", "r3", "c3", "cvar")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# OSCILLATOR BANDS
+def fit_terms(bands, volts, vmid, window):
+    """Terms of the fit of 1/f^2: the tank capacitance grows with the band code, with a small curvature
+    for the switch parasitics, and the varactor adds a smooth function of vctrl whose slope may depend on
+    the band through the swing."""
+    code = np.asarray(bands, dtype=float) / (BANDS - 1)
+    offset = (np.asarray(volts, dtype=float) - vmid) / window
+    return np.column_stack([np.ones_like(code), code, code**2, offset, offset**2, offset**3, offset * code])
+
+
+def fit_bands(points, vmid, window):
+    """Least-squares fit of 1/f^2 over (band, vctrl, frequency) points; returns its coefficients."""
+    rows = np.asarray(points, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ParameterError("oscillator points must be finite (band, vctrl, frequency) rows")
+    if np.any(rows[:, 2] <= 0):
+        raise ParameterError("an oscillator frequency is not positive")
+    terms = fit_terms(rows[:, 0], rows[:, 1], vmid, window)
+    if len(rows) <= terms.shape[1] or np.linalg.matrix_rank(terms) < terms.shape[1]:
+        raise ParameterError(f"{len(rows)} oscillator points do not determine the {terms.shape[1]} terms of the fit")
+    coefficients, *_ = np.linalg.lstsq(terms, 1e18 / rows[:, 2] ** 2, rcond=None)
+    return coefficients
+
+
+def fitted_frequency(coefficients, bands, volts, vmid, window):
+    inverse_square = fit_terms(np.atleast_1d(bands), np.atleast_1d(volts), vmid, window) @ coefficients
+    if np.any(inverse_square <= 0):
+        raise ParameterError("the band fit gives no frequency at some point")
+    return 1e9 / np.sqrt(inverse_square)
+
+
+def fit_error_hz(coefficients, points, vmid, window):
+    """Largest difference between the fit and the measured points."""
+    rows = np.asarray(points, dtype=float)
+    return float(np.max(np.abs(fitted_frequency(coefficients, rows[:, 0], rows[:, 1], vmid, window) - rows[:, 2])))
+
+
+def band_tables(coefficients, vmid, window):
+    """Frequency against vctrl for every band, TABLE_POINTS points across the window."""
+    volts = np.linspace(vmid - window, vmid + window, TABLE_POINTS)
+    tables = {}
+    for band in range(BANDS):
+        hertz = fitted_frequency(coefficients, np.full(TABLE_POINTS, band), volts, vmid, window)
+        if np.any(np.diff(hertz) <= 0):
+            raise ParameterError(f"the fitted band {band} does not rise with vctrl")
+        tables[band] = list(zip(volts.tolist(), hertz.tolist()))
+    return tables
+
+
+def end_slopes(table):
+    """Kvco in Hz/V over the first and the last segment of a band table, as the model interpolates it."""
+    (v0, f0), (v1, f1) = table[0], table[1]
+    (v2, f2), (v3, f3) = table[-2], table[-1]
+    return (f1 - f0) / (v1 - v0), (f3 - f2) / (v3 - v2)
+
+
+def nearest_band(tables, target_hz, vmid):
+    """The band whose frequency at vmid is nearest the target."""
+    return min(tables, key=lambda band: abs(np.interp(vmid, *zip(*tables[band])) - target_hz))
+
+
+def lock_point(table, target_hz):
+    """vctrl and Kvco where a band table reaches the target; the target must lie inside the table."""
+    volts, hertz = (np.array(column) for column in zip(*table))
+    if not hertz[0] <= target_hz <= hertz[-1]:
+        raise ParameterError(f"{target_hz / 1e9:.4f} GHz is outside the band's {hertz[0] / 1e9:.4f} to "
+                             f"{hertz[-1] / 1e9:.4f} GHz")
+    vctrl = float(np.interp(target_hz, hertz, volts))
+    segment = min(max(int(np.searchsorted(volts, vctrl)) - 1, 0), len(volts) - 2)
+    return vctrl, float((hertz[segment + 1] - hertz[segment]) / (volts[segment + 1] - volts[segment]))
+
+
+# PUMP
+def model_curve(offset, curve, skew):
+    """Charge against phase error as the model takes it, one cycle's charge for one cycle's error.
+
+    The measured curve holds each step's net charge above the quiet charge per cycle (offset), and the
+    divider edges of the measurement sit skew after the reference edges. The quiet cycles therefore
+    give the point (skew, offset), and each step adds its net charge to it.
+    """
+    if not curve or any(not (math.isfinite(error) and math.isfinite(charge)) for error, charge in curve):
+        raise ParameterError("the pump curve is empty or not finite")
+    points = sorted([(skew, offset)] + [(error + skew, charge + offset) for error, charge in curve])
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ParameterError("the pump curve has two charges for one phase error")
+    return points
+
+
+def slope_about_zero(points):
+    """Charge per second of phase error between the nearest lagging and leading points, in amperes."""
+    lag = [point for point in points if point[0] < 0]
+    lead = [point for point in points if point[0] > 0]
+    if not lag or not lead:
+        raise ParameterError("the pump curve needs a lagging and a leading point")
+    (e0, q0), (e1, q1) = max(lag), min(lead)
+    slope = (q1 - q0) / (e1 - e0)
+    if slope <= 0:
+        raise ParameterError(f"the pump charge falls with the phase error ({slope:g} A)")
+    return slope
+
+
+# PARAMETER FILE
+def parameter_text(vdd, vmid, window, fref, filter_values, pump_points, tables):
+    """The model parameter file: one item a line, SI units."""
+    values = [vdd, vmid, window, fref, *(filter_values[key] for key in FILTER_ORDER)]
+    values += [number for point in pump_points for number in point]
+    values += [number for table in tables.values() for point in table for number in point]
+    if not all(math.isfinite(value) for value in values):
+        raise ParameterError("a model parameter is not finite")
+    if sorted(tables) != list(range(BANDS)):
+        raise ParameterError(f"the band tables cover {sorted(tables)}, not 0 to {BANDS - 1}")
+    for band, table in tables.items():
+        if any(b[0] <= a[0] for a, b in zip(table, table[1:])):
+            raise ParameterError(f"band {band}: vctrl does not ascend")
+    lines = [f"vdd {vdd:.6g}", f"vmid {vmid:.6g}", f"window {window:.6g}", f"fref {fref:.6g}",
+             "filter " + " ".join(f"{filter_values[key]:.6e}" for key in FILTER_ORDER),
+             f"pump {len(pump_points)}", *(f"{error:.6e} {charge:.6e}" for error, charge in pump_points)]
+    for band, table in sorted(tables.items()):
+        lines.append(f"band {band} {len(table)} " + " ".join(f"{volt:.6f} {hertz:.6e}" for volt, hertz in table))
+    return "\n".join(lines) + "\n"
