@@ -58,3 +58,188 @@ def test_measured_reads_the_last_value_and_rejects_garbage():
         loop.measured("isup = failed\n", "isup")
     with pytest.raises(loop.BenchError):
         loop.measured("nothing here\n", "isup")
+
+
+# EXPECTED C2 STEP
+CASES = Path(__file__).parent / "cases"
+C1, R2, C2 = 2e-12, 17e3, 120e-12
+
+
+def two_capacitors():
+    return [("c", "in", "0", C1), ("r", "in", "n2", R2), ("c", "n2", "0", C2)]
+
+
+def step_response(current, elapsed):
+    """C2 voltage of C1 || (R2 + C2) for a current step from rest."""
+    total, tau = C1 + C2, R2 * C1 * C2 / (C1 + C2)
+    elapsed = max(elapsed, 0.0)
+    return current / total * (elapsed - tau * (1 - np.exp(-elapsed / tau)))
+
+
+def test_one_pulse_into_one_capacitor():
+    step = loop.network_step([("c", "in", "0", 1e-12)], [(10e-9, 10.1e-9, 100e-6)], 0, 50e-9, "in")
+    assert step == pytest.approx(10e-3, rel=1e-9)
+
+
+def test_one_pulse_into_c1_and_r2_c2_matches_the_closed_form():
+    for stop in (10.2e-9, 12e-9, 40e-9, 2e-6):
+        expected = step_response(100e-6, stop - 10e-9) - step_response(100e-6, stop - 10.5e-9)
+        found = loop.network_step(two_capacitors(), [(10e-9, 10.5e-9, 100e-6)], 5e-9, stop, "n2")
+        assert found == pytest.approx(expected, rel=1e-6)
+    # long after the pulse the charge has shared out over C1 and C2
+    assert loop.network_step(two_capacitors(), [(10e-9, 10.5e-9, 100e-6)], 5e-9, 2e-6, "n2") == pytest.approx(
+        50e-15 / (C1 + C2), rel=1e-6)
+
+
+def test_a_pulse_still_running_at_the_stop_counts_up_to_the_stop():
+    found = loop.network_step([("c", "in", "0", 1e-12)], [(10e-9, 12e-9, 100e-6)], 0, 11e-9, "in")
+    assert found == pytest.approx(0.1, rel=1e-9)
+
+
+def test_leads_of_both_signs_make_pulses_of_both_signs():
+    ref = np.array([10e-9, 20e-9, 30e-9])
+    div = ref + np.array([300e-12, -200e-12, 50e-12])
+    pulses = loop.cycle_pulses(ref, div, 100e-6)
+    assert pulses[0] == pytest.approx((10e-9, 10.3e-9, 100e-6))
+    assert pulses[1] == pytest.approx((19.8e-9, 20e-9, -100e-6))
+    assert pulses[2] == pytest.approx((30e-9, 30.05e-9, 100e-6))
+    step = loop.network_step([("c", "in", "0", 1e-12)], pulses, 5e-9, 40e-9, "in")
+    assert step == pytest.approx(100e-6 * 150e-12 / 1e-12, rel=1e-9)
+    # the same leads in either order, against the closed form shortly after the last pulse
+    for leads in ([300e-12, -200e-12, 50e-12], [-200e-12, 50e-12, 300e-12]):
+        pulses = loop.cycle_pulses(ref, ref + np.array(leads), 100e-6)
+        expected = sum(step_response(current, 31e-9 - begin) - step_response(current, 31e-9 - end)
+                       for begin, end, current in pulses)
+        assert loop.network_step(two_capacitors(), pulses, 5e-9, 31e-9, "n2") == pytest.approx(expected, rel=1e-6)
+
+
+def test_garbled_filter_input_fails():
+    with pytest.raises(loop.BenchError):
+        loop.cycle_pulses([10e-9, 20e-9], [10.1e-9], 100e-6)
+    with pytest.raises(loop.BenchError):
+        loop.cycle_pulses([10e-9, np.nan], [10.1e-9, 20.1e-9], 100e-6)
+    with pytest.raises(loop.BenchError):
+        loop.network_step(two_capacitors(), [(1e-9, 2e-9, 100e-6)], 5e-9, 30e-9, "n2")
+    with pytest.raises(loop.BenchError):
+        loop.network_step([("c", "in", "0", -1e-12)], [(10e-9, 11e-9, 100e-6)], 0, 30e-9, "in")
+    with pytest.raises(loop.BenchError):
+        loop.network_step([("c", "in", "0", 1e-12), ("r", "in", "n2", 1e3)], [(10e-9, 11e-9, 1e-6)], 0, 30e-9, "n2")
+    with pytest.raises(loop.BenchError):
+        loop.network_step(two_capacitors(), [(10e-9, 11e-9, 100e-6)], 0, 30e-9, "vctrl")
+
+
+def test_filter_elements_are_read_from_the_netlist():
+    text = (CASES / "loop_filter.spice").read_text()
+    elements = loop.filter_elements(text, text)
+    kinds = [(kind, a, b) for kind, a, b, _ in elements]
+    assert kinds == [("c", "in", "0"), ("r", "in", "n2"), ("c", "n2", "0"), ("r", "in", "out"), ("c", "out", "0"),
+                     ("c", "n2", "0"), ("c", "in", "0"), ("c", "out", "0")]
+    assert elements[1][3] == "xr2 {a} {b} 0 rppd w=1u l=65.9u"
+
+
+def test_garbled_filter_netlist_fails():
+    text = (CASES / "loop_filter_garbled.spice").read_text()
+    with pytest.raises(loop.BenchError):
+        loop.filter_elements(text, (CASES / "loop_filter.spice").read_text())
+    with pytest.raises(loop.BenchError):
+        loop.filter_elements("* nothing\n", "* nothing\n")
+
+
+def test_vctrl_load_from_the_charge_through_r3():
+    times = np.arange(0, 120e-9, 1e-12)
+    vctrl = 0.6 + 2e-3 * times / 100e-9
+    network = [("c", "in", "0", 2e-12), ("r", "in", "out", 6e3), ("c", "out", "0", 3e-12)]
+    # a 1.2 pF load beyond C3 draws (3 + 1.2) pF x 20 mV/us through R3
+    cp_out = vctrl + 6e3 * 4.2e-12 * 2e-3 / 100e-9
+    assert loop.vctrl_load(times, cp_out, vctrl, network, 10e-9, 110e-9) == pytest.approx(1.2e-12, rel=1e-3)
+    with pytest.raises(loop.BenchError):
+        loop.vctrl_load(times, cp_out, vctrl, network, 10e-9, 119.9e-9)
+    with pytest.raises(loop.BenchError):
+        loop.vctrl_load(times, vctrl, np.full_like(times, 0.6), network, 10e-9, 110e-9)
+
+
+# ONE RUN FROM THE IDLE STRETCH
+def test_idle_estimate_waits_for_the_nearest_div_edge():
+    ref = 15.1e-9 + 10e-9 * np.arange(5)
+    div = np.array([23.3e-9, 32.9e-9, 42.5e-9, 53.4e-9])
+    offset, needed = loop.idle_estimate(div, ref, 15e-9, 55.5e-9)
+    assert offset is None and needed == pytest.approx(56.8e-9, abs=0.05e-9)
+    offset, _ = loop.idle_estimate(div, ref, 15e-9, 57e-9)
+    assert offset == pytest.approx(np.mean([-2.2e-9, -2.6e-9, -1.7e-9]), abs=1e-13)
+    # a later div edge nearer to the last reference edge is taken
+    offset, _ = loop.idle_estimate(np.append(div, 56.0e-9), ref, 15e-9, 57e-9)
+    assert offset == pytest.approx(np.mean([-2.2e-9, -2.6e-9, 0.9e-9]), abs=1e-13)
+
+
+def test_idle_estimate_fails_without_edges():
+    with pytest.raises(loop.BenchError):
+        loop.idle_estimate(np.array([]), 15.1e-9 + 10e-9 * np.arange(5), 15e-9, 60e-9)
+    with pytest.raises(loop.BenchError):
+        loop.idle_estimate(np.array([20e-9, 30e-9]), np.array([15.1e-9]), 15e-9, 75e-9)
+
+
+@pytest.mark.parametrize("shift", [-5.05e-9, -4.8e-9, -2.23e-9, -0.1e-9, 0.0, 1.0e-9, 3.7e-9, 4.85e-9])
+def test_switch_plan_keeps_one_edge_of_each_kind_a_cycle(shift):
+    old, now = 15e-9, 56.8e-9
+    steps, enable = loop.switch_plan(now, old, old + shift)
+    delay = old
+    for moment, moved in steps:
+        assert moment > now
+        assert loop.pulse_level(moment, delay) == loop.pulse_level(moment, moved) is not None
+        assert abs((moved - delay + 5e-9) % 10e-9 - 5e-9) <= loop.MAX_SHIFT
+        delay, now = moved, moment
+    assert (delay - old - shift) % 10e-9 == pytest.approx(0, abs=1e-15) or \
+        (delay - old - shift) % 10e-9 == pytest.approx(10e-9, abs=1e-15)
+    assert (enable - delay - 5e-9) % 10e-9 == pytest.approx(0, abs=1e-15) or \
+        (enable - delay - 5e-9) % 10e-9 == pytest.approx(10e-9, abs=1e-15)
+    assert now + loop.SWITCH_MARGIN <= enable < now + loop.SWITCH_MARGIN + 10e-9
+    assert len(steps) == (1 if abs(shift) <= loop.MAX_SHIFT else 2)
+
+
+# PRESET FROM FEWER RUNS
+@pytest.mark.parametrize("offset", [-0.04, 0.06])
+def test_quick_preset_finds_the_band_and_vctrl(monkeypatch, offset):
+    """Tank frequency falling with the band code and rising 80 MHz/V with vctrl, the target offset V from vmid."""
+    def synthetic(band, volts):
+        return 1 / np.sqrt(loop.TARGET**-2 * (1 + 0.02 * (band - 15))) + 80e6 * (volts - 0.6 - offset)
+
+    calls = []
+
+    def oscillator(corner, points, folder, name):
+        calls.append(name)
+        return [synthetic(band, volts) for band, volts in points]
+
+    monkeypatch.setattr(loop, "oscillator", oscillator)
+    band, vctrl, kvco, points = loop.quick_preset({"vdd": 1.2}, None)
+    assert band == 15
+    assert vctrl == pytest.approx(0.6 + offset, abs=loop.PRESET_TOLERANCE)
+    assert kvco == pytest.approx(80e6, rel=1e-3)
+    assert calls[0] == "ends" and calls.count("window") == 1
+
+
+def test_quick_preset_fails_when_the_window_misses_the_target(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator", lambda corner, points, folder, name: [
+        1 / np.sqrt(loop.TARGET**-2 * (1 + 0.02 * (band - 15))) + 80e6 * (volts - 0.8) for band, volts in points])
+    with pytest.raises(loop.BenchError):
+        loop.quick_preset({"vdd": 1.2}, None)
+
+
+def test_charge_left_on_c1_at_the_start_moves_onto_c2():
+    tau = R2 * C1 * C2 / (C1 + C2)
+    for stop in (20e-9, 100e-9, 1e-6):
+        found = loop.network_step(two_capacitors(), [], 0, stop, "n2", {"in": 1e-3, "n2": 0.0})
+        assert found == pytest.approx(1e-3 * C1 / (C1 + C2) * (1 - np.exp(-stop / tau)), rel=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.network_step(two_capacitors(), [], 0, 20e-9, "n2", {"vctrl": 1e-3})
+
+
+def test_idle_state_is_taken_against_n2_before_the_window():
+    times = np.arange(0, 60e-9, 1e-12)
+    ripple = 8e-3 * np.sin(2 * np.pi * 3.125e9 * times)
+    state = loop.idle_state(times, {"in": 0.6762 + ripple, "out": 0.6765 - ripple, "n2": np.full_like(times, 0.675)},
+                            57.77e-9)
+    assert state["in"] == pytest.approx(1.2e-3, abs=0.05e-3)
+    assert state["out"] == pytest.approx(1.5e-3, abs=0.05e-3)
+    assert state["n2"] == 0
+    with pytest.raises(loop.BenchError):
+        loop.idle_state(times, {"n2": times}, 2e-9)

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +21,14 @@ INT_PART, FRAC = 15, 655360          # N = 2 x (15 + 655360 / 2^20) = 31.25
 TARGET = 2 * (INT_PART + FRAC / 2**20) * FREF
 STEPS_PER_CYCLE = 50
 STOP = 3e-6                          # settling run, and the whole deck where WURTX_LOOP=full
-TEN_CYCLES = 106e-9                  # ten reference cycles after the PFD is enabled, and a margin
+TEN_CYCLES = 101e-9                  # ten reference cycles after the PFD is enabled, and a margin
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
+IDLE_DELAY = 15e-9                   # reference delay while the pump idles, before the reference is moved
+SWITCH_MARGIN = 0.2e-9               # from any corner of either reference waveform when it is switched
+MAX_SHIFT = 4.7e-9                   # larger moves of the reference are made in two halves
+ICP = 100e-6                         # programmed pump current at trim 1
 
 
 # 60 fF of gate and 40 fF of wire a side, and a flip-flop clock pin on the monitor output
@@ -75,6 +80,59 @@ def measured(text, name):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not finite")
     return value
+
+
+class Session:
+    """ngspice in pipe mode, so that the bench can read a run part way and alter its sources before resuming."""
+
+    def __init__(self, name, body, folder):
+        self.name, self.folder, self.log = name, folder, folder / f"{name}.log"
+        self.marks = 0
+        (folder / f"{name}.sp").write_text(body)
+        (folder / f"{name}.commands").write_text("")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=stream, stderr=subprocess.STDOUT, text=True)
+
+    def run(self, *commands):
+        """Sends the commands and returns once ngspice has carried them out."""
+        self.marks += 1
+        mark = self.folder / f"{self.name}.mark{self.marks}"
+        mark.unlink(missing_ok=True)
+        with open(self.folder / f"{self.name}.commands", "a") as record:
+            record.write("\n".join([*commands, ""]))
+        try:
+            self.process.stdin.write("\n".join([*commands, f"shell touch {mark.name}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice {self.name} closed its input; see {self.log}") from None
+        while not mark.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice {self.name} stopped (exit {self.process.returncode}); see {self.log}")
+            time.sleep(0.2)
+        mark.unlink()
+
+    def close(self):
+        """Ends the session and returns its log text and CPU seconds. Errors in the log raise."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = self.log.read_text(errors="replace")
+        problems = [line for line in text.splitlines()
+                    if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+        if code or problems:
+            raise BenchError(f"ngspice {self.name} failed (exit {code}): {problems[:2]}; see {self.log}")
+        return text, (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
 
 
 # DECK PARTS
@@ -185,20 +243,16 @@ def oscillator(corner, points, folder, name):
     return [measured(text, f"f{index}") for index in range(len(points))]
 
 
-def preset(corner, folder):
-    """The band nearest the target at vmid, then the vctrl that gives the target in that band.
-
-    The tank capacitance grows about linearly with the band code, so 1/f^2 of the two end bands
-    predicts the band, and each further count moves the prediction by one band at most.
-    """
-    vmid = corner["vdd"] / 2
-    found = {}
-
+def band_frequencies(corner, folder, found):
+    """Frequency of a band at vmid, run once and kept in found."""
     def frequency(band):
         if band not in found:
-            found[band] = oscillator(corner, [(band, vmid)], folder, f"band{band:02d}")[0]
+            found[band] = oscillator(corner, [(band, corner["vdd"] / 2)], folder, f"band{band:02d}")[0]
         return found[band]
+    return frequency
 
+
+def search_band(frequency):
     fast, slow = frequency(0), frequency(31)
     if not slow < TARGET < fast:
         raise BenchError(f"the bands span {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz at vmid")
@@ -210,6 +264,18 @@ def preset(corner, folder):
         band += step
     else:
         raise BenchError("the band search did not settle in four steps")
+    return band
+
+
+def preset(corner, folder):
+    """The band nearest the target at vmid, then the vctrl that gives the target in that band.
+
+    The tank capacitance grows about linearly with the band code, so 1/f^2 of the two end bands
+    predicts the band, and each further count moves the prediction by one band at most.
+    """
+    vmid = corner["vdd"] / 2
+    frequency = band_frequencies(corner, folder, {})
+    band = search_band(frequency)
 
     volts = [vmid - 0.1, vmid, vmid + 0.1]
     hertz = oscillator(corner, [(band, volts[0]), (band, volts[2])], folder, "window")
@@ -231,18 +297,42 @@ def preset(corner, folder):
     return band, vctrl, kvco, points
 
 
+def quick_preset(corner, folder):
+    """The preset of preset() from fewer oscillator runs: both end bands in one deck, and one window point, on
+    the side of vmid where the target lies, in place of two."""
+    vmid = corner["vdd"] / 2
+    ends = oscillator(corner, [(0, vmid), (31, vmid)], folder, "ends")
+    frequency = band_frequencies(corner, folder, dict(zip((0, 31), ends)))
+    band = search_band(frequency)
+
+    side = 0.1 if frequency(band) < TARGET else -0.1
+    [other] = oscillator(corner, [(band, vmid + side)], folder, "window")
+    points = sorted([(vmid, frequency(band)), (vmid + side, other)])
+    (low_volt, low_hertz), (high_volt, high_hertz) = points
+    if not low_hertz < TARGET < high_hertz:
+        raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz within vmid +/- 0.1 V: {points}")
+    kvco = (high_hertz - low_hertz) / (high_volt - low_volt)
+    vctrl = low_volt + (TARGET - low_hertz) / kvco
+    for attempt in range(3):
+        [now] = oscillator(corner, [(band, vctrl)], folder, f"refine{attempt}")
+        points.append((vctrl, now))
+        correction = (TARGET - now) / kvco
+        vctrl += correction
+        if abs(correction) < PRESET_TOLERANCE:
+            break
+    else:
+        raise BenchError(f"the vctrl preset did not settle within {PRESET_TOLERANCE * 1e3:g} mV")
+    return band, vctrl, kvco, points
+
+
 # LOOP DECKS
 def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_models=None):
     """The loop on transistors, or with the fitted behavioural oscillator and dividers where clock_models is given."""
     if clock_models is None:
         circuit = top(band_bits(band), pfd_enable)
-        presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl,
-                   "tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15,
-                   "xtop.half_p": corner["vdd"] - 0.05, "xtop.half_n": corner["vdd"] - 0.3}
-        presets |= dict.fromkeys(["div", *(f"xtop.xmmd.{node}" for node in MMD_HELD)], 0.0)
     else:
         circuit = settle_circuit(pfd_enable, clock_models)
-        presets = {"vctrl": vctrl, "cp_out": vctrl, "xlf.n2": vctrl}
+    presets = initial_voltages(corner, vctrl, clock_models)
     control = [
         "set noaskquit",
         "set wr_singlescale",
@@ -256,6 +346,15 @@ def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_model
     return "\n".join([header(corner), circuit, reference(delay), modulator(),
                       ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()),
                       ".control", *control, ".endc", ".end", ""])
+
+
+def initial_voltages(corner, vctrl, clock_models=None):
+    if clock_models is not None:
+        return {"vctrl": vctrl, "cp_out": vctrl, "xlf.n2": vctrl}
+    presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl,
+               "tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15,
+               "xtop.half_p": corner["vdd"] - 0.05, "xtop.half_n": corner["vdd"] - 0.3}
+    return presets | dict.fromkeys(["div", *(f"xtop.xmmd.{node}" for node in MMD_HELD)], 0.0)
 
 
 def pump_core(pfd_enable, probe=False):
@@ -341,11 +440,15 @@ def start_phase(corner, band, vctrl, folder, prefix, clock_models=None):
     ref = ref[ref > delay + 15e-9]
     if len(ref) < 3:
         raise BenchError(f"{prefix}: only {len(ref)} reference edges in the phase run")
-    offsets = np.array([div[np.argmin(abs(div - edge))] - edge for edge in ref])
-    offset = float(np.mean((offsets + 5e-9) % 10e-9 - 5e-9))
-    delay += offset - PHASE_ERROR
+    delay += mean_offset(div, ref) - PHASE_ERROR
     first_ref = delay + 10e-9 * np.ceil((div[0] - delay) / 10e-9)
     return delay, first_ref + 5e-9
+
+
+def mean_offset(div, ref):
+    """Mean time from each reference edge to its nearest div edge, taken modulo the reference period."""
+    offsets = np.array([div[np.argmin(abs(div - edge))] - edge for edge in ref])
+    return float(np.mean((offsets + 5e-9) % 10e-9 - 5e-9))
 
 
 def enable_after(time):
@@ -365,17 +468,126 @@ def ten_cycle_figures(times, div, ref, charge, level, enable):
     start = float(np.interp(ref_edges[0] - 5e-9, times, charge))
     end = float(np.interp(ref_edges[-1] + 5e-9, times, charge))
     return {"count_error": int(np.sum(window)) - len(ref_edges), "lead_ps": float(np.mean(lead)) * 1e12,
-            "step_mv": (end - start) * 1e3}
+            "step_mv": (end - start) * 1e3, "ref_edges": ref_edges, "div_edges": ref_edges + lead,
+            "window": (float(ref_edges[0] - 5e-9), float(ref_edges[-1] + 5e-9))}
+
+
+def idle_estimate(div, ref, delay, reached):
+    """Mean div phase against the first three reference edges after delay + 15 ns, as start_phase takes it.
+
+    Returns the offset, or None and the time that the run must reach before every nearest div edge is known.
+    """
+    if not len(div):
+        raise BenchError("no div edge in the idle stretch")
+    ref = ref[ref > delay + 15e-9][:3]
+    if len(ref) < 3:
+        if reached > delay + 55e-9:
+            raise BenchError(f"only {len(ref)} reference edges in the idle stretch")
+        return None, reached + 1e-9
+    needed = reached
+    for edge in ref:
+        before = div[div <= edge]
+        if not np.any(div > edge):
+            if not len(before):
+                raise BenchError(f"no div edge before the reference edge at {edge:g} s")
+            needed = max(needed, 2 * edge - before[-1] + 20e-12)
+    if needed > reached:
+        return None, needed
+    return mean_offset(div, ref), reached
+
+
+def pulse_level(time, delay):
+    """1 or 0 where the reference source pulse(0 vdd delay 50p 50p 4.95n 10n) is steady, None near its corners."""
+    phase = (time - delay) % 10e-9
+    if time >= delay and 50e-12 + SWITCH_MARGIN <= phase <= 5.0e-9 - SWITCH_MARGIN:
+        return 1
+    if time < delay - SWITCH_MARGIN or 5.05e-9 + SWITCH_MARGIN <= phase <= 10e-9 - SWITCH_MARGIN:
+        return 0
+    return None
+
+
+def switch_plan(now, old, new):
+    """Times at which the reference source moves from delay old to delay new, and the time to enable the PFD.
+
+    The source is switched only where both waveforms hold the same level, so the reference and the modulator
+    clock see one rising and one falling edge in every cycle. When the two never share a level, the move is
+    made in two halves.
+    """
+    shift = (new - old + 5e-9) % 10e-9 - 5e-9
+    parts = [shift] if abs(shift) <= MAX_SHIFT else [shift / 2, shift / 2]
+    steps, delay = [], old
+    for part in parts:
+        for candidate in now + 10e-12 * np.arange(1, 2001):
+            level = pulse_level(candidate, delay)
+            if level is not None and level == pulse_level(candidate, delay + part):
+                break
+        else:
+            raise BenchError(f"no common level to move the reference from {delay:g} to {delay + part:g} s")
+        now, delay = float(candidate), delay + part
+        steps.append((now, delay))
+    enable = delay + 5e-9 + 10e-9 * np.ceil((now + SWITCH_MARGIN - delay - 5e-9) / 10e-9)
+    return steps, float(enable)
+
+
+def stepped_deck(corner, band, vctrl, saved):
+    """The whole deck with the PFD held off and no analysis; the bench drives it through a Session."""
+    presets = initial_voltages(corner, vctrl)
+    return "\n".join([header(corner), top(band_bits(band), "pulse(0 {vdd} 1 40p 40p 1 2)"), reference(IDLE_DELAY),
+                      modulator(), ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()),
+                      ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                      f"save {' '.join(saved)} i(vsup)", ".endc", ".end", ""])
+
+
+def ten_cycle_run(corner, band, vctrl, folder, saved):
+    """One run: the idle stretch, the reference moved to lead the mean div edge by PHASE_ERROR, the PFD enabled,
+    then ten reference cycles. The phase is taken as start_phase takes it, from the same idle stretch."""
+    run = folder / "ten_cycles"
+    run.mkdir(exist_ok=True)
+    target = run / "dsm_cosim.vvp"
+    if not target.exists():
+        target.symlink_to(folder / "cosim" / "dsm_cosim.vvp")
+    level = corner["vdd"] / 2
+    session = Session("ten_cycles", stepped_deck(corner, band, vctrl, saved), run)
+    try:
+        reached, command = IDLE_DELAY + 40.5e-9, f"tran {step():.4e} 1e-6 0 {step():.4e}"
+        for _ in range(20):
+            session.run("delete all", f"stop when time > {reached:.6e}", command, "wrdata idle.txt v(div) v(ref)")
+            idle = np.loadtxt(run / "idle.txt", skiprows=1, ndmin=2)
+            offset, needed = idle_estimate(edges(idle[:, 0], idle[:, 1], level), edges(idle[:, 0], idle[:, 2], level),
+                                           IDLE_DELAY, float(idle[-1, 0]))
+            if offset is not None:
+                break
+            reached, command = needed, "resume"
+        else:
+            raise BenchError("the idle stretch did not give the div phase")
+        delay = IDLE_DELAY + offset - PHASE_ERROR
+        steps, enable = switch_plan(float(idle[-1, 0]), IDLE_DELAY, delay)
+        for index, (moment, moved) in enumerate(steps):
+            session.run("delete all", f"stop when time > {moment:.6e}", "resume")
+            commands = [f"alter @vref[pulse] = [ 0 {corner['vdd']:g} {moved:.6e} 50p 50p 4.95n 10n ]"]
+            if index == len(steps) - 1:
+                commands.append(f"alter @vpfd_en[pulse] = [ 0 {corner['vdd']:g} {enable:.6e} 40p 40p 1 2 ]")
+            session.run(*commands)
+        stop = enable + TEN_CYCLES
+        session.run("delete all", f"stop when time > {stop:.6e}", "resume", "rusage all",
+                    f"meas tran isup avg i(vsup) from={stop - 50e-9:.4e} to={stop:.4e}",
+                    f"wrdata wave.txt {' '.join(saved)}")
+        text, seconds = session.close()
+    finally:
+        session.kill()
+    return delay, enable, text, seconds, np.loadtxt(run / "wave.txt", skiprows=1, ndmin=2)
 
 
 def ten_cycles(corner, band, vctrl, folder):
-    """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction."""
-    delay, enable = start_phase(corner, band, vctrl, folder, "transistors")
-    saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)"]
-    stop = enable + TEN_CYCLES
-    text, seconds, wave = run_deck("ten_cycles", closed_deck(corner, band, vctrl, delay, enable_after(enable),
-                                                              stop, saved), folder)
-    found = ten_cycle_figures(wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3], corner["vdd"] / 2, enable)
+    """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction,
+    and the C2 step against the filter's response to Icp x lead."""
+    saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)", "v(xtop.cp_out)", "v(vctrl)", "v(xtop.xpfd.q_up)",
+             "v(xtop.xpfd.q_dn)"]
+    network = filter_network(corner, folder)
+    delay, enable, text, seconds, wave = ten_cycle_run(corner, band, vctrl, folder, saved)
+    times = wave[:, 0]
+    found = ten_cycle_figures(times, wave[:, 1], wave[:, 2], wave[:, 3], corner["vdd"] / 2, enable)
+    print(f"ten_cycle_reference_delay_ns = {delay * 1e9:.4f}")
     print(f"ten_cycle_count_error = {found['count_error']}")
     print(f"ten_cycle_lead_ps = {found['lead_ps']:.1f}")
     print(f"ten_cycle_c2_step_mv = {found['step_mv']:.3f}")
@@ -383,6 +595,201 @@ def ten_cycles(corner, band, vctrl, folder):
     print(f"ten_cycle_right_sign = {int(found['step_mv'] * found['lead_ps'] > 0)}")
     print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
     print(f"ten_cycle_cpu_minutes = {seconds / 60:.2f}")
+
+    start, stop = found["window"]
+    load = vctrl_load(times, wave[:, 4], wave[:, 5], network, start, stop)
+    pulses = cycle_pulses(found["ref_edges"], found["div_edges"], ICP)
+    initial = idle_state(times, {"in": wave[:, 4], "out": wave[:, 5], "n2": wave[:, 3]}, start)
+    loaded = network + [("c", "out", "0", load)]
+    settling = network_step(loaded, [], start, stop, "n2", initial)
+    expected = network_step(loaded, pulses, start, stop, "n2", initial)
+    print(f"ten_cycle_vctrl_load_pf = {load * 1e12:.3f}")
+    print(f"ten_cycle_idle_settling_mv = {settling * 1e3:.4f}")
+    print(f"ten_cycle_expected_mv = {expected * 1e3:.3f}")
+    print(f"ten_cycle_gain_ratio = {found['step_mv'] / (expected * 1e3):.4f}")
+
+
+# FILTER RESPONSE
+KIT_PASSIVES = {"cap_cmim": 2, "cparasitic": 2, "rppd": 3}
+
+
+def subcircuit(text, name):
+    """Instance lines of one .subckt, continuations joined, with its port names."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.lower().startswith(".ends"):
+                    return words[2:], body
+                body.append(inner)
+    raise BenchError(f"no subcircuit {name}")
+
+
+def passive(line):
+    """Name, nodes, model and parameters of a kit capacitor or resistor instance line."""
+    words = line.split()
+    model = next((word for word in words[1:] if word in KIT_PASSIVES), None)
+    if not words[0].lower().startswith("x") or model is None:
+        raise BenchError(f"not a kit capacitor or resistor: {line}")
+    nodes = words[1:words.index(model)]
+    if len(nodes) != KIT_PASSIVES[model]:
+        raise BenchError(f"{words[0]} has {len(nodes)} nodes: {line}")
+    return words[0], nodes, model, " ".join(words[words.index(model) + 1:])
+
+
+def filter_elements(netlist_text, top_text):
+    """Capacitors and resistors of the loop filter and the top's wire loads on its ports, as (kind, node, node,
+    instance line) with nodes named in, out, n2 ... and 0 for ground."""
+    ports, body = subcircuit(netlist_text, "loopfilter")
+    if len(ports) != 3:
+        raise BenchError(f"loopfilter has ports {ports}")
+    rename = {ports[0]: "in", ports[1]: "out", ports[2]: "0"}
+    elements = []
+    for line in body:
+        name, nodes, model, parameters = passive(line)
+        a, b = (rename.get(node, node) for node in nodes[:2])
+        bulk = "0 " if model == "rppd" else ""
+        elements.append(("r" if model == "rppd" else "c", a, b, f"{name} {{a}} {{b}} {bulk}{model} {parameters}"))
+    _, top_body = subcircuit(top_text, "wurtx")
+    instance = next((line.split() for line in top_body if line.split()[-1] == "loopfilter"), None)
+    if instance is None or len(instance) != 5:
+        raise BenchError("the top has no loop filter instance")
+    nets = {instance[1]: "in", instance[2]: "out"}
+    for line in top_body:
+        words = line.split()
+        if "cparasitic" in words and words[1] in nets:
+            name, nodes, model, parameters = passive(line)
+            elements.append(("c", nets[nodes[0]], "0" if nodes[1] == instance[3] else nodes[1],
+                             f"{name} {{a}} {{b}} {model} {parameters}"))
+    return elements
+
+
+def filter_network(corner, folder):
+    """Values of the filter's elements at the corner, one at a time, from a 1 MHz small-signal run."""
+    elements = filter_elements(Path(corner["netlist"]).read_text(), (ROOT / "blocks/top/wurtx.spice").read_text())
+    lines = [f"Loop filter elements at {corner['name']}", f".include {corner['header']}",
+             f".include {corner['netlist']}"]
+    for index, (_, _, _, line) in enumerate(elements):
+        lines += [f"v{index} t{index} 0 dc 0 ac 1", line.format(a=f"t{index}", b="0").replace(" ", f"_{index} ", 1)]
+    lines += [".control", "set noaskquit", "ac lin 1 1e6 1e6"]
+    for index in range(len(elements)):
+        lines += [f"let g{index} = -real(i(v{index}))", f"let b{index} = -imag(i(v{index}))",
+                  f"print g{index} b{index}"]
+    lines += [".endc", ".end", ""]
+    run = folder / "filter"
+    run.mkdir(exist_ok=True)
+    text, _ = ngspice("filter", "\n".join(lines), run)
+    network = []
+    for index, (kind, a, b, _) in enumerate(elements):
+        if kind == "r":
+            network.append(("r", a, b, 1 / measured(text, f"g{index}")))
+        else:
+            network.append(("c", a, b, measured(text, f"b{index}") / (2 * np.pi * 1e6)))
+    return network
+
+
+def cycle_pulses(ref_edges, div_edges, current):
+    """Ideal pump pulses: +current from the reference edge to a later div edge, -current from a div edge to a
+    later reference edge."""
+    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
+    if ref_edges.shape != div_edges.shape or not np.all(np.isfinite(ref_edges)) or not np.all(np.isfinite(div_edges)):
+        raise BenchError("reference and div edges do not pair up")
+    return [(min(ref, div), max(ref, div), current * np.sign(div - ref)) for ref, div in zip(ref_edges, div_edges)]
+
+
+def network_step(network, pulses, start, stop, node, initial=None):
+    """Change of a node voltage from start to stop for current pulses (begin, end, amps) into node in of a
+    network of ("c" or "r", node, node, value) elements, from rest or from the node voltages initial at start.
+    Exact for piecewise-constant currents."""
+    nodes = sorted({name for _, a, b, _ in network for name in (a, b)} - {"0"})
+    if "in" not in nodes or node not in nodes:
+        raise BenchError(f"the network has no node in or {node}")
+    index = {name: position for position, name in enumerate(nodes)}
+    capacitance, conductance = np.zeros((len(nodes),) * 2), np.zeros((len(nodes),) * 2)
+    for kind, a, b, value in network:
+        if kind not in ("c", "r") or not np.isfinite(value) or value <= 0:
+            raise BenchError(f"bad element {kind} {a} {b} {value}")
+        matrix, admittance = (capacitance, value) if kind == "c" else (conductance, 1 / value)
+        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if x != "0" and y != "0":
+                matrix[index[x], index[y]] += sign * admittance
+    try:
+        lower = np.linalg.cholesky(capacitance)
+    except np.linalg.LinAlgError:
+        raise BenchError("a node of the network has no capacitance") from None
+    inverse = np.linalg.inv(lower)
+    rates, modes = np.linalg.eigh(inverse @ conductance @ inverse.T)
+    rates = np.maximum(rates, 0.0)
+    drive = modes.T @ inverse[:, index["in"]]
+    readout = (inverse.T @ modes)[index[node]]
+    total = 0.0
+    if initial:
+        if set(initial) - set(nodes) or not all(np.isfinite(value) for value in initial.values()):
+            raise BenchError(f"bad initial voltages {initial}")
+        voltages = np.array([initial.get(name, 0.0) for name in nodes])
+        state = modes.T @ lower.T @ voltages
+        total += float(readout @ ((np.exp(-rates * (stop - start)) - 1) * state))
+    for begin, end, current in pulses:
+        if not (np.isfinite(begin) and np.isfinite(end) and np.isfinite(current)) or end < begin or begin < start:
+            raise BenchError(f"pulse {begin:g} to {end:g} s is not inside the window from {start:g} s")
+        last = min(end, stop)
+        if last <= begin:
+            continue
+        # integral of exp(-rate (stop - s)) ds from begin to last
+        width = last - begin
+        scaled = rates * width
+        growth = np.where(scaled > 1e-12, -np.expm1(-scaled) / np.where(rates > 0, rates, 1), width)
+        total += current * np.sum(readout * drive * np.exp(-rates * (stop - last)) * growth)
+    return float(total)
+
+
+def idle_state(times, voltages, start, span=4e-9):
+    """Node voltages at the window start against n2, each averaged over the idle span before it.
+
+    The oscillator's start leaves cp_out and vctrl about a millivolt above n2 when the PFD is enabled, and
+    that charge is still moving onto C2 during the ten cycles, so the expected step starts from it.
+    """
+    if times[0] > start - span or times[-1] < start:
+        raise BenchError("the waveform does not cover the idle span before the ten cycles")
+    means = {node: smoothed(times, values, start - span / 2, span) for node, values in voltages.items()}
+    return {node: value - means["n2"] for node, value in means.items()}
+
+
+def smoothed(times, values, centre, span):
+    """Mean over span about centre, weighted by a raised cosine so that a part cycle of ripple hardly counts."""
+    grid = np.linspace(centre - span / 2, centre + span / 2, 801)
+    weights = np.sin(np.pi * np.linspace(0, 1, len(grid))) ** 2
+    return float(np.sum(weights * np.interp(grid, times, values)) / np.sum(weights))
+
+
+def vctrl_load(times, cp_out, vctrl, network, start, stop, span=1e-9):
+    """Capacitance on vctrl beyond the filter's own: the charge through the resistor between in and out over
+    the window, over the change of vctrl, each end averaged over span against the oscillator's ripple."""
+    resistors = [value for kind, a, b, value in network if kind == "r" and {a, b} == {"in", "out"}]
+    own = sum(value for kind, a, b, value in network if kind == "c" and "out" in (a, b))
+    if len(resistors) != 1:
+        raise BenchError("the network has no single resistor from in to out")
+    if times[0] > start - span / 2 or times[-1] < stop + span / 2:
+        raise BenchError("the waveform does not cover the ten cycles")
+    inside = (times >= start) & (times <= stop)
+    current = (cp_out[inside] - vctrl[inside]) / resistors[0]
+    charge = float(np.sum(np.diff(times[inside]) * (current[1:] + current[:-1]) / 2))
+
+    change = smoothed(times, vctrl, stop, span) - smoothed(times, vctrl, start, span)
+    if abs(change) < 50e-6:
+        raise BenchError(f"vctrl moved only {change * 1e6:.1f} uV over the ten cycles")
+    load = charge / change - own
+    if load < 0:
+        raise BenchError(f"the load on vctrl reads {load * 1e12:.3f} pF")
+    return load
 
 
 def full(corner, band, vctrl, folder):
@@ -417,7 +824,7 @@ def trace(times, vctrl, crossings, path):
 
 
 # BENCH
-def run_bench(bench, measure):
+def run_bench(bench, measure, find_preset=preset):
     """Builds the modulator, finds the oscillator preset at the corner and runs measure from it."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
@@ -425,7 +832,7 @@ def run_bench(bench, measure):
     try:
         subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh"), str(folder / "cosim")], check=True,
                        stdout=subprocess.DEVNULL)
-        band, vctrl, kvco, points = preset(corner, folder)
+        band, vctrl, kvco, points = find_preset(corner, folder)
         print(f"lock_band = {band}")
         print(f"vctrl_preset_v = {vctrl:.5f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -439,7 +846,8 @@ def run_bench(bench, measure):
 # MAIN
 def main():
     run = full if os.environ.get("WURTX_LOOP") == "full" else ten_cycles
-    return run_bench("loop", lambda corner, band, vctrl, points, folder: run(corner, band, vctrl, folder))
+    return run_bench("loop", lambda corner, band, vctrl, points, folder: run(corner, band, vctrl, folder),
+                     quick_preset)
 
 
 if __name__ == "__main__":
