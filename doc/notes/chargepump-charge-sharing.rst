@@ -60,6 +60,36 @@ At vmid this is about a fifth of the first cut's kink at tt. The window ends and
 mended (see below). The settling run reads within 7 ppm at all three corners (note "Loop:
 transistor pump and PFD leave about 20 ppm of slow wander").
 
+These figures are six-cycle window sums. The bench's fine list (``WURTX_PUMP_CHARGE=fine``, every
+50 ps from -1.5 to +1.5 ns) showed that 1.5 to 3.0 % of a step's charge arrives after its six
+cycles and lands in the next step's window, and in the six-step list every lagging step follows a
+leading one. With each step's late charge given back to it, the fine curve reads (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vmid - 0.2 V
+     - vmid
+     - vmid + 0.2 V
+   * - tt
+     - -1.0, 0.9
+     - -0.9, 1.3
+     - -5.2, 1.8
+   * - ss_hot
+     - +1.4, 0.9
+     - -0.1, 0.8
+     - -8.3, 2.7
+
+The kink is 0.7 to 2.1 points lower than the six-step figure at each point, so at vmid the lead
+slope is now slightly under the lag slope, and the window top's kink is 5.2 % at tt and 8.3 % at
+ss_hot. The departure is larger than the six-step figure because the fine curve also shows a dead
+zone near zero, 0.1 to 0.9 fC a side on average within 0.3 ns of zero. At ff_cold (vmid - 0.2 V
+only) a step's charge rings for more than 24 cycles and 13 % of it arrives after six, so the
+six-step ff_cold figures above are most likely that leak and the fine list gives no curve there. The
+runs and the check of the late charge are in note "Loop: transistor pump and PFD leave about
+20 ppm of slow wander".
+
 What it costs
 -------------
 
@@ -71,7 +101,10 @@ What it costs
   against -0.3 % and -2.1 % for the first cut (chargepump bench and a DC sweep of ``out``,
   schematic).
 - At ff_cold a quarter-nanosecond step gives 26 fC leading and 22 fC lagging, a sign-dependent
-  error of about 2 fC that a 10 ps time step does not move. Its cause is not traced yet.
+  error of about 2 fC that a 10 ps time step does not move. The fine list points to the late
+  charge of the step before, which rings there for more than 24 cycles. What rings in the pump is
+  not traced yet.
 - Some of each step's charge arrives one to four cycles late, because the replica amplifier settles
-  over several cycles. The sum over six cycles is linear, so the loop sees it as a small change of
-  the filter's response far above its bandwidth.
+  over several cycles, and 1.5 to 3.0 % after the sixth, in a ring of about two reference periods
+  (fine list at tt and ss_hot). The late charge is linear in the step, so the loop sees it as a small change
+  of the filter's response far above its bandwidth.
