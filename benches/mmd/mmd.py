@@ -2,6 +2,7 @@ import os
 import random
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,18 +11,45 @@ import period_check  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# STIMULUS
-F_TANK = 3.125e9
-PERIOD_IN = 2 / F_TANK            # MMD input period, 640 ps
-TSTEP = 8e-12                     # 40 steps a tank cycle
-SEED = 20
-WORDS = 50                        # random words, one per MMD cycle
-RATIO_LOW, RATIO_HIGH = 12, 20
+# TANK ENDS
+# Band 31 at the bottom of the vctrl window gives the corner's lowest tank frequency, band 0 at
+# the top its highest. A short run of the clock path finds each, and a stand-in with the same
+# frequency, swing and level then drives div2 and the MMD.
+ENDS = {"low": (31, -0.2), "high": (0, 0.2)}
+TANK_STEP = 5e-12                 # 57 steps a cycle at 3.5 GHz, for the frequency
+TANK_TIME = 8e-9
+TANK_SETTLED = 3e-9               # the swing settles within 1 ns of the start
+
+# CHAIN TIME STEP
+# 20 ps is 14 steps a tank cycle at 3.5 GHz. A period check needs the edges only, and these move
+# by 5 ps against an 8 ps step. MMD_TSTEP sets another step for that comparison.
+TSTEP = float(os.environ.get("MMD_TSTEP", "20e-12"))
+
+# WARM-UP
 WARMUP_RATIO = 16
-WARMUP_TIME = 45e-9               # the divider chain settles in about 25 ns
+WARMUP_TIME = 36e-9               # the first MMD edge comes at 8 to 10 ns, and the periods are right from there
+
+# STATIC RATIOS
+STATIC_RATIOS = list(range(8, 32))
+STATIC_HOLD = 3                   # periods at each ratio; the first follows the step
+
+# RANDOM SEQUENCE
+SEED = 20
+WORDS = 16                        # random words at each end, one per MMD cycle
+RATIO_LOW, RATIO_HIGH = 12, 20
 DSM_DELAY = 5e-9                  # reference falling edge after the MMD output edge
-WANDER = 1.9 * PERIOD_IN          # DSM wander either way
+WANDER = 1.9                      # DSM wander either way, in MMD input periods
+
+# RANGE STEPS
+# Steps across the extension boundary, each held two periods, run at the low end where
+# MMD_RANGE_STEPS=1. They are reported apart from period_errors because the modulator never asks
+# for them. A wrong period shifts the later edges by 8 input periods, and the word schedule then
+# slips by one period, so the step expected to fail comes last.
+RANGE_STEPS = [8, 8, 31, 31, 9, 9, 24, 24, 8, 8, 16, 16]
+
 EDGE = 50e-12                     # word bit edges, through 100 ohm
+MONITOR_RATIO = 16                # monitor period in div2 output periods
+MONITOR_START = 20e-9             # the first monitor edge after this is the anchor
 
 
 def environment():
@@ -32,6 +60,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+class BenchError(Exception):
+    pass
+
+
+# DECK
 def word_sources(schedule, vdd):
     """PWL sources for r0..r4; schedule is a list of (time, word), the first at time 0."""
     lines = []
@@ -49,14 +82,60 @@ def word_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(env, schedule, tstop, name):
+def tank_deck(env, end, name):
+    """The clock path as in the top, at one end of the tuning range, for the tank's frequency and swing."""
     vdd = float(env["SIGNOFF_VDD"])
+    band, offset = ENDS[end]
+    bits = "\n".join(f"vb{bit} b{bit} 0 {((band >> bit) & 1) * vdd:g}" for bit in range(5))
     return f"""mmd bench {name} at {env['SIGNOFF_CORNER']}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {env['PDK_ROOT']}/{STDCELLS}
-.include {ROOT}/blocks/bias.spice
-.include {ROOT}/blocks/monitor_div.spice
+.include {ROOT}/blocks/top/coil.spice
+.include {ROOT}/blocks/top/wurtx.spice
+
+* SUPPLY, BIAS AND CONTROLS
+vsup vdd 0 {{vdd}}
+xbias vdd 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd 0 bias
+xcp_diode iref_cp iref_cp 0 0 sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+vctrl vctrl 0 {vdd / 2 + offset:.4f}
+{bits}
+
+* CLOCK PATH
+* The first MMD cell and its converter load the divide-by-2 as in the top.
+xclock tank_p tank_n vctrl b0 b1 b2 b3 b4 vdd out_p out_n half_p half_n mon_out
++ ibias_vco ibias_div ibias_out ibias_mon vdd 0 wurtx_clock
+xcell1 half_p half_n 0 vdd cell1_p cell1_n mod1 ibias_div vdd 0 div23_cml
+xconvert cell1_p cell1_n cell1 ibias_div vdd 0 cml2cmos
+
+* LOADS
+xgate_p out_p 0 cap_cmim w=6.3u l=6.3u
+xgate_n out_n 0 cap_cmim w=6.3u l=6.3u
+xwire_p out_p 0 cparasitic c=40f
+xwire_n out_n 0 cparasitic c=40f
+xmon_load mon_out 0 cparasitic c=20f
+
+.ic v(tank_p)={vdd + 0.15:.4f} v(tank_n)={vdd - 0.15:.4f} v(half_p)={vdd - 0.05:.4f} v(half_n)={vdd - 0.3:.4f}
+
+.control
+set wr_singlescale
+save v(tank_p) v(tank_n)
+tran {TANK_STEP:g} {TANK_TIME:.6e} 0 {TANK_STEP:g}
+wrdata {name}_wave.txt v(tank_p) v(tank_n)
+quit 0
+.endc
+.end
+"""
+
+
+def chain_deck(env, tank, schedule, tstop, name):
+    """div2, the MMD and the monitor on a tank stand-in with the oscillator's frequency, swing and level."""
+    vdd = float(env["SIGNOFF_VDD"])
+    level, swing, frequency = tank["level"], tank["swing"], tank["frequency"]
+    return f"""mmd bench {name} at {env['SIGNOFF_CORNER']}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {env['PDK_ROOT']}/{STDCELLS}
 .include {ROOT}/blocks/top/mmd.spice
 
 * SUPPLIES
@@ -74,8 +153,8 @@ xcp_diode iref_cp iref_cp 0 0 sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.
 xvco_diode ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TANK STAND-IN
-vtank_p src_p 0 dc {{vdd}} sin({{vdd}} 0.3 {F_TANK:g} 0 0 0)
-vtank_n src_n 0 dc {{vdd}} sin({{vdd}} 0.3 {F_TANK:g} 0 0 180)
+vtank_p src_p 0 dc {level:.4f} sin({level:.4f} {swing:.4f} {frequency:.6e} 0 0 0)
+vtank_n src_n 0 dc {level:.4f} sin({level:.4f} {swing:.4f} {frequency:.6e} 0 0 180)
 rsrc_p src_p tank_p 150
 rsrc_n src_n tank_n 150
 
@@ -100,10 +179,10 @@ xpfd_clk div 0 cparasitic c=10f
 * RATIO WORD
 {word_sources(schedule, vdd)}
 
-.tran {TSTEP:g} {tstop:.6e}
-
 .control
-run
+set wr_singlescale
+save v(div) v(mon_out) i(vmmd) i(vdiv2)
+tran {TSTEP:g} {tstop:.6e} 0 {TSTEP:g}
 let idd_div2 = 1
 let idd_mmd = 1
 meas tran idd_div2 avg i(vdiv2) from={WARMUP_TIME * 0.5:.6e} to={tstop:.6e}
@@ -117,73 +196,216 @@ if idd_mmd >= 0
   quit 1
 end
 echo "currents = $&idd_div2 $&idd_mmd"
-wrdata {name}_div.txt v(div)
+wrdata {name}_wave.txt v(div) v(mon_out)
 quit 0
 .endc
 .end
 """
 
 
-def simulate(env, schedule, tstop, name):
+def ngspice(env, name, text):
+    """Runs one deck in the bench folder; returns the log text and the CPU seconds."""
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(deck(env, schedule, tstop, name))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"ERROR: ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
-    currents = None
-    for line in result.stdout.splitlines():
-        if line.startswith("currents = "):
-            currents = [-float(value) * 1e3 for value in line.split()[2:4]]
-    if currents is None:
-        sys.exit(f"ERROR: {name}.sp printed no supply currents")
-    return read_edges(folder / f"{name}_div.txt", float(env["SIGNOFF_VDD"]) / 2), currents
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}.sp (exit {process.returncode}), see {name}.log")
+    for line in log.splitlines():
+        if any(sign in line for sign in ("Error", "ERROR", "Timestep too small", "aborted", "interrupted")):
+            raise BenchError(f"{name}.log: {line.strip()}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def read_waves(path, count):
+    """Columns of a single-scale wrdata file: the time and count vectors.
+
+    The tiny steps after a source corner print with the same time, and only the last of such
+    points is kept.
+    """
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != count + 1:
+            raise ValueError(f"{path.name}: bad line {line!r}")
+        row = [float(field) for field in fields]
+        if rows and row[0] == rows[-1][0]:
+            rows[-1] = row
+        else:
+            rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path.name}: fewer than two points")
+    return [list(column) for column in zip(*rows)]
 
 
 def read_edges(path, threshold):
-    times, values = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 2:
-            raise ValueError(f"{path.name}: bad line {line!r}")
-        times.append(float(fields[0]))
-        values.append(float(fields[1]))
+    """Rising edges of a two-column wrdata file."""
+    times, values = read_waves(path, 1)
     return period_check.rising_edges(times, values, threshold)
+
+
+# TANK
+def tank_of(times, tank_p, tank_n, settled):
+    """Frequency of the differential tank, and the swing and level of tank_p, after settled."""
+    difference = [p - n for p, n in zip(tank_p, tank_n)]
+    edges = [t for t in period_check.rising_edges(times, difference, 0.0) if t >= settled]
+    if len(edges) < 10:
+        raise ValueError(f"only {len(edges)} tank cycles after {settled:.3e} s")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    window = [v for t, v in zip(times, tank_p) if edges[0] <= t <= edges[-1]]
+    swing = (max(window) - min(window)) / 2
+    if swing <= 0:
+        raise ValueError("the tank does not swing")
+    return {"frequency": frequency, "swing": swing, "level": (max(window) + min(window)) / 2}
+
+
+def find_tank(env, end):
+    name = f"{end}_tank"
+    _, cpu = ngspice(env, name, tank_deck(env, end, name))
+    times, tank_p, tank_n = read_waves(Path(env["SIGNOFF_DIR"]) / f"{name}_wave.txt", 2)
+    if times[-1] < TANK_TIME * 0.999:
+        raise BenchError(f"{name}.sp ended at {times[-1]:.4e} s")
+    return tank_of(times, tank_p, tank_n, TANK_SETTLED), cpu
+
+
+# CHAIN
+def run_chain(env, tank, schedule, tstop, name):
+    """Returns the div and monitor rising edges, the div2 and MMD currents in mA and the CPU seconds."""
+    log, cpu = ngspice(env, name, chain_deck(env, tank, schedule, tstop, name))
+    currents = None
+    for line in log.splitlines():
+        if line.startswith("currents = "):
+            currents = [-float(value) * 1e3 for value in line.split()[2:4]]
+    if currents is None:
+        raise BenchError(f"{name}.sp printed no supply currents")
+    times, div, monitor = read_waves(Path(env["SIGNOFF_DIR"]) / f"{name}_wave.txt", 2)
+    if times[-1] < tstop * 0.999:
+        raise BenchError(f"{name}.sp ended at {times[-1]:.4e} s, before {tstop:.4e} s")
+    vdd = float(env["SIGNOFF_VDD"])
+    edges = {"div": period_check.rising_edges(times, div, vdd / 2),
+             "monitor": period_check.rising_edges(times, monitor, vdd / 2)}
+    return edges, currents, cpu
+
+
+def plan(end, rng):
+    """The words after the warm-up, each with its case."""
+    words = []
+    if end == "high":
+        for ratio in STATIC_RATIOS:
+            words += [(ratio, "static_step")] + [(ratio, "static")] * (STATIC_HOLD - 1)
+    words += [(rng.randint(RATIO_LOW, RATIO_HIGH), "random") for _ in range(WORDS)]
+    if end == "low" and os.environ.get("MMD_RANGE_STEPS") == "1":
+        words += [(ratio, "range_step") for ratio in RANGE_STEPS]
+    return words
+
+
+def schedule_of(words, anchor, period_in, rng):
+    """The word schedule, and the expected ratio and edge of every period from the anchor on.
+
+    A random word goes out on the reference falling edge, DSM_DELAY after its expected output edge
+    with the DSM wander. Other words change half a period after their edge, which is past the fall
+    of div (two input periods after the edge) at every ratio.
+    """
+    ratios = period_check.expected_ratios(WARMUP_RATIO, [word for word, _ in words])
+    expected = period_check.expected_edges(anchor, period_in, ratios)
+    schedule = [(0.0, WARMUP_RATIO)]
+    for j, (word, case) in enumerate(words):
+        if case == "random":
+            delay = DSM_DELAY + rng.uniform(-WANDER, WANDER) * period_in
+        else:
+            delay = 0.5 * ratios[j] * period_in
+        schedule.append((expected[j] + delay, word))
+    return schedule, ratios, expected
+
+
+def run_end(env, end):
+    result = {"end": end}
+
+    # TANK
+    tank, cpu = find_tank(env, end)
+    result["cpu"] = cpu
+    result["tank"] = tank
+    period_in = 2 / tank["frequency"]
+
+    # WARM-UP RUN
+    edges, _, cpu = run_chain(env, tank, [(0.0, WARMUP_RATIO)], WARMUP_TIME, f"{end}_warmup")
+    result["cpu"] += cpu
+    rng = random.Random(f"{SEED}-{end}")
+    words = plan(end, rng)
+    settled = [b - a for a, b in zip(edges["div"], edges["div"][1:])][-2:]
+    if len(settled) < 2 or any(abs(p / period_in - WARMUP_RATIO) > period_check.TOLERANCE for p in settled):
+        # Every period of the end then counts as wrong.
+        result["failure"] = f"warm-up did not settle to ratio {WARMUP_RATIO}: periods {settled}"
+        result["failed_periods"] = len(words) + period_check.LATENCY
+        return result
+    anchor = edges["div"][-1]
+
+    # MAIN RUN
+    schedule, ratios, expected = schedule_of(words, anchor, period_in, rng)
+    tstop = expected[-1] + 2e-9
+    edges, currents, cpu = run_chain(env, tank, schedule, tstop, f"{end}_main")
+    result["cpu"] += cpu
+    result["div2_idd_ma"], result["mmd_idd_ma"] = currents
+
+    # MMD PERIODS BY CASE
+    deviations = period_check.period_deviations(edges["div"], anchor, period_in, ratios)
+    cases = ["warmup"] * period_check.LATENCY + [case for _, case in words]
+    result["cases"] = period_check.count_by_case(deviations, cases)
+    result["static_ratios"] = sorted({ratios[k] for k, case in enumerate(cases)
+                                      if case == "static" and deviations[k] is not None})
+
+    # MONITOR PERIODS
+    wanted = int((tstop - MONITOR_START) / (MONITOR_RATIO * period_in)) - 1
+    result["cases"]["monitor"] = period_check.count_periodic(edges["monitor"], MONITOR_START, period_in,
+                                                             MONITOR_RATIO, wanted)
+    return result
 
 
 def main():
     env = environment()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {end: pool.submit(run_end, env, end) for end in ENDS}
+        try:
+            results = {end: jobs[end].result() for end in ENDS}
+        except (BenchError, ValueError, OSError) as error:
+            sys.exit(f"ERROR: {error}")
 
-    # WARM-UP RUN
-    # A constant ratio shows where the output edges fall once the chain has settled.
-    edges, _ = simulate(env, [(0.0, WARMUP_RATIO)], WARMUP_TIME, "warmup")
-    settled = [b - a for a, b in zip(edges, edges[1:])][-3:]
-    if len(settled) < 3 or any(abs(p / PERIOD_IN - WARMUP_RATIO) > period_check.TOLERANCE for p in settled):
-        sys.exit(f"ERROR: warm-up did not settle to ratio {WARMUP_RATIO}: periods {settled}")
-    anchor = edges[-1]
+    # FIGURES
+    errors = 0
+    for end, result in results.items():
+        tank = result["tank"]
+        print(f"{end}_tank_ghz = {tank['frequency'] / 1e9:.4f}")
+        print(f"{end}_tank_swing_v = {tank['swing']:.4f}")
+        if "failure" in result:
+            print(f"FAIL: {end} end: {result['failure']}")
+            errors += result["failed_periods"]
+            continue
+        print(f"{end}_div2_idd_ma = {result['div2_idd_ma']:.4f}")
+        print(f"{end}_mmd_idd_ma = {result['mmd_idd_ma']:.4f}")
+        for case, count in result["cases"].items():
+            print(f"{end}_{case}_errors = {count.errors}")
+            print(f"{end}_{case}_checked = {count.checked}")
+            print(f"{end}_{case}_worst = {count.worst:.4f}")
+            if count.checked < count.wanted:
+                print(f"FAIL: {end} {case}: {count.checked} of {count.wanted} periods seen, the rest count as errors")
+            if case != "range_step":
+                errors += count.errors
 
-    # RANDOM SEQUENCE
-    # Word j goes out on a reference falling edge DSM_DELAY after expected edge j, with wander.
-    rng = random.Random(SEED)
-    words = [rng.randint(RATIO_LOW, RATIO_HIGH) for _ in range(WORDS)]
-    ratios = period_check.expected_ratios(WARMUP_RATIO, words)
-    expected = period_check.expected_edges(anchor, PERIOD_IN, ratios)
-    schedule = [(0.0, WARMUP_RATIO)]
-    for j, word in enumerate(words):
-        schedule.append((expected[j] + DSM_DELAY + rng.uniform(-WANDER, WANDER), word))
-    tstop = expected[-1] + 2e-9
-
-    edges, (idd_div2, idd_mmd) = simulate(env, schedule, tstop, "sequence")
-    errors, checked, worst = period_check.period_errors(edges, anchor, PERIOD_IN, ratios)
+    # STATIC COVERAGE
+    if "failure" not in results["high"]:
+        covered = results["high"]["static_ratios"]
+        print(f"static_ratios_checked = {len(covered)}")
+        missing = sorted(set(STATIC_RATIOS) - set(covered))
+        if missing:
+            print(f"FAIL: static ratios without a settled period: {missing}")
+            errors += len(missing)
 
     print(f"period_errors = {errors}")
-    print(f"periods_checked = {checked}")
-    print(f"worst_period_deviation = {worst:.4f}")
-    print(f"div2_idd_ma = {idd_div2:.4f}")
-    print(f"mmd_idd_ma = {idd_mmd:.4f}")
-    if checked < len(ratios):
-        sys.exit(f"ERROR: only {checked} of {len(ratios)} periods were checked")
+    print(f"cpu_minutes = {sum(result['cpu'] for result in results.values()) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,14 @@
 import math
+from collections import namedtuple
 
 # A word applied after output edge n sets the period from edge n + LATENCY to edge n + LATENCY + 1.
 LATENCY = 2
 
 # A period is wrong when it is off by more than this share of one input period.
 TOLERANCE = 0.25
+
+# Periods of one case: errors counts a missing period as wrong, and worst is in input periods.
+Count = namedtuple("Count", "errors checked wanted worst")
 
 
 def expected_ratios(first_ratio, words):
@@ -45,11 +49,11 @@ def align(measured, anchor, period_in):
     return index
 
 
-def period_errors(measured, anchor, period_in, ratios):
-    """Count periods after the anchor whose length is not ratio x period_in.
+def period_deviations(measured, anchor, period_in, ratios):
+    """Deviation in input periods of every period after the anchor from ratio x period_in.
 
-    Returns (errors, checked, worst) where worst is the largest deviation in input periods.
-    Raises ValueError when the input cannot be checked.
+    A period whose closing edge is missing gives None. Raises ValueError when the input cannot
+    be checked.
     """
     if period_in <= 0 or not math.isfinite(period_in):
         raise ValueError("input period must be positive")
@@ -64,16 +68,35 @@ def period_errors(measured, anchor, period_in, ratios):
         raise ValueError("measured edges are not in increasing order")
 
     start = align(measured, anchor, period_in)
-    errors = 0
-    checked = 0
-    worst = 0.0
+    deviations = []
     for k, ratio in enumerate(ratios):
         if start + k + 1 >= len(measured):
-            break
+            deviations.append(None)
+            continue
         length = (measured[start + k + 1] - measured[start + k]) / period_in
-        deviation = abs(length - ratio)
-        worst = max(worst, deviation)
-        if deviation > TOLERANCE:
-            errors += 1
-        checked += 1
-    return errors, checked, worst
+        deviations.append(abs(length - ratio))
+    return deviations
+
+
+def count_by_case(deviations, cases):
+    """A Count for each case name, from the deviations and the case of every period."""
+    if len(deviations) != len(cases):
+        raise ValueError(f"{len(deviations)} deviations for {len(cases)} cases")
+    counts = {}
+    for case in dict.fromkeys(cases):
+        picked = [d for d, name in zip(deviations, cases) if name == case]
+        found = [d for d in picked if d is not None]
+        errors = sum(1 for d in found if d > TOLERANCE) + len(picked) - len(found)
+        counts[case] = Count(errors, len(found), len(picked), max(found, default=0.0))
+    return counts
+
+
+def count_periodic(measured, start, period_in, ratio, wanted):
+    """A Count for a free-running divider: wanted periods of ratio x period_in from its first edge after start."""
+    if wanted < 1:
+        raise ValueError("no periods wanted")
+    later = [t for t in measured if t >= start]
+    if not later:
+        return Count(wanted, 0, wanted, 0.0)
+    deviations = period_deviations(later, later[0], period_in, [ratio] * wanted)
+    return count_by_case(deviations, ["periodic"] * wanted)["periodic"]

@@ -46,9 +46,11 @@ started. The clock of the fourth cell stops right after its read while both
 after ``ext`` rises. The enable is latched while ``out3`` is low. We found
 this scheme with a cycle-level model of the chain. It gives the right
 period for every step within 10 to 23, within 8 to 15 and within 16 to 31.
-A step from 8 or 9 to 16 or more, or from 8 to 15 straight to 24 to 31,
-gives one wrong cycle. The DSM never asks for such a step (R stays within 12
-to 20), and the ``mmd`` bench does not cover it.
+A step from 8 or 9 to 16 to 23 gives one period 8 input periods long, and
+a step from 10 to 15 to 24 to 31 one period 8 short (see
+``mmd-full-range``, where the steps 8 to 16 and 15 to 24 show this on
+transistors). The DSM never asks for such a step (R stays within 12 to 20),
+and the ``mmd`` bench runs them only with ``MMD_RANGE_STEPS=1``.
 
 Latency
 -------
@@ -97,51 +99,50 @@ the mod input of the third cell and the gated clock of the fourth cell.
 Verification
 ------------
 
-The ``mmd`` bench drives div2 from a 3.125 GHz differential sine at vdd,
-0.3 V peak a side through 150 ohm, with the real ``bias`` cell and
-``monitor_div`` on the div2 output, and 10 fF on ``div`` for the PFD clock
-inputs. A warm-up run at R = 16 finds the settled output edge that anchors
-the sequence. The main run repeats it and then applies 50 random words of 12
-to 20 (seed 20), each 5 ns after its expected output edge with up to 1.9
-input periods of wander either way, through 100 ohm with 50 ps edges. Every
-period from the anchor on must be R input periods within a quarter of a
-period. The bench prints ``period_errors`` and ``periods_checked`` and fails
-when fewer than 52 periods were checked. It runs trap at 8 ps (40 steps a
-tank cycle).
+The ``mmd`` bench checks the chain at the lowest and the highest tank
+frequency of the corner (see ``mmd-full-range``). A sine with the
+frequency, swing and level that the oscillator reaches there drives div2
+through 150 ohm a side, with the real ``bias`` cell and ``monitor_div`` on
+the div2 output, and 10 fF on ``div`` for the PFD clock inputs. At the high
+end the main run holds every ratio from 8 to 31 for three periods. At both
+ends it applies 16 random words of 12 to 20, each 5 ns after its expected
+output edge with up to 1.9 input periods of wander either way, and checks
+every period of the monitor. The word bits come through 100 ohm with 50 ps
+edges. Every period must be R input periods within a quarter of a period,
+and the bench prints the errors and the periods checked of every case. It
+runs trap at 20 ps.
 
 .. list-table:: ``mmd`` bench, schematic
    :header-rows: 1
 
    * - Corner
      - period_errors
-     - periods_checked
+     - MMD periods checked
+     - Monitor periods checked
      - div2 current
      - MMD current
-     - CPU
    * - tt
      - 0
-     - 52
-     - 1.09 mA
-     - 1.67 mA
-     - 15 min
+     - 108
+     - 123
+     - 1.10 to 1.11 mA
+     - 1.67 to 1.68 mA
    * - ss_hot
      - 0
-     - 52
-     - 0.85 mA
-     - 1.35 mA
-     - 14 min
+     - 108
+     - 123
+     - 0.83 to 0.87 mA
+     - 1.34 to 1.35 mA
    * - ff_cold
      - 0
-     - 52
-     - 1.35 mA
-     - 2.03 mA
-     - 15 min
+     - 108
+     - 124
+     - 1.36 mA
+     - 2.04 to 2.05 mA
 
-The ff_cold row was run with 4 um pairs in the first cell, before the change
-for ss_hot (see ``mmd-ss-hot-first-cell``), and has not been repeated since.
-The bench takes 15 minutes of CPU for 50 words, above the 10 minutes we
-aimed at. The MMD holds 272 MOS devices, and a shorter sequence is the only
-lever left in the bench (``WORDS`` in ``benches/mmd/mmd.py``).
+The figures come from ``signoff sim signoff/wurtx.toml mmd`` at each
+corner, and the currents are the averages of the main runs at the two
+ends.
 
 Timing hazards
 --------------
