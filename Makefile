@@ -1,7 +1,7 @@
 CONFIG  ?= signoff/wurtx.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco mmd outbuf settle loop coil bias pfd chargepump pump_charge div2 monitor_div behavioural
+BENCHES := vco mmd outbuf settle loop model logic coil bias pfd chargepump pump_charge div2 monitor_div behavioural noise
 
 .PHONY: all deps cosim test main readme plots $(BENCHES) clean
 
@@ -34,6 +34,8 @@ plots:
 	$(PYTHON) scripts/plot_tuning.py build/signoff/wurtx.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py build/signoff/wurtx.sim.settle/spec/settle/tt doc/plots/lock_transient_tt.png \
 	    --title "Settling run at tt from a 100 ps phase error: PFD, pump, filter and bias as transistors (schematic), oscillator and dividers fitted to the bench's own oscillator runs"
+	$(PYTHON) scripts/plot_charge.py build/signoff/wurtx.sim.pump_charge/spec/pump_charge/tt doc/plots/charge_curve_tt.png \
+	    --curve charge_curve_full.csv --title "Charge per phase step into the loop filter at tt, late charge included (pump_charge bench with WURTX_PUMP_CHARGE=fine): bias, PFD, pump and filter as transistors (schematic)"
 
 clean:
 	rm -rf build

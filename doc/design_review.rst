@@ -45,24 +45,25 @@ First review of the plan
      - Count both monitor edges (3.1 MHz on the 512-cycle last step), step one band towards the target
        when the last count is off by more than half a step, preset at vmid, window vmid +/- 0.2 V,
        Kvco at least 70 MHz/V.
-     - ``logic`` bench, targets swept over the range with each corner's block figures. Not built yet
-       (pending).
+     - ``logic`` bench, targets 3.05 to 3.20 GHz with the band tables of all three corners, each
+       checked to lock with vctrl inside the window, row ``logic_failures``.
    * - DR4
      - Lock windows bounded by the rising reference edge sit on the locked div edge (+/-1.2 ns of
        modulator wander), so 44 to 50% of windows read 31 or 33, lock takes 9.6 us on average and the
        sticky loss-of-lock trips on a locked loop.
      - blocking
      - Window boundaries on the falling reference edge, 3.5 ns clear of every div edge.
-     - ``logic`` bench, lock held for 100 windows at fraction 0.625 and a forced cycle slip. Not
-       built yet (pending).
+     - ``logic`` bench, lock held for 100 windows at fraction 0.625 and a forced cycle slip, row
+       ``logic_failures``.
    * - DR5
      - With Kvco 65 to 95 MHz/V, ff_cold at 1.26 V with N = 30.5 gives 1.295 MHz of bandwidth, and
        1.14 V with bcs passives, Kvco 65 MHz/V and N = 32 gives 1.55 dB of peaking.
      - serious
      - Kvco at lock 70 to 88 MHz/V, filter R2 17 kohm, C2 120 pF, C1 2 pF, R3 6 kohm, C3 3 pF. The
        worst cases are then 0.81 to 1.20 MHz and 1.19 dB.
-     - ``vco`` bench prints Kvco at the lock point and its least and greatest over the window. Rows
-       ``bandwidth`` and ``peaking`` need the model (pending).
+     - ``vco`` bench prints Kvco at the lock point and its least and greatest over the window.
+       ``model`` bench rows ``bandwidth`` and ``peaking`` over N 30.5 to 32 at both window ends.
+       Bandwidth is missed at every corner (pending, see DR21).
    * - DR6
      - A target above band 1 makes every decision say "too slow", so band 0 is chosen without being
        counted, and a reachable 3.200 GHz target and an unreachable 3.26 GHz target take the same
@@ -70,8 +71,8 @@ First review of the plan
      - serious
      - When all five decisions agree, the end band is counted once more with vctrl preset at the
        window end facing the target, and fail is set only if the target lies beyond it.
-     - ``logic`` bench, targets just inside and just outside each end, row
-       ``logic_unreachable_target``. Not built yet (pending).
+     - ``logic`` bench, targets just inside and just outside each end at every corner's band table,
+       rows ``logic_unreachable_target`` and ``logic_failures``.
    * - DR7
      - After a 300 ps phase step the slow pole near the 78 to 97 kHz zero leaves a 1.3 us tail, the
        last two 0.5 us windows read 10 to 15 ppm, and 4 mV of preset error pushes them past 20 ppm. A
@@ -125,7 +126,9 @@ been seen in a run: the settling run wandered by up to 22 ppm where the ideal lo
      - The model passes the modulator sequence through the pump's measured charge-against-phase curve
        before it computes jitter and the fractional spur, and the pump gets a matching target derived
        from that result.
-     - Row ``jitter`` in the model. Not built yet (pending).
+     - ``model`` bench row ``jitter``: the noise budget passes the modulator's own sequence through
+       the pump curve that the bench measures at the corner. The model's spur run takes the same
+       curve at vmid (row ``frac_spur_stretch``).
    * - DR11
      - Kvco taken only at the lock point can read 79 MHz/V while a peaked varactor gives 55 MHz/V near a
        window end, where another target locks at about 0.7 MHz of bandwidth. Pump mismatch is also
@@ -133,8 +136,9 @@ been seen in a run: the settling run wandered by up to 22 ppm where the ideal lo
      - serious
      - Measure Kvco, the spur and the static phase error at vmid - 0.2 V, vmid and vmid + 0.2 V, and
        report the worst of each in its row, with bandwidth and peaking over the range of N.
-     - ``vco`` bench prints Kvco over the whole window. The pump benches and the model are not built
-       yet (pending).
+     - ``vco`` bench prints Kvco over the whole window. ``model`` bench takes Kvco and the pump's
+       slope at both window ends for ``bandwidth`` and ``peaking``. The pump benches for the spur
+       and the static phase error are not built yet (pending).
    * - DR12
      - The reference spur row needs an extracted PFD and pump, yet the plan draws only the pump. Unequal
        wiring inside the PFD can use up the 30 to 50 ps make-before-break overlap on one pair and
@@ -172,27 +176,38 @@ ten-cycle waveforms at three corners. The cases below continue the numbering abo
        has one small cascode per polarity and a 2 pF dummy reservoir.
      - ``settle`` bench, rows ``lock_transistors_tt`` and ``lock_transistors`` at three corners.
        ``pump_charge`` bench (charge against phase at vmid and both window ends, run with ``make
-       pump_charge``). The model's use of the curve for the jitter row is not built yet (pending).
+       pump_charge``). ``model`` bench row ``jitter``, whose budget folds the modulator through the
+       curve measured at the corner.
    * - DR14
      - The ten-cycle run proves only the sign of the correction, yet its gain sets the bandwidth and the
        agreement. At tt the C2 step read +0.51 mV where Icp x lead through the filter gives 0.43 to
        0.48 mV.
      - minor
-     - Not built. The loop bench is to print the measured over the expected C2 step.
-     - ``loop`` bench figure ``ten_cycle_gain_ratio`` (pending).
+     - Built. The loop bench prints the measured over the expected C2 step, the expected one from the
+       exact filter response to each cycle's lead. It reads 1.25, 1.32 and 1.24 at tt, ss_hot and
+       ff_cold, and 0.94, 0.89 and 1.05 with the leads taken at the PFD flip-flops, because the div
+       edge reaches its flip-flop 15 to 31 ps later than the reference edge (note "Loop: ten-cycle gain
+       against the filter's response to Icp x lead").
+     - ``loop`` bench figure ``ten_cycle_gain_ratio`` at three corners. The flip-flop skew is
+       listed as an open finding.
    * - DR15
      - The MMD covers ratios 8 to 31, but the ``mmd`` bench runs only random 12 to 20 at 3.125 GHz,
        while the tank reaches 3.016 GHz at ff_cold and 3.256 GHz at ss_hot.
      - serious
-     - Not built. Every static ratio 8 to 31, and the random sequence at the corner's lowest and
-       highest tank frequency.
-     - ``mmd`` bench, row ``mmd_period_errors`` (pending).
+     - Built. The ``mmd`` bench finds the corner's lowest and highest tank frequency from the clock
+       path itself, then checks every static ratio 8 to 31 at the high end, and the random sequence
+       and the monitor's divide-by-16 at both ends (note "MMD: checks over the whole tank range").
+       No period was wrong at any corner.
+     - ``mmd`` bench, row ``mmd_period_errors``, at three corners.
    * - DR16
      - The tank amplitude is set by PMOS clamps that draw most of the oscillator's current, and their
        noise and loading of the tank Q are unknown.
      - serious
-     - Not built. The noise budget gives the clamp's share at 1 and 10 MHz offset.
-     - Noise budget, row ``jitter`` (pending).
+     - Built. The noise budget gives the clamp 15 % (tt) to 21 % (ff_cold) of the free-running
+       oscillator's phase noise at 1 and 10 MHz. The npn pair is the largest source at every corner,
+       so the clamp stays. Setting the amplitude by the pair's bias would save current and waits for
+       a review of the changed plan (note "VCO: the amplitude clamp's share of phase noise").
+     - ``noise`` bench at three corners (estimate, schematic), ``model`` bench row ``jitter``.
    * - DR17
      - The whole transistor deck costs about 30 ms of CPU a time point, so a 3 us closed-loop run
        takes 3 to 4 hours a corner and the rows that asked for it could not be met in CI.
@@ -206,8 +221,9 @@ ten-cycle waveforms at three corners. The cases below continue the numbering abo
      - A bench that includes a block without listing it in ``cell`` (the ``mmd`` bench with ``bias``
        and ``monitor_div``) would keep simulating the schematic after that block is drawn.
      - minor
-     - Not built. Every block that a bench includes goes in its ``cell``.
-     - Read at the next review (pending).
+     - Built for the ``mmd`` bench, which now lists every block it includes. The other benches'
+       lists were not read against their includes.
+     - Read at the next review.
 
 Review of the PFD and pump change
 ---------------------------------
@@ -254,9 +270,11 @@ changed plan. The reviewer worked DR19 to DR23 by hand. DR24 came from a later r
        of bandwidth, under the specification's 0.75 MHz. The first cut delivered 82 to 87 uA by the
        same measure, so the fault was already there.
      - serious
-     - Not mended. The loop model takes the measured gain at each corner, and the filter is
-       rescaled if the model's worst case misses.
-     - ``model`` rows ``bandwidth`` and ``peaking`` with the ``pump_charge`` gain (pending).
+     - Not mended. The model bench takes the measured gain and Kvco at each corner and both window
+       ends, and reads 0.64 to 0.76 MHz at tt and ss_hot and 0.70 to 1.03 MHz at ff_cold. More pump
+       gain alone would take ff_cold over 1.25 MHz, so the spread of Kvco and pump gain over the
+       window must shrink first.
+     - ``model`` bench rows ``bandwidth`` (missed, pending) and ``peaking`` (met).
    * - DR22
      - The make-before-break overlap reads 27.9 ps at ff_cold and 57.5 ps at ss_hot, outside the
        plan's 30 to 50 ps.
@@ -278,3 +296,73 @@ changed plan. The reviewer worked DR19 to DR23 by hand. DR24 came from a later r
      - serious
      - Not mended. Cause not traced.
      - ``pump_charge`` bench at ff_cold, open item ``pump_charge_ff_cold``.
+
+Review of the logic as built
+----------------------------
+
+The logic added two states to the plan's sequence (ALIGN, which closes the loop near the div edge,
+and HOLD, which opens a locked loop for the monitor's self-test) and fixed the count arithmetic and
+the crossings. These changes were reviewed after they were built, not before. A reviewer who had no
+part in them read only the specification and the changed logic section of the plan and worked the
+cases below by hand. We then read each case against the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - Lock is declared after four windows of exactly 32 div edges, 1.28 us after closure, when a
+       12.8 MHz search residual has decayed only to 350 to 385 ppm by a linear estimate. A loop that
+       does not pull at all, 3490 ppm off, drifts 4.47 ns over 128 cycles from a 0.5 ns lead and
+       crosses no window boundary, so it is declared locked too.
+     - serious
+     - Not mended. Proposed: twelve good windows (3.84 us), and the lock time taken at settled phase
+       and frequency rather than at the flag.
+     - A model run with the pump gain at zero that must never show lock (pending).
+   * - DR26
+     - The search may end on the wrong side of a band pair, and its residual (up to 12.8 MHz with the
+       2.5-count correction and a 17.5 MHz step) exceeds the reach of a band at the measured lowest
+       Kvco, 0.2 V x 58 MHz/V = 11.6 MHz.
+     - serious
+     - The first part of the case, a correction taken from a band that was not counted last, does not
+       arise in the RTL: the correction moves from the band counted on the 512-cycle step. The
+       residual against the low Kvco is not mended. Proposed: a 1024-cycle last step with a 5-count
+       threshold.
+     - ``logic`` bench swept targets, each checked to settle inside the window. A sweep across band
+       pairs at the lowest Kvco is not built (pending).
+   * - DR27
+     - A target up to one count (6.25 MHz) beyond the end band can pass the 256-cycle end count, so
+       the search does not fail, the loop cannot reach it, and the sequencer returns from ACQUIRE to
+       PRESET without end and never sets ``search_fail``.
+     - serious
+     - Not mended. Proposed: a 512-cycle end count that must clear the target by one count, and FAILED
+       after a second acquisition timeout on an end band.
+     - ``logic`` bench targets 8 MHz outside each end fail as they must. Targets 1 to 6 MHz outside
+       are not run (pending).
+   * - DR28
+     - If the lock detector kept running in HOLD, the drift of the held loop would set ``lock_lost``
+       and end the self-test before its 2^14-cycle verdict.
+     - serious
+     - Does not arise. The detector is enabled by ``pfd_en``, which is low in HOLD, and HOLD is left
+       only when the hold bit is cleared.
+     - ``logic`` bench monitor cases at +400 and -400 ppm held, and the relock after them.
+   * - DR29
+     - The monitor compares its count with the live integer and fraction registers, so a write that
+       moves N by 0.05 during a locked window flags a locked loop (25.6 counts against 3.2).
+     - serious
+     - Not mended. Proposed: a write to INTEGER or FRACTION discards the window in progress.
+     - A model run with a fraction write inside a locked window (pending).
+   * - DR30
+     - A monitor clock period of 10.49 ns at 3.05 GHz can hide a one-cycle low gate between two monitor
+       edges, so a window boundary can be lost and a locked loop flagged.
+     - serious if the gap is one cycle
+     - Does not arise. The gate stays low from the end of one window through the request and
+       acknowledge handshake, at least four reference cycles, before the next window opens, and a
+       window cut by HOLD is discarded.
+     - ``freq_monitor`` unit testbench and the ``logic`` bench locked windows at the corners' tables.
+
