@@ -267,6 +267,19 @@ def search_band(frequency):
     return band
 
 
+def refine(corner, folder, band, vctrl, kvco, points):
+    """Newton steps on vctrl at the band's Kvco until the oscillator sits on the target; each run's point
+    is appended to points."""
+    for attempt in range(3):
+        [now] = oscillator(corner, [(band, vctrl)], folder, f"refine{attempt}")
+        points.append((vctrl, now))
+        correction = (TARGET - now) / kvco
+        vctrl += correction
+        if abs(correction) < PRESET_TOLERANCE:
+            return vctrl
+    raise BenchError(f"the vctrl preset did not settle within {PRESET_TOLERANCE * 1e3:g} mV")
+
+
 def preset(corner, folder):
     """The band nearest the target at vmid, then the vctrl that gives the target in that band.
 
@@ -285,16 +298,7 @@ def preset(corner, folder):
     vctrl = float(np.interp(TARGET, hertz, volts))
     kvco = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
     points = list(zip(volts, hertz))
-    for attempt in range(3):
-        [now] = oscillator(corner, [(band, vctrl)], folder, f"refine{attempt}")
-        points.append((vctrl, now))
-        correction = (TARGET - now) / kvco
-        vctrl += correction
-        if abs(correction) < PRESET_TOLERANCE:
-            break
-    else:
-        raise BenchError(f"the vctrl preset did not settle within {PRESET_TOLERANCE * 1e3:g} mV")
-    return band, vctrl, kvco, points
+    return band, refine(corner, folder, band, vctrl, kvco, points), kvco, points
 
 
 def quick_preset(corner, folder):
@@ -313,16 +317,7 @@ def quick_preset(corner, folder):
         raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz within vmid +/- 0.1 V: {points}")
     kvco = (high_hertz - low_hertz) / (high_volt - low_volt)
     vctrl = low_volt + (TARGET - low_hertz) / kvco
-    for attempt in range(3):
-        [now] = oscillator(corner, [(band, vctrl)], folder, f"refine{attempt}")
-        points.append((vctrl, now))
-        correction = (TARGET - now) / kvco
-        vctrl += correction
-        if abs(correction) < PRESET_TOLERANCE:
-            break
-    else:
-        raise BenchError(f"the vctrl preset did not settle within {PRESET_TOLERANCE * 1e3:g} mV")
-    return band, vctrl, kvco, points
+    return band, refine(corner, folder, band, vctrl, kvco, points), kvco, points
 
 
 # LOOP DECKS
