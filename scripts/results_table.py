@@ -16,7 +16,7 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 # Where each bench's figures come from
 SOURCES = {
-    "model": "model",
+    "model": "model, parameters from schematic runs at the corner",
     "settle": "schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted)",
     "logic": "logic simulation",
     "flow": "OpenROAD flow",
@@ -89,7 +89,13 @@ def limit_text(row):
     return "none"
 
 
+# Random jitter comes from simulated sensitivities and device noise, never from a noisy run.
+ESTIMATES = {"model.jitter_rms_ps": "model estimate: noise budget from schematic sensitivities and device noise"}
+
+
 def source_of(row, netlist):
+    if row.get("figure") in ESTIMATES:
+        return ESTIMATES[row["figure"]]
     bench = row.get("figure", "").partition(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]

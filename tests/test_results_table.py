@@ -64,3 +64,10 @@ def test_settling_run_names_its_fitted_clocks():
     row = {"name": "lock_transistors", "figure": "settle.freq_error_ppm"}
     assert "fitted" in results_table.source_of(row, "configured")
     assert results_table.source_of({"figure": "loop.power_mw"}, "configured") == "schematic (transistors)"
+
+
+def test_jitter_is_named_an_estimate():
+    row = {"name": "jitter", "figure": "model.jitter_rms_ps", "max": 1.5}
+    assert "estimate" in results_table.source_of(row, "schematic")
+    other = {"name": "lock_time", "figure": "model.lock_time_us", "max": 30}
+    assert "estimate" not in results_table.source_of(other, "schematic")

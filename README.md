@@ -25,22 +25,22 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc |  | pending | no value in the last run |  |
 | ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
 | static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps |  | pending | no value in the last run |  |
-| jitter | model.jitter_rms_ps | <= 1.5 ps |  | pending | no value in the last run |  |
-| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz |  | pending | no value in the last run |  |
-| peaking | model.peaking_db | <= 1.5 dB |  | pending | no value in the last run |  |
-| lock_time | model.lock_time_us | <= 30 us |  | pending | no value in the last run |  |
-| monitor_flags_offset | model.monitor_missed | <= 0 |  | pending | no value in the last run |  |
-| monitor_quiet_locked | model.monitor_false_flags | <= 0 |  | pending | no value in the last run |  |
-| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
+| jitter | model.jitter_rms_ps | <= 1.5 ps | 0.648 | met | signoff run, bench model, worst at tt | model estimate: noise budget from schematic sensitivities and device noise |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.636 | pending | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| peaking | model.peaking_db | <= 1.5 dB | 1.385 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| lock_time | model.lock_time_us | <= 30 us | 19.74 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
+| monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
+| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -37.91 | missed | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
 | lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -1.63 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -6.555 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| power | loop.power_mw | <= 90 mW | 16.42 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % |  | pending | no value in the last run |  |
-| logic_failures | logic.failures | <= 0 |  | pending | no value in the last run |  |
-| logic_unreachable_target | logic.unreachable_target_reported | >= 1 |  | pending | no value in the last run |  |
-| logic_unknown_outputs | logic.unknown_outputs | <= 0 |  | pending | no value in the last run |  |
+| power | loop.power_mw | <= 90 mW | 16.43 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
+| model_agreement | settle.agreement_pct | <= 20 % | 16.5 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
+| logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
+| logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | flow_route_violations | flow.route_violations | <= 0 |  | pending | no value in the last run |  |
 | flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns |  | pending | no value in the last run |  |
 | flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns |  | pending | no value in the last run |  |
@@ -96,22 +96,47 @@ settling run answers (`agreement_pct`). With `WURTX_LOOP=full` the loop
 bench runs the whole transistor deck for 3 us in place of the ten cycles. That run is recorded
 outside CI.
 
-In the last `signoff run` (schematic, all benches in parallel on 8 cores, 49 minutes and 268
-CPU-minutes in all) the two benches gave:
+In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benches gave:
 
-| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Ten transistor cycles: count error, reference lead, C2 step, CPU | Power (ten-cycle run) |
-|---|---|---|---|---|
-| tt | 15, 0.6748 V | -0.2 ppm, -1.6 ppm, 16.5 min | 0, 137.9 ps, +0.54 mV, 21.6 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | -2.2 ppm, -0.2 ppm, 15.3 min | 0, 138.3 ps, +0.41 mV, 17.7 min | 11.2 mW |
-| ff_cold | 24, 0.7046 V | +1.8 ppm, -6.6 ppm, 17.1 min | 0, 141.5 ps, +0.72 mV, 21.8 min | 21.3 mW |
+| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Agreement with the model, step answered | Ten transistor cycles: count error, reference lead, C2 step, gain ratio, CPU | Power (ten-cycle run) |
+|---|---|---|---|---|---|
+| tt | 15, 0.6748 V | -0.2 ppm, -1.6 ppm, 17.3 min | 12.6 %, 60.3 ps | 0, 77.4 ps, +0.29 mV, 1.25, 32.7 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | -2.2 ppm, -0.2 ppm, 15.9 min | 8.3 %, 79.3 ps | 0, 76.5 ps, +0.23 mV, 1.32, 23.6 min | 11.2 mW |
+| ff_cold | 24, 0.7045 V | +1.8 ppm, -6.6 ppm, 18.0 min | 16.5 %, 50.8 ps | 0, 90.5 ps, +0.42 mV, 1.24, 36.1 min | 21.3 mW |
+
+The settling run answers a step of 51 to 79 ps rather than 100 ps, because its phase run averages
+only three cycles of modulator wander, so the agreement takes the step from the area of the run's own
+frequency error (note "Settle: the settling run answers a 51 to 79 ps step, not 100 ps"). The gain ratio is over 1 mostly
+because the div edge reaches its PFD flip-flop 15 to 31 ps later than the reference edge. Taken at
+the flip-flops, the ratio reads 0.89 to 1.05 (note "Loop: ten-cycle gain against the filter's
+response to Icp x lead").
 
 Before the PFD and pump were mended, the same settling run read +17.8/-14.0 ppm at tt, +20.1/-22.0
 ppm at ss_hot and +21.5/-9.6 ppm at ff_cold. The transistor PFD and pump had folded the modulator's
 phase swings into low-frequency charge, through a pulse width error with the sign of the phase
 error and through charge shared between the pump's switched nodes and the filter (design review
 DR13, note "Loop: transistor pump and PFD leave about 20 ppm of slow wander"). The `pump_charge`
-bench (no row, run with `make pump_charge`) measures the charge against phase error that the model
-will take. The lock transient of the settling run at tt is in `doc/plots/lock_transient_tt.png`.
+bench measures the charge against phase error (`doc/plots/charge_curve_tt.png`), and the model and
+the noise budget take the curve that the model bench measures at the corner. The lock transient of
+the settling run at tt is in `doc/plots/lock_transient_tt.png`.
+
+## CPU time
+
+The last `.ci/run` on a clean clone took 56 minutes of wall time and 328 CPU-minutes (user and
+system time of the whole run, pytest included), with the benches of `signoff run` in parallel on
+8 cores. That is over the project's budget of about 200 CPU-minutes, and a 2-core machine would
+need about 165 minutes, over CI's 120-minute limit (open item `ci_time`). The benches printed, in
+CPU-minutes:
+
+| Bench | tt | ss_hot | ff_cold | What is counted |
+|---|---|---|---|---|
+| `loop` | 32.7 | 23.6 | 36.1 | the one run of idle stretch and ten cycles; the preset adds about 4 to 5 |
+| `settle` | 17.3 + 2.5 | 15.9 + 2.6 | 18.0 + 2.5 | the settling run with its preset and phase run, then the model's step |
+| `mmd` | 24.2 | 24.0 | 23.0 | the whole bench |
+| `model` | 15.9 | 12.0 | 12.4 | the whole bench, with the noise budget at tt |
+| `logic` | 1.5 | | | one run, no corner |
+
+The `vco` and `outbuf` benches make up most of the rest.
 
 ## Logic
 
