@@ -321,29 +321,32 @@ cases below by hand. We then read each case against the RTL.
        does not pull at all, 3490 ppm off, drifts 4.47 ns over 128 cycles from a 0.5 ns lead and
        crosses no window boundary, so it is declared locked too.
      - serious
-     - Not mended. Proposed: twelve good windows (3.84 us), and the lock time taken at settled phase
-       and frequency rather than at the flag.
-     - A model run with the pump gain at zero that must never show lock (pending).
+     - Mended. Lock after twelve good windows (3.84 us), and a window off 32 before lock fails the
+       acquisition at once. A loop that does not pull is caught beyond 780 ppm fast and 1820 ppm
+       slow. At the flag the frequency and phase are checked as settled (note "Logic: lock, search
+       residual, end count and monitor writes").
+     - ``logic`` bench run with the pump at zero and the oscillator 3490 and 2000 ppm either way at
+       closure, never locked, and every lock case within 100 ppm and 1.5 ns at the flag.
+       ``lock_detect`` unit testbench.
    * - DR26
      - The search may end on the wrong side of a band pair, and its residual (up to 12.8 MHz with the
        2.5-count correction and a 17.5 MHz step) exceeds the reach of a band at the measured lowest
        Kvco, 0.2 V x 58 MHz/V = 11.6 MHz.
      - serious
      - The first part of the case, a correction taken from a band that was not counted last, does not
-       arise in the RTL: the correction moves from the band counted on the 512-cycle step. The
-       residual against the low Kvco is not mended. Proposed: a 1024-cycle last step with a 5-count
-       threshold.
-     - ``logic`` bench swept targets, each checked to settle inside the window. A sweep across band
-       pairs at the lowest Kvco is not built (pending).
+       arise in the RTL. Mended with trials of 192 cycles and a last step of 768 cycles with a
+       4.25-count (8.85 MHz) threshold, which leaves at most 11.4 MHz for steps up to 18.2 MHz in the
+       same 16.2 us. The proposed 1024-cycle step would leave 11.9 MHz and add 5.1 us.
+     - ``band_search`` unit testbench, 432 targets across every band pair of a stand-in with 11.6 MHz
+       of reach and steps of 11.4 to 18.2 MHz, worst 10.38 MHz. ``logic`` bench swept targets.
    * - DR27
      - A target up to one count (6.25 MHz) beyond the end band can pass the 256-cycle end count, so
        the search does not fail, the loop cannot reach it, and the sequencer returns from ACQUIRE to
        PRESET without end and never sets ``search_fail``.
      - serious
-     - Not mended. Proposed: a 512-cycle end count that must clear the target by one count, and FAILED
-       after a second acquisition timeout on an end band.
-     - ``logic`` bench targets 8 MHz outside each end fail as they must. Targets 1 to 6 MHz outside
-       are not run (pending).
+     - Mended as proposed, with FAILED after a second failed acquisition in a row on any band.
+     - ``logic`` bench targets 1 to 6 MHz outside each end at tt and 8 MHz at every corner, and
+       ``band_search`` unit testbench 1 to 6 MHz, all failed with the band parked.
    * - DR28
      - If the lock detector kept running in HOLD, the drift of the held loop would set ``lock_lost``
        and end the self-test before its 2^14-cycle verdict.
@@ -355,8 +358,9 @@ cases below by hand. We then read each case against the RTL.
      - The monitor compares its count with the live integer and fraction registers, so a write that
        moves N by 0.05 during a locked window flags a locked loop (25.6 counts against 3.2).
      - serious
-     - Not mended. Proposed: a write to INTEGER or FRACTION discards the window in progress.
-     - A model run with a fraction write inside a locked window (pending).
+     - Mended as proposed. A count still crossing at the write is discarded too.
+     - ``logic`` bench fraction write halfway through a locked window, no flag. ``freq_monitor`` unit
+       testbench, writes inside a window and with a count in flight.
    * - DR30
      - A monitor clock period of 10.49 ns at 3.05 GHz can hide a one-cycle low gate between two monitor
        edges, so a window boundary can be lost and a locked loop flagged.

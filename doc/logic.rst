@@ -24,13 +24,15 @@ own clock.
      - bias, preset, band search, div phase alignment, loop closure, lock, hold, failure
    * - ``band_search``
      - ref rising
-     - 5-step binary search on ``band[4:0]``, one band towards the target (DR3), end count (DR6)
+     - 5-step binary search on ``band[4:0]``, one band towards the target (DR3, DR26), end count
+       (DR6, DR27)
    * - ``freq_monitor``
      - ref rising and both edges of the monitor clock
-     - counter shared by the band search (256 and 512 cycles) and the monitor (2^14 cycles)
+     - counter shared by the band search (192, 512 and 768 cycles) and the monitor (2^14 cycles)
    * - ``lock_detect``
      - ref falling, div rising
-     - lock after 4 windows of exactly 32 div edges, sticky loss of lock (DR4)
+     - lock after 12 windows of exactly 32 div edges, failed acquisition, sticky loss of lock (DR4,
+       DR25)
    * - ``dsm``
      - ref falling
      - third-order modulator (``doc/notes/dsm-design.rst``), unchanged
@@ -77,7 +79,7 @@ OFF.
    * - 6
      - ACQUIRE
      - ``pfd_en``, lock detector on
-     - lock, or back to PRESET after 4096 cycles
+     - lock, or on a failed acquisition back to PRESET, or to FAILED after the second in a row
    * - 7
      - LOCKED
      - as ACQUIRE, frequency monitor on
@@ -91,8 +93,12 @@ OFF.
      - ``search_fail``, preset at vmid
      - restart
 
-A loss of lock restarts the search from PRESET and leaves ``lock_lost`` set. It is cleared only by
-a restart write or by writing 1 to STATUS bit 1.
+An acquisition fails when a lock detector window reads other than 32 before lock, or when 4096
+cycles pass without lock. The first failure searches again from PRESET. A second in a row ends in
+FAILED, since a target that the loop cannot reach would otherwise keep the sequencer going round the
+search. A lock, a restart write and OFF clear the count. A loss of lock restarts the search from
+PRESET and leaves ``lock_lost`` set. It is cleared only by a restart write or by writing 1 to
+STATUS bit 1.
 
 Before the loop closes, the sequencer aligns the div phase. With the modulator off, the MMD runs at
 the integer part (fractions of 1/4 and up) or one below it, so the div edge moves ahead of the
@@ -107,25 +113,32 @@ Band search
 
 The band search holds vctrl at vmid through the preset and tries codes 16, then 8 or 24, and so
 on. Band code 0 is the highest frequency. Each trial waits 8 cycles for the oscillator to settle and
-then counts both edges of the monitor clock over 256 reference cycles (512 on the fifth trial).
-Both edges of fout/32 over 256 cycles give 16 N counts, 6.25 MHz a count, and the fifth trial gives
-32 N, 3.125 MHz a count. Every count is compared with the target in fixed point. A 256-cycle count
-shifted left by 15 bits and a 512-cycle count shifted left by 14 bits are both on the scale of
-{int_part, frac} = M x 2^20, so the fraction of the target is never dropped. Truncating it to
-whole counts would bias each decision by up to one count, about half the reach of a band.
+then counts both edges of the monitor clock, over 192 reference cycles on the first four trials and
+over 768 on the fifth, the last step. Both edges of fout/32 over W cycles give W M / 8 counts, so a
+trial reads 24 M (8.33 MHz a count) and the last step 96 M (2.08 MHz a count). Each count is shifted
+onto the scale of {int_part, frac} = M x 2^20 and compared with 3 x {int_part, frac}, so the
+fraction of the target is never dropped. Truncating it to whole counts would bias each decision by
+up to one count.
 
-A trial count above the target keeps the trial bit. After the fifth trial, the search moves one band
-towards the target when the last count is off by more than 2.5 counts (7.8 MHz). The corners'
-tuning tables have band steps of 11.4 to 17.5 MHz, so the band found is within 2.5 counts plus one
-count of quantization, 10.9 MHz, of the target at vmid. When all five decisions went the same way,
-the band at that end (0 or 31) has not been counted where the target lies. It is counted again over
-256 cycles after 64 cycles of settling, with ``preset_sel`` at the window end that faces the target
-(vmid + 0.2 V for band 0, vmid - 0.2 V for band 31). The search fails only if the target lies
-beyond that count, and the band is then parked at that end. The search takes 16.2 us, and 19.5 us
-with the end count.
+A trial count above the target keeps the trial bit. After the last step, the search moves one band
+towards the target when the count is off by more than 4.25 counts (8.85 MHz). A threshold T on a
+count of q leaves a residual of at most T + q when the band stays and S - T + q when it moves a step
+S, and a trial that decided wrongly leaves at most one trial count, 8.33 MHz. The corners' tuning
+tables have steps of 11.4 to 18.2 MHz, and a band reaches at least 11.6 MHz at the lowest measured
+Kvco of 58 MHz/V. The worst residual, 18.2 - 8.85 + 2.08 = 11.4 MHz, therefore stays inside the
+window (DR26).
+
+The last step lands on band 1 only when all four trials went towards the top, and on band 31 only
+when all went towards the bottom. When it then moves onto band 0, or past band 31, that end band has
+not been counted where the target lies. It is counted over 512 cycles after 64 cycles of settling,
+with ``preset_sel`` at the window end that faces the target (vmid + 0.2 V for band 0, vmid - 0.2 V
+for band 31). A count lies within one of its exact value, so the count must clear the target by one
+count (3.125 MHz). A target beyond the end band then never passes, and one more than 6.25 MHz inside
+always does (DR27). A target that does not pass fails the search with the band parked at that end.
+The search takes 16.2 us, and 22.1 us with the end count.
 
 We work one target at tt through the vco bench's tuning table (schematic) at 3.125 GHz, where
-M = 15.625 and the targets are 16 N = 500 and 32 N = 1000 counts.
+M = 15.625 and the targets are 24 M = 375 and 96 M = 1500 counts.
 
 .. list-table::
    :header-rows: 1
@@ -138,35 +151,37 @@ M = 15.625 and the targets are 16 N = 500 and 32 N = 1000 counts.
      - Decision
    * - 1
      - 16, 3.0994 GHz
-     - 495.9 (16 N)
-     - 500
+     - 371.9 (24 M)
+     - 375
      - slow, clear bit 4
    * - 2
      - 8, 3.2210 GHz
-     - 515.4
-     - 500
+     - 386.5
+     - 375
      - fast, keep bit 3
    * - 3
      - 12, 3.1592 GHz
-     - 505.5
-     - 500
+     - 379.1
+     - 375
      - fast, keep bit 2
    * - 4
-     - 14, 3.1297 GHz
-     - 500.7
-     - 500
-     - fast if the count reads 501, keep bit 1
+     - 14, 3.1296 GHz
+     - 375.6
+     - 375
+     - slow if the count reads 375, clear bit 1
    * - 5
-     - 15, 3.1154 GHz
-     - 996.9 (32 N)
-     - 1000
-     - off by 3 counts, more than 2.5, so band 14
+     - 13, 3.1446 GHz
+     - 1509.4 (96 M)
+     - 1500
+     - off by 9 counts, more than 4.25, so band 14
 
-The closed loop then settles at vctrl = 0.546 V, 54 mV below vmid (logic bench at tt, model with
-the schematic tuning table). For the end count (DR6) at the top of the tt band set, band 0 reaches
-3.3750 GHz at 0.8 V, which counts 540.0. A target of 3.3670 GHz (538.7 counts) takes band 1 on all
-five trials, moves to band 0, passes the end count and locks at 0.714 V. A target of 3.3830 GHz
-(541.3 counts) fails with the band parked at 0.
+The logic bench read 371, 387, 380, 375 and 1509, and the closed loop then settles at vctrl = 0.546
+V, 54 mV below vmid (logic bench at tt, model with the schematic tuning table). Had the fourth trial
+read 376, the last step would have counted band 15 (1495.4). A reading of 1495 moves to band 14, and
+one of 1496 stays on band 15, 9.6 MHz from the target, as the relock after the forced slip did
+(vctrl 0.714 V). At the top of the tt band set, band 0 reaches 3.3750 GHz at 0.8 V, 1080.0 counts of
+the end count. A target 8 MHz inside, 3.3670 GHz (1077.4 counts), passes and locks at 0.714 V. One 1
+MHz beyond, 3.3760 GHz (1080.3 counts), fails with the band parked at 0.
 
 Lock detector
 -------------
@@ -175,28 +190,44 @@ A 6-bit counter clocked by the div clock leaves its domain in Gray code and is s
 flip-flops on the falling reference edge. Every 32 falling edges the detector takes the number of
 div edges in that window. A locked div edge lies within the modulator's 1.2 ns of the rising
 reference edge, so the falling edge is at least 3.8 ns clear of it and a locked window reads
-exactly 32. Four such windows in a row declare lock (1.28 us). A window that reads anything else
-clears lock, and if lock was declared it sets the sticky ``lock_lost``.
+exactly 32. While the detector is off it follows the count, so its first window starts with the
+enable. Twelve such windows in a row declare lock (3.84 us). A window that reads anything else
+before lock raises ``slipped``, which fails the acquisition. After lock it clears lock and sets the
+sticky ``lock_lost``.
+
+The alignment closes the loop with the div edge 0.5 to 2 ns ahead of the reference edge. A loop that
+does not pull therefore meets a falling edge within the twelve windows when it is more than 780 ppm
+fast or 1820 ppm slow, and is never declared locked (DR25). In every lock case of the logic bench
+the mean frequency over the microsecond before the flag is within 100 ppm and the last window's
+phase errors within 1.5 ns, so lock is declared at settled phase and frequency.
 
 Frequency monitor and the clock crossing
 ----------------------------------------
 
-The reference side raises a gate for exactly 256, 512 or 16,384 reference cycles. The gate enters
-the monitor domain through two flip-flops on the rising edge and, separately, two on the falling
-edge. Each counter clears when its synchronised gate rises and counts while it is high, so each holds
-exactly the edges of its polarity inside the reference window, and the sum resolves half a monitor
-period. Two rising edges after the rising counter stops, the sum and the rising count are copied
-into a holding register and a request is raised. The reference side takes the holding register
-when the request arrives through its own two flip-flops, acknowledges, and waits for the request to
-drop before it starts another window. A window whose request has not arrived 64 cycles after the
-gate fell reads zero, which fails a search and raises the monitor flag.
+The reference side raises a gate for exactly 192, 512, 768 or 16,384 reference cycles. The gate
+enters the monitor domain through two flip-flops on the rising edge and, separately, two on the
+falling edge. Each counter clears when its synchronised gate rises and counts while it is high, so
+each holds exactly the edges of its polarity inside the reference window, and the sum resolves half
+a monitor period. Two rising edges after the rising counter stops, the sum and the rising count are
+copied into a holding register and a request is raised. The reference side takes the holding
+register when the request arrives through its own two flip-flops, acknowledges, and waits for the
+request to drop before it starts another window. A window whose request has not arrived 64 cycles
+after the gate fell reads zero, which fails a search and raises the monitor flag.
 
 In LOCKED and HOLD the monitor runs back-to-back windows of 2^14 cycles. The rising count is
 compared as count x 2^10 against {int_part, frac}, which is 512 N x 2^10, and the flag is raised
 when the difference times 5000 exceeds the target, that is beyond 200 ppm (3.2 counts at
 N = 31.25). A locked loop reads within one count, and 400 ppm (6.4 counts) is always flagged.
 The flag is cleared while the monitor is off. A closed loop takes out any oscillator offset, so
-the self-test opens it with CONTROL.hold, which starts a fresh window with vctrl held.
+the self-test opens it with CONTROL.hold, which starts a fresh window with vctrl held. The hold is
+set at least 10 us after lock. Just after a lock that followed a search, C2 still lags vctrl, and
+an opened loop lets vctrl move to the C2 voltage, which can cancel the offset under test (note
+"Logic: a self-test held just after a relock misses its offset").
+
+A write of INTEGER or FRACTION discards the window in progress, or a count still crossing from the
+monitor domain, and a fresh window starts against the new target (DR29). Without that, a write that
+moves N by 0.05 would be judged up to 1600 ppm off, in proportion to the part of the window counted
+before it.
 
 Registers
 ---------
@@ -288,7 +319,7 @@ Registers
      - 2
      - 0
      - R
-     - ``search_fail``
+     - ``search_fail``, set when the search fails or two acquisitions in a row fail
    * -
      -
      - 3
@@ -323,15 +354,22 @@ Verification
 ``tests/test_logic.py`` runs four Icarus testbenches, and ``tests/test_logic_bench.py`` tests the
 bench script and ``scripts/model_params.py``.
 
-- ``tests/band_search_tb.sv`` runs the search with the real counter on a stand-in of 32 bands 15.6 MHz
-  apart that reach 14 MHz either way. It sweeps 68 targets over the whole band set (each band found
-  within 11 MHz of its target at vmid), the ends 8 MHz inside and outside, targets 2 MHz beyond the
-  centres of bands 1 and 31, targets far outside, and a search cut short by the sequencer.
+- ``tests/band_search_tb.sv`` runs the search with the real counter on two stand-ins of 32 bands.
+  On bands 15.6 MHz apart that reach 14 MHz either way, it sweeps 68 targets over the whole band
+  set (each band found within 11 MHz of its target at vmid), the ends 8 MHz inside and outside,
+  targets 1 to 6 MHz outside each end, targets 2 MHz beyond the centres of bands 1 and 31, targets
+  far outside, and a search cut short by the sequencer. On bands that reach only 11.6 MHz, the
+  lowest measured Kvco, with steps from 18.2 MHz at the top to 11.4 MHz at the bottom, it sweeps
+  432 targets 1.1 MHz apart across every band pair and past both ends. Each must settle within the
+  reach of its band, fail when beyond an end, and not fail when more than 6.25 MHz inside.
 - ``tests/lock_detect_tb.sv`` holds lock for 100 windows with a div clock that wanders +/-1.2 ns
-  around lock, catches a swallowed and an extra div edge, and never claims lock 4% off frequency.
-- ``tests/freq_monitor_tb.sv`` checks every 256 and 512-cycle count within one of its exact value
-  from 3.05 to 3.21 GHz, and the monitor with +/-1.2 ns of edge wander through the crossing: quiet at
-  0 and +/-100 ppm, flagged at +/-300 and +/-400 ppm, at N = 31.25 and 32, and a stopped monitor clock.
+  around lock, declares lock after twelve windows and not before, catches a swallowed and an extra
+  div edge, never claims lock 4% off frequency, and never claims it for a loop that does not pull,
+  3490 ppm either way from a 0.5 ns lead and 2000 ppm either way from a 2 ns lead.
+- ``tests/freq_monitor_tb.sv`` checks every 192, 512 and 768-cycle count within one of its exact
+  value from 3.05 to 3.21 GHz, and the monitor with +/-1.2 ns of edge wander through the crossing:
+  quiet at 0 and +/-100 ppm, flagged at +/-300 and +/-400 ppm, at N = 31.25 and 32, quiet through a
+  target write inside a window and one with a count in flight, and a stopped monitor clock.
 - ``tests/logic_reset_tb.sv`` is the reset test. With all three clocks running it applies six resets
   from 0.4 ns to 2 us off the clock grid, checks every output of ``wurtx_logic`` during and for 400
   cycles after each, reads every register address, and prints ``unknown_outputs``.
@@ -342,15 +380,20 @@ parameter files are ``tests/cases/model_params_{tt,ss_hot,ff_cold}.txt``, writte
 ``scripts/model_params.py`` from the vco bench's tuning tables of the last sign-off run (schematic),
 the plan's filter, 1 pF of varactor load and a linear pump of 92 uA x phase error. At each corner it
 runs targets of 3.05, 3.10, 3.15 and 3.20 GHz and targets 8 MHz inside and outside each end of the
-band set. A lock case passes when lock comes within 30 us of the restart write and vctrl stays inside
-vmid +/- 0.2 V over 1 us from 3 us after lock, with the mean frequency within 100 ppm. At tt it adds
-a target of 3.6 GHz, and at 3.125 GHz it holds lock for 100 windows and keeps the monitor quiet over
-a whole window, catches a forced slip and relocks, and flags +400 and -400 ppm with the loop held.
-The swallowed div edge leaves the PFD model two reference edges in a row, and that one report is not
-counted. Every other assertion of the model counts as a failure.
+band set. A lock case passes when lock comes within 30 us of the restart write, the mean frequency
+over the microsecond before the flag is within 100 ppm and the PFD phase errors of the last window
+within 1.5 ns, and vctrl stays inside vmid +/- 0.2 V over 1 us from 3 us after lock, with the mean
+frequency within 100 ppm. At tt it adds targets 1 to 6 MHz outside each end and one of 3.6 GHz. At
+3.125 GHz it holds lock for 100 windows, keeps the monitor quiet over a whole window and through a
+fraction write halfway through one, catches a forced slip and relocks, and flags +400 and -400 ppm
+with the loop held 10 us after lock. A fourth run at tt holds the pump at zero (``+pump_scale=0``)
+and sets the oscillator 3490 and 2000 ppm either way from the target at each closure. It must never
+lock and must end in FAILED. The swallowed div edge leaves the PFD model two reference edges in a
+row, and that one report is not counted. Every other assertion of the model counts as a failure.
 
 Results of ``signoff sim signoff/wurtx.toml logic --corner tt`` (run folder
-``build/signoff/wurtx.sim.logic``, real-number model with the schematic tuning tables, 95 CPU-seconds):
+``build/signoff/wurtx.sim.logic``, real-number model with the schematic tuning tables,
+166 CPU-seconds):
 
 .. list-table::
    :header-rows: 1
@@ -358,22 +401,32 @@ Results of ``signoff sim signoff/wurtx.toml logic --corner tt`` (run folder
    * - Figure
      - Value
    * - ``failures``
-     - 0 of 34 checks
+     - 0 of 51 checks
    * - ``unreachable_target_reported``
-     - 1 (7 targets outside the band sets, every one failed with the band parked at its end)
+     - 1 (19 targets outside the band sets, every one failed with the band parked at its end)
    * - ``unknown_outputs``
      - 0
    * - lock from a restart write, targets 3.05 to 3.20 GHz
-     - 19.2 to 19.6 us
+     - 21.45 to 21.67 us
    * - lock, targets 8 MHz inside a band-set end
-     - 22.5 to 22.8 us
+     - 21.51 to 21.63 us at the bottom, 27.27 to 27.42 us at the top
+   * - at the lock flag, mean frequency error and largest phase error
+     - -56 to +71 ppm, 0.63 to 1.21 ns
    * - largest vctrl offset from vmid, targets 3.05 to 3.20 GHz
      - -0.102 V (ss_hot, 3.05 GHz)
    * - largest vctrl offset from vmid, end targets
      - +0.127 V (ff_cold, 3.495 GHz)
+   * - pump at zero, 3490 and 2000 ppm either way at closure
+     - never locked, FAILED after 36 to 41 us
    * - monitor count at 3.125 GHz, locked
      - 16,000
+   * - monitor count, fraction written from 0.625 to 0.65 inside a locked window
+     - no flag, next window 16,025 (512 N = 16,025.6)
    * - monitor count, loop held at +400 and -400 ppm
-     - 16,010 and 15,989, both flagged
+     - 16,007 and 15,994, both flagged
+
+``model/run_model.py lock_time`` with the model bench's parameter files of the last CI run (block
+measurements, schematic) reads 21.84, 21.70 and 21.62 us at tt, ss_hot and ff_cold, and
+``run_model.py monitor`` with the same files reads no missed and no false flag at each corner.
 
 The OpenROAD flow of the logic has not been run yet.

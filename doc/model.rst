@@ -48,7 +48,9 @@ PFD and pump
     (trim + 3)/4 · (Q_last - Q_first)/(Δt_last - Δt_first) as a current, so the filter sees the bulk
     of the charge in real time. The rest of Q (the curve's offset, slope error and kinks) is added when
     the pulse closes, as an even current over the pulse's own span, integrated exactly. A reference
-    edge that arrives while an up pulse is open is lost, and an assertion reports it.
+    edge that arrives while an up pulse is open is lost, and an assertion reports it. The plusarg
+    ``+pump_scale=X`` multiplies both the current and Q by X (1 when absent). The logic bench sets
+    0 for a loop that does not pull.
 
 Preset
     With ``preset`` and ``bias_en`` high the replica amplifier drives the pump output from vpreset
@@ -197,14 +199,14 @@ its own measured parameters.
      - Figure
      - CPU
    * - ``lock_time``, tt
-     - 19.42 us (19.26, 19.42, 19.31 us from the low end up)
-     - 0.13 min
-   * - ``lock_time``, ss_hot
-     - 19.37 us
-     - 0.14 min
-   * - ``lock_time``, ff_cold
-     - 19.56 us
+     - 21.72 us (21.72, 21.50, 21.51 us from the low end up)
      - 0.17 min
+   * - ``lock_time``, ss_hot
+     - 21.71 us
+     - 0.19 min
+   * - ``lock_time``, ff_cold
+     - 21.82 us
+     - 0.13 min
    * - ``monitor``, tt
      - 0 missed (flag set at +400 and -400 ppm), 0 false flags in 2 windows
      - 1.2 to 1.4 min

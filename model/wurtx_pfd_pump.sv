@@ -36,8 +36,13 @@ module wurtx_pfd_pump
         errors = 0;
     end
 
+    // A bench scales the pump's charge with +pump_scale=X, and 0 leaves a loop that does not pull.
+    real pump_scale = 1.0;
+
+    initial void'($value$plusargs("pump_scale=%f", pump_scale));
+
     function automatic real trim_scale();
-        return (real'(trim) + 3.0) / 4.0;
+        return pump_scale * (real'(trim) + 3.0) / 4.0;
     endfunction
 
     // CHARGE OF ONE CYCLE

@@ -7,9 +7,10 @@ module freq_monitor (
     input  logic        mon_clk,
     input  logic        mon_rst_n,
     input  logic [24:0] target,           // {int_part, frac}, the MMD ratio M x 2^20
+    input  logic        target_write,     // one cycle after a write of INTEGER or FRACTION
     input  logic        monitor_en,       // repeated 2^14-cycle windows while high
     input  logic        measure_start,    // band search window, taken when measure_ready is high
-    input  logic        measure_long,     // 512 cycles rather than 256
+    input  logic [1:0]  measure_window,   // 192, 512 or 768 cycles
     output logic        measure_ready,
     output logic        measure_done,
     output logic [15:0] edge_count,       // both edges of mon_clk in the last search window
@@ -17,8 +18,9 @@ module freq_monitor (
     output logic [15:0] monitor_count     // rising edges of mon_clk in the last monitor window
 );
 
-    localparam int SHORT_CYCLES = 256;
-    localparam int LONG_CYCLES = 512;
+    localparam int TRIAL_CYCLES = 192;
+    localparam int END_CYCLES = 512;
+    localparam int LAST_CYCLES = 768;
     localparam int MONITOR_CYCLES = 16384;
     localparam int TIMEOUT_CYCLES = 64;
     localparam int PPM_DIVISOR = 5000;     // 200 ppm
@@ -39,6 +41,11 @@ module freq_monitor (
     logic [14:0] captured_rising;
 
     assign measure_ready = (phase == IDLE) && !req_sync && !ack && !monitor_en;
+
+    // A monitor window is discarded when the loop opens or the target changes under it, since its
+    // count would be compared with a target that it did not measure.
+    logic stale;
+    assign stale = for_monitor && (!monitor_en || target_write);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,7 +101,11 @@ module freq_monitor (
                             phase <= GATE;
                         end else if (measure_start) begin
                             gate <= 1'b1;
-                            gate_timer <= measure_long ? 15'(LONG_CYCLES - 1) : 15'(SHORT_CYCLES - 1);
+                            case (measure_window)
+                                2'd0: gate_timer <= 15'(TRIAL_CYCLES - 1);
+                                2'd1: gate_timer <= 15'(END_CYCLES - 1);
+                                default: gate_timer <= 15'(LAST_CYCLES - 1);
+                            endcase
                             for_monitor <= 1'b0;
                             discard <= 1'b0;
                             phase <= GATE;
@@ -103,7 +114,7 @@ module freq_monitor (
                 end
 
                 GATE: begin
-                    if (for_monitor && !monitor_en) begin
+                    if (stale) begin
                         gate <= 1'b0;
                         discard <= 1'b1;
                         wait_timer <= '0;
@@ -119,15 +130,14 @@ module freq_monitor (
 
                 WAIT: begin
                     wait_timer <= wait_timer + 1'b1;
+                    if (stale) discard <= 1'b1;
                     if (req_sync || wait_timer == 7'(TIMEOUT_CYCLES)) begin
                         ack <= 1'b1;
                         phase <= RELEASE;
-                        if (!discard) begin
+                        if (!discard && !stale) begin
                             if (for_monitor) begin
-                                if (monitor_en) begin
-                                    monitor_count <= req_sync ? {1'b0, captured_rising} : 16'd0;
-                                    flag <= req_sync ? monitor_off : 1'b1;
-                                end
+                                monitor_count <= req_sync ? {1'b0, captured_rising} : 16'd0;
+                                flag <= req_sync ? monitor_off : 1'b1;
                             end else begin
                                 edge_count <= req_sync ? captured_edges : 16'd0;
                                 measure_done <= 1'b1;

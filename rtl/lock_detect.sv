@@ -9,11 +9,12 @@ module lock_detect (
     input  logic enable,
     input  logic clear_lost,
     output logic lock,
-    output logic lock_lost
+    output logic lock_lost,
+    output logic slipped       // a window read off 32 before lock, so the acquisition failed
 );
 
     localparam int WINDOW_CYCLES = 32;
-    localparam int GOOD_WINDOWS = 4;
+    localparam int GOOD_WINDOWS = 12;
 
     // DIV EDGE COUNTER
     // The count leaves the div domain in Gray code, so a sample taken while it changes is off by
@@ -37,8 +38,7 @@ module lock_detect (
     // samples a still counter and a locked window reads exactly 32.
     logic [5:0] gray_meta, gray_sync, sampled, previous;
     logic [4:0] cycle;
-    logic primed;
-    logic [2:0] good;
+    logic [3:0] good;
     logic [5:0] edges;
     logic boundary;
 
@@ -55,34 +55,34 @@ module lock_detect (
             gray_sync <= '0;
             previous <= '0;
             cycle <= '0;
-            primed <= 1'b0;
             good <= '0;
             lock <= 1'b0;
             lock_lost <= 1'b0;
+            slipped <= 1'b0;
         end else begin
             gray_meta <= div_gray;
             gray_sync <= gray_meta;
             if (clear_lost) lock_lost <= 1'b0;
 
+            // While disabled the count is followed, so the first window starts with the enable.
             if (!enable) begin
+                previous <= sampled;
                 cycle <= '0;
-                primed <= 1'b0;
                 good <= '0;
                 lock <= 1'b0;
+                slipped <= 1'b0;
             end else begin
                 cycle <= cycle + 1'b1;
                 if (boundary) begin
                     previous <= sampled;
-                    primed <= 1'b1;
-                    if (primed) begin
-                        if (edges == 6'(WINDOW_CYCLES)) begin
-                            if (good != 3'(GOOD_WINDOWS)) good <= good + 1'b1;
-                            if (good == 3'(GOOD_WINDOWS - 1)) lock <= 1'b1;
-                        end else begin
-                            good <= '0;
-                            lock <= 1'b0;
-                            if (lock) lock_lost <= 1'b1;
-                        end
+                    if (edges != 6'(WINDOW_CYCLES)) begin
+                        good <= '0;
+                        lock <= 1'b0;
+                        if (lock) lock_lost <= 1'b1;
+                        else slipped <= 1'b1;
+                    end else if (!slipped && !lock) begin
+                        good <= good + 1'b1;
+                        if (good == 4'(GOOD_WINDOWS - 1)) lock <= 1'b1;
                     end
                 end
             end

@@ -27,7 +27,8 @@ module regs (
     output logic [4:0]  override_band,
     output logic [1:0]  trim,
     output logic [1:0]  override_preset,
-    output logic        clear_lost        // one cycle, on a restart or a write of STATUS bit 1
+    output logic        clear_lost,       // one cycle, on a restart or a write of STATUS bit 1
+    output logic        target_write      // one cycle, after a write of INTEGER or FRACTION
 );
 
     // ADDRESS MAP
@@ -57,9 +58,11 @@ module regs (
             trim <= 2'd1;
             override_preset <= 2'b00;
             clear_lost <= 1'b0;
+            target_write <= 1'b0;
         end else begin
             restart <= 1'b0;
             clear_lost <= 1'b0;
+            target_write <= write && (paddr == INTEGER || paddr == FRACTION);
             if (write) begin
                 case (paddr)
                     CONTROL: begin

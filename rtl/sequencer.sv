@@ -12,6 +12,7 @@ module sequencer (
     input  logic       search_done,
     input  logic       search_fail,
     input  logic       lock,
+    input  logic       slipped,
     output logic [3:0] state,
     output logic       bias_en,
     output logic       mon_en,
@@ -42,6 +43,7 @@ module sequencer (
 
     logic [11:0] timer;
     logic align_preset;                 // vctrl stays preset while aligning after a search
+    logic retried;                      // the last acquisition failed
 
     // DIV PHASE
     // While aligning, the modulator is off and the MMD runs at a ratio under the target, so the div
@@ -78,6 +80,7 @@ module sequencer (
             state <= OFF;
             timer <= '0;
             align_preset <= 1'b0;
+            retried <= 1'b0;
         end else begin
             if (timer != 0) timer <= timer - 1'b1;
 
@@ -86,6 +89,7 @@ module sequencer (
             end else if (restart || state == OFF) begin
                 state <= BIAS;
                 timer <= 12'(BIAS_CYCLES - 1);
+                retried <= 1'b0;
             end else begin
                 case (state)
                     BIAS: begin
@@ -130,16 +134,26 @@ module sequencer (
                         timer <= 12'(ACQUIRE_CYCLES - 1);
                     end
 
-                    // An acquisition that runs out of time, and a loss of lock, search again.
+                    // An acquisition fails when a window reads other than 32 before lock, or when
+                    // it runs out of time. The first failure searches again, and a second in a row
+                    // ends in FAILED, because a target that the loop cannot reach would otherwise
+                    // send it round the search for ever.
                     ACQUIRE: begin
                         if (lock) begin
                             state <= LOCKED;
-                        end else if (timer == 0) begin
-                            state <= PRESET;
-                            timer <= 12'(PRESET_CYCLES - 1);
+                            retried <= 1'b0;
+                        end else if (slipped || timer == 0) begin
+                            if (retried) begin
+                                state <= FAILED;
+                            end else begin
+                                state <= PRESET;
+                                timer <= 12'(PRESET_CYCLES - 1);
+                                retried <= 1'b1;
+                            end
                         end
                     end
 
+                    // A loss of lock searches again.
                     LOCKED: begin
                         if (hold) begin
                             state <= HOLD;

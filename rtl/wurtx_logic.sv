@@ -51,7 +51,7 @@ module wurtx_logic (
     assign div_rst_n = div_reset[1];
 
     // REGISTERS
-    logic enable, restart, dither_en, override_en, hold, clear_lost;
+    logic enable, restart, dither_en, override_en, hold, clear_lost, target_write;
     logic [4:0] int_part, override_band;
     logic [19:0] frac;
     logic [1:0] override_preset;
@@ -84,12 +84,13 @@ module wurtx_logic (
         .override_band(override_band),
         .trim(trim),
         .override_preset(override_preset),
-        .clear_lost(clear_lost)
+        .clear_lost(clear_lost),
+        .target_write(target_write)
     );
 
     // SEQUENCER
     logic search_run, search_done, search_failed;
-    logic dsm_en, monitor_en;
+    logic dsm_en, monitor_en, slipped;
 
     sequencer control (
         .clk(ref_clk),
@@ -102,6 +103,7 @@ module wurtx_logic (
         .search_done(search_done),
         .search_fail(search_failed),
         .lock(lock),
+        .slipped(slipped),
         .state(state),
         .bias_en(bias_en),
         .mon_en(mon_en),
@@ -115,7 +117,8 @@ module wurtx_logic (
 
     // BAND SEARCH AND MONITOR
     logic [24:0] target;
-    logic measure_start, measure_long, measure_ready, measure_done;
+    logic measure_start, measure_ready, measure_done;
+    logic [1:0] measure_window;
     logic [15:0] edge_count;
     logic [4:0] search_band;
     logic [1:0] search_preset;
@@ -131,7 +134,7 @@ module wurtx_logic (
         .measure_done(measure_done),
         .edge_count(edge_count),
         .measure_start(measure_start),
-        .measure_long(measure_long),
+        .measure_window(measure_window),
         .band(search_band),
         .preset_sel(search_preset),
         .done(search_done),
@@ -144,9 +147,10 @@ module wurtx_logic (
         .mon_clk(mon_clk),
         .mon_rst_n(mon_rst_n),
         .target(target),
+        .target_write(target_write),
         .monitor_en(monitor_en),
         .measure_start(measure_start),
-        .measure_long(measure_long),
+        .measure_window(measure_window),
         .measure_ready(measure_ready),
         .measure_done(measure_done),
         .edge_count(edge_count),
@@ -166,7 +170,8 @@ module wurtx_logic (
         .enable(pfd_en),
         .clear_lost(clear_lost),
         .lock(lock),
-        .lock_lost(lock_lost)
+        .lock_lost(lock_lost),
+        .slipped(slipped)
     );
 
     // MODULATOR

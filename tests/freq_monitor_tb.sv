@@ -13,7 +13,8 @@ module freq_monitor_tb;
     logic [24:0] target = {5'd15, 20'd655360};
     logic monitor_en = 1'b0;
     logic measure_start = 1'b0;
-    logic measure_long = 1'b0;
+    logic [1:0] measure_window = 2'd0;
+    logic target_write = 1'b0;
     logic measure_ready, measure_done, flag;
     logic [15:0] edge_count, monitor_count;
 
@@ -25,9 +26,10 @@ module freq_monitor_tb;
         .mon_clk(mon_clk),
         .mon_rst_n(mon_rst_n),
         .target(target),
+        .target_write(target_write),
         .monitor_en(monitor_en),
         .measure_start(measure_start),
-        .measure_long(measure_long),
+        .measure_window(measure_window),
         .measure_ready(measure_ready),
         .measure_done(measure_done),
         .edge_count(edge_count),
@@ -95,15 +97,43 @@ module freq_monitor_tb;
         @(posedge clk);
     endtask
 
-    task automatic short_count(input bit long_window, input real hz, input bit expect_zero);
+    // A write of the target while a window runs or waits for its count moves the locked loop to the
+    // new target with it. Neither that window nor the next may flag.
+    task automatic target_change(input bit in_wait, input logic [24:0] new_target);
+        int flags;
+        fout_hz = nominal_hz();
+        monitor_en <= 1'b1;
+        wait_monitor_window();
+        if (in_wait) do @(posedge clk); while (dut.phase != dut.WAIT);
+        else repeat (8000) @(posedge clk);
+        target <= new_target;
+        target_write <= 1'b1;
+        @(posedge clk);
+        target_write <= 1'b0;
+        fout_hz = nominal_hz();
+        flags = 0;
+        repeat (2) begin
+            wait_monitor_window();
+            if (flag) flags++;
+        end
+        $display("target written %0s: flagged in %0d of 2 windows, last count %0d, 512 N = %.1f",
+                 in_wait ? "while a count was in flight" : "inside a window", flags, monitor_count,
+                 1024.0 * nominal_hz() / (2.0 * FREF_HZ));
+        if (flags != 0) fail_check($sformatf("a locked loop flagged after a target write %0s",
+                                             in_wait ? "in flight" : "inside a window"));
+        monitor_en <= 1'b0;
+        repeat (40) @(posedge clk);
+    endtask
+
+    task automatic short_count(input logic [1:0] window, input real hz, input bit expect_zero);
         real expected;
         int cycles;
         fout_hz = hz;
-        cycles = long_window ? 512 : 256;
+        cycles = (window == 2'd0) ? 192 : (window == 2'd1) ? 512 : 768;
         repeat (20) @(posedge clk);
         while (!measure_ready) @(posedge clk);
         measure_start <= 1'b1;
-        measure_long <= long_window;
+        measure_window <= window;
         @(posedge clk);
         measure_start <= 1'b0;
         do @(posedge clk); while (!measure_done);
@@ -124,8 +154,9 @@ module freq_monitor_tb;
         // SEARCH WINDOWS
         // Both edges are counted, so each count must land within one of 2 x cycles x fout/32/fref.
         for (real hz = 3.05e9; hz < 3.21e9; hz += 0.0137e9) begin
-            short_count(1'b0, hz, 1'b0);
-            short_count(1'b1, hz, 1'b0);
+            short_count(2'd0, hz, 1'b0);
+            short_count(2'd1, hz, 1'b0);
+            short_count(2'd2, hz, 1'b0);
         end
 
         // MONITOR AT N = 31.25
@@ -145,14 +176,19 @@ module freq_monitor_tb;
         monitor_windows(-400.0, 1, 1'b1);
         target = {5'd15, 20'd655360};
 
+        // TARGET WRITES
+        wander = 1'b1;
+        target_change(1'b0, {5'd15, 20'd681574});
+        target_change(1'b1, {5'd15, 20'd655360});
+
         // NO MONITOR CLOCK
         // The window times out, the search reads zero and the monitor flags.
         stopped = 1'b1;
-        short_count(1'b0, 3.125e9, 1'b1);
+        short_count(2'd0, 3.125e9, 1'b1);
         monitor_windows(0.0, 1, 1'b1);
         stopped = 1'b0;
-        short_count(1'b0, 3.125e9, 1'b0);
-        short_count(1'b1, 3.125e9, 1'b0);
+        short_count(2'd0, 3.125e9, 1'b0);
+        short_count(2'd2, 3.125e9, 1'b0);
         if (flag !== 1'b0) fail_check("flag not cleared with the monitor off");
 
         if (errors == 0) $display("PASS freq_monitor_tb");

@@ -6,13 +6,14 @@ module lock_detect_tb;
     localparam real PERIOD_NS = 10.0;
     localparam real WANDER_NS = 1.2;            // modulator phase swing at the PFD
     localparam int WINDOW_CYCLES = 32;
+    localparam int LOCK_WINDOWS = 12;
 
     logic clk = 1'b0;
     logic div_clk = 1'b0;
     logic rst_n = 1'b0;
     logic enable = 1'b0;
     logic clear_lost = 1'b0;
-    logic lock, lock_lost;
+    logic lock, lock_lost, slipped;
 
     always #5 clk = ~clk;
 
@@ -24,14 +25,20 @@ module lock_detect_tb;
         .enable(enable),
         .clear_lost(clear_lost),
         .lock(lock),
-        .lock_lost(lock_lost)
+        .lock_lost(lock_lost),
+        .slipped(slipped)
     );
 
     // DIV CLOCK
     // Each div edge lands at its reference edge plus a random offset within +/-1.2 ns, or it runs
-    // at its own period when the loop is off frequency. A slip swallows one edge.
+    // at its own period when the loop is off frequency. A slip swallows one edge. A loop that does
+    // not pull runs at its own period from a chosen first edge, with 2 ns pulses.
     real div_period_ns = PERIOD_NS;
     bit locked_div = 1'b1;
+    bit drift_request = 1'b0;
+    bit drifting = 1'b0;
+    real drift_lead_ns;
+    real drift_next_ns;
     bit slip = 1'b0;
     bit extra = 1'b0;
     int seed = 7;
@@ -41,7 +48,13 @@ module lock_detect_tb;
         real next_ns, offset_ns;
         next_ns = 1.5 * PERIOD_NS;
         forever begin
-            if (locked_div) begin
+            if (drifting) begin
+                #(drift_next_ns - $realtime);
+                div_clk = 1'b1;
+                #2 div_clk = 1'b0;
+                drift_next_ns += div_period_ns;
+                next_ns = PERIOD_NS * ($ceil($realtime / PERIOD_NS) + 0.5);
+            end else if (locked_div) begin
                 offset_ns = WANDER_NS * ($itor($urandom(seed) % 2001) / 1000.0 - 1.0);
                 seed = seed + 1;
                 #(next_ns + offset_ns - $realtime);
@@ -56,6 +69,11 @@ module lock_detect_tb;
                     end
                 end
                 next_ns += PERIOD_NS;
+                if (drift_request) begin
+                    drift_request = 1'b0;
+                    drift_next_ns = next_ns - drift_lead_ns;
+                    drifting = 1'b1;
+                end
             end else begin
                 #(div_period_ns / 2.0) div_clk = ~div_clk;
                 next_ns = PERIOD_NS * ($ceil($realtime / PERIOD_NS) + 0.5);
@@ -77,6 +95,29 @@ module lock_detect_tb;
 
     int lost_windows;
 
+    task automatic not_pulling(input real offset_ppm, input real lead_ns);
+        int claimed;
+        div_period_ns = PERIOD_NS / (1.0 + offset_ppm * 1e-6);
+        drift_lead_ns = lead_ns;
+        drift_request = 1'b1;
+        wait (drifting);
+        @(posedge clk);
+        enable <= 1'b1;
+        claimed = 0;
+        repeat (40 * WINDOW_CYCLES) begin
+            @(posedge clk);
+            if (lock !== 1'b0) claimed++;
+        end
+        $display("not pulling at %+.0f ppm from a %.1f ns lead: lock on %0d of %0d cycles, slipped %b",
+                 offset_ppm, lead_ns, claimed, 40 * WINDOW_CYCLES, slipped);
+        if (claimed != 0 || slipped !== 1'b1)
+            fail_check($sformatf("not pulling at %+.0f ppm: lock on %0d cycles, slipped %b", offset_ppm, claimed, slipped));
+        if (lock_lost !== 1'b0) fail_check("lock_lost set without a lock");
+        enable <= 1'b0;
+        drifting = 1'b0;
+        windows(1);
+    endtask
+
     initial begin
         repeat (3) @(posedge clk);
         rst_n <= 1'b1;
@@ -85,8 +126,10 @@ module lock_detect_tb;
 
         // LOCK WITH WANDER
         enable <= 1'b1;
-        windows(6);
-        if (lock !== 1'b1) fail_check("no lock after six windows with +/-1.2 ns of wander");
+        windows(LOCK_WINDOWS - 1);
+        if (lock !== 1'b0) fail_check("lock before twelve windows");
+        windows(2);
+        if (lock !== 1'b1 || slipped !== 1'b0) fail_check("no lock after thirteen windows with +/-1.2 ns of wander");
         lost_windows = 0;
         repeat (100) begin
             windows(1);
@@ -101,7 +144,7 @@ module lock_detect_tb;
         windows(2);
         if (lock_lost !== 1'b1) fail_check("a swallowed div edge did not set lock_lost");
         if (lock !== 1'b0) fail_check("lock still claimed after a slip");
-        windows(5);
+        windows(LOCK_WINDOWS + 2);
         if (lock !== 1'b1) fail_check("no relock after the slip");
         if (lock_lost !== 1'b1) fail_check("lock_lost did not hold");
         @(posedge clk) clear_lost <= 1'b1;
@@ -113,7 +156,7 @@ module lock_detect_tb;
         extra = 1'b1;
         windows(2);
         if (lock_lost !== 1'b1) fail_check("an extra div edge did not set lock_lost");
-        windows(5);
+        windows(LOCK_WINDOWS + 2);
         @(posedge clk) clear_lost <= 1'b1;
         @(posedge clk) clear_lost <= 1'b0;
 
@@ -131,6 +174,19 @@ module lock_detect_tb;
         end
         if (lost_windows != 0) fail_check($sformatf("lock claimed in %0d of 60 windows at 4%% off", lost_windows));
         if (lock_lost !== 1'b0) fail_check("lock_lost set without a lock");
+        if (slipped !== 1'b1) fail_check("no slip reported at 4% off");
+
+        // A LOOP THAT DOES NOT PULL
+        // The loop closes with the div edge 0.5 to 2 ns ahead of the reference edge. Off by 2000 ppm
+        // or more it crosses the falling edge within twelve windows, and must never claim lock.
+        enable <= 1'b0;
+        locked_div = 1'b1;
+        windows(1);
+        not_pulling(3490.0, 0.5);
+        not_pulling(-3490.0, 0.5);
+        not_pulling(2000.0, 2.0);
+        not_pulling(-2000.0, 2.0);
+        locked_div = 1'b1;
 
         // DISABLE
         enable <= 1'b0;

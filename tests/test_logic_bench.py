@@ -86,6 +86,20 @@ def test_range_ends_and_cases(linear_params):
     assert lines["top_outside"][2:] == ["fail", "0"]
     assert lines["bottom_outside"][2:] == ["fail", "31"]
     assert lines["outside_every_band"][:2] == ["18", "0"]
+    # 1 to 6 MHz beyond each end, within one count of a 256-cycle end count
+    assert lines["top_outside_1MHz"] == ["17", str(round(0.085 * 2**20)), "fail", "0"]
+    assert lines["bottom_outside_6MHz"] == ["14", str(round(0.41 * 2**20)), "fail", "31"]
+    assert sum(1 for name in lines if "_outside_" in name) == 12
+    short = logic.case_lines(str(linear_params), with_outside=False)
+    assert "outside_every_band" not in short and "_outside_" not in short
+
+
+def test_no_pull_cases():
+    lines = [line.split() for line in logic.no_pull_lines().splitlines()]
+    assert [fields[3:] for fields in lines] == [["nolock", "3490"], ["nolock", "-3490"], ["nolock", "2000"],
+                                                ["nolock", "-2000"]]
+    assert all(fields[1:3] == ["15", "655360"] for fields in lines)
+    assert lines[1][0] == "no_pull_minus_3490ppm"
 
 
 def test_range_ends_need_every_band(tmp_path, linear_params):

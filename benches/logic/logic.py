@@ -19,8 +19,11 @@ RESET_TB = "tests/logic_reset_tb.sv"
 
 FREF_HZ = 100e6
 SWEEP_HZ = (3.05e9, 3.10e9, 3.15e9, 3.20e9)
-END_MARGIN_HZ = 8e6                  # beyond one count of the 256-cycle end count (6.25 MHz)
+END_MARGIN_HZ = 8e6                  # beyond two counts of the 512-cycle end count (6.25 MHz)
+NEAR_OUTSIDE_MHZ = (1, 2, 3, 4, 5, 6)
 OUTSIDE_EVERY_BAND_HZ = 3.6e9
+NO_PULL_HZ = 3.125e9
+NO_PULL_PPM = (3490, -3490, 2000, -2000)
 SUMMARY = ("worst_lock_us", "unreachable_cases", "unreachable_reported", "assertion_errors", "failures")
 
 
@@ -73,11 +76,25 @@ def case_lines(params_path, with_outside):
         ("bottom_outside", low - END_MARGIN_HZ, "fail", 31),
     ]
     if with_outside:
+        for offset in NEAR_OUTSIDE_MHZ:
+            cases.append((f"top_outside_{offset}MHz", high + offset * 1e6, "fail", 0))
+            cases.append((f"bottom_outside_{offset}MHz", low - offset * 1e6, "fail", 31))
         cases.append(("outside_every_band", OUTSIDE_EVERY_BAND_HZ, "fail", 0))
+    return format_cases(cases)
+
+
+def no_pull_lines():
+    """Cases for a run with the pump at zero: the oscillator is set off the target at each closure."""
+    cases = [(f"no_pull_{'plus' if ppm > 0 else 'minus'}_{abs(ppm)}ppm", NO_PULL_HZ, "nolock", ppm)
+             for ppm in NO_PULL_PPM]
+    return format_cases(cases)
+
+
+def format_cases(cases):
     lines = []
-    for name, hz, outcome, band in cases:
+    for name, hz, outcome, number in cases:
         integer, fraction = ratio_words(hz)
-        lines.append(f"{name} {integer} {fraction} {outcome} {band}")
+        lines.append(f"{name} {integer} {fraction} {outcome} {number}")
     return "\n".join(lines) + "\n"
 
 
@@ -156,19 +173,21 @@ def main():
         system = compile_program(work, "system_tb", MODEL + LOGIC + [SYSTEM_TB])
         reset = compile_program(work, "logic_reset_tb", LOGIC + [RESET_TB])
 
+        plans = [(corner, corner, case_lines(os.path.join(ROOT, PARAMS.format(corner=corner)), corner == "tt"),
+                  ["+locked"] if corner == "tt" else []) for corner in CORNERS]
+        plans.append(("tt_no_pump", "tt", no_pull_lines(), ["+pump_scale=0"]))
+
         runs = []
-        for corner in CORNERS:
+        for label, corner, lines, extra in plans:
             params = os.path.join(ROOT, PARAMS.format(corner=corner))
-            cases = os.path.join(work, f"cases_{corner}.txt")
+            cases = os.path.join(work, f"cases_{label}.txt")
             with open(cases, "w") as handle:
-                handle.write(case_lines(params, with_outside=(corner == "tt")))
-            arguments = [f"+params={params}", f"+cases={cases}"]
-            if corner == "tt":
-                arguments.append("+locked")
-            text = simulate(system, arguments, os.path.join(work, f"system_{corner}.log"))
+                handle.write(lines)
+            arguments = [f"+params={params}", f"+cases={cases}", *extra]
+            text = simulate(system, arguments, os.path.join(work, f"system_{label}.log"))
             checks, summary = parse_system(text)
             for name, passed, detail in checks:
-                print(f"{corner:8s} {name:24s} {'pass' if passed else 'FAIL'}  {detail}")
+                print(f"{label:10s} {name:24s} {'pass' if passed else 'FAIL'}  {detail}")
             runs.append((checks, summary))
 
         unknown = parse_reset(simulate(reset, [], os.path.join(work, "reset.log")))

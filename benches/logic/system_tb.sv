@@ -16,6 +16,9 @@ module system_tb;
 
     localparam real LOCK_LIMIT_US = 30.0;
     localparam real FAIL_LIMIT_US = 40.0;
+    localparam real NO_LOCK_LIMIT_US = 100.0;
+    localparam real FLAG_PHASE_LIMIT_NS = 1.5;
+    localparam real HOLD_SETTLE_US = 10.0;
     localparam real SETTLE_US = 3.0;
     localparam real AVERAGE_US = 1.0;
     localparam real FREQUENCY_LIMIT_PPM = 100.0;
@@ -134,9 +137,55 @@ module system_tb;
         repeat (4) @(posedge ref_clk);
     endtask
 
+    // STATE AT THE LOCK FLAG
+    // The last microsecond of output frequency and the last window of PFD phase errors, so that a
+    // lock case can show that the flag came after the loop had settled.
+    localparam int HISTORY = 100;
+    localparam int PHASE_HISTORY = 32;
+    real frequency_history[HISTORY];
+    real phase_history[PHASE_HISTORY];
+    int history_count = 0;
+    int phase_count = 0;
+
+    always @(posedge ref_clk) begin
+        frequency_history[history_count % HISTORY] = fout_hz;
+        history_count++;
+    end
+
+    always @(dut.pfd_cycles) begin
+        phase_history[phase_count % PHASE_HISTORY] = dut.phase_error_s * 1e9;
+        phase_count++;
+    end
+
+    task automatic state_at_flag(input real target_hz, output real error_ppm, output real phase_ns);
+        real sum;
+        sum = 0.0;
+        for (int i = 0; i < HISTORY; i++) sum += frequency_history[i];
+        error_ppm = (sum / HISTORY / target_hz - 1.0) * 1e6;
+        phase_ns = 0.0;
+        for (int i = 0; i < PHASE_HISTORY; i++)
+            if (phase_history[i] > phase_ns || -phase_history[i] > phase_ns)
+                phase_ns = phase_history[i] > 0 ? phase_history[i] : -phase_history[i];
+    endtask
+
+    // A LOOP THAT DOES NOT PULL
+    // With the pump at zero (+pump_scale=0), the oscillator is moved at every closure to a chosen
+    // error from the target, as if the search had left it there, and back when the loop opens.
+    real drift_ppm = 0.0;
+    bit drift_on = 1'b0;
+
+    always @(posedge dut.pfd_en) if (drift_on) begin
+        real target_now_hz;
+        target_now_hz = 2.0 * fref * (dut.logic_core.int_part + dut.logic_core.frac / 1048576.0);
+        offset_ppm = ((target_now_hz * (1.0 + drift_ppm * 1e-6)) / (fout_hz / (1.0 + offset_ppm * 1e-6)) - 1.0) * 1e6;
+    end
+
+    always @(negedge dut.pfd_en) if (drift_on) offset_ppm = 0.0;
+
     // TARGET CASES
-    // Each line: name, integer part, fraction, and the outcome expected: lock, or fail with the
-    // band where the search must park.
+    // Each line: name, integer part, fraction, the outcome expected and a number. A lock case gives
+    // -1, a fail case the band where the search must park, and a nolock case the error in ppm that
+    // the oscillator is given at closure with the pump at zero.
     real worst_lock_us = 0.0;
     int unreachable_cases = 0;
     int unreachable_reported = 0;
@@ -146,9 +195,15 @@ module system_tb;
         real target_hz, took_us, vctrl_mean, vctrl_low, vctrl_high, error_ppm;
         string detail;
         bit passed;
+        real flag_error_ppm, flag_phase_ns;
         target_hz = 2.0 * fref * (int_part + frac / 1048576.0);
+        if (expect_outcome == "nolock") begin
+            drift_ppm = expect_band;
+            drift_on = 1'b1;
+        end
         program_target(int_part, frac);
-        wait_outcome(expect_outcome == "lock" ? 60.0 : FAIL_LIMIT_US + 10.0, took_us);
+        wait_outcome(expect_outcome == "lock" ? 60.0 : expect_outcome == "fail" ? FAIL_LIMIT_US + 10.0 : NO_LOCK_LIMIT_US,
+                     took_us);
 
         if (expect_outcome == "lock") begin
             if (lock !== 1'b1) begin
@@ -157,15 +212,24 @@ module system_tb;
                 return;
             end
             if (took_us > worst_lock_us) worst_lock_us = took_us;
+            state_at_flag(target_hz, flag_error_ppm, flag_phase_ns);
             wait_us(SETTLE_US);
             average(target_hz, AVERAGE_US, vctrl_mean, vctrl_low, vctrl_high, error_ppm);
             passed = vctrl_low >= vmid - window && vctrl_high <= vmid + window
                      && error_ppm < FREQUENCY_LIMIT_PPM && error_ppm > -FREQUENCY_LIMIT_PPM
+                     && flag_error_ppm < FREQUENCY_LIMIT_PPM && flag_error_ppm > -FREQUENCY_LIMIT_PPM
+                     && flag_phase_ns <= FLAG_PHASE_LIMIT_NS
                      && lock === 1'b1 && took_us <= LOCK_LIMIT_US;
-            detail = $sformatf("target %.6f GHz: lock in %.2f us, band %0d, vctrl %.4f V (%.4f V from vmid, %.4f to %.4f), error %.2f ppm",
-                               target_hz / 1e9, took_us, band, vctrl_mean, vctrl_mean - vmid, vctrl_low, vctrl_high,
-                               error_ppm);
+            detail = $sformatf("target %.6f GHz: lock in %.2f us at %.2f ppm and phase within %.3f ns, band %0d, vctrl %.4f V (%.4f V from vmid, %.4f to %.4f), error %.2f ppm",
+                               target_hz / 1e9, took_us, flag_error_ppm, flag_phase_ns, band, vctrl_mean, vctrl_mean - vmid,
+                               vctrl_low, vctrl_high, error_ppm);
             report(name, passed, detail);
+        end else if (expect_outcome == "nolock") begin
+            drift_on = 1'b0;
+            offset_ppm = 0.0;
+            report(name, lock !== 1'b1 && search_fail === 1'b1,
+                   $sformatf("target %.6f GHz, pump at zero, %+.0f ppm at closure: lock %b, search_fail %b after %.2f us, band %0d",
+                             target_hz / 1e9, drift_ppm, lock, search_fail, took_us, band));
         end else begin
             unreachable_cases++;
             passed = search_fail === 1'b1 && lock !== 1'b1 && band == expect_band && took_us <= FAIL_LIMIT_US;
@@ -181,7 +245,10 @@ module system_tb;
     task automatic monitor_window(input string name, input real ppm, input bit opened);
         logic [31:0] count;
         int flags, dropped;
+        // Just after a relock C2 still lags vctrl, and an opened loop lets vctrl move to the C2
+        // voltage, a few hundred ppm away. The self-test waits five times R2 C2 (2 us) first.
         if (opened) begin
+            wait_us(HOLD_SETTLE_US);
             offset_ppm = ppm;
             write_register(CONTROL, HOLD);
         end
@@ -199,6 +266,37 @@ module system_tb;
         report(name, opened ? mon_flag === 1'b1 : (flags == 0 && dropped == 0),
                $sformatf("offset %.0f ppm, loop %s: mon_flag %b, %0d flagged cycles, last count %0d (512 N = 16000)",
                          ppm, opened ? "held" : "closed", mon_flag, flags, count));
+    endtask
+
+    // A fraction written halfway through a locked window moves N by 0.05. That window is discarded
+    // at once and the next whole one is judged against the new target, so a locked loop must stay
+    // quiet throughout. Judged against the new target, the window cut by the write would read 400
+    // to 1200 ppm off.
+    localparam int WRITTEN_FRACTION = 681574;
+
+    task automatic fraction_write();
+        logic [31:0] count;
+        int flags, dropped;
+        real expected;
+        while (!(dut.logic_core.monitor.phase == dut.logic_core.monitor.GATE && dut.logic_core.monitor.for_monitor
+                 && dut.logic_core.monitor.gate_timer < MONITOR_CYCLES * 3 / 4
+                 && dut.logic_core.monitor.gate_timer > MONITOR_CYCLES / 4))
+            @(posedge ref_clk);
+        write_register(FRACTION, 32'(WRITTEN_FRACTION));
+        flags = 0;
+        dropped = 0;
+        repeat (MONITOR_CYCLES + 300) begin
+            @(posedge ref_clk);
+            if (mon_flag === 1'b1) flags++;
+            if (lock !== 1'b1 || lock_lost !== 1'b0) dropped++;
+        end
+        read_register(COUNT, count);
+        expected = 1024.0 * (15 + WRITTEN_FRACTION / 1048576.0);
+        report("monitor_fraction_write", flags == 0 && dropped == 0 && count >= expected - 1.0 && count <= expected + 1.0,
+               $sformatf("fraction 0.625 to 0.65 inside a locked window: %0d flagged cycles, lock missing or lock_lost set on %0d cycles, next count %0d (512 N = %.1f)",
+                         flags, dropped, count, expected));
+        write_register(FRACTION, 32'd655360);
+        repeat (400) @(posedge ref_clk);
     endtask
 
     task automatic close_again();
@@ -221,6 +319,7 @@ module system_tb;
             return;
         end
         monitor_window("monitor_locked_quiet", 0.0, 1'b0);
+        fraction_write();
 
         // The swallowed div edge leaves the PFD with two reference edges in a row, which the PFD
         // model reports as a lost edge. That one report is expected and is not counted.
@@ -266,7 +365,7 @@ module system_tb;
             while (!$feof(cases_file)) begin
                 fields = $fscanf(cases_file, "%s %d %d %s %d\n", name, int_part, frac, outcome, expect_band);
                 if (fields <= 0) break;
-                if (fields != 5 || !(outcome == "lock" || outcome == "fail"))
+                if (fields != 5 || !(outcome == "lock" || outcome == "fail" || outcome == "nolock"))
                     $fatal(1, "system_tb: %s: bad line for '%s'", cases_path, name);
                 target_case(name, int_part, frac, outcome, expect_band);
             end
