@@ -212,6 +212,14 @@ def test_tank_frequency_swing_and_level():
     assert tank["level"] == pytest.approx(1.15, abs=0.002)
 
 
+def test_tank_swing_comes_from_the_last_cycles():
+    times, tank_p, tank_n = mmd.read_waves(CASES / "mmd_tank_decay_wave.txt", 2)
+    tank = mmd.tank_of(times, tank_p, tank_n, 1e-9)
+    assert tank["frequency"] == pytest.approx(3e9, rel=1e-4)
+    assert tank["swing"] == pytest.approx(0.20, rel=0.01)
+    assert tank["level"] == pytest.approx(1.1, abs=0.002)
+
+
 def test_tank_with_too_few_cycles_fails():
     times, tank_p, tank_n = mmd.read_waves(CASES / "mmd_tank_wave.txt", 2)
     with pytest.raises(ValueError):
@@ -251,6 +259,66 @@ def test_static_words_change_between_the_fall_of_div_and_the_next_edge():
     for j, (word, case) in enumerate(words):
         if case != "random":
             assert expected[j] + 2 * CHAIN_T < schedule[j + 1][0] < expected[j + 1]
+
+
+# WARM-UP STOPS
+
+@pytest.mark.parametrize("periods, settled", [((16, 16), True), ((16, 15), False), ((15, 16), False),
+                                               ((16, 16.3), False), ((16.3, 16), False), ((16,), False)])
+def test_warm_up_needs_its_last_two_periods_right(periods, settled):
+    edges = period_check.expected_edges(ANCHOR, T, [24] + list(periods))
+    assert mmd.warmed_up(edges, T) is settled
+
+
+def test_warm_up_stops_after_the_next_edge():
+    edges = [10e-9, 10e-9 + 16 * T]
+    assert mmd.next_stop(edges, 21e-9, T) == pytest.approx(edges[-1] + 16.5 * T)
+    assert mmd.next_stop([], 20e-9, T) == pytest.approx(22e-9)
+    assert mmd.next_stop([5e-9], 20e-9, T) == pytest.approx(21e-9)
+    assert mmd.next_stop(edges, 35.5e-9, T) == mmd.WARMUP_TIME
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_first_word_comes_after_the_warm_up_stop(end):
+    for period_in in (2 / 3.6e9, 2 / 2.7e9):
+        rng = mmd.random.Random(f"{mmd.SEED}-{end}")
+        words = mmd.plan(end, rng)
+        schedule, _, _ = mmd.schedule_of(words, ANCHOR, period_in, rng)
+        stopped = ANCHOR + 0.5 * period_in + mmd.TSTEP
+        assert schedule[1][0] > stopped + 2e-9
+
+
+def test_word_points_follow_each_bit():
+    schedule = [(0.0, 16), (40e-9, 17), (50e-9, 8)]
+    assert mmd.word_points(schedule, 0, 1.2) == ["0", "0", "4.000000e-08", "0", "4.005000e-08", "1.2",
+                                                 "5.000000e-08", "1.2", "5.005000e-08", "0"]
+    assert mmd.word_points(schedule, 4, 1.2) == ["0", "1.2", "5.000000e-08", "1.2", "5.005000e-08", "0"]
+    assert mmd.word_points(schedule, 1, 1.2) == ["0", "0"]
+
+
+# LOGS
+
+def test_supply_currents_in_milliamperes():
+    log = (CASES / "mmd_chain_currents_log.txt").read_text()
+    assert mmd.currents_of("low_chain", log) == [pytest.approx(1.3577), pytest.approx(2.0411)]
+
+
+@pytest.mark.parametrize("name", ["mmd_chain_unmeasured_log.txt", "mmd_chain_paused_log.txt"])
+def test_unmeasured_or_missing_currents_fail(name):
+    with pytest.raises(mmd.BenchError):
+        mmd.currents_of("low_chain", (CASES / name).read_text())
+
+
+def test_a_stop_is_an_error_only_in_a_batch_run():
+    log = (CASES / "mmd_chain_paused_log.txt").read_text()
+    mmd.check_log("low_chain", log, paused=True)
+    with pytest.raises(mmd.BenchError):
+        mmd.check_log("low_chain", log)
+
+
+def test_a_refused_alter_fails():
+    with pytest.raises(mmd.BenchError):
+        mmd.check_log("low_chain", (CASES / "mmd_chain_alter_log.txt").read_text(), paused=True)
 
 
 # PRINTED TIME

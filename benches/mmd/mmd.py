@@ -2,6 +2,7 @@ import os
 import random
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,16 +19,22 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ENDS = {"low": (31, -0.2), "high": (0, 0.2)}
 TANK_STEP = 5e-12                 # 57 steps a cycle at 3.5 GHz, for the frequency
 TANK_TIME = 8e-9
-TANK_SETTLED = 3e-9               # the swing settles within 1 ns of the start
+TANK_SETTLED = 3e-9
+SWING_CYCLES = 4
 
 # CHAIN TIME STEP
-# 20 ps is 14 steps a tank cycle at 3.5 GHz. A period check needs the edges only, and these move
-# by 5 ps against an 8 ps step. MMD_TSTEP sets another step for that comparison.
-TSTEP = float(os.environ.get("MMD_TSTEP", "20e-12"))
+# 30 ps is under 10 steps a tank cycle at 3.5 GHz. A period check needs the edges only, and against
+# 20 ps these move by up to 15 ps, a tenth of the check's tolerance. MMD_TSTEP sets another step.
+TSTEP = float(os.environ.get("MMD_TSTEP", "30e-12"))
 
 # WARM-UP
+# The chain run stops after each expected warm-up edge until two periods in a row are right, by
+# WARMUP_TIME at the latest, and its last edge becomes the anchor. The first MMD edge comes at 8 to
+# 10 ns, and the periods are right from there.
 WARMUP_RATIO = 16
-WARMUP_TIME = 36e-9               # the first MMD edge comes at 8 to 10 ns, and the periods are right from there
+WARMUP_FIRST_STOP = 20e-9
+WARMUP_TIME = 36e-9
+RUN_LIMIT = 4e-6                  # final time given to tran; the run is stopped at its own end
 
 # STATIC RATIOS
 STATIC_RATIOS = list(range(8, 32))
@@ -65,19 +72,22 @@ class BenchError(Exception):
 
 
 # DECK
+def word_points(schedule, bit, vdd):
+    """PWL points of bit r<bit>; schedule is a list of (time, word), the first at time 0."""
+    level = (schedule[0][1] >> bit) & 1
+    points = ["0", f"{level * vdd:g}"]
+    for moment, word in schedule[1:]:
+        new = (word >> bit) & 1
+        if new != level:
+            points += [f"{moment:.6e}", f"{level * vdd:g}", f"{moment + EDGE:.6e}", f"{new * vdd:g}"]
+            level = new
+    return points
+
+
 def word_sources(schedule, vdd):
-    """PWL sources for r0..r4; schedule is a list of (time, word), the first at time 0."""
     lines = []
     for bit in range(5):
-        points = []
-        level = (schedule[0][1] >> bit) & 1
-        points.append(f"0 {level * vdd:g}")
-        for time, word in schedule[1:]:
-            new = (word >> bit) & 1
-            if new != level:
-                points.append(f"{time:.6e} {level * vdd:g} {time + EDGE:.6e} {new * vdd:g}")
-                level = new
-        lines.append(f"vr{bit} src{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"vr{bit} src{bit} 0 pwl({' '.join(word_points(schedule, bit, vdd))})")
         lines.append(f"rr{bit} src{bit} r{bit} 100")
     return "\n".join(lines)
 
@@ -128,8 +138,11 @@ quit 0
 """
 
 
-def chain_deck(env, tank, schedule, tstop, name):
-    """div2, the MMD and the monitor on a tank stand-in with the oscillator's frequency, swing and level."""
+def chain_deck(env, tank, name):
+    """div2, the MMD and the monitor on a tank stand-in with the oscillator's frequency, swing and level.
+
+    The words start at the warm-up ratio, and the bench drives the analysis through a Session.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     level, swing, frequency = tank["level"], tank["swing"], tank["frequency"]
     return f"""mmd bench {name} at {env['SIGNOFF_CORNER']}
@@ -177,27 +190,12 @@ xw_mon mon_out 0 cparasitic c=5f
 xpfd_clk div 0 cparasitic c=10f
 
 * RATIO WORD
-{word_sources(schedule, vdd)}
+{word_sources([(0.0, WARMUP_RATIO)], vdd)}
 
 .control
+set noaskquit
 set wr_singlescale
 save v(div) v(mon_out) i(vmmd) i(vdiv2)
-tran {TSTEP:g} {tstop:.6e} 0 {TSTEP:g}
-let idd_div2 = 1
-let idd_mmd = 1
-meas tran idd_div2 avg i(vdiv2) from={WARMUP_TIME * 0.5:.6e} to={tstop:.6e}
-meas tran idd_mmd avg i(vmmd) from={WARMUP_TIME * 0.5:.6e} to={tstop:.6e}
-if idd_div2 >= 0
-  echo "ERROR: div2 supply current not measured"
-  quit 1
-end
-if idd_mmd >= 0
-  echo "ERROR: mmd supply current not measured"
-  quit 1
-end
-echo "currents = $&idd_div2 $&idd_mmd"
-wrdata {name}_wave.txt v(div) v(mon_out)
-quit 0
 .endc
 .end
 """
@@ -215,10 +213,67 @@ def ngspice(env, name, text):
     log = (folder / f"{name}.log").read_text(errors="replace")
     if process.returncode != 0:
         raise BenchError(f"ngspice failed on {name}.sp (exit {process.returncode}), see {name}.log")
-    for line in log.splitlines():
-        if any(sign in line for sign in ("Error", "ERROR", "Timestep too small", "aborted", "interrupted")):
-            raise BenchError(f"{name}.log: {line.strip()}")
+    check_log(name, log)
     return log, usage.ru_utime + usage.ru_stime
+
+
+class Session:
+    """ngspice in pipe mode, so that a run can be read part way and its word sources set before it goes on."""
+
+    def __init__(self, env, name, text):
+        self.folder, self.name, self.marks = Path(env["SIGNOFF_DIR"]), name, 0
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = self.folder / f"{name}.log"
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=stream, stderr=subprocess.STDOUT, text=True)
+
+    def run(self, *commands):
+        """Sends the commands and returns once ngspice has carried them out."""
+        self.marks += 1
+        mark = self.folder / f"{self.name}.mark{self.marks}"
+        mark.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write("\n".join([*commands, f"shell touch {mark.name}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice closed its input in {self.name}, see {self.name}.log") from None
+        while not mark.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice stopped in {self.name} (exit {self.process.returncode}), see {self.name}.log")
+            time.sleep(0.2)
+        mark.unlink()
+
+    def close(self):
+        """Ends ngspice; returns the log text and the CPU seconds. A failure in the log raises."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        log = self.log.read_text(errors="replace")
+        if self.process.returncode != 0:
+            raise BenchError(f"ngspice failed on {self.name}.sp (exit {self.process.returncode}), see {self.name}.log")
+        check_log(self.name, log, paused=True)
+        return log, usage.ru_utime + usage.ru_stime
+
+    def kill(self):
+        if self.process.returncode is None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def check_log(name, log, paused=False):
+    # Each stop of a paused run prints "simulation interrupted", and the first also repeats the "Too many
+    # iterations" of an operating point that needed gmin stepping. alter refuses a long vector with
+    # "too many args" and no error.
+    signs = ["Error", "ERROR", "Timestep too small", "aborted", "too many", "alter:"]
+    signs.append("interrupted due to" if paused else "interrupted")
+    for line in log.splitlines():
+        if any(sign in line for sign in signs):
+            raise BenchError(f"{name}.log: {line.strip()}")
 
 
 def read_waves(path, count):
@@ -250,13 +305,17 @@ def read_edges(path, threshold):
 
 # TANK
 def tank_of(times, tank_p, tank_n, settled):
-    """Frequency of the differential tank, and the swing and level of tank_p, after settled."""
+    """Frequency of the differential tank after settled, and the swing and level of tank_p over its last cycles.
+
+    At ss_hot the swing at the low end still falls by nearly 2% a nanosecond at the end of the run,
+    so the peaks of the early cycles would overstate what div2 gets.
+    """
     difference = [p - n for p, n in zip(tank_p, tank_n)]
     edges = [t for t in period_check.rising_edges(times, difference, 0.0) if t >= settled]
     if len(edges) < 10:
         raise ValueError(f"only {len(edges)} tank cycles after {settled:.3e} s")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-    window = [v for t, v in zip(times, tank_p) if edges[0] <= t <= edges[-1]]
+    window = [v for t, v in zip(times, tank_p) if edges[-1 - SWING_CYCLES] <= t <= edges[-1]]
     swing = (max(window) - min(window)) / 2
     if swing <= 0:
         raise ValueError("the tank does not swing")
@@ -273,22 +332,68 @@ def find_tank(env, end):
 
 
 # CHAIN
-def run_chain(env, tank, schedule, tstop, name):
-    """Returns the div and monitor rising edges, the div2 and MMD currents in mA and the CPU seconds."""
-    log, cpu = ngspice(env, name, chain_deck(env, tank, schedule, tstop, name))
-    currents = None
-    for line in log.splitlines():
-        if line.startswith("currents = "):
-            currents = [-float(value) * 1e3 for value in line.split()[2:4]]
-    if currents is None:
-        raise BenchError(f"{name}.sp printed no supply currents")
-    times, div, monitor = read_waves(Path(env["SIGNOFF_DIR"]) / f"{name}_wave.txt", 2)
-    if times[-1] < tstop * 0.999:
-        raise BenchError(f"{name}.sp ended at {times[-1]:.4e} s, before {tstop:.4e} s")
-    vdd = float(env["SIGNOFF_VDD"])
+def warm_periods(edges):
+    return [b - a for a, b in zip(edges, edges[1:])][-2:]
+
+
+def warmed_up(edges, period_in):
+    """Whether the last two periods of the edges are both at the warm-up ratio."""
+    periods = warm_periods(edges)
+    return len(periods) == 2 and all(abs(p / period_in - WARMUP_RATIO) <= period_check.TOLERANCE for p in periods)
+
+
+def next_stop(edges, reached, period_in):
+    """Where the warm-up stops next: half an input period after the next expected edge, 1 ns on at least."""
+    wanted = edges[-1] + (WARMUP_RATIO + 0.5) * period_in if edges else reached + 2e-9
+    return min(max(wanted, reached + 1e-9), WARMUP_TIME)
+
+
+def warm_up(session, period_in, vdd):
+    """Runs the chain at the warm-up ratio until two periods in a row are right, or until WARMUP_TIME.
+
+    Returns the div edges so far and the time that the run has reached.
+    """
+    wave = session.folder / f"{session.name}_warmup_wave.txt"
+    reached, command = WARMUP_FIRST_STOP, f"tran {TSTEP:g} {RUN_LIMIT:.6e} 0 {TSTEP:g}"
+    while True:
+        session.run(f"stop when time > {reached:.6e}", command, "delete all", f"wrdata {wave.name} v(div)")
+        times, div = read_waves(wave, 1)
+        if times[-1] < reached:
+            raise BenchError(f"{session.name} stopped at {times[-1]:.4e} s, before {reached:.4e} s")
+        edges = period_check.rising_edges(times, div, vdd / 2)
+        if warmed_up(edges, period_in) or reached >= WARMUP_TIME:
+            return edges, times[-1]
+        reached, command = next_stop(edges, reached, period_in), "resume"
+
+
+def run_words(session, schedule, tstop, vdd):
+    """Sets the word sources to the schedule and runs on to tstop; returns the div and monitor rising edges."""
+    alters = [f"alter @vr{bit}[pwl] = [ {' '.join(word_points(schedule, bit, vdd))} ]" for bit in range(5)]
+    wave = session.folder / f"{session.name}_wave.txt"
+    window = f"from={WARMUP_TIME * 0.5:.6e} to={tstop:.6e}"
+    session.run(*alters, f"stop when time > {tstop:.6e}", "resume", "delete all",
+                "let idd_div2 = 1", "let idd_mmd = 1",
+                f"meas tran idd_div2 avg i(vdiv2) {window}", f"meas tran idd_mmd avg i(vmmd) {window}",
+                'echo "currents = $&idd_div2 $&idd_mmd"', f"wrdata {wave.name} v(div) v(mon_out)", "rusage all")
+    times, div, monitor = read_waves(wave, 2)
+    if times[-1] < tstop:
+        raise BenchError(f"{session.name} ended at {times[-1]:.4e} s, before {tstop:.4e} s")
     edges = {"div": period_check.rising_edges(times, div, vdd / 2),
              "monitor": period_check.rising_edges(times, monitor, vdd / 2)}
-    return edges, currents, cpu
+    return edges
+
+
+def currents_of(name, log):
+    """The div2 and MMD supply currents in mA from the log; a failed measure leaves the preset 1 and raises."""
+    found = None
+    for line in log.splitlines():
+        if line.startswith("currents = "):
+            found = [float(value) for value in line.split()[2:4]]
+    if found is None or len(found) != 2:
+        raise BenchError(f"{name}.log holds no supply currents")
+    if any(value >= 0 for value in found):
+        raise BenchError(f"{name}.log: a supply current was not measured: {found}")
+    return [-value * 1e3 for value in found]
 
 
 def plan(end, rng):
@@ -324,32 +429,39 @@ def schedule_of(words, anchor, period_in, rng):
 
 def run_end(env, end):
     result = {"end": end}
+    vdd = float(env["SIGNOFF_VDD"])
 
     # TANK
-    tank, cpu = find_tank(env, end)
-    result["cpu"] = cpu
+    tank, result["tank_cpu"] = find_tank(env, end)
     result["tank"] = tank
     period_in = 2 / tank["frequency"]
-
-    # WARM-UP RUN
-    edges, _, cpu = run_chain(env, tank, [(0.0, WARMUP_RATIO)], WARMUP_TIME, f"{end}_warmup")
-    result["cpu"] += cpu
     rng = random.Random(f"{SEED}-{end}")
     words = plan(end, rng)
-    settled = [b - a for a, b in zip(edges["div"], edges["div"][1:])][-2:]
-    if len(settled) < 2 or any(abs(p / period_in - WARMUP_RATIO) > period_check.TOLERANCE for p in settled):
+
+    # CHAIN RUN
+    name = f"{end}_chain"
+    session = Session(env, name, chain_deck(env, tank, name))
+    try:
+        edges, reached = warm_up(session, period_in, vdd)
+        settled = warmed_up(edges, period_in)
+        if settled:
+            anchor = edges[-1]
+            schedule, ratios, expected = schedule_of(words, anchor, period_in, rng)
+            if schedule[1][0] <= reached:
+                raise BenchError(f"{name}: the first word is due at {schedule[1][0]:.4e} s, before the warm-up "
+                                 f"stopped at {reached:.4e} s")
+            tstop = expected[-1] + 2e-9
+            edges = run_words(session, schedule, tstop, vdd)
+        log, result["chain_cpu"] = session.close()
+    finally:
+        session.kill()
+    if not settled:
         # Every period of the end then counts as wrong.
-        result["failure"] = f"warm-up did not settle to ratio {WARMUP_RATIO}: periods {settled}"
+        periods = [f"{p / period_in:.3f}" for p in warm_periods(edges)]
+        result["failure"] = f"warm-up did not settle to ratio {WARMUP_RATIO} by {WARMUP_TIME:.3g} s: periods {periods}"
         result["failed_periods"] = len(words) + period_check.LATENCY
         return result
-    anchor = edges["div"][-1]
-
-    # MAIN RUN
-    schedule, ratios, expected = schedule_of(words, anchor, period_in, rng)
-    tstop = expected[-1] + 2e-9
-    edges, currents, cpu = run_chain(env, tank, schedule, tstop, f"{end}_main")
-    result["cpu"] += cpu
-    result["div2_idd_ma"], result["mmd_idd_ma"] = currents
+    result["div2_idd_ma"], result["mmd_idd_ma"] = currents_of(name, log)
 
     # MMD PERIODS BY CASE
     deviations = period_check.period_deviations(edges["div"], anchor, period_in, ratios)
@@ -380,6 +492,8 @@ def main():
         tank = result["tank"]
         print(f"{end}_tank_ghz = {tank['frequency'] / 1e9:.4f}")
         print(f"{end}_tank_swing_v = {tank['swing']:.4f}")
+        print(f"{end}_tank_cpu_minutes = {result['tank_cpu'] / 60:.2f}")
+        print(f"{end}_chain_cpu_minutes = {result['chain_cpu'] / 60:.2f}")
         if "failure" in result:
             print(f"FAIL: {end} end: {result['failure']}")
             errors += result["failed_periods"]
@@ -405,7 +519,7 @@ def main():
             errors += len(missing)
 
     print(f"period_errors = {errors}")
-    print(f"cpu_minutes = {sum(result['cpu'] for result in results.values()) / 60:.2f}")
+    print(f"cpu_minutes = {sum(r['tank_cpu'] + r['chain_cpu'] for r in results.values()) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ output edge with up to 1.9 input periods of wander either way, and checks
 every period of the monitor. The word bits come through 100 ohm with 50 ps
 edges. Every period must be R input periods within a quarter of a period,
 and the bench prints the errors and the periods checked of every case. It
-runs trap at 20 ps.
+runs trap at 30 ps (note "MMD bench: CPU time").
 
 .. list-table:: ``mmd`` bench, schematic
    :header-rows: 1

@@ -198,6 +198,12 @@ at 3.125 GHz alone. The levers left all trade coverage or margin:
 - one settled period for each static ratio in place of two would save a
   third of the static ratios' 13 minutes.
 
+The bench has since moved to a 30 ps step, runs each end's warm-up and main
+run as one ngspice run, and takes the tank's swing and level from its last
+four cycles (0.2065 V rather than 0.231 V at the ss_hot low end, where the
+tank is still decaying at 8 ns). The figures above are those of the bench
+before that change; the note "MMD bench: CPU time" holds the new ones.
+
 Steps across the extension boundary
 -----------------------------------
 
