@@ -177,7 +177,8 @@ edge, a missing lock within 60 us or an unparsed line.
      - ``frac_spur_dbc``
    * - ``step``
      - locked with the modulator running, then every reference edge moved earlier by ``--step-ps``;
-       ``step.csv`` holds the frequency error of each reference cycle
+       a twin run without the step sees the same modulator sequence, and ``step.csv`` holds the
+       difference of the two runs' frequency error in each reference cycle
      - ``step.csv``
 
 ``frac_spur.py`` takes the frequency deviation at the offset and its second and third harmonics from

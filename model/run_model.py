@@ -141,14 +141,52 @@ def frac_spur(image, params, folder, options):
     return {"frac_spur_dbc": level}
 
 
+def read_response(path):
+    """Rows of time and frequency error from the bench's `time_s,freq_error_ppm` record."""
+    lines = path.read_text().splitlines() if path.exists() else []
+    if not lines or lines[0].strip() != "time_s,freq_error_ppm":
+        raise ModelError(f"{path}: missing, or its header is not time_s,freq_error_ppm")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            rows.append(tuple(float(field) for field in line.split(",")))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number")
+        if len(rows[-1]) != 2:
+            raise ModelError(f"{path}:{number}: {len(rows[-1])} fields, expected 2")
+    if len(rows) < 2:
+        raise ModelError(f"{path} holds no response")
+    return rows
+
+
+def step_response(stepped, unstepped, step_s):
+    """The stepped run's frequency error less the unstepped twin's, cycle by cycle.
+
+    Both runs see the same modulator sequence, since the modulator runs on the reference alone, so the
+    difference holds the loop's answer to the step without the modulator's wander. The step moves the
+    edges earlier, so the stepped record may hold one cycle more at its end.
+    """
+    slack = abs(step_s) + 1e-12
+    if abs(len(stepped) - len(unstepped)) > 1 or any(abs(a[0] - b[0]) > slack for a, b in zip(stepped, unstepped)):
+        raise ModelError("the stepped and unstepped runs record different cycles")
+    return [(time, error - twin) for (time, error), (_, twin) in zip(stepped, unstepped)]
+
+
 def step(image, params, folder, options):
-    settings = dict(scenario="step", int=options.int, frac=options.frac, step_ps=options.step_ps,
-                    record_us=options.stop_us, out=folder / "step.csv")
+    settings = dict(scenario="step", int=options.int, frac=options.frac, record_us=options.stop_us)
     if options.band is not None:
         settings["band"] = options.band
     if options.vctrl is not None:
         settings["vctrl_start"] = options.vctrl
-    figures = simulate(image, params, folder, "step", **settings)
+    figures = simulate(image, params, folder, "step", step_ps=options.step_ps, out=folder / "step_raw.csv",
+                       **settings)
+    twin = simulate(image, params, folder, "step_twin", step_ps=0.0, out=folder / "step_twin.csv", **settings)
+    if twin.get("lock_time_us") != figures.get("lock_time_us"):
+        raise ModelError("the unstepped twin locked at another time than the stepped run")
+    rows = step_response(read_response(folder / "step_raw.csv"), read_response(folder / "step_twin.csv"),
+                         options.step_ps * 1e-12)
+    (folder / "step.csv").write_text("time_s,freq_error_ppm\n" + "".join(f"{time:.6e},{error:.6f}\n"
+                                                                          for time, error in rows))
     return {"step_lock_time_us": need(figures, "lock_time_us", "step")}
 
 

@@ -189,3 +189,31 @@ def test_spur_missing_file_fails(tmp_path):
     with pytest.raises(frac_spur.SpurError):
         frac_spur.read_series(tmp_path / "absent.csv")
     assert frac_spur.main([str(tmp_path / "absent.csv"), "100e3"]) == 1
+
+
+# PHASE STEP
+def test_step_response_removes_the_twin_cycle_by_cycle():
+    stepped = [(5e-9, 40.0), (15e-9, 130.0), (25e-9, 90.0), (35e-9, 12.0)]
+    unstepped = [(5e-9, -10.0), (15e-9, 30.0), (25e-9, -5.0)]
+    assert run_model.step_response(stepped, unstepped, 60e-12) == \
+        [(5e-9, 50.0), (15e-9, 100.0), (25e-9, 95.0)]
+    assert run_model.step_response(unstepped + [(35e-9, 2.0)], stepped, 60e-12)[1] == (15e-9, -100.0)
+
+
+def test_step_response_of_different_cycles_fails():
+    stepped = [(5e-9, 40.0), (15e-9, 130.0), (25e-9, 90.0), (35e-9, 12.0)]
+    with pytest.raises(run_model.ModelError):
+        run_model.step_response(stepped, stepped[:2], 60e-12)
+    with pytest.raises(run_model.ModelError):
+        run_model.step_response(stepped, [(time + 1e-9, value) for time, value in stepped], 60e-12)
+
+
+@pytest.mark.parametrize("text", ["", "time_s,freq_hz\n5e-9,1\n15e-9,2\n", "time_s,freq_error_ppm\n5e-9,1\n15e-9\n",
+                                  "time_s,freq_error_ppm\n5e-9,x\n15e-9,2\n", "time_s,freq_error_ppm\n5e-9,1\n"])
+def test_garbled_step_record_fails(tmp_path, text):
+    path = tmp_path / "step.csv"
+    path.write_text(text)
+    with pytest.raises(run_model.ModelError):
+        run_model.read_response(path)
+    with pytest.raises(run_model.ModelError):
+        run_model.read_response(tmp_path / "missing.csv")

@@ -185,8 +185,13 @@ def reference(delay):
     ])
 
 
-def modulator():
-    """The modulator in Icarus through d_cosim, on the reference edge; the word reaches the MMD through kit buffers."""
+def modulator(word_buffers=True):
+    """The modulator in Icarus through d_cosim, on the reference edge. The word reaches the transistor MMD through
+    kit buffers, and without word_buffers it stays digital for the behavioural MMD."""
+    buffers = [
+        "aword [r4_d r3_d r2_d r1_d r0_d] [r4_dac r3_dac r2_dac r1_dac r0_dac] to_analog",
+        *[f"xword{bit} r{bit} r{bit}_dac vdd_bench 0 sg13g2_buf_1" for bit in range(5)],
+    ]
     return "\n".join([
         "* MODULATOR",
         "vdsm_reset dsm_rst_n 0 pwl(0 0 1n 0 1.04n {vdd})",
@@ -195,9 +200,8 @@ def modulator():
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "adsm [dsm_rst_n_d dsm_clk_d] [r4_d r3_d r2_d r1_d r0_d] dsm_word",
         '.model dsm_word d_cosim simulation="ivlng" sim_args=["dsm_cosim.vvp"]',
-        "aword [r4_d r3_d r2_d r1_d r0_d] [r4_dac r3_dac r2_dac r1_dac r0_dac] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        *[f"xword{bit} r{bit} r{bit}_dac vdd_bench 0 sg13g2_buf_1" for bit in range(5)],
+        *(buffers if word_buffers else []),
     ])
 
 
@@ -338,7 +342,7 @@ def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_model
         f"meas tran isup avg i(vsup) from={stop - 50e-9:.4e} to={stop:.4e}",
         f"wrdata wave.txt {' '.join(saved)}",
     ]
-    return "\n".join([header(corner), circuit, reference(delay), modulator(),
+    return "\n".join([header(corner), circuit, reference(delay), modulator(clock_models is None),
                       ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()),
                       ".control", *control, ".endc", ".end", ""])
 
@@ -390,17 +394,13 @@ def settle_circuit(pfd_enable, clock_models):
         f"+ freq_array=[{' '.join(f'{value:.6e}' for value in hertz)}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
         "adiv2 vco_d div2_d halve",
         ".model halve d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p",
-        "aword_in [r4 r3 r2 r1 r0] [r4_m r3_m r2_m r1_m r0_m] to_logic",
-        "xmmd div2_d r4_m r3_m r2_m r1_m r0_m div_d mmd_model",
+        # The word goes from the modulator's logic straight into the MMD model, since a bridge and kit buffer
+        # between two XSPICE models would add only devices and time points.
+        "xmmd div2_d r4_d r3_d r2_d r1_d r0_d div_d mmd_model",
         f".include {ROOT}/benches/behavioural/mmd_model.spice",
         "adiv_out [div_d] [div_dac] to_analog",
         "xdiv_buffer div div_dac vdd_bench 0 sg13g2_buf_2",
         "xw_div div 0 cparasitic c=10f",
-        "xw_word r0 0 cparasitic c=5f",
-        "xw_word1 r1 0 cparasitic c=5f",
-        "xw_word2 r2 0 cparasitic c=5f",
-        "xw_word3 r3 0 cparasitic c=5f",
-        "xw_word4 r4 0 cparasitic c=5f",
     ])
 
 
