@@ -551,14 +551,17 @@ def oscillator_noise(corner, loop, folder, kicks, phases, offsets):
     }
 
 
-def pump_spectra(corner, vctrl, folder):
-    """The pump's output current density in each on state, and its reset pulse width from a PFD run."""
+def pump_spectra(corner, vctrl, folder, reset=None):
+    """The pump's output current density in each on state, and its reset pulse width from a PFD run
+    unless the caller measured it already."""
     _, seconds = noise_spice.ngspice("pump", noise_spice.pump_deck(corner, vctrl), folder)
     spectra, grid = {}, None
     for state in noise_spice.PUMP_STATES:
         vectors = noise_spice.read_raw(folder / f"pump_{state}.raw")
         grid = np.real(vectors["frequency"])
         spectra[state] = np.abs(np.real(vectors["onoise_spectrum"]))
+    if reset is not None:
+        return spectra, grid, positive(reset, "pfd_reset_s"), seconds
     body, start, period = noise_spice.reset_deck(corner, vctrl)
     _, reset_seconds = noise_spice.ngspice("reset", body, folder)
     wave = np.loadtxt(folder / "reset.txt", ndmin=2)
@@ -587,7 +590,9 @@ def estimate(corner_env, folder, loop, kicks=20, phases=16):
     corner_env holds the sign-off environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
     SIGNOFF_CORNER, optionally PDK_ROOT). loop holds n, kvco_hz_per_v, gain_a (A per second of phase
     error) or pump_a_per_rad, charge_curve as (seconds, coulombs) pairs, filter (c1, r2, c2, r3, c3 and
-    optionally cvar), band and vctrl_v. Raises NoiseError on a failed simulation or a garbled input.
+    optionally cvar), band, vctrl_v and optionally pfd_reset_s, the time per cycle that both pump switches
+    conduct with the loop locked, which saves the PFD run. Raises NoiseError on a failed simulation or a
+    garbled input.
     """
     corner = corner_from(corner_env)
     checked = check_loop(loop)
@@ -614,7 +619,7 @@ def estimate(corner_env, folder, loop, kicks=20, phases=16):
     kink_phase = (2 * np.pi * checked["fref"]) ** 2 * smooth_on(offsets, frequencies, density)
 
     # PUMP AND FILTER
-    spectra, grid, reset, pump_seconds = pump_spectra(corner, vctrl, folder)
+    spectra, grid, reset, pump_seconds = pump_spectra(corner, vctrl, folder, loop.get("pfd_reset_s"))
     duties = pump_duties(errors + offset, reset, checked["fref"])
     pump_current = pump_density(spectra, duties, grid, offsets)
     thermal = 4 * BOLTZMANN * corner["kelvin"]

@@ -49,13 +49,16 @@ def ngspice(name, body, folder):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     text = log.read_text(errors="replace")
+    with open(log, "a") as stream:
+        stream.write(f"CPU seconds of the run: {seconds:.1f}\n")
     problems = [line for line in text.splitlines()
                 if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted"
                             r"|.*interrupted due to error", line)]
     if done.returncode or problems:
         raise NoiseError(f"ngspice {name} failed (exit {done.returncode}): {problems[:2]}; see {log}")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return text, seconds
 
 
 def read_raw(path):
@@ -158,6 +161,7 @@ def kick_deck(corner, band, vctrl, frequency, kicks):
         kick_source(times),
         "",
         f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
+        ".option klu",
         ".control",
         "set noaskquit",
         "set filetype=ascii",
@@ -321,9 +325,10 @@ def device_spectra(vectors):
     if "frequency" not in vectors:
         raise NoiseError("a noise plot without a frequency vector")
     names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
     totals = {}
     for name in names:
-        if any(name != other and (name.startswith(other + "_") or name.startswith(other + " ")) for other in names):
+        if any(name[:index] in known for index, letter in enumerate(name) if letter in "_ "):
             continue
         totals[name[len("onoise_"):]] = np.abs(np.real(vectors[name]))
     if not totals:

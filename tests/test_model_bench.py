@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -59,6 +60,18 @@ def test_varactor_load_adds_to_c3():
     merged = dict(PLAN_FILTER, c3=4e-12)
     assert loop_response.response_figures(100e-6, 79e6, 31.25, loaded) == \
         pytest.approx(loop_response.response_figures(100e-6, 79e6, 31.25, merged))
+
+
+def test_delay_turns_the_open_loop_phase_by_its_own_amount():
+    frequencies = np.array([0.3e6, 1e6, 3e6])
+    plain = loop_response.closed_loop(frequencies, 100e-6, 79e6, 31.25, PLAN_FILTER)
+    delayed = loop_response.closed_loop(frequencies, 100e-6, 79e6, 31.25, PLAN_FILTER, 5e-9)
+    turned = np.angle((delayed / (1 - delayed)) / (plain / (1 - plain)))
+    assert turned == pytest.approx(-2 * np.pi * frequencies * 5e-9, rel=1e-9)
+    assert loop_response.response_figures(100e-6, 79e6, 31.25, PLAN_FILTER, 5e-9)[1] > \
+        loop_response.response_figures(100e-6, 79e6, 31.25, PLAN_FILTER)[1]
+    with pytest.raises(loop_response.LoopError):
+        loop_response.response_figures(100e-6, 79e6, 31.25, PLAN_FILTER, -5e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -155,20 +168,28 @@ def test_model_curve_moves_the_quiet_charge_and_skew_onto_the_curve():
     points = parameters.model_curve(0.1e-15, curve, 1e-12)
     assert points[1] == pytest.approx((1e-12, 0.1e-15))
     assert points[0] == pytest.approx((-0.249e-9, -22.9e-15))
-    assert parameters.slope_about_zero(points) == pytest.approx(46e-15 / 0.5e-9)
+    slopes = parameters.pump_slopes(points, 1e-12)
+    assert slopes["across"] == pytest.approx(46e-15 / 0.5e-9)
+    assert slopes["lag"] == pytest.approx(23e-15 / 0.25e-9)
+    assert slopes["lead"] == pytest.approx(23e-15 / 0.25e-9)
 
 
-def test_slope_about_zero_picks_the_nearest_points_in_both_orders():
-    points = [(-1.5e-9, -120e-15), (-0.25e-9, -25e-15), (0.25e-9, 20e-15), (1.5e-9, 160e-15)]
-    assert parameters.slope_about_zero(points) == pytest.approx(45e-15 / 0.5e-9)
-    assert parameters.slope_about_zero(points[::-1]) == pytest.approx(45e-15 / 0.5e-9)
+def test_pump_slopes_of_a_kinked_curve_in_both_orders():
+    points = [(-1.5e-9, -120e-15), (-0.25e-9, -25e-15), (0.0, 1e-15), (0.25e-9, 20e-15), (1.5e-9, 160e-15)]
+    for order in (points, points[::-1]):
+        slopes = parameters.pump_slopes(order, 0.0)
+        assert slopes["lag"] == pytest.approx(26e-15 / 0.25e-9)
+        assert slopes["lead"] == pytest.approx(19e-15 / 0.25e-9)
+        assert slopes["across"] == pytest.approx(45e-15 / 0.5e-9)
 
 
 def test_falling_or_one_sided_pump_curve_fails():
     with pytest.raises(parameters.ParameterError):
-        parameters.slope_about_zero([(-0.25e-9, 25e-15), (0.25e-9, -25e-15)])
+        parameters.pump_slopes([(-0.25e-9, 25e-15), (0.0, 0.0), (0.25e-9, -25e-15)], 0.0)
     with pytest.raises(parameters.ParameterError):
-        parameters.slope_about_zero([(0.25e-9, 25e-15), (1.5e-9, 150e-15)])
+        parameters.pump_slopes([(0.0, 0.0), (0.25e-9, 25e-15), (1.5e-9, 150e-15)], 0.0)
+    with pytest.raises(parameters.ParameterError):
+        parameters.pump_slopes([(-0.25e-9, -25e-15), (0.25e-9, 25e-15)], 0.0)
     with pytest.raises(parameters.ParameterError):
         parameters.model_curve(0.0, [(0.25e-9, float("inf"))], 1e-12)
 
@@ -222,3 +243,88 @@ def test_missing_loop_filter_fails():
     with pytest.raises(model.BenchError):
         model.subcircuit_lines(CASES / "modelbench_filter.spice", "chargepump")
 
+
+
+# OSCILLATOR DECK
+def test_oscillator_deck_alters_the_sources_of_each_point(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ngspice(name, body, folder):
+        decks.append(body)
+        return "".join(f"f{index} = {3.0e9 + 1e6 * index:.10e}\n" for index in range(3)), 1.0
+
+    monkeypatch.setattr(model, "ngspice", fake_ngspice)
+    corner = {"name": "tt", "vdd": 1.2, "header": "h.spice", "netlist": "n.spice"}
+    hertz, _ = model.oscillator(corner, [(16, 0.4), (5, 0.6), (31, 0.8)], tmp_path)
+    assert hertz == pytest.approx([3.0e9, 3.001e9, 3.002e9])
+    control = decks[0].split(".control")[1]
+    assert "reset" not in control and "alterparam" not in control
+    assert ".option klu" in decks[0]
+    second = control.split("\ntran ")[1]
+    assert "alter vforce dc=0.600000" in second
+    assert [line for line in second.splitlines() if line.startswith("alter vb")] == [
+        "alter vb0 dc=1.2000", "alter vb1 dc=0.0000", "alter vb2 dc=1.2000", "alter vb3 dc=0.0000", "alter vb4 dc=0.0000"]
+
+
+def test_oscillator_out_of_range_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "ngspice", lambda name, body, folder: ("f0 = 3.1e9\nf1 = 1.2e10\n", 1.0))
+    with pytest.raises(model.BenchError):
+        model.oscillator({"name": "tt", "vdd": 1.2, "header": "h", "netlist": "n"}, [(0, 0.6), (1, 0.6)], tmp_path)
+
+
+# PFD RESET FROM THE PUMP RUN
+def write_switch_wave(folder, up_width, down_width, columns=4):
+    """Up and down controls over the quiet cycles: up rises at each reference edge, down 1 ps later,
+    each for its width, with 10 ps ramps, sampled every picosecond."""
+    times = np.arange(0, 65e-9, 1e-12)
+    up, down = np.zeros_like(times), np.zeros_like(times)
+    for cycle in range(4):
+        edge = model.pump_charge.START + cycle * model.pump_charge.PERIOD
+        for wave, rise, width in ((up, edge, up_width), (down, edge + 1e-12, down_width)):
+            wave += 1.2 * np.clip((times - rise) / 10e-12, 0, 1) * np.clip((rise + width + 10e-12 - times) / 10e-12, 0, 1)
+    table = np.column_stack([times, np.zeros_like(times), up, down][:columns])
+    run_folder = folder / "vctrl_0.600"
+    run_folder.mkdir()
+    np.savetxt(run_folder / "charge.txt", table)
+
+
+@pytest.mark.parametrize("up_width, down_width", [(400e-12, 400e-12), (400e-12, 200e-12), (200e-12, 400e-12)])
+def test_reset_time_reads_the_overlap_of_known_pulses(tmp_path, up_width, down_width):
+    write_switch_wave(tmp_path, up_width, down_width)
+    expected = min(up_width - 1e-12, down_width)
+    found = model.reset_time({"vdd": 1.2}, 0.6, tmp_path)
+    assert found == pytest.approx(expected, abs=2e-12)
+
+
+def test_reset_time_without_the_switch_columns_fails(tmp_path):
+    write_switch_wave(tmp_path, 400e-12, 400e-12, columns=2)
+    with pytest.raises(model.BenchError):
+        model.reset_time({"vdd": 1.2}, 0.6, tmp_path)
+    with pytest.raises(OSError):
+        model.reset_time({"vdd": 1.2}, 0.4, tmp_path)
+
+
+def test_scenario_options_are_accepted_by_the_model_runner(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+    for scenario, options in model.SCENARIO_OPTIONS.items():
+        # A missing parameter file fails after the arguments are read; an unknown option exits instead.
+        assert run_model.main([scenario, "--params", str(tmp_path / "none.txt"), "--folder", str(tmp_path),
+                               *options]) == 1
+    with pytest.raises(SystemExit):
+        run_model.main(["monitor", "--params", str(tmp_path / "none.txt"), "--folder", str(tmp_path), "--quiet", "1"])
+
+
+def test_loop_cases_take_the_lock_point_with_the_gain_between_the_curves():
+    volts = np.linspace(0.4, 0.8, 9)
+    tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
+    gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6)
+    assert len(cases) == 21
+    lock = [case for case in cases if case["end"] == "lock"]
+    assert len(lock) == 7
+    for case in lock:
+        vctrl = 0.6 + (case["n"] * model.FREF - 3.04e9 - 20e6 * case["band"]) / 80e6
+        assert case["kvco"] == pytest.approx(80e6)
+        assert case["gain"] == pytest.approx(np.interp(vctrl, [0.4, 0.6, 0.8], [80e-6, 90e-6, 110e-6]))
+    assert {case["gain"] for case in cases if case["end"] == "high"} == {110e-6}

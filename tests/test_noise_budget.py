@@ -440,3 +440,21 @@ def test_filter_impedance_matches_the_ladder_formula():
     transfer = budget.loop_transfers(frequencies, loop)
     assert transfer["pump"] == pytest.approx(expected * oscillator / (1 + open_loop), rel=1e-9)
     assert transfer["oscillator"] == pytest.approx(1 / (1 + open_loop), rel=1e-9)
+
+
+def test_a_given_reset_time_skips_the_pfd_run(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_ngspice(name, body, folder):
+        runs.append(name)
+        for state in spice.PUMP_STATES:
+            (Path(folder) / f"pump_{state}.raw").write_text((CASES / "noise_frozen_raw.txt").read_text())
+        return "", 2.0
+
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice)
+    corner = {"name": "tt", "vdd": 1.2, "header": "h.spice", "netlist": "n.spice"}
+    spectra, grid, reset, seconds = budget.pump_spectra(corner, 0.67, tmp_path, 400e-12)
+    assert runs == ["pump"] and reset == 400e-12 and seconds == 2.0
+    assert set(spectra) == set(spice.PUMP_STATES) and list(grid) == [1e3, 1e6]
+    with pytest.raises(NoiseError):
+        budget.pump_spectra(corner, 0.67, tmp_path, -400e-12)

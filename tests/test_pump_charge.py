@@ -209,3 +209,24 @@ def test_full_curve_and_order_split_fail_on_the_short_list_or_a_missing_step():
     _, curve = pump_charge.charge_curve(charges, errors, starts)
     with pytest.raises(pump_charge.BenchError):
         pump_charge.order_split(curve[:-1], pump_charge.fine_steps())
+
+
+# RUN FILES
+def test_deck_saves_the_probes_after_the_current():
+    errors, _ = pump_charge.schedule()
+    corner = {"name": "tt", "header": "h.spice", "netlist": "n.spice"}
+    lines = pump_charge.deck(corner, 0.6, errors, ("v(up)", "v(dn)")).splitlines()
+    assert "wrdata charge.txt i(vcharge) v(up) v(dn)" in lines
+    assert "wrdata charge.txt i(vcharge)" in pump_charge.deck(corner, 0.6, errors).splitlines()
+
+
+def test_wave_with_the_wrong_column_count_fails(tmp_path):
+    np.savetxt(tmp_path / "charge.txt", np.column_stack([np.arange(5.0), np.ones(5), np.zeros(5)]))
+    assert pump_charge.read_wave(tmp_path, 3)[:, 1] == pytest.approx(np.ones(5))
+    with pytest.raises(pump_charge.BenchError):
+        pump_charge.read_wave(tmp_path, 2)
+    (tmp_path / "charge.txt").write_text("0 1e-6\n1e-12 garbled\n")
+    with pytest.raises(ValueError):
+        pump_charge.read_wave(tmp_path, 2)
+    with pytest.raises(OSError):
+        pump_charge.read_wave(tmp_path / "missing", 2)

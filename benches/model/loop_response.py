@@ -39,22 +39,25 @@ def filter_impedance(s, filter_values):
     return 1 / (s * c1 + zero_branch + output_branch) / (1 + s * r3 * c3)
 
 
-def closed_loop(frequencies, gain_a, kvco_hz_per_v, n, filter_values):
+def closed_loop(frequencies, gain_a, kvco_hz_per_v, n, filter_values, delay_s=0.0):
     """Output phase over N times reference phase.
 
     The pump delivers gain_a / (2 pi) amperes per radian of reference phase and the oscillator turns
-    2 pi Kvco radians per second per volt, so the two factors of 2 pi cancel.
+    2 pi Kvco radians per second per volt, so the two factors of 2 pi cancel. delay_s is the loop's
+    delay; a pump that acts once a reference period adds about half of it.
     """
     check_loop(gain_a, kvco_hz_per_v, n, filter_values)
+    if not (math.isfinite(delay_s) and delay_s >= 0):
+        raise LoopError(f"delay = {delay_s!r} must be a finite, non-negative time")
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    open_loop = gain_a * kvco_hz_per_v * filter_impedance(s, filter_values) / (s * n)
+    open_loop = gain_a * kvco_hz_per_v * filter_impedance(s, filter_values) * np.exp(-s * delay_s) / (s * n)
     return open_loop / (1 + open_loop)
 
 
-def response_figures(gain_a, kvco_hz_per_v, n, filter_values):
+def response_figures(gain_a, kvco_hz_per_v, n, filter_values, delay_s=0.0):
     """Closed-loop -3 dB bandwidth in Hz and peaking in dB (0 where the response never rises)."""
     frequencies = np.geomspace(LOWEST_HZ, HIGHEST_HZ, POINTS)
-    magnitude = np.abs(closed_loop(frequencies, gain_a, kvco_hz_per_v, n, filter_values))
+    magnitude = np.abs(closed_loop(frequencies, gain_a, kvco_hz_per_v, n, filter_values, delay_s))
     if abs(magnitude[0] - 1) > 1e-3:
         raise LoopError(f"the loop gain at {LOWEST_HZ:g} Hz is too low to track ({magnitude[0]:.4f})")
     below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
@@ -65,14 +68,15 @@ def response_figures(gain_a, kvco_hz_per_v, n, filter_values):
     low, high = math.log(frequencies[below[0] - 1]), math.log(frequencies[below[0]])
     for _ in range(60):
         middle = (low + high) / 2
-        value = abs(closed_loop([math.exp(middle)], gain_a, kvco_hz_per_v, n, filter_values)[0])
+        value = abs(closed_loop([math.exp(middle)], gain_a, kvco_hz_per_v, n, filter_values, delay_s)[0])
         low, high = (middle, high) if value >= 1 / math.sqrt(2) else (low, middle)
     bandwidth = math.exp((low + high) / 2)
 
     # Peak refined on a fine grid about the largest sample
     top = int(np.argmax(magnitude))
     fine = np.geomspace(frequencies[max(top - 1, 0)], frequencies[min(top + 1, POINTS - 1)], 401)
-    peak = max(magnitude[top], float(np.max(np.abs(closed_loop(fine, gain_a, kvco_hz_per_v, n, filter_values)))))
+    peak = max(magnitude[top], float(np.max(np.abs(closed_loop(fine, gain_a, kvco_hz_per_v, n, filter_values,
+                                                                  delay_s)))))
     return bandwidth, max(0.0, 20 * math.log10(peak))
 
 

@@ -22,7 +22,7 @@ from loop import FREF, SERIALIZER, BenchError, band_bits, header, measured, ngsp
 sys.path.insert(0, HERE)
 from loop_response import LoopError, response_figures, worst_cases  # noqa: E402
 from parameters import (ParameterError, band_tables, end_slopes, fit_bands, fit_error_hz, lock_point,  # noqa: E402
-                        model_curve, nearest_band, parameter_text, slope_about_zero)
+                        model_curve, nearest_band, parameter_text, pump_slopes)
 sys.path.remove(HERE)
 
 WINDOW = 0.2                          # vctrl window about vmid
@@ -32,11 +32,21 @@ MIDDLE_BAND, END_BANDS, CHECK_BANDS = 16, (0, 31), (8, 24)
 # then drifts by under 20 ppm over 30 ns. At 2.7 GHz the last rise comes by 5.1 ns.
 FIRST_RISE, PERIODS, OSCILLATOR_STOP = 6, 8, 5.4e-9
 NOMINAL_N, N_RANGE = 31.25, (30.5, 32.0)
-END_STEPS = (0.25e-9, -0.25e-9)       # pump steps at the window ends, enough for the slope about zero
+# The leading step comes first at the window ends, and its late charge falls in the lagging step's
+# cycles as it does in the vmid curve's order.
+END_STEPS = (0.25e-9, -0.25e-9)
+# The pump acts once a reference period, which the linear loop takes as half a period of delay.
+SAMPLING_DELAY = 0.5 / FREF
 AC_FREQUENCY = 1e6
 SCENARIOS = {"lock_time": ("lock_time_us",), "monitor": ("monitor_missed", "monitor_false_flags"),
              "frac_spur": ("frac_spur_dbc",)}
+SCENARIO_OPTIONS = {}
 PARAMETER_FILE = "model_params.txt"
+RESET_PROBES = ("v(up)", "v(dn)")
+# The oscillator's sources make about a tenth of the jitter estimate's variance at tt, so the budget
+# here takes the fewest kicks and bias points that it accepts. Against 20 kicks and 16 bias points the
+# estimate moved by 1.2%.
+NOISE_KICKS, NOISE_PHASES = 8, 8
 
 
 # OSCILLATOR
@@ -60,15 +70,17 @@ def oscillator(corner, points, folder):
     """Frequency of each (band, vctrl) point from a short kicked run."""
     control = ["set noaskquit"]
     for index, (band, vctrl) in enumerate(points):
-        control += [f"alterparam vforce={vctrl:.6f}"]
-        control += [f"alterparam bit{bit}={value}" for bit, value in enumerate(band_bits(band))]
-        control += ["reset", f"tran {step():.4e} {OSCILLATOR_STOP:.4e} 0 {step():.4e}",
+        # Sources are altered in place, since alterparam needs a reset that parses the deck again.
+        control += [f"alter vforce dc={vctrl:.6f}"]
+        control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
+        control += [f"tran {step():.4e} {OSCILLATOR_STOP:.4e} 0 {step():.4e}",
                     f"meas tran first{index} when v(tank_p)=v(tank_n) rise={FIRST_RISE}",
                     f"meas tran last{index} when v(tank_p)=v(tank_n) rise={FIRST_RISE + PERIODS}",
                     f"let f{index} = {PERIODS}/(last{index} - first{index})", f"print f{index}"]
     body = "\n".join([
         header(corner), *clock_circuit(corner["vdd"] / 2),
         f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
+        ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
     text, seconds = ngspice("oscillator", body, folder)
@@ -179,32 +191,58 @@ def passives(corner, folder):
 
 
 # PUMP
-def pump_curve(corner, vctrl, steps, folder):
+def pump_curve(corner, vctrl, steps, folder, probes=()):
     """Charge against phase error at one vctrl point from the pump_charge deck, as the model takes it."""
-    charges, errors, starts, seconds = pump_charge.run(corner, vctrl, folder, steps)
+    charges, errors, starts, seconds = pump_charge.run(corner, vctrl, folder, steps, probes)
     offset, curve = pump_charge.charge_curve(charges, errors, starts)
     return model_curve(offset, curve, pump_charge.DIV_SKEW), seconds
 
 
+def reset_time(corner, vctrl, folder):
+    """Time per cycle that both pump switch controls are high over the quiet cycles of the curve's run
+    at vctrl, after the first, where the divider edges trail the reference edges by the 1 ps skew."""
+    noise_budget = noise_module()
+    wave = pump_charge.read_wave(folder / f"vctrl_{vctrl:.3f}", 2 + len(RESET_PROBES))
+    start = pump_charge.START + pump_charge.PERIOD - 2e-9
+    stop = pump_charge.START + pump_charge.QUIET * pump_charge.PERIOD - 2e-9
+    try:
+        return noise_budget.both_on_time(wave[:, 0], wave[:, 2], wave[:, 3], corner["vdd"] / 2, start, stop,
+                                         pump_charge.PERIOD)
+    except noise_budget.NoiseError as error:
+        raise BenchError(f"PFD reset time: {error}") from None
+
+
 # LINEAR LOOP
 def loop_cases(tables, gains, filter_found, vmid):
-    """Bandwidth and peaking over N across the range and vctrl at both window ends.
+    """Bandwidth and peaking over N across the range, at the lock point and at both window ends.
 
-    Each N takes the band nearest its target at vmid, and each window end its own Kvco from that band's
-    table and its own pump gain from the curve measured there.
+    Each N takes the band nearest its target at vmid. The window ends take their own Kvco from that
+    band's table and their own pump gain. The lock point takes the Kvco where the band reaches the target
+    and the pump gain interpolated in vctrl between the three curves.
     """
+    volts = [vmid - WINDOW, vmid, vmid + WINDOW]
     cases = []
     for n in np.linspace(*N_RANGE, 7):
         band = nearest_band(tables, n * FREF, vmid)
-        for end, kvco in zip(("low", "high"), end_slopes(tables[band])):
-            bandwidth, peaking = response_figures(gains[end], kvco, float(n), filter_found)
-            cases.append({"n": float(n), "band": band, "end": end, "kvco": kvco, "gain": gains[end],
+        low_kvco, high_kvco = end_slopes(tables[band])
+        points = [("low", low_kvco, gains["low"]), ("high", high_kvco, gains["high"])]
+        try:
+            vctrl, kvco = lock_point(tables[band], n * FREF)
+        except ParameterError:
+            vctrl = None
+        if vctrl is not None:
+            gain = float(np.interp(vctrl, volts, [gains["low"], gains["mid"], gains["high"]]))
+            points.append(("lock", kvco, gain))
+        for where, kvco, gain in points:
+            bandwidth, peaking = response_figures(gain, kvco, float(n), filter_found, SAMPLING_DELAY)
+            cases.append({"n": float(n), "band": band, "end": where, "kvco": kvco, "gain": gain,
                           "bandwidth_hz": bandwidth, "peaking_db": peaking})
     return cases
 
 
 def describe(case):
-    return (f"N {case['n']:.2f}, band {case['band']}, window {case['end']} end, Kvco {case['kvco'] / 1e6:.2f} MHz/V, "
+    where = "lock point" if case["end"] == "lock" else f"window {case['end']} end"
+    return (f"N {case['n']:.2f}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.2f} MHz/V, "
             f"pump {case['gain'] * 1e6:.2f} uA: {case['bandwidth_hz'] / 1e6:.4f} MHz, {case['peaking_db']:.3f} dB")
 
 
@@ -227,14 +265,18 @@ def run_model(scenario, parameter_file, folder, options=()):
     return done.stdout
 
 
-def jitter(folder, loop):
-    """Integrated jitter from the noise budget, an estimate from simulated sensitivities and device noise."""
+def noise_module():
     if not (ROOT / "model" / "noise_budget.py").exists():
         raise BenchError("model/noise_budget.py is missing, so there is no jitter estimate")
     # Run as a script, this folder is first on the path and hides the package model.
     sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if str(Path(entry or ".").resolve()) != HERE]
-    from model.noise_budget import estimate
-    result = estimate(dict(os.environ), folder, loop)
+    from model import noise_budget
+    return noise_budget
+
+
+def jitter(folder, loop):
+    """Integrated jitter from the noise budget, an estimate from simulated sensitivities and device noise."""
+    result = noise_module().estimate(dict(os.environ), folder, loop, NOISE_KICKS, NOISE_PHASES)
     return float(result["jitter_rms_ps"]), result
 
 
@@ -258,16 +300,21 @@ def measure(corner, folder):
     for key in ("r2", "r3"):
         print(f"{key}_kohm = {filter_found[key] / 1e3:.4f}")
 
-    runs = {"mid": pump_curve(corner, vmid, pump_charge.STEPS, folder),
+    runs = {"mid": pump_curve(corner, vmid, pump_charge.STEPS, folder, RESET_PROBES),
             "low": pump_curve(corner, vmid - WINDOW, END_STEPS, folder),
             "high": pump_curve(corner, vmid + WINDOW, END_STEPS, folder)}
     curves = {where: curve for where, (curve, _) in runs.items()}
     pump_seconds = sum(seconds for _, seconds in runs.values())
     print(f"Simulation CPU: oscillator {oscillator_seconds / 60:.2f} min, passives {passive_seconds / 60:.2f} min, "
           f"pump {pump_seconds / 60:.2f} min")
-    gains = {where: slope_about_zero(curve) for where, curve in curves.items()}
+    slopes = {where: pump_slopes(curve, pump_charge.DIV_SKEW) for where, curve in curves.items()}
+    gains = {where: slope["across"] for where, slope in slopes.items()}
     for where in ("low", "mid", "high"):
         print(f"pump_gain_{where}_ua = {gains[where] * 1e6:.2f}")
+        print(f"pump_lag_slope_{where}_ua = {slopes[where]['lag'] * 1e6:.2f}")
+        print(f"pump_lead_slope_{where}_ua = {slopes[where]['lead'] * 1e6:.2f}")
+    reset = reset_time(corner, vmid, folder)
+    print(f"pfd_reset_ps = {reset * 1e12:.1f}")
 
     band = nearest_band(tables, NOMINAL_N * FREF, vmid)
     vctrl, kvco = lock_point(tables[band], NOMINAL_N * FREF)
@@ -292,7 +339,8 @@ def measure(corner, folder):
     # The noise budget takes the curve measured at vmid, the nearest to the lock point.
     curve = [(error - pump_charge.DIV_SKEW, charge) for error, charge in curves["mid"]]
     return parameter_file, {"n": NOMINAL_N, "fref_hz": FREF, "kvco_hz_per_v": kvco, "charge_curve": curve,
-                            "gain_a": gains["mid"], "filter": dict(filter_found), "band": band, "vctrl_v": vctrl}
+                            "gain_a": gains["mid"], "filter": dict(filter_found), "band": band, "vctrl_v": vctrl,
+                            "pfd_reset_s": reset}
 
 
 def cpu_minutes():
@@ -313,18 +361,24 @@ def main():
         return 1
 
     failed = 0
+    parts = {"blocks": cpu_minutes()}
     for scenario, names in SCENARIOS.items():
+        used = cpu_minutes()
         try:
-            text = run_model(scenario, parameter_file, folder)
+            text = run_model(scenario, parameter_file, folder, SCENARIO_OPTIONS.get(scenario, ()))
             for name in names:
                 print(f"{name} = {measured(text, name):g}")
         except (BenchError, OSError) as error:
             print(f"Error: model bench: {error}")
             failed = 1
+        parts[scenario] = cpu_minutes() - used
 
     if corner["name"] == "tt":
+        used = cpu_minutes()
         try:
             value, result = jitter(folder, loop)
+            parts["noise"] = cpu_minutes() - used
+            parts["noise simulation"] = result["cpu_minutes"]
             print("Integrated jitter 10 kHz to 50 MHz below is an estimate from simulated sensitivities and device "
                   "noise (noise budget), not a measured random jitter")
             print(f"jitter_rms_ps = {value:.3f}")
@@ -332,6 +386,7 @@ def main():
             print(f"Error: model bench: noise budget: {error}")
             failed = 1
 
+    print("CPU by part: " + ", ".join(f"{name} {minutes:.2f} min" for name, minutes in parts.items()))
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return failed
 

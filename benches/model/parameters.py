@@ -101,17 +101,27 @@ def model_curve(offset, curve, skew):
     return points
 
 
-def slope_about_zero(points):
-    """Charge per second of phase error between the nearest lagging and leading points, in amperes."""
-    lag = [point for point in points if point[0] < 0]
-    lead = [point for point in points if point[0] > 0]
+def pump_slopes(points, quiet_error):
+    """Charge per second of phase error on each side of the quiet point, and across it, in amperes.
+
+    The modulator swings the phase error across zero by up to 1.2 ns every cycle, so the loop takes the
+    slope across the quiet point, from the nearest lagging to the nearest leading step. The slope from
+    one step to the quiet point alone also counts the quiet charge's error once for every cycle of a
+    step's window.
+    """
+    quiet = [point for point in points if point[0] == quiet_error]
+    if len(quiet) != 1:
+        raise ParameterError(f"the pump curve has {len(quiet)} quiet points at {quiet_error:g} s")
+    lag = [point for point in points if point[0] < quiet_error]
+    lead = [point for point in points if point[0] > quiet_error]
     if not lag or not lead:
         raise ParameterError("the pump curve needs a lagging and a leading point")
-    (e0, q0), (e1, q1) = max(lag), min(lead)
-    slope = (q1 - q0) / (e1 - e0)
-    if slope <= 0:
-        raise ParameterError(f"the pump charge falls with the phase error ({slope:g} A)")
-    return slope
+    (e0, q0), (em, qm), (e1, q1) = max(lag), quiet[0], min(lead)
+    slopes = {"lag": (qm - q0) / (em - e0), "lead": (q1 - qm) / (e1 - em), "across": (q1 - q0) / (e1 - e0)}
+    for side, slope in slopes.items():
+        if slope <= 0:
+            raise ParameterError(f"the pump charge falls with the phase error on the {side} side ({slope:g} A)")
+    return slopes
 
 
 # PARAMETER FILE

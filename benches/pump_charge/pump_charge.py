@@ -58,7 +58,7 @@ def pulses(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(corner, vctrl, errors):
+def deck(corner, vctrl, errors, probes=()):
     references = [START + PERIOD * cycle for cycle in range(len(errors))]
     divs = [edge + error + DIV_SKEW for edge, error in zip(references, errors)]
     stop = references[-1] + PERIOD
@@ -81,11 +81,13 @@ def deck(corner, vctrl, errors):
         "xw_div div 0 cparasitic c=10f",
         "",
         f".ic v(cp_out)={vctrl:.4f} v(cp_pin)={vctrl:.4f} v(xlf.n2)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xcp.dmy)={vctrl:.4f}",
+        # KLU gave the same charges to four digits in seven eighths of the time of the default solver.
+        ".option klu",
         ".control",
         "set noaskquit",
         "set wr_singlescale",
         f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-        "wrdata charge.txt i(vcharge)",
+        " ".join(["wrdata charge.txt i(vcharge)", *probes]),
         ".endc",
         ".end",
         "",
@@ -218,16 +220,22 @@ def zero_intercept(errors, charges):
 
 
 # RUN
-def run(corner, vctrl, folder, steps):
+def read_wave(run_folder, columns):
+    """The time and the saved vectors of a run's charge.txt, which must hold exactly that many columns."""
+    wave = np.loadtxt(Path(run_folder) / "charge.txt", ndmin=2)
+    if wave.shape[1] != columns:
+        raise BenchError(f"charge.txt has {wave.shape[1]} columns, not {columns}")
+    return wave
+
+
+def run(corner, vctrl, folder, steps, probes=()):
     """Charge of each reference cycle at one vctrl point for a step list, its schedule, and the CPU
-    seconds of its run."""
+    seconds of its run. The probes are saved after the current in vctrl_*/charge.txt."""
     errors, starts = schedule(steps)
     run_folder = folder / f"vctrl_{vctrl:.3f}"
     run_folder.mkdir(exist_ok=True)
-    _, seconds = ngspice("run", deck(corner, vctrl, errors), run_folder)
-    wave = np.loadtxt(run_folder / "charge.txt", ndmin=2)
-    if wave.shape[1] != 2:
-        raise BenchError(f"charge.txt has {wave.shape[1]} columns, not 2")
+    _, seconds = ngspice("run", deck(corner, vctrl, errors, probes), run_folder)
+    wave = read_wave(run_folder, 2 + len(probes))
     # The probe current flows from the pump into the filter.
     return cycle_charges(wave[:, 0], wave[:, 1], len(errors)), errors, starts, seconds
 
