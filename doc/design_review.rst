@@ -370,3 +370,106 @@ cases below by hand. We then read each case against the RTL.
        window cut by HOLD is discarded.
      - ``freq_monitor`` unit testbench and the ``logic`` bench locked windows at the corners' tables.
 
+
+Review of the loop filter change
+--------------------------------
+
+The bandwidth row missed at every corner with the plan's filter (0.636 to 1.032 MHz, model bench,
+schematic parameters), because Kvco at the window ends reads 58 to 81 MHz/V rather than the plan's
+70 to 88 and the pump delivers 0.87 to 0.94 of its DC current as charge per unit phase (note "Loop:
+where the bandwidth spread comes from"). We proposed raising the filter's impedance by 20/17 with
+every pole and zero kept, and taking the pump gain across the quiet point. A reviewer who had no
+part in the proposal read only the specification and the changed loop section, and worked the cases
+below with a linear loop of their own. We then built the filter recentred as DR33 asks: R2 19.5
+kohm, C2 104.6 pF, C1 1.744 pF, R3 6.88 kohm, C3 2.615 pF. With it and the bench's changes of DR32,
+DR33 and DR35 the ``model`` bench reads 0.768 to 1.154 MHz and at most 1.28 dB at the three corners
+(``signoff sim``, schematic parameters).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - The twelve worked cases were recomputed with 0.73 pF of varactor load and agree within
+       0.004 MHz and 0.01 dB. Unity-gain frequency 0.48 to 0.72 MHz, phase margin 58 to 62 degrees.
+     - none
+     - None.
+     - ``model`` bench rows ``bandwidth`` and ``peaking`` at three corners.
+   * - DR32
+     - The lock point is not among the worked cases, though the loop spends its time there. At tt,
+       N = 30.5, 79 MHz/V and 91 uA give 1.09 MHz, above every window-end case of that corner.
+     - serious
+     - The ``model`` bench takes, at each N, the lock point in the band nearest the target (Kvco of the
+       band table there, pump gain interpolated in vctrl between the three measured curves) besides
+       both window ends.
+     - ``model`` bench rows ``bandwidth`` and ``peaking``; unit test of the bench's loop cases.
+   * - DR33
+     - The worked figures leave out the pump's sampling delay. Half a reference period takes the
+       ff_cold high end from 1.184 to 1.210 MHz and raises peaking by up to 0.2 dB.
+     - serious
+     - The linear loop takes half a reference period of delay. The filter impedance is 2.5% under
+       the proposal (19.5 rather than 20 kohm), which centres the measured cases at 0.784 to
+       1.197 MHz by the reviewer's calculation.
+     - ``model`` bench rows ``bandwidth`` and ``peaking``; unit test of the delay's phase.
+   * - DR34
+     - The specification's crossings are not measured. Cases built from the three corners' figures
+       reach 0.742 to 0.75 MHz (fast and hot at low supply) and 1.42 dB (fast transistors with wcs
+       passives). With the delay the spread is 1.61 against the 1.667 that the row allows, so no
+       filter leaves more than about 1.8% on each side.
+     - serious
+     - Not mended. Only a change that narrows the Kvco spread over the window, such as a new split of
+       the varactor, widens the margin.
+     - Open: ``crossings`` and ``bandwidth_crossings`` in ``signoff/pending``.
+   * - DR35
+     - The mean of the lead and lag slopes is the loop's gain (within 0.2% at a lead to lag ratio of
+       1.12 with a third-order modulator's phase sequence), but a difference between the slopes folds
+       the modulator's noise into the band, 0.31 ps rms for each 1% at tt.
+     - none for the gain, serious for jitter
+     - The ``model`` bench prints the lead and lag slopes at each curve. The model and the noise
+       budget take the whole measured curve, so its kink folds the modulator's sequence in both.
+     - ``model`` bench ``pump_lead_slope_*`` and ``pump_lag_slope_*``; the ``jitter`` row (estimate).
+   * - DR36
+     - The slope over +/-0.25 ns is 3% above the gain averaged over the modulator's 0.45 ns rms phase
+       error at the ff_cold low end.
+     - minor
+     - Not mended. The ss_hot ends, which hold the lowest bandwidth, keep their margin at 3% less.
+     - Open: ``pump_gain_window`` in ``signoff/pending``.
+   * - DR37
+     - The pump's charge rings for more than 20 cycles at ff_cold and vmid - 0.2 V.
+     - serious
+     - Not mended. The loop's figures hold with the lowest reading (99.3 uA: 0.790 MHz, 1.29 dB by the
+       reviewer's calculation).
+     - Open: ``pump_charge_ff_cold`` in ``signoff/pending``.
+   * - DR38
+     - The impedance from the pump to vctrl at 100 MHz rises by 15% (1.1 dB of reference spur).
+     - minor
+     - None until the spur is measured.
+     - The ``ref_spur`` row, once the ``pump_spur`` bench exists.
+   * - DR39
+     - Settling and lock time hold. The slow closed-loop pole moves towards the zero and settling to
+       1% is 0.3 to 0.4 us faster.
+     - none
+     - None.
+     - ``settle`` bench windows and the ``lock_time`` row.
+   * - DR40
+     - The modulator's quantization term grows by 1.15 times, not 1.5.
+     - none
+     - None.
+     - The ``jitter`` row (estimate) from the noise budget at tt.
+   * - DR41
+     - The proposal's text contradicts itself on the low-end Kvco (58 to 60 MHz/V holds at N = 30.5
+       only), the pump ratio at ff_cold vmid (0.81), the varactor's share of the last pole, and the
+       trim: any trim code other than 100 uA moves the bandwidth by 25% and out of the row.
+     - minor
+     - The note on the bandwidth spread and the README's register map say so.
+     - None; a text fix.
+   * - DR42
+     - Area holds: 106 pF of MIM, about 72,500 um2.
+     - none
+     - None.
+     - The area report, once the filter is drawn.

@@ -40,7 +40,7 @@ def test_parameter_file(linear_params):
     items = [line.split() for line in lines if not line.startswith("#")]
     keys = {fields[0]: fields[1:] for fields in items if fields[0] in ("vdd", "vmid", "window", "fref", "filter")}
     assert float(keys["vmid"][0]) == pytest.approx(0.6)
-    assert [float(value) for value in keys["filter"]] == pytest.approx([2e-12, 17e3, 120e-12, 6e3, 3e-12, 1e-12])
+    assert [float(value) for value in keys["filter"]] == pytest.approx([1.744e-12, 19.5e3, 104.6e-12, 6.88e3, 2.615e-12, 1e-12])
 
     pump_at = [fields[0] for fields in items].index("pump")
     points = [(float(a), float(b)) for a, b in items[pump_at + 1:pump_at + 10]]

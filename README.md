@@ -64,7 +64,7 @@ schematic), run while the blocks were designed.
 | `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines | 0.32 mA | 52 |
 | `pfd` | two kit flip-flops, buffered into a C-element reset of about 400 ps, eight make-before-break controls | 0.081 mA | 168 |
 | `chargepump` | 100 uA sources with one shared cascode per polarity, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir, 2-bit trim, preset | 0.36 mA | 62 |
-| `loopfilter` | C1 2 pF, R2 17 kohm + C2 120 pF, R3 6 kohm, C3 3 pF (rppd, cap_cmim) | none | 0 |
+| `loopfilter` | C1 1.744 pF, R2 19.5 kohm + C2 104.6 pF, R3 6.88 kohm, C3 2.615 pF (rppd, cap_cmim; design review DR33) | none | 0 |
 | `vco` | npn13G2 pair, three PMOS varactor units at offset biases, 5-bit MIM bank | 7.0 to 7.9 mA | 33 |
 | `div2` | CML master-slave divide-by-2, AC-coupled from the tank | 1.09 mA | 14 |
 | `div23_cml`, `cml2cmos`, `div23` (x3), `mmd_ext` | MMD of four 2/3 cells with range extension and the retiming register | 1.67 mA for the chain | 272 |
@@ -160,11 +160,11 @@ The registers sit on an APB port without wait states.
 | 0x04 | INTEGER | 4:0 | 15 | R/W | integer part of M = N/2 |
 | 0x08 | FRACTION | 19:0 | 655360 | R/W | fraction of M, times 2^20 |
 | 0x0c | BAND | 4:0 | 16 | R/W | band code for the override (code 0 is the highest frequency) |
-| 0x10 | TRIM | 1:0 | 1 | R/W | pump current 75, 100, 125 or 150 uA |
+| 0x10 | TRIM | 1:0 | 1 | R/W | pump current 75, 100, 125 or 150 uA; the bandwidth row holds at 100 uA only (design review DR41) |
 | 0x14 | PRESET | 1:0 | 0 | R/W | preset select for the override (00 vmid, 01 vmid - 0.2 V, 10 vmid + 0.2 V) |
 | 0x18 | STATUS | 0 | 0 | R | lock |
 | | | 1 | 0 | R/W1C | lock_lost, sticky |
-| | | 2 | 0 | R | search_fail |
+| | | 2 | 0 | R | search_fail: the search failed, or two acquisitions in a row failed |
 | | | 3 | 0 | R | monitor flag (count beyond +/-200 ppm of 512 N) |
 | | | 12:8 | 16 | R | band in use |
 | | | 19:16 | 0 | R | sequencer state: 0 off, 1 bias, 2 preset, 3 search, 4 align, 5 close, 6 acquire, 7 locked, 8 hold, 9 failed |
@@ -182,13 +182,15 @@ events), the oscillator (32 band tables), the divide-by-2, the MMD with its reti
 monitor divider, with assertions on vctrl, the ratio word, lost reference edges and false lock. The
 `model` bench measures the blocks at its corner (oscillator bands, the filter's elements, the pump's
 charge against phase at vmid and both window ends), writes the model's parameter file, computes
-bandwidth and peaking of the linear loop from the same figures over N 30.5 to 32 at both window
-ends, and runs the model for lock time, the monitor and the near-integer spur. At tt it also calls
-the noise budget (`model/noise_budget.py`, note `doc/noise.rst`), whose jitter is an estimate from
-the oscillator's impulse sensitivity function, `.noise` of its devices at 16 points of the cycle,
-`.noise` of the pump at lock, the modulator's own sequence folded through the measured pump curve,
-and the loop's transfer. The `settle` bench runs the model on the phase step that its settling run
-answers and prints the agreement.
+bandwidth and peaking of the linear loop from the same figures over N 30.5 to 32 at the lock point
+and both window ends, with the pump gain taken across the quiet point and half a reference period of
+sampling delay (design review DR32, DR33, DR35), and runs the model for lock time, the monitor and
+the near-integer spur. At tt it also calls the noise budget (`model/noise_budget.py`, note
+`doc/noise.rst`), whose jitter is an estimate from the oscillator's impulse sensitivity function,
+`.noise` of its devices at 8 points of the cycle, `.noise` of the pump at lock, the modulator's own
+sequence folded through the measured pump curve, and the loop's transfer. The `settle` bench runs
+the model on the phase step that its settling run answers, less an unstepped twin run with the same
+modulator sequence, and prints the agreement.
 
 ## Sign-off
 
