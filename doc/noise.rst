@@ -78,8 +78,8 @@ noise counts with its duty. Noise that is slow against the reference stays corre
 time, so its excess over the white level counts with the duty squared.
 
 R2 and R3 add 4kTR at the corner's temperature, taken to vctrl through the filter's nodal equations.
-The standalone bench takes the plan's filter with the corner's rppd and cap_cmim factors, and the
-``model`` bench passes the values it measures.
+The standalone bench takes the loop filter's nominal values with the corner's rppd and cap_cmim
+factors, and the ``model`` bench passes the values it measures.
 
 Modulator
 ---------
@@ -131,6 +131,12 @@ schematic, 20 kicks and 16 bias points), and once more at the worst corner with
 ``doc/plots/phase_noise_by_source_ff_cold.png``. The tt and ff_cold runs took 11.5 and 11.3
 CPU-minutes: about 5 for the oscillator preset, 2.8 to 3.3 for the pump's charge curve, and 3.1 to 3.7
 for the estimate itself, most of it in the kick transient. The ss_hot run did not print its total.
+
+These runs, and the plot, had the plan's filter (R2 17 kohm, C2 120 pF, C1 2 pF, R3 6 kohm, C3 3 pF).
+The filter now has 19.5/17 of that impedance (design review DR33), and the ``noise`` bench takes the
+new values, but it has not been run with them. The ``model`` bench's estimate at tt with the present
+filter, from the values it measures, reads 0.725 ps (last clean-clone CI run, 8 kicks and 8 bias
+points, estimate).
 
 .. list-table:: Loop at lock, as each run found it
    :header-rows: 1

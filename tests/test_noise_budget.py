@@ -335,7 +335,7 @@ def test_corner_filter_follows_the_passive_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib x/cornerRES.lib res_wcs\n.lib x/cornerCAP.lib cap_bcs\n.temp 125\n")
     values = noise.corner_filter(header)
-    assert values["r2"] == pytest.approx(17e3 * 1.1) and values["c2"] == pytest.approx(120e-12 * 0.9)
+    assert values["r2"] == pytest.approx(19.5e3 * 1.1) and values["c2"] == pytest.approx(104.6e-12 * 0.9)
     header.write_text(".temp 125\n")
     with pytest.raises(noise.BenchError):
         noise.corner_filter(header)

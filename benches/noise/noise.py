@@ -19,9 +19,9 @@ import pump_charge  # noqa: E402
 from loop import FREF, TARGET, BenchError, preset  # noqa: E402
 from model.noise_budget import NoiseError, estimate  # noqa: E402
 
-# The plan's filter at nominal passives, and the kit's corner factors for rppd (260 ohm/sq typical)
-# and cap_cmim.
-FILTER = {"c1": 2.0e-12, "r2": 17e3, "c2": 120e-12, "r3": 6.0e3, "c3": 3.0e-12}
+# The loop filter's values at nominal passives, and the kit's corner factors for rppd (260 ohm/sq
+# typical) and cap_cmim.
+FILTER = {"c1": 1.744e-12, "r2": 19.5e3, "c2": 104.6e-12, "r3": 6.88e3, "c3": 2.615e-12}
 RESISTOR_FACTOR = {"res_typ": 1.0, "res_bcs": 234 / 260, "res_wcs": 286 / 260}
 CAPACITOR_FACTOR = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 

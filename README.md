@@ -25,19 +25,19 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc |  | pending | no value in the last run |  |
 | ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
 | static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps |  | pending | no value in the last run |  |
-| jitter | model.jitter_rms_ps | <= 1.5 ps | 0.648 | met | signoff run, bench model, worst at tt | model estimate: noise budget from schematic sensitivities and device noise |
-| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.636 | pending | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
-| peaking | model.peaking_db | <= 1.5 dB | 1.385 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_time | model.lock_time_us | <= 30 us | 19.74 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| jitter | model.jitter_rms_ps | <= 1.5 ps | 0.725 | met | signoff run, bench model, worst at tt | model estimate: noise budget from schematic sensitivities and device noise |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.7682 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| peaking | model.peaking_db | <= 1.5 dB | 1.277 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| lock_time | model.lock_time_us | <= 30 us | 21.83 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
-| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -37.91 | missed | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -1.63 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -6.555 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -37.51 | missed | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -1.037 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -6.261 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | power | loop.power_mw | <= 90 mW | 16.43 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % | 16.5 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| model_agreement | settle.agreement_pct | <= 20 % | 14.64 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
@@ -100,16 +100,19 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benche
 
 | Corner | Band, preset vctrl | Settling run: last two windows, CPU | Agreement with the model, step answered | Ten transistor cycles: count error, reference lead, C2 step, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6748 V | -0.2 ppm, -1.6 ppm, 17.3 min | 12.6 %, 60.3 ps | 0, 77.4 ps, +0.29 mV, 1.25, 32.7 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | -2.2 ppm, -0.2 ppm, 15.9 min | 8.3 %, 79.3 ps | 0, 76.5 ps, +0.23 mV, 1.32, 23.6 min | 11.2 mW |
-| ff_cold | 24, 0.7045 V | +1.8 ppm, -6.6 ppm, 18.0 min | 16.5 %, 50.8 ps | 0, 90.5 ps, +0.42 mV, 1.24, 36.1 min | 21.3 mW |
+| tt | 15, 0.6748 V | -1.0 ppm, -0.6 ppm, 14.7 min | 12.4 %, 61.3 ps | 0, 80.4 ps, +0.33 mV, 1.22, 31.6 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | -1.8 ppm, -1.9 ppm, 13.6 min | 9.1 %, 79.5 ps | 0, 78.7 ps, +0.27 mV, 1.28, 22.5 min | 11.2 mW |
+| ff_cold | 24, 0.7045 V | +1.2 ppm, -6.3 ppm, 14.9 min | 14.6 %, 51.3 ps | 0, 94.1 ps, +0.49 mV, 1.22, 36.3 min | 21.3 mW |
 
 The settling run answers a step of 51 to 79 ps rather than 100 ps, because its phase run averages
 only three cycles of modulator wander, so the agreement takes the step from the area of the run's own
-frequency error (note "Settle: the settling run answers a 51 to 79 ps step, not 100 ps"). The gain ratio is over 1 mostly
-because the div edge reaches its PFD flip-flop 15 to 31 ps later than the reference edge. Taken at
-the flip-flops, the ratio reads 0.89 to 1.05 (note "Loop: ten-cycle gain against the filter's
-response to Icp x lead").
+frequency error (note "Settle: the settling run answers a 51 to 79 ps step, not 100 ps"). The
+model's step is taken less an unstepped twin run with the same modulator sequence, so that the
+agreement does not follow where the step falls in that sequence (note "Loop and settle benches: CPU
+time against time step tolerance"). The gain ratio is over 1 mostly because the div edge reaches its
+PFD flip-flop 15 to 31 ps later than the reference edge. Taken at the flip-flops, the ratio read
+0.89 to 1.05 in the runs with the earlier filter (note "Loop: ten-cycle gain against the filter's
+response to Icp x lead"); it was not taken there with the present one.
 
 Before the PFD and pump were mended, the same settling run read +17.8/-14.0 ppm at tt, +20.1/-22.0
 ppm at ss_hot and +21.5/-9.6 ppm at ff_cold. The transistor PFD and pump had folded the modulator's
@@ -118,25 +121,29 @@ error and through charge shared between the pump's switched nodes and the filter
 DR13, note "Loop: transistor pump and PFD leave about 20 ppm of slow wander"). The `pump_charge`
 bench measures the charge against phase error (`doc/plots/charge_curve_tt.png`), and the model and
 the noise budget take the curve that the model bench measures at the corner. The lock transient of
-the settling run at tt is in `doc/plots/lock_transient_tt.png`.
+the settling run at tt is in `doc/plots/lock_transient_tt.png`, drawn from a `signoff sim` run of the
+`settle` bench with the present filter that read the same windows as the CI run.
 
 ## CPU time
 
-The last `.ci/run` on a clean clone took 56 minutes of wall time and 328 CPU-minutes (user and
+The last `.ci/run` on a clean clone took 56 minutes of wall time and 299 CPU-minutes (user and
 system time of the whole run, pytest included), with the benches of `signoff run` in parallel on
-8 cores. That is over the project's budget of about 200 CPU-minutes, and a 2-core machine would
-need about 165 minutes, over CI's 120-minute limit (open item `ci_time`). The benches printed, in
-CPU-minutes:
+8 cores; the run before took 328. That is still over the project's budget of about 200
+CPU-minutes, and a 2-core machine would need about 150 minutes, over CI's 120-minute limit (open
+item `ci_time`). The benches printed, in CPU-minutes:
 
 | Bench | tt | ss_hot | ff_cold | What is counted |
 |---|---|---|---|---|
-| `loop` | 32.7 | 23.6 | 36.1 | the one run of idle stretch and ten cycles; the preset adds about 4 to 5 |
-| `settle` | 17.3 + 2.5 | 15.9 + 2.6 | 18.0 + 2.5 | the settling run with its preset and phase run, then the model's step |
-| `mmd` | 24.2 | 24.0 | 23.0 | the whole bench |
-| `model` | 15.9 | 12.0 | 12.4 | the whole bench, with the noise budget at tt |
-| `logic` | 1.5 | | | one run, no corner |
+| `loop` | 31.6 | 22.5 | 36.3 | the one run of idle stretch and ten cycles; the preset adds about 4 to 5 |
+| `settle` | 14.7 + 2.7 | 13.6 + 2.5 | 14.9 + 2.4 | the settling run, then the model's step; the preset and phase run add about 5 |
+| `mmd` | 17.0 | 16.0 | 16.9 | the whole bench |
+| `model` | 14.1 | 12.3 | 12.2 | the whole bench, with the noise budget at tt |
+| `logic` | 3.1 | | | one run, no corner |
 
-The `vco` and `outbuf` benches make up most of the rest.
+The `vco` and `outbuf` benches make up most of the rest. The ten-cycle run keeps ngspice's trtol of
+1, which any XSPICE device sets: `.option xtrtol` at 3 and 7 cut its time points by a quarter and
+two fifths but moved the reference lead by 16 and 27 ps at tt, since the transistor oscillator's
+period follows the time step (note "Loop and settle benches: CPU time against time step tolerance").
 
 ## Logic
 
@@ -145,8 +152,10 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `wur
 reference side of the monitor counter on the rising edge, the modulator and the lock detector on the
 falling edge. After reset the sequencer enables the bias, presets vctrl to vmid, searches the band
 on the monitor counter (design review DR3 and DR6), aligns the div phase, closes the loop and
-declares lock after four lock-detector windows of exactly 32 div edges (DR4). A loss of lock sets the
-sticky flag and restarts from the preset.
+declares lock after twelve lock-detector windows of exactly 32 div edges (DR4, DR25). A window of
+another count before lock fails the acquisition; a first failure searches again and a second in a
+row ends in the failed state (DR27). A loss of lock sets the sticky flag and restarts from the
+preset. A write to the integer or fraction register discards the monitor's window in progress (DR29).
 
 The registers sit on an APB port without wait states.
 
