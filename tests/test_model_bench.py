@@ -304,17 +304,6 @@ def test_reset_time_without_the_switch_columns_fails(tmp_path):
         model.reset_time({"vdd": 1.2}, 0.4, tmp_path)
 
 
-def test_scenario_options_are_accepted_by_the_model_runner(tmp_path):
-    sys.path.insert(0, str(ROOT / "model"))
-    import run_model
-    for scenario, options in model.SCENARIO_OPTIONS.items():
-        # A missing parameter file fails after the arguments are read; an unknown option exits instead.
-        assert run_model.main([scenario, "--params", str(tmp_path / "none.txt"), "--folder", str(tmp_path),
-                               *options]) == 1
-    with pytest.raises(SystemExit):
-        run_model.main(["monitor", "--params", str(tmp_path / "none.txt"), "--folder", str(tmp_path), "--quiet", "1"])
-
-
 def test_loop_cases_take_the_lock_point_with_the_gain_between_the_curves():
     volts = np.linspace(0.4, 0.8, 9)
     tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}

@@ -40,7 +40,6 @@ SAMPLING_DELAY = 0.5 / FREF
 AC_FREQUENCY = 1e6
 SCENARIOS = {"lock_time": ("lock_time_us",), "monitor": ("monitor_missed", "monitor_false_flags"),
              "frac_spur": ("frac_spur_dbc",)}
-SCENARIO_OPTIONS = {}
 PARAMETER_FILE = "model_params.txt"
 RESET_PROBES = ("v(up)", "v(dn)")
 # The oscillator's sources make about a tenth of the jitter estimate's variance at tt, so the budget
@@ -365,7 +364,7 @@ def main():
     for scenario, names in SCENARIOS.items():
         used = cpu_minutes()
         try:
-            text = run_model(scenario, parameter_file, folder, SCENARIO_OPTIONS.get(scenario, ()))
+            text = run_model(scenario, parameter_file, folder)
             for name in names:
                 print(f"{name} = {measured(text, name):g}")
         except (BenchError, OSError) as error:
