@@ -100,9 +100,9 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benche
 
 | Corner | Band, preset vctrl | Settling run: last two windows, CPU | Agreement with the model, step answered | Ten transistor cycles: count error, reference lead, C2 step, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6748 V | -1.0 ppm, -0.6 ppm, 14.7 min | 12.4 %, 61.3 ps | 0, 80.4 ps, +0.33 mV, 1.22, 31.6 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | -1.8 ppm, -1.9 ppm, 13.6 min | 9.1 %, 79.5 ps | 0, 78.7 ps, +0.27 mV, 1.28, 22.5 min | 11.2 mW |
-| ff_cold | 24, 0.7045 V | +1.2 ppm, -6.3 ppm, 14.9 min | 14.6 %, 51.3 ps | 0, 94.1 ps, +0.49 mV, 1.22, 36.3 min | 21.3 mW |
+| tt | 15, 0.6748 V | -1.0 ppm, -0.6 ppm, 14.0 min | 12.4 %, 61.3 ps | 0, 80.4 ps, +0.33 mV, 1.22, 32.5 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | -1.8 ppm, -1.9 ppm, 12.7 min | 9.1 %, 79.5 ps | 0, 78.7 ps, +0.27 mV, 1.28, 23.9 min | 11.2 mW |
+| ff_cold | 24, 0.7045 V | +1.2 ppm, -6.3 ppm, 14.9 min | 14.6 %, 51.3 ps | 0, 94.1 ps, +0.49 mV, 1.22, 38.8 min | 21.3 mW |
 
 The settling run answers a step of 51 to 79 ps rather than 100 ps, because its phase run averages
 only three cycles of modulator wander, so the agreement takes the step from the area of the run's own
@@ -126,19 +126,19 @@ the settling run at tt is in `doc/plots/lock_transient_tt.png`, drawn from a `si
 
 ## CPU time
 
-The last `.ci/run` on a clean clone took 56 minutes of wall time and 299 CPU-minutes (user and
+The last `.ci/run` on a clean clone took 56 minutes of wall time and 291 CPU-minutes (user and
 system time of the whole run, pytest included), with the benches of `signoff run` in parallel on
-8 cores; the run before took 328. That is still over the project's budget of about 200
-CPU-minutes, and a 2-core machine would need about 150 minutes, over CI's 120-minute limit (open
-item `ci_time`). The benches printed, in CPU-minutes:
+8 cores; the run before the mmd, model and settle benches were cut took 328. That is still over the
+project's budget of about 200 CPU-minutes, and a 2-core machine would need about 146 minutes, over
+CI's 120-minute limit (open item `ci_time`). The benches printed, in CPU-minutes:
 
 | Bench | tt | ss_hot | ff_cold | What is counted |
 |---|---|---|---|---|
-| `loop` | 31.6 | 22.5 | 36.3 | the one run of idle stretch and ten cycles; the preset adds about 4 to 5 |
-| `settle` | 14.7 + 2.7 | 13.6 + 2.5 | 14.9 + 2.4 | the settling run, then the model's step; the preset and phase run add about 5 |
-| `mmd` | 17.0 | 16.0 | 16.9 | the whole bench |
-| `model` | 14.1 | 12.3 | 12.2 | the whole bench, with the noise budget at tt |
-| `logic` | 3.1 | | | one run, no corner |
+| `loop` | 32.5 | 23.9 | 38.8 | the one run of idle stretch and ten cycles; the preset adds about 4 to 5 |
+| `settle` | 14.0 + 2.7 | 12.7 + 2.8 | 14.9 + 2.7 | the settling run, then the model's step; the preset and phase run add about 5 |
+| `mmd` | 17.4 | 16.9 | 16.8 | the whole bench |
+| `model` | 12.4 | 10.4 | 10.5 | the whole bench, with the noise budget at tt |
+| `logic` | 2.6 | | | one run, no corner |
 
 The `vco` and `outbuf` benches make up most of the rest. The ten-cycle run keeps ngspice's trtol of
 1, which any XSPICE device sets: `.option xtrtol` at 3 and 7 cut its time points by a quarter and
