@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.solver import klu_fallback
+
 ROOT = Path(__file__).resolve().parents[1]
 
 STEPS_PER_CYCLE = 100
@@ -40,7 +42,12 @@ class NoiseError(RuntimeError):
 
 # NGSPICE
 def ngspice(name, body, folder):
-    """Runs one deck in folder and returns its log text and CPU seconds."""
+    """Runs one deck in folder and returns its log text and CPU seconds, a deck with KLU again under the
+    default solver where KLU fails."""
+    return klu_fallback(run_once, name, body, folder, NoiseError)
+
+
+def run_once(name, body, folder):
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(body)

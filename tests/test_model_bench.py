@@ -253,7 +253,7 @@ def test_oscillator_deck_alters_the_sources_of_each_point(monkeypatch, tmp_path)
         decks.append(body)
         return "".join(f"f{index} = {3.0e9 + 1e6 * index:.10e}\n" for index in range(3)), 1.0
 
-    monkeypatch.setattr(model, "ngspice", fake_ngspice)
+    monkeypatch.setattr(model, "ngspice_klu", fake_ngspice)
     corner = {"name": "tt", "vdd": 1.2, "header": "h.spice", "netlist": "n.spice"}
     hertz, _ = model.oscillator(corner, [(16, 0.4), (5, 0.6), (31, 0.8)], tmp_path)
     assert hertz == pytest.approx([3.0e9, 3.001e9, 3.002e9])
@@ -267,7 +267,7 @@ def test_oscillator_deck_alters_the_sources_of_each_point(monkeypatch, tmp_path)
 
 
 def test_oscillator_out_of_range_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(model, "ngspice", lambda name, body, folder: ("f0 = 3.1e9\nf1 = 1.2e10\n", 1.0))
+    monkeypatch.setattr(model, "ngspice_klu", lambda name, body, folder: ("f0 = 3.1e9\nf1 = 1.2e10\n", 1.0))
     with pytest.raises(model.BenchError):
         model.oscillator({"name": "tt", "vdd": 1.2, "header": "h", "netlist": "n"}, [(0, 0.6), (1, 0.6)], tmp_path)
 

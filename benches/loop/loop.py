@@ -14,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "behavioural"))
 from window_frequency import rising_crossings, window_error_ppm  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from solver import klu_fallback  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF = 100e6
@@ -66,6 +68,11 @@ def ngspice(name, body, folder):
     if done.returncode or problems:
         raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {problems[:2]}; see {log}")
     return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def ngspice_klu(name, body, folder):
+    """ngspice() for a deck with .option klu, run again under the default solver where KLU fails."""
+    return klu_fallback(ngspice, name, body, folder, BenchError)
 
 
 def measured(text, name):

@@ -15,7 +15,8 @@ HERE = str(Path(__file__).resolve().parent)
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
 import pump_charge  # noqa: E402
-from loop import FREF, SERIALIZER, BenchError, band_bits, header, measured, ngspice, pump_core, step  # noqa: E402
+from loop import (FREF, SERIALIZER, BenchError, band_bits, header, measured, ngspice, ngspice_klu,  # noqa: E402
+                  pump_core, step)
 
 # This folder holds model.py, which hides the package model from any later import while the folder is on
 # the path, so it is there only while its own modules load.
@@ -82,7 +83,7 @@ def oscillator(corner, points, folder):
         ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
-    text, seconds = ngspice("oscillator", body, folder)
+    text, seconds = ngspice_klu("oscillator", body, folder)
     hertz = [measured(text, f"f{index}") for index in range(len(points))]
     for (band, vctrl), value in zip(points, hertz):
         if not 2e9 < value < 5e9:

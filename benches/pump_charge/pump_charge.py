@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
-from loop import KIT_CELLS, BenchError, ngspice, pump_core  # noqa: E402
+from loop import KIT_CELLS, BenchError, ngspice_klu, pump_core  # noqa: E402
 
 PERIOD = 10e-9
 START = 20e-9                         # first reference edge with the PFD enabled
@@ -234,7 +234,7 @@ def run(corner, vctrl, folder, steps, probes=()):
     errors, starts = schedule(steps)
     run_folder = folder / f"vctrl_{vctrl:.3f}"
     run_folder.mkdir(exist_ok=True)
-    _, seconds = ngspice("run", deck(corner, vctrl, errors, probes), run_folder)
+    _, seconds = ngspice_klu("run", deck(corner, vctrl, errors, probes), run_folder)
     wave = read_wave(run_folder, 2 + len(probes))
     # The probe current flows from the pump into the filter.
     return cycle_charges(wave[:, 0], wave[:, 1], len(errors)), errors, starts, seconds
