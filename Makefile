@@ -3,7 +3,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := vco mmd outbuf settle loop model logic coil bias pfd chargepump pump_charge div2 monitor_div behavioural noise
 
-.PHONY: all deps cosim test main readme plots $(BENCHES) clean
+.PHONY: all deps cosim test main readme plots model_params $(BENCHES) clean
 
 all: cosim
 
@@ -29,6 +29,11 @@ main: deps cosim
 
 readme:
 	$(PYTHON) scripts/results_table.py
+
+# LOGIC BENCH TABLES
+model_params:
+	signoff sim $(CONFIG) vco --corner tt,ss_hot,ff_cold -j 2
+	$(PYTHON) scripts/model_params.py --runs build/signoff/wurtx.sim.vco
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py build/signoff/wurtx.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png

@@ -375,10 +375,9 @@ bench script and ``scripts/model_params.py``.
   cycles after each, reads every register address, and prints ``unknown_outputs``.
 
 The ``logic`` bench (``benches/logic/logic.py``, ``signoff sim signoff/wurtx.toml logic --corner tt``)
-closes the loop around the real-number model in ``model/`` with ``benches/logic/system_tb.sv``. Its
-parameter files are ``tests/cases/model_params_{tt,ss_hot,ff_cold}.txt``, written by
-``scripts/model_params.py`` from the vco bench's tuning tables of the last sign-off run (schematic),
-the plan's filter, 1 pF of varactor load and a linear pump of 92 uA x phase error. At each corner it
+closes the loop around the real-number model in ``model/`` with ``benches/logic/system_tb.sv``. It
+simulates no block. It runs on the recorded band tables, pump and filter of
+``tests/cases/model_params_{tt,ss_hot,ff_cold}.txt`` (section "Recorded inputs"). At each corner it
 runs targets of 3.05, 3.10, 3.15 and 3.20 GHz and targets 8 MHz inside and outside each end of the
 band set. A lock case passes when lock comes within 30 us of the restart write, the mean frequency
 over the microsecond before the flag is within 100 ppm and the PFD phase errors of the last window
@@ -391,9 +390,11 @@ and sets the oscillator 3490 and 2000 ppm either way from the target at each clo
 lock and must end in FAILED. The swallowed div edge leaves the PFD model two reference edges in a
 row, and that one report is not counted. Every other assertion of the model counts as a failure.
 
-Results of ``signoff sim signoff/wurtx.toml logic --corner tt`` (run folder
-``build/signoff/wurtx.sim.logic``, real-number model with the schematic tuning tables,
-166 CPU-seconds):
+Results of ``signoff sim signoff/wurtx.toml logic`` (run folder ``build/signoff/wurtx.sim.logic``,
+logic simulation on the real-number model, 87 CPU-seconds). Its tables were generated again from vco
+bench runs of the present blocks at tt, ss_hot and ff_cold (``signoff sim``, schematic), and their
+band, pump and filter lines came out unchanged. The figures this table held before were run with the
+earlier filter (R2 17 kohm, C2 120 pF).
 
 .. list-table::
    :header-rows: 1
@@ -407,11 +408,11 @@ Results of ``signoff sim signoff/wurtx.toml logic --corner tt`` (run folder
    * - ``unknown_outputs``
      - 0
    * - lock from a restart write, targets 3.05 to 3.20 GHz
-     - 21.45 to 21.67 us
+     - 21.44 to 21.66 us
    * - lock, targets 8 MHz inside a band-set end
-     - 21.51 to 21.63 us at the bottom, 27.27 to 27.42 us at the top
+     - 21.50 to 21.63 us at the bottom, 27.29 to 27.42 us at the top
    * - at the lock flag, mean frequency error and largest phase error
-     - -56 to +71 ppm, 0.63 to 1.21 ns
+     - -45 to +61 ppm, 0.63 to 1.20 ns
    * - largest vctrl offset from vmid, targets 3.05 to 3.20 GHz
      - -0.102 V (ss_hot, 3.05 GHz)
    * - largest vctrl offset from vmid, end targets
@@ -423,10 +424,64 @@ Results of ``signoff sim signoff/wurtx.toml logic --corner tt`` (run folder
    * - monitor count, fraction written from 0.625 to 0.65 inside a locked window
      - no flag, next window 16,025 (512 N = 16,025.6)
    * - monitor count, loop held at +400 and -400 ppm
-     - 16,007 and 15,994, both flagged
+     - 16,006 and 15,994, both flagged
 
 ``model/run_model.py lock_time`` with the model bench's parameter files of the last CI run (block
 measurements, schematic) reads 21.84, 21.70 and 21.62 us at tt, ss_hot and ff_cold, and
 ``run_model.py monitor`` with the same files reads no missed and no false flag at each corner.
 
 The OpenROAD flow of the logic has not been run yet.
+
+Recorded inputs
+---------------
+
+The logic bench runs on recorded figures, not on the blocks. ``scripts/model_params.py`` writes
+``tests/cases/model_params_{tt,ss_hot,ff_cold}.txt`` from three sources:
+
+- the band table of the corner, the tuning table of a vco bench run at that corner (schematic),
+  whose folder the file's first line names,
+- the filter as netlisted in ``blocks/loopfilter.spice`` (R2 19.5 kohm, C2 104.6 pF, C1 1.744 pF,
+  R3 6.88 kohm, C3 2.615 pF) with 1 pF of varactor load, a constant of the script,
+- a linear pump of 92 uA x phase error from -2 to +2 ns, the gain the pump_charge bench read at tt
+  (schematic, design review DR21), also a constant of the script.
+
+Only the band tables follow the corner. The model bench measures the pump's gain at 73 to 111 uA
+across the corners and window ends, with lead and lag slopes up to 17% apart (model bench,
+schematic, design review DR33 and DR35). The logic bench sees none of that spread, so its lock times
+and vctrl offsets are those of a nominal pump.
+
+Each generated file carries a SHA-256 digest in a comment line (``# digest sha256`` and 64 hex
+digits), which the model's reader and the bench's own reader skip. It is taken over the exact text
+of the files below, the corners of ``signoff/wurtx.limits.toml``, and the script's filter, pump,
+window and reference constants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Why it is in
+   * - ``benches/vco/vco.sp``
+     - the band tables' deck, with its loads on the tank and on vctrl
+   * - ``blocks/vco.spice``
+     - the band tables
+   * - ``blocks/top/coil.spice``
+     - the tank inductor of the band tables
+   * - ``blocks/bias.spice``
+     - the oscillator's tail current, and the pump's reference current
+   * - ``blocks/loopfilter.spice``
+     - the filter constant
+   * - ``blocks/chargepump.spice``
+     - the pump gain constant
+   * - ``blocks/pfd.spice``
+     - the pump gain constant, through the pulse widths that drive the pump
+
+The kit's device models are not in the digest. The bench prints its recorded inputs and the digest
+at the top of its log, and stops with an error when a file's digest is not that of the present
+sources. ``tests/test_logic_bench.py`` fails in the same case. A change to any of these files, a
+comment included, therefore asks for new tables. ``make model_params`` runs the vco bench at tt,
+ss_hot and ff_cold by ``signoff sim`` (run folder ``build/signoff/wurtx.sim.vco``) and then the
+script with ``--runs build/signoff/wurtx.sim.vco``. Without ``--runs`` the script reads
+``build/signoff/wurtx``, the folder of ``signoff run``. The digest shows which sources were present
+when the script ran, not which sources the runs it read were made from, so the runs and the script
+are run together.
