@@ -391,7 +391,7 @@ lock and must end in FAILED. The swallowed div edge leaves the PFD model two ref
 row, and that one report is not counted. Every other assertion of the model counts as a failure.
 
 Results of ``signoff sim signoff/wurtx.toml logic`` (run folder ``build/signoff/wurtx.sim.logic``,
-logic simulation on the real-number model, 87 CPU-seconds). Its tables were generated again from vco
+logic simulation on the real-number model, 89 CPU-seconds). Its tables were generated again from vco
 bench runs of the present blocks at tt, ss_hot and ff_cold (``signoff sim``, schematic), and their
 band, pump and filter lines came out unchanged. The figures this table held before were run with the
 earlier filter (R2 17 kohm, C2 120 pF).
