@@ -1,3 +1,5 @@
+import functools
+import re
 import sys
 from pathlib import Path
 
@@ -224,6 +226,36 @@ def test_quick_preset_fails_when_the_window_misses_the_target(monkeypatch):
         loop.quick_preset({"vdd": 1.2}, None)
 
 
+def test_oscillator_deck_alters_the_sources_of_each_point_under_klu(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ngspice(name, body, folder):
+        decks.append((name, body))
+        return "".join(f"f{index} = {3.0e9 + 1e6 * index:.10e}\n" for index in range(2)), 1.0
+
+    monkeypatch.setattr(loop, "ngspice_klu", fake_ngspice)
+    assert loop.oscillator(CORNER, [(0, 0.6), (21, 0.675)], tmp_path, "ends") == pytest.approx([3.0e9, 3.001e9])
+    [(name, body)] = decks
+    assert name == "ends" and ".option klu" in body.splitlines()
+    control = body.split(".control")[1]
+    assert "reset" not in control and "alterparam" not in control
+    points = control.split("\ntran ")
+    assert "alter vforce dc=0.600000" in points[0]
+    assert "alter vforce dc=0.675000" in points[1]
+    assert [line for line in points[1].splitlines() if line.startswith("alter vb")] == [
+        "alter vb0 dc=1.2000", "alter vb1 dc=0.0000", "alter vb2 dc=1.2000", "alter vb3 dc=0.0000", "alter vb4 dc=1.2000"]
+    assert control.count(" 14n 0 ") == 2
+    assert "meas tran first1 when v(tank_p)=v(tank_n) rise=15" in control
+    assert "meas tran last1 when v(tank_p)=v(tank_n) rise=35" in control
+    assert "let f1 = 20/(last1 - first1)" in control
+
+
+def test_oscillator_without_a_frequency_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "ngspice_klu", lambda name, body, folder: ("f0 = 3.1e9\n", 1.0))
+    with pytest.raises(loop.BenchError):
+        loop.oscillator(CORNER, [(0, 0.6), (31, 0.6)], tmp_path, "ends")
+
+
 def test_charge_left_on_c1_at_the_start_moves_onto_c2():
     tau = R2 * C1 * C2 / (C1 + C2)
     for stop in (20e-9, 100e-9, 1e-6):
@@ -267,3 +299,136 @@ def test_transistor_mmd_still_takes_the_word_through_kit_buffers():
     assert sum(line.startswith("xword") and line.endswith("sg13g2_buf_1") for line in lines) == 5
     assert sum(line.startswith("aword ") for line in lines) == 1
     assert sum(line.startswith("xword") for line in loop.stepped_deck(CORNER, 15, 0.675, ["v(div)"]).splitlines()) == 5
+
+
+# TEN-CYCLE SIGN
+@pytest.mark.parametrize("lead, step, wanted", [
+    (80.0, 0.036 + 0.194, 1),         # the expected step, settling included
+    (80.0, 0.036 + 0.3 * 0.194, 1),   # a weak pump still reads
+    (80.0, 0.036 + 0.2 * 0.194, 0),
+    (80.0, 0.036 + 0.1 * 0.194, 0),   # a tenth of the pump current
+    (80.0, 0.036, 0),                 # idle settling alone
+    (80.0, 0.036 - 0.194, 0),         # the wrong sign
+    (80.0, 0.036 + 2 * 0.194, 1),
+])
+def test_sign_takes_the_pump_part_against_the_expected_one(lead, step, wanted):
+    assert loop.right_sign(lead, step, 0.036, 0.036 + 0.194) == wanted
+
+
+def test_sign_of_a_lagging_reference():
+    assert loop.right_sign(-80.0, 0.036 - 0.194, 0.036, 0.036 - 0.194) == 1
+    assert loop.right_sign(-80.0, 0.036 - 0.3 * 0.194, 0.036, 0.036 - 0.194) == 1
+    assert loop.right_sign(-80.0, 0.036 - 0.2 * 0.194, 0.036, 0.036 - 0.194) == 0
+    assert loop.right_sign(-80.0, 0.036, 0.036, 0.036 - 0.194) == 0
+    assert loop.right_sign(-80.0, 0.036 + 0.194, 0.036, 0.036 - 0.194) == 0
+
+
+@pytest.mark.parametrize("figures", [
+    (80.0, 0.23, 0.036, 0.036),           # no expected pump part
+    (80.0, 0.23, 0.036, 0.036 - 0.194),   # expected part against the lead
+    (0.0, 0.23, 0.036, 0.23),
+    (80.0, np.nan, 0.036, 0.23),
+    (80.0, 0.23, np.inf, 0.23),
+])
+def test_sign_that_cannot_be_decided_fails(figures):
+    with pytest.raises(loop.BenchError):
+        loop.right_sign(*figures)
+
+
+# TEN CYCLES FROM SYNTHETIC WAVEFORMS
+FILTER = [("c", "in", "0", C1), ("r", "in", "n2", R2), ("c", "n2", "0", C2), ("r", "in", "out", 6e3),
+          ("c", "out", "0", 3e-12)]
+VARACTOR = 0.5e-12
+ENABLE = 8e-9
+REF_EDGES = 2e-9 + 10e-9 * np.arange(12)
+# modulator-like leads with a mean of 100 ps
+LEADS = 1e-12 * np.array([100, 900, -800, 400, -300, 700, -600, 200, -100, 500])
+
+
+def edge_wave(times, edges):
+    """1.2 V pulses 2 ns wide, their rising ramps 40 ps long and centred on the edges."""
+    wave = np.zeros_like(times)
+    for edge in edges:
+        wave = np.maximum(wave, np.clip((times - edge) / 40e-12 + 0.5, 0, 1) * np.clip((edge + 2e-9 - times) / 40e-12, 0, 1))
+    return 1.2 * wave
+
+
+def div_edges(sign):
+    compared = (REF_EDGES > ENABLE) & (np.cumsum(REF_EDGES > ENABLE) <= 10)
+    div = REF_EDGES + 100e-12 * sign
+    div[compared] += sign * LEADS - 100e-12 * sign
+    return div, compared
+
+
+def wave_times(div):
+    """A 200 ps grid, with 10 ps about every reference and div edge."""
+    fine = [np.arange(min(ref, edge) - 100e-12, max(ref, edge) + 100e-12, 10e-12) for ref, edge in zip(REF_EDGES, div)]
+    return np.unique(np.round(np.concatenate([np.arange(0, 112e-9, 200e-12), *fine]), 16))
+
+
+def node_voltages(times, pulses, initial=None, start=0.0):
+    loaded = FILTER + [("c", "out", "0", VARACTOR)]
+    return {node: np.array([(initial or {}).get(node, 0.0) + loop.network_step(loaded, pulses, start, time, node,
+                                                                               initial) for time in times])
+            for node in ("n2", "in", "out")}
+
+
+@functools.lru_cache
+def responses(sign):
+    """Times, div and ref, the filter's idle settling from cp_out and vctrl 1.2 mV above C2 40 ns before the
+    waveform begins, and its response to an ideal pump, all from network_step."""
+    div, compared = div_edges(sign)
+    times = wave_times(div)
+    settling = node_voltages(times, [], {"in": 1.2e-3, "out": 1.2e-3, "n2": 0.0}, -40e-9)
+    pump = node_voltages(times, loop.cycle_pulses(REF_EDGES[compared], div[compared], loop.ICP))
+    return times, edge_wave(times, div), edge_wave(times, REF_EDGES), settling, pump
+
+
+def ten_cycle_log(monkeypatch, capsys, pump=1.0, settling=1.0, sign=1):
+    """ten_cycles() on a wave of settling plus pump times the ideal pump, and its printed figures."""
+    times, div, ref, idle, pumped = responses(sign)
+    nodes = {node: 0.675 + settling * idle[node] + pump * pumped[node] for node in idle}
+    wave = np.column_stack([times, div, ref, nodes["n2"], nodes["in"], nodes["out"], 0 * times, 0 * times])
+    monkeypatch.setattr(loop, "filter_network", lambda corner, folder: list(FILTER))
+    monkeypatch.setattr(loop, "ten_cycle_run",
+                        lambda corner, band, vctrl, folder, saved: (12.77e-9, ENABLE, "isup = -1.37e-2\n", 60.0, wave))
+    loop.ten_cycles(CORNER, 15, 0.675, None)
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+
+
+def test_working_pump_reads_the_right_sign_and_its_gain(monkeypatch, capsys):
+    figures = ten_cycle_log(monkeypatch, capsys)
+    assert figures["ten_cycle_count_error"] == 0
+    assert figures["ten_cycle_lead_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["ten_cycle_vctrl_load_pf"] == pytest.approx(VARACTOR * 1e12, rel=0.02)
+    assert figures["ten_cycle_idle_settling_mv"] > 0
+    assert figures["ten_cycle_gain_ratio"] == pytest.approx(1, abs=0.02)
+    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(figures["ten_cycle_expected_pump_mv"], rel=0.03)
+    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(
+        figures["ten_cycle_c2_step_mv"] - figures["ten_cycle_idle_settling_mv"], abs=6e-4)
+    assert figures["ten_cycle_right_sign"] == 1
+
+
+def test_lagging_reference_with_a_working_pump_reads_the_right_sign(monkeypatch, capsys):
+    figures = ten_cycle_log(monkeypatch, capsys, sign=-1)
+    assert figures["ten_cycle_lead_ps"] == pytest.approx(-100, abs=0.5)
+    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(figures["ten_cycle_expected_pump_mv"], rel=0.03)
+    assert figures["ten_cycle_pump_step_mv"] < 0
+    assert figures["ten_cycle_right_sign"] == 1
+
+
+@pytest.mark.parametrize("pump", [0.0, 0.1, -1.0])
+def test_idle_settling_a_weak_pump_or_the_wrong_sign_reads_0(monkeypatch, capsys, pump):
+    figures = ten_cycle_log(monkeypatch, capsys, pump=pump)
+    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(pump * figures["ten_cycle_expected_pump_mv"], abs=0.01)
+    assert figures["ten_cycle_right_sign"] == 0
+    if pump >= 0:
+        # the whole step still follows the lead, which is the case the sign must not take for a pump
+        assert figures["ten_cycle_c2_step_mv"] > 0
+
+
+def test_failed_filter_response_prints_no_sign(monkeypatch, capsys):
+    with pytest.raises(loop.BenchError):
+        ten_cycle_log(monkeypatch, capsys, pump=0.0, settling=0.0)
+    out = capsys.readouterr().out
+    assert "ten_cycle_right_sign" not in out and "ten_cycle_pump_step_mv" not in out

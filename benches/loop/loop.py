@@ -31,6 +31,7 @@ IDLE_DELAY = 15e-9                   # reference delay while the pump idles, bef
 SWITCH_MARGIN = 0.2e-9               # from any corner of either reference waveform when it is switched
 MAX_SHIFT = 4.7e-9                   # larger moves of the reference are made in two halves
 ICP = 100e-6                         # programmed pump current at trim 1
+SIGN_FRACTION = 0.25                 # least pump part of the C2 step for the right sign, of the expected one
 
 
 # 60 fF of gate and 40 fF of wire a side, and a flip-flop clock pin on the monitor output
@@ -229,18 +230,18 @@ def oscillator(corner, points, folder, name):
     """
     control = ["set noaskquit"]
     for index, (band, vctrl) in enumerate(points):
-        control += [f"alterparam vforce={vctrl:.6f}"]
-        control += [f"alterparam bit{bit}={value}" for bit, value in enumerate(band_bits(band))]
-        control += ["reset", f"tran {step():.4e} 14n 0 {step():.4e}",
-                    "meas tran t_first when v(tank_p)=v(tank_n) rise=15",
-                    "meas tran t_last when v(tank_p)=v(tank_n) rise=35",
-                    f"let f{index} = 20/(t_last - t_first)", f"print f{index}"]
+        # Sources are altered in place, since alterparam needs a reset that parses the deck again.
+        control += [f"alter vforce dc={vctrl:.6f}"]
+        control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
+        control += [f"tran {step():.4e} 14n 0 {step():.4e}",
+                    f"meas tran first{index} when v(tank_p)=v(tank_n) rise=15",
+                    f"meas tran last{index} when v(tank_p)=v(tank_n) rise=35",
+                    f"let f{index} = 20/(last{index} - first{index})", f"print f{index}"]
     body = "\n".join([
         header(corner),
         "vsup vdd 0 {vdd}",
-        ".param vforce=0.6 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0",
-        *[f"vb{bit} b{bit} 0 {{bit{bit}*vdd}}" for bit in range(5)],
-        "vforce vctrl 0 {vforce}",
+        *[f"vb{bit} b{bit} 0 dc 0" for bit in range(5)],
+        "vforce vctrl 0 dc {vdd/2}",
         "xbias vdd 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd 0 bias",
         "xclock tank_p tank_n vctrl b0 b1 b2 b3 b4 vdd out_p out_n half_p half_n mon_out",
         "+ ibias_vco ibias_div ibias_out ibias_mon vdd 0 wurtx_clock",
@@ -248,9 +249,10 @@ def oscillator(corner, points, folder, name):
         "xconvert cell1_p cell1_n cell1 ibias_div vdd 0 cml2cmos",
         *SERIALIZER,
         f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
+        ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
-    text, _ = ngspice(name, body, folder)
+    text, _ = ngspice_klu(name, body, folder)
     return [measured(text, f"f{index}") for index in range(len(points))]
 
 
@@ -593,22 +595,52 @@ def ten_cycles(corner, band, vctrl, folder):
     print(f"ten_cycle_count_error = {found['count_error']}")
     print(f"ten_cycle_lead_ps = {found['lead_ps']:.1f}")
     print(f"ten_cycle_c2_step_mv = {found['step_mv']:.3f}")
-    # A leading reference must charge C2 up, and a lagging one down.
-    print(f"ten_cycle_right_sign = {int(found['step_mv'] * found['lead_ps'] > 0)}")
     print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
     print(f"ten_cycle_cpu_minutes = {seconds / 60:.2f}")
 
+    pumped = pump_figures(times, wave[:, 4], wave[:, 5], wave[:, 3], network, found)
+    print(f"ten_cycle_vctrl_load_pf = {pumped['load_pf']:.3f}")
+    print(f"ten_cycle_idle_settling_mv = {pumped['settling_mv']:.4f}")
+    print(f"ten_cycle_expected_mv = {pumped['expected_mv']:.3f}")
+    print(f"ten_cycle_gain_ratio = {pumped['gain_ratio']:.4f}")
+    print(f"ten_cycle_pump_step_mv = {pumped['pump_mv']:.4f}")
+    print(f"ten_cycle_expected_pump_mv = {pumped['expected_pump_mv']:.4f}")
+    print(f"ten_cycle_right_sign = {pumped['right_sign']}")
+
+
+def pump_figures(times, cp_out, vctrl, n2, network, found):
+    """The filter's side of the ten cycles from the waveforms and ten_cycle_figures(): the load on vctrl, the idle
+    settling and the expected C2 step from the state that the idle stretch left, the gain ratio, and the part of
+    the measured step that the pump drove, with its sign."""
     start, stop = found["window"]
-    load = vctrl_load(times, wave[:, 4], wave[:, 5], network, start, stop)
+    load = vctrl_load(times, cp_out, vctrl, network, start, stop)
     pulses = cycle_pulses(found["ref_edges"], found["div_edges"], ICP)
-    initial = idle_state(times, {"in": wave[:, 4], "out": wave[:, 5], "n2": wave[:, 3]}, start)
+    initial = idle_state(times, {"in": cp_out, "out": vctrl, "n2": n2}, start)
     loaded = network + [("c", "out", "0", load)]
-    settling = network_step(loaded, [], start, stop, "n2", initial)
-    expected = network_step(loaded, pulses, start, stop, "n2", initial)
-    print(f"ten_cycle_vctrl_load_pf = {load * 1e12:.3f}")
-    print(f"ten_cycle_idle_settling_mv = {settling * 1e3:.4f}")
-    print(f"ten_cycle_expected_mv = {expected * 1e3:.3f}")
-    print(f"ten_cycle_gain_ratio = {found['step_mv'] / (expected * 1e3):.4f}")
+    settling = network_step(loaded, [], start, stop, "n2", initial) * 1e3
+    expected = network_step(loaded, pulses, start, stop, "n2", initial) * 1e3
+    sign = right_sign(found["lead_ps"], found["step_mv"], settling, expected)
+    if expected == 0:
+        raise BenchError("the expected C2 step is zero")
+    return {"load_pf": load * 1e12, "settling_mv": settling, "expected_mv": expected,
+            "gain_ratio": found["step_mv"] / expected, "pump_mv": found["step_mv"] - settling,
+            "expected_pump_mv": expected - settling, "right_sign": sign}
+
+
+def right_sign(lead_ps, step_mv, settling_mv, expected_mv):
+    """1 when the pump's part of the C2 step, the step less the idle settling, has the sign of the lead and at
+    least SIGN_FRACTION of the size of the expected pump part, else 0.
+
+    A leading reference must charge C2 up, and a lagging one down. The idle settling is left out because it
+    has the sign of the bench's lead at every corner and would read 1 with the pump cut off.
+    """
+    values = (lead_ps, step_mv, settling_mv, expected_mv)
+    if not all(np.isfinite(value) for value in values):
+        raise BenchError(f"ten-cycle sign from non-finite figures {values}")
+    pumped, expected = step_mv - settling_mv, expected_mv - settling_mv
+    if expected * lead_ps <= 0:
+        raise BenchError(f"the expected pump part of {expected:+.4f} mV does not follow the lead of {lead_ps:.1f} ps")
+    return int(pumped * lead_ps > 0 and abs(pumped) >= SIGN_FRACTION * abs(expected))
 
 
 # FILTER RESPONSE
