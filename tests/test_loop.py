@@ -242,8 +242,10 @@ def test_oscillator_deck_alters_the_sources_of_each_point_under_klu(monkeypatch,
     points = control.split("\ntran ")
     assert "alter vforce dc=0.600000" in points[0]
     assert "alter vforce dc=0.675000" in points[1]
+    # band 21 is 10101
     assert [line for line in points[1].splitlines() if line.startswith("alter vb")] == [
-        "alter vb0 dc=1.2000", "alter vb1 dc=0.0000", "alter vb2 dc=1.2000", "alter vb3 dc=0.0000", "alter vb4 dc=1.2000"]
+        "alter vb0 dc=1.2000", "alter vb1 dc=0.0000", "alter vb2 dc=1.2000", "alter vb3 dc=0.0000",
+        "alter vb4 dc=1.2000"]
     assert control.count(" 14n 0 ") == 2
     assert "meas tran first1 when v(tank_p)=v(tank_n) rise=15" in control
     assert "meas tran last1 when v(tank_p)=v(tank_n) rise=35" in control
@@ -302,17 +304,20 @@ def test_transistor_mmd_still_takes_the_word_through_kit_buffers():
 
 
 # TEN-CYCLE SIGN
-@pytest.mark.parametrize("lead, step, wanted", [
-    (80.0, 0.036 + 0.194, 1),         # the expected step, settling included
-    (80.0, 0.036 + 0.3 * 0.194, 1),   # a weak pump still reads
-    (80.0, 0.036 + 0.2 * 0.194, 0),
-    (80.0, 0.036 + 0.1 * 0.194, 0),   # a tenth of the pump current
-    (80.0, 0.036, 0),                 # idle settling alone
-    (80.0, 0.036 - 0.194, 0),         # the wrong sign
-    (80.0, 0.036 + 2 * 0.194, 1),
+@pytest.mark.parametrize("step, settling, expected, wanted", [
+    (0.036 + 0.194, 0.036, 0.230, 1),         # the expected step, settling included
+    (0.036 + 0.3 * 0.194, 0.036, 0.230, 1),   # a weak pump still reads
+    (0.036 + 0.2 * 0.194, 0.036, 0.230, 0),
+    (0.036 + 0.1 * 0.194, 0.036, 0.230, 0),   # a tenth of the pump current
+    (0.036, 0.036, 0.230, 0),                 # idle settling alone
+    (0.036 - 0.194, 0.036, 0.230, 0),         # the wrong sign
+    (0.036 + 2 * 0.194, 0.036, 0.230, 1),
+    (0.100 + 0.3 * 0.200, 0.100, 0.300, 1),   # the quarter is of the pump part, not of the whole step
+    (0.100 + 0.2 * 0.200, 0.100, 0.300, 0),
+    (0.100, 0.100, 0.300, 0),
 ])
-def test_sign_takes_the_pump_part_against_the_expected_one(lead, step, wanted):
-    assert loop.right_sign(lead, step, 0.036, 0.036 + 0.194) == wanted
+def test_sign_takes_the_pump_part_against_the_expected_one(step, settling, expected, wanted):
+    assert loop.right_sign(80.0, step, settling, expected) == wanted
 
 
 def test_sign_of_a_lagging_reference():
@@ -349,14 +354,15 @@ def edge_wave(times, edges):
     """1.2 V pulses 2 ns wide, their rising ramps 40 ps long and centred on the edges."""
     wave = np.zeros_like(times)
     for edge in edges:
-        wave = np.maximum(wave, np.clip((times - edge) / 40e-12 + 0.5, 0, 1) * np.clip((edge + 2e-9 - times) / 40e-12, 0, 1))
+        rising = np.clip((times - edge) / 40e-12 + 0.5, 0, 1)
+        wave = np.maximum(wave, rising * np.clip((edge + 2e-9 - times) / 40e-12, 0, 1))
     return 1.2 * wave
 
 
 def div_edges(sign):
     compared = (REF_EDGES > ENABLE) & (np.cumsum(REF_EDGES > ENABLE) <= 10)
-    div = REF_EDGES + 100e-12 * sign
-    div[compared] += sign * LEADS - 100e-12 * sign
+    div = REF_EDGES + sign * 100e-12
+    div[compared] = REF_EDGES[compared] + sign * LEADS
     return div, compared
 
 
@@ -417,9 +423,9 @@ def test_lagging_reference_with_a_working_pump_reads_the_right_sign(monkeypatch,
     assert figures["ten_cycle_right_sign"] == 1
 
 
-@pytest.mark.parametrize("pump", [0.0, 0.1, -1.0])
-def test_idle_settling_a_weak_pump_or_the_wrong_sign_reads_0(monkeypatch, capsys, pump):
-    figures = ten_cycle_log(monkeypatch, capsys, pump=pump)
+@pytest.mark.parametrize("pump, settling", [(0.0, 1.0), (0.0, 5.0), (0.1, 1.0), (0.1, 5.0), (-1.0, 1.0)])
+def test_idle_settling_a_weak_pump_or_the_wrong_sign_reads_0(monkeypatch, capsys, pump, settling):
+    figures = ten_cycle_log(monkeypatch, capsys, pump=pump, settling=settling)
     assert figures["ten_cycle_pump_step_mv"] == pytest.approx(pump * figures["ten_cycle_expected_pump_mv"], abs=0.01)
     assert figures["ten_cycle_right_sign"] == 0
     if pump >= 0:
