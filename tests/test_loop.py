@@ -279,30 +279,6 @@ def test_idle_state_is_taken_against_n2_before_the_window():
         loop.idle_state(times, {"n2": times}, 2e-9)
 
 
-# SETTLING DECK
-CORNER = {"name": "tt", "vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
-CLOCK_MODELS = ([0.6, 0.675, 0.7], [3.119e9, 3.125e9, 3.127e9])
-
-
-def closed(clock_models=None):
-    return loop.closed_deck(CORNER, 15, 0.675, 12.77e-9, "0", 62e-9, ["v(div)"], clock_models).splitlines()
-
-
-def test_behavioural_mmd_reads_the_modulator_without_bridges_or_buffers():
-    lines = closed(CLOCK_MODELS)
-    assert "xmmd div2_d r4_d r3_d r2_d r1_d r0_d div_d mmd_model" in lines
-    assert "adsm [dsm_rst_n_d dsm_clk_d] [r4_d r3_d r2_d r1_d r0_d] dsm_word" in lines
-    assert not any(line.startswith(("aword", "xword", "xw_word")) for line in lines)
-    assert sum(line.startswith(("xref_buffer", "xdiv_buffer")) for line in lines) == 2
-
-
-def test_transistor_mmd_still_takes_the_word_through_kit_buffers():
-    lines = closed()
-    assert sum(line.startswith("xword") and line.endswith("sg13g2_buf_1") for line in lines) == 5
-    assert sum(line.startswith("aword ") for line in lines) == 1
-    assert sum(line.startswith("xword") for line in loop.stepped_deck(CORNER, 15, 0.675, ["v(div)"]).splitlines()) == 5
-
-
 # TEN-CYCLE SIGN
 @pytest.mark.parametrize("step, settling, expected, wanted", [
     (0.036 + 0.194, 0.036, 0.230, 1),         # the expected step, settling included
@@ -438,3 +414,27 @@ def test_failed_filter_response_prints_no_sign(monkeypatch, capsys):
         ten_cycle_log(monkeypatch, capsys, pump=0.0, settling=0.0)
     out = capsys.readouterr().out
     assert "ten_cycle_right_sign" not in out and "ten_cycle_pump_step_mv" not in out
+
+
+# SETTLING DECK
+CORNER = {"name": "tt", "vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
+CLOCK_MODELS = ([0.6, 0.675, 0.7], [3.119e9, 3.125e9, 3.127e9])
+
+
+def closed(clock_models=None):
+    return loop.closed_deck(CORNER, 15, 0.675, 12.77e-9, "0", 62e-9, ["v(div)"], clock_models).splitlines()
+
+
+def test_behavioural_mmd_reads_the_modulator_without_bridges_or_buffers():
+    lines = closed(CLOCK_MODELS)
+    assert "xmmd div2_d r4_d r3_d r2_d r1_d r0_d div_d mmd_model" in lines
+    assert "adsm [dsm_rst_n_d dsm_clk_d] [r4_d r3_d r2_d r1_d r0_d] dsm_word" in lines
+    assert not any(line.startswith(("aword", "xword", "xw_word")) for line in lines)
+    assert sum(line.startswith(("xref_buffer", "xdiv_buffer")) for line in lines) == 2
+
+
+def test_transistor_mmd_still_takes_the_word_through_kit_buffers():
+    lines = closed()
+    assert sum(line.startswith("xword") and line.endswith("sg13g2_buf_1") for line in lines) == 5
+    assert sum(line.startswith("aword ") for line in lines) == 1
+    assert sum(line.startswith("xword") for line in loop.stepped_deck(CORNER, 15, 0.675, ["v(div)"]).splitlines()) == 5

@@ -31,7 +31,7 @@ IDLE_DELAY = 15e-9                   # reference delay while the pump idles, bef
 SWITCH_MARGIN = 0.2e-9               # from any corner of either reference waveform when it is switched
 MAX_SHIFT = 4.7e-9                   # larger moves of the reference are made in two halves
 ICP = 100e-6                         # programmed pump current at trim 1
-SIGN_FRACTION = 0.25                 # least pump part of the C2 step for the right sign, of the expected one
+SIGN_FRACTION = 0.25                 # least size of the pump's C2 step for the sign row, of the expected one
 
 
 # 60 fF of gate and 40 fF of wire a side, and a flip-flop clock pin on the monitor output
