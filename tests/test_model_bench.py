@@ -308,7 +308,7 @@ def test_loop_cases_take_the_lock_point_with_the_gain_between_the_curves():
     volts = np.linspace(0.4, 0.8, 9)
     tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
     gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
-    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6)
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 0.0, "mid": 0.0, "high": 0.0}, {})
     assert len(cases) == 21
     lock = [case for case in cases if case["end"] == "lock"]
     assert len(lock) == 7
@@ -317,3 +317,246 @@ def test_loop_cases_take_the_lock_point_with_the_gain_between_the_curves():
         assert case["kvco"] == pytest.approx(80e6)
         assert case["gain"] == pytest.approx(np.interp(vctrl, [0.4, 0.6, 0.8], [80e-6, 90e-6, 110e-6]))
     assert {case["gain"] for case in cases if case["end"] == "high"} == {110e-6}
+
+
+# END SLOPES
+def end_points(low_slope, high_slope):
+    """One band's points at vmid 0.6: 3.0 GHz at 0.4 V, low_slope over the first 50 mV, high_slope over the last."""
+    return [(0.4, 3.0e9), (0.45, 3.0e9 + 0.05 * low_slope), (0.75, 3.03e9), (0.8, 3.03e9 + 0.05 * high_slope)]
+
+
+def test_measured_end_slopes_of_a_known_band_in_both_orders():
+    points = end_points(60e6, 72e6)
+    for order in (points, points[::-1]):
+        low, high = parameters.measured_end_slopes(order, 0.6, 0.2, 0.05)
+        assert low == pytest.approx(60e6, rel=1e-9)
+        assert high == pytest.approx(72e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    end_points(60e6, 72e6)[:3],
+    end_points(60e6, 72e6) + [(0.8, 3.05e9)],
+    [(0.4, float("nan"))] + end_points(60e6, 72e6)[1:],
+    [(0.4, -3e9)] + end_points(60e6, 72e6)[1:],
+    end_points(-60e6, 72e6),
+    [(0.4, 3e9), (0.5, 3.01e9), (0.7, 3.02e9), (0.8, 3.03e9)],
+])
+def test_missing_garbled_or_falling_end_points_fail(points):
+    with pytest.raises(parameters.ParameterError):
+        parameters.measured_end_slopes(points, 0.6, 0.2, 0.05)
+
+
+def test_slope_differences_are_fractions_of_the_measured_slope():
+    differences = parameters.slope_differences((61.2e6, 68.6e6), (60e6, 70e6))
+    assert differences == pytest.approx([0.02, -0.02], rel=1e-9)
+    for fitted, measured in [((60e6,), (60e6, 70e6)), ((60e6, float("nan")), (60e6, 70e6)),
+                             ((60e6, 70e6), (60e6, 0.0))]:
+        with pytest.raises(parameters.ParameterError):
+            parameters.slope_differences(fitted, measured)
+
+
+def test_end_plan_takes_each_band_once_at_the_window_ends_and_the_end_segments():
+    assert model.END_SPAN == pytest.approx(0.05)
+    plan = model.end_plan([27, 3, 27], 0.6)
+    assert [band for band, _ in plan] == [3] * 4 + [27] * 4
+    assert [vctrl for _, vctrl in plan[:4]] == pytest.approx([0.4, 0.45, 0.75, 0.8])
+    assert [vctrl for _, vctrl in plan[4:]] == pytest.approx([0.4, 0.45, 0.75, 0.8])
+
+
+def test_range_bands_take_the_bands_of_the_lowest_and_highest_n():
+    volts = np.linspace(0.4, 0.8, 9)
+    tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
+    assert model.range_bands(tables, 0.6) == {30.5: 2, 32.0: 10}
+
+
+def tank_tables():
+    return parameters.band_tables(parameters.fit_bands(tank_points(model.oscillator_plan(0.6)), 0.6, 0.2), 0.6, 0.2)
+
+
+def scaled_end_points(tables, band, low_factor, high_factor):
+    """Points of a band at the window ends whose end slopes are the table's divided by the factors."""
+    (v0, f0), (v1, f1) = tables[band][0], tables[band][1]
+    (v2, f2), (v3, f3) = tables[band][-2], tables[band][-1]
+    hertz = [f0, f0 + (f1 - f0) / low_factor, f2, f2 + (f3 - f2) / high_factor]
+    return [(band, v0), (band, v1), (band, v2), (band, v3)], hertz
+
+
+@pytest.mark.parametrize("factors, failing", [((1.03, 1.01), ["low"]), ((1.01, 1.03), ["high"]),
+                                              ((0.97, 1.0), ["low"]), ((1.0, 0.97), ["high"]),
+                                              ((1.01, 0.99), [])])
+def test_end_check_fails_a_fit_three_percent_off_and_passes_one(factors, failing):
+    tables = tank_tables()
+    points, hertz = scaled_end_points(tables, 5, *factors)
+    checked = model.end_check(tables, points, hertz, 0.6)
+    assert checked[5]["fitted"] == pytest.approx(parameters.end_slopes(tables[5]), rel=1e-12)
+    assert checked[5]["measured"][0] == pytest.approx(checked[5]["fitted"][0] / factors[0], rel=1e-6)
+    assert checked[5]["measured"][1] == pytest.approx(checked[5]["fitted"][1] / factors[1], rel=1e-6)
+    assert checked[5]["differences"] == pytest.approx([factor - 1 for factor in factors], abs=1e-6)
+    failures = model.end_failures(checked)
+    assert len(failures) == len(failing)
+    assert all(f"window {end} end" in failure for end, failure in zip(failing, failures))
+
+
+def test_end_check_of_two_bands_and_garbled_input():
+    tables = tank_tables()
+    points, hertz = scaled_end_points(tables, 5, 1.0, 1.0)
+    more_points, more_hertz = scaled_end_points(tables, 26, 1.0, 1.03)
+    checked = model.end_check(tables, points + more_points, hertz + more_hertz, 0.6)
+    assert sorted(checked) == [5, 26]
+    assert [failure.split(":")[0] for failure in model.end_failures(checked)] == ["band 26"]
+    with pytest.raises(model.BenchError):
+        model.end_check(tables, points, hertz[:3], 0.6)
+    with pytest.raises(model.BenchError):
+        model.end_check({}, points, hertz, 0.6)
+    with pytest.raises(parameters.ParameterError):
+        model.end_check(tables, points[:3], hertz[:3], 0.6)
+
+
+def test_largest_difference_in_both_orders():
+    checked = {3: {"differences": [0.01, -0.025]}, 27: {"differences": [0.015, 0.02]}}
+    assert model.largest_difference(checked) == (3, "high", -0.025)
+    assert model.largest_difference(dict(reversed(list(checked.items())))) == (3, "high", -0.025)
+    checked[27]["differences"] = [-0.03, 0.0]
+    assert model.largest_difference(checked) == (27, "low", -0.03)
+    with pytest.raises(model.BenchError):
+        model.largest_difference({})
+
+
+def test_labels_of_the_range_ends():
+    assert [model.label(n) for n in model.N_RANGE] == ["n30p5", "n32"]
+
+
+# VARACTOR LOAD AT THE WINDOW ENDS
+def fake_passives_log(loads):
+    names = [name for name, _, _, _ in model.filter_elements(CASES / "modelbench_filter.spice")]
+    values = {"xc1": 2e-12, "xr2": 17e3, "xc2": 120e-12, "xr3": 6e3, "xc3": 3e-12, "xp_n2": 5e-15}
+    lines = [f"value_{name} = {values.get(name, 20e-15):.6e}" for name in names]
+    return "\n".join(lines + [f"{key} = {value:.6e}" for key, value in loads.items()]) + "\n"
+
+
+def test_passives_take_the_varactor_load_at_vmid_and_both_window_ends(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ngspice(name, body, folder):
+        decks.append(body)
+        return fake_passives_log({"cvar": 0.7e-12, "cvar_low": 0.9e-12, "cvar_high": 0.5e-12}), 1.0
+
+    monkeypatch.setattr(model, "ngspice", fake_ngspice)
+    corner = {"name": "tt", "vdd": 1.2, "header": "h.spice", "netlist": str(CASES / "modelbench_filter.spice")}
+    found, _ = model.passives(corner, tmp_path)
+    assert found["cvar"] == pytest.approx(0.7e-12)
+    assert found["cvar_low"] == pytest.approx(0.9e-12)
+    assert found["cvar_high"] == pytest.approx(0.5e-12)
+    assert {"c1", "r2", "c2", "r3", "c3"} <= set(found)
+    control = decks[0].split(".control")[1]
+    low, high = control.split("alter vforce dc=0.400000")[1], control.split("alter vforce dc=0.800000")[1]
+    assert low.index("let cvar_low") < low.index("let cvar_high") and "let cvar_low" not in high
+    assert control.index("let cvar =") < control.index("alter vforce")
+
+
+@pytest.mark.parametrize("loads", [{"cvar": 0.7e-12, "cvar_low": 0.9e-12},
+                                   {"cvar": 0.7e-12, "cvar_low": 0.0, "cvar_high": 0.5e-12}])
+def test_missing_or_empty_varactor_load_fails(monkeypatch, tmp_path, loads):
+    monkeypatch.setattr(model, "ngspice", lambda name, body, folder: (fake_passives_log(loads), 1.0))
+    corner = {"name": "tt", "vdd": 1.2, "header": "h.spice", "netlist": str(CASES / "modelbench_filter.spice")}
+    with pytest.raises(model.BenchError):
+        model.passives(corner, tmp_path)
+
+
+def test_end_slope_deck_runs_under_its_own_name(monkeypatch, tmp_path):
+    names = []
+
+    def fake_ngspice(name, body, folder):
+        names.append(name)
+        return "f0 = 3.0e9\n", 1.0
+
+    monkeypatch.setattr(model, "ngspice_klu", fake_ngspice)
+    model.oscillator({"name": "tt", "vdd": 1.2, "header": "h", "netlist": "n"}, [(3, 0.4)], tmp_path, "end_slopes")
+    assert names == ["end_slopes"]
+
+
+# LINEAR LOOP AT THE WINDOW ENDS
+def test_loop_cases_take_measured_end_slopes_and_each_end_load():
+    volts = np.linspace(0.4, 0.8, 9)
+    tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
+    gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
+    loads = {"low": 1.2e-12, "mid": 0.7e-12, "high": 0.3e-12}
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, {2: (40e6, 60e6)})
+    first = {case["end"]: case for case in cases if case["n"] == 30.5}
+    assert first["low"]["band"] == 2 and first["low"]["measured"] and first["high"]["measured"]
+    assert first["low"]["kvco"] == pytest.approx(40e6) and first["high"]["kvco"] == pytest.approx(60e6)
+    assert not first["lock"]["measured"] and first["lock"]["kvco"] == pytest.approx(80e6)
+    assert first["low"]["cvar"] == pytest.approx(1.2e-12) and first["high"]["cvar"] == pytest.approx(0.3e-12)
+    expected = loop_response.response_figures(80e-6, 40e6, 30.5, dict(PLAN_FILTER, cvar=1.2e-12), model.SAMPLING_DELAY)
+    assert (first["low"]["bandwidth_hz"], first["low"]["peaking_db"]) == pytest.approx(expected)
+    vctrl = 0.6 + (3.05e9 - 3.001e9 - 40e6) / 80e6
+    assert first["lock"]["cvar"] == pytest.approx(np.interp(vctrl, [0.4, 0.6, 0.8], [1.2e-12, 0.7e-12, 0.3e-12]))
+    last = [case for case in cases if case["n"] == 32.0 and case["end"] != "lock"]
+    assert all(not case["measured"] and case["kvco"] == pytest.approx(80e6) for case in last)
+
+
+def test_loop_cases_without_a_load_fail():
+    volts = np.linspace(0.4, 0.8, 9)
+    tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
+    with pytest.raises(loop_response.LoopError):
+        model.loop_cases(tables, {"low": 80e-6, "mid": 90e-6, "high": 110e-6}, PLAN_FILTER, 0.6,
+                         {"low": 1e-12, "high": 1e-12}, {})
+
+
+def test_worst_case_at_an_unmeasured_window_end_is_reported():
+    measured = {"n": 30.5, "band": 2, "end": "low", "measured": True}
+    fitted = {"n": 31.75, "band": 8, "end": "high", "measured": False}
+    lock = {"n": 31.75, "band": 8, "end": "lock", "measured": False}
+    assert model.unmeasured_ends({"lowest": measured, "highest": lock, "peaking": lock}) == []
+    messages = model.unmeasured_ends({"lowest": measured, "highest": fitted, "peaking": lock})
+    assert len(messages) == 1 and "highest" in messages[0] and "band 8" in messages[0]
+
+
+def test_describe_names_the_slope_source_and_the_load():
+    case = {"n": 30.5, "band": 2, "end": "low", "kvco": 61.5e6, "gain": 80e-6, "cvar": 0.9e-12, "measured": True,
+            "bandwidth_hz": 0.8e6, "peaking_db": 1.1}
+    text = model.describe(case)
+    assert "window low end" in text and "61.50 MHz/V (measured)" in text and "Cvar 0.900 pF" in text
+    assert "fitted" in model.describe(dict(case, measured=False))
+
+
+# JITTER AT EVERY CORNER
+NOISE_RESULT = {"jitter_with_reference_ps": 0.95, "reference_jitter_ps": 0.08, "cpu_minutes": 1.5,
+                "sources": {"pump": {"jitter_ps": 0.3, "share": 0.1}, "dsm": {"jitter_ps": 0.8, "share": 0.7}}}
+
+
+def run_main(monkeypatch, tmp_path, corner, failures=(), noise=None):
+    for key, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.2",
+                       "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setattr(model, "measure", lambda corner, folder: (tmp_path / "p.txt", {}, list(failures)))
+    monkeypatch.setattr(model, "run_model", lambda scenario, parameter_file, folder: (
+        "lock_time_us = 21.7\nmonitor_missed = 0\nmonitor_false_flags = 0\nfrac_spur_dbc = -52.6\n"))
+
+    def fake_jitter(folder, loop):
+        if noise is not None:
+            raise noise
+        return 0.94, NOISE_RESULT
+
+    monkeypatch.setattr(model, "jitter", fake_jitter)
+    return model.main()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_jitter_is_printed_at_every_corner_with_the_reference_apart(monkeypatch, tmp_path, capsys, corner):
+    assert run_main(monkeypatch, tmp_path, corner) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "jitter_rms_ps = 0.940" in lines
+    assert "jitter_with_reference_ps = 0.950" in lines
+    assert any("estimate" in line for line in lines)
+    shares = [line for line in lines if line.startswith("jitter_share_")]
+    assert shares == ["jitter_share_dsm_pct = 70.0", "jitter_share_pump_pct = 10.0"]
+
+
+def test_end_slope_failure_and_noise_failure_fail_the_bench(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, "ss_hot", failures=["band 5: off by 3%"]) == 1
+    out = capsys.readouterr().out
+    assert "Error: model bench: band 5: off by 3%" in out and "jitter_rms_ps = 0.940" in out
+    assert run_main(monkeypatch, tmp_path, "ff_cold", noise=RuntimeError("no kicks")) == 1
+    out = capsys.readouterr().out
+    assert "Error: model bench: noise budget: no kicks" in out and "jitter_rms_ps" not in out

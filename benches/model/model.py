@@ -22,8 +22,9 @@ from loop import (FREF, SERIALIZER, BenchError, band_bits, header, measured, ngs
 # the path, so it is there only while its own modules load.
 sys.path.insert(0, HERE)
 from loop_response import LoopError, response_figures, worst_cases  # noqa: E402
-from parameters import (ParameterError, band_tables, end_slopes, fit_bands, fit_error_hz, lock_point,  # noqa: E402
-                        model_curve, nearest_band, parameter_text, pump_slopes)
+from parameters import (TABLE_POINTS, ParameterError, band_tables, end_slopes, fit_bands, fit_error_hz,  # noqa: E402
+                        lock_point, measured_end_slopes, model_curve, nearest_band, parameter_text, pump_slopes,
+                        slope_differences)
 sys.path.remove(HERE)
 
 WINDOW = 0.2                          # vctrl window about vmid
@@ -33,6 +34,11 @@ MIDDLE_BAND, END_BANDS, CHECK_BANDS = 16, (0, 31), (8, 24)
 # then drifts by under 20 ppm over 30 ns. At 2.7 GHz the last rise comes by 5.1 ns.
 FIRST_RISE, PERIODS, OSCILLATOR_STOP = 6, 8, 5.4e-9
 NOMINAL_N, N_RANGE = 31.25, (30.5, 32.0)
+# The model interpolates a band table linearly, so its Kvco at a window end is the slope of the table's
+# end segment. The bands that the ends of the N range take are measured over that same 50 mV segment,
+# and the fitted slope may differ from the measured one by END_SLOPE_LIMIT of it.
+END_SPAN = 2 * WINDOW / (TABLE_POINTS - 1)
+END_SLOPE_LIMIT = 0.02
 # The leading step comes first at the window ends, and its late charge falls in the lagging step's
 # cycles as it does in the vmid curve's order.
 END_STEPS = (0.25e-9, -0.25e-9)
@@ -66,7 +72,7 @@ def clock_circuit(vforce):
     ]
 
 
-def oscillator(corner, points, folder):
+def oscillator(corner, points, folder, name="oscillator"):
     """Frequency of each (band, vctrl) point from a short kicked run."""
     control = ["set noaskquit"]
     for index, (band, vctrl) in enumerate(points):
@@ -83,7 +89,7 @@ def oscillator(corner, points, folder):
         ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
-    text, seconds = ngspice_klu("oscillator", body, folder)
+    text, seconds = ngspice_klu(name, body, folder)
     hertz = [measured(text, f"f{index}") for index in range(len(points))]
     for (band, vctrl), value in zip(points, hertz):
         if not 2e9 < value < 5e9:
@@ -107,6 +113,60 @@ def band_fit(points, hertz, vmid):
     held_out = fit_error_hz(fit_bands(fitted, vmid, WINDOW), checked, vmid, WINDOW)
     coefficients = fit_bands(rows, vmid, WINDOW)
     return coefficients, held_out, fit_error_hz(coefficients, rows, vmid, WINDOW)
+
+
+# END SLOPES
+def range_bands(tables, vmid):
+    """The band that each end of the N range takes at vmid."""
+    return {n: nearest_band(tables, n * FREF, vmid) for n in N_RANGE}
+
+
+def end_plan(bands, vmid):
+    """Each band at both window ends and one end segment inside them."""
+    offsets = (-WINDOW, -WINDOW + END_SPAN, WINDOW - END_SPAN, WINDOW)
+    return [(band, vmid + offset) for band in sorted(set(bands)) for offset in offsets]
+
+
+def end_check(tables, points, hertz, vmid):
+    """Measured and fitted end slopes, low end then high end, of each band in points, and the fitted
+    slopes' differences from the measured as fractions."""
+    if len(points) != len(hertz):
+        raise BenchError(f"{len(hertz)} frequencies for {len(points)} oscillator points")
+    checked = {}
+    for band in sorted({band for band, _ in points}):
+        if band not in tables:
+            raise BenchError(f"band {band} has no fitted table")
+        rows = [(vctrl, value) for (each, vctrl), value in zip(points, hertz) if each == band]
+        measured = measured_end_slopes(rows, vmid, WINDOW, END_SPAN)
+        fitted = end_slopes(tables[band])
+        checked[band] = {"measured": measured, "fitted": fitted, "differences": slope_differences(fitted, measured)}
+    return checked
+
+
+def largest_difference(checked):
+    """(band, end, difference) of the fitted end slope furthest from its measured one."""
+    rows = [(band, end, item["differences"][index]) for band, item in checked.items()
+            for index, end in enumerate(("low", "high"))]
+    if not rows:
+        raise BenchError("no measured end slopes")
+    return max(rows, key=lambda row: abs(row[2]))
+
+
+def end_failures(checked, limit=END_SLOPE_LIMIT):
+    """A message for each fitted end slope that differs from the measured one by more than limit."""
+    failures = []
+    for band, item in checked.items():
+        for index, end in enumerate(("low", "high")):
+            difference = item["differences"][index]
+            if abs(difference) > limit:
+                failures.append(f"band {band}: the fitted Kvco at the window {end} end, "
+                                f"{item['fitted'][index] / 1e6:.2f} MHz/V, differs by {difference * 100:.2f}% from "
+                                f"the measured {item['measured'][index] / 1e6:.2f} MHz/V (limit {limit * 100:g}%)")
+    return failures
+
+
+def label(n):
+    return f"n{n:g}".replace(".", "p")
 
 
 # PASSIVES
@@ -167,7 +227,8 @@ def filter_values(elements, values):
 
 
 def passives(corner, folder):
-    """Each loop filter element alone at the corner, and the varactor load on vctrl with the tank at rest."""
+    """Each loop filter element alone at the corner, and the varactor load on vctrl with the tank at rest,
+    at vmid (cvar) and at the window ends (cvar_low, cvar_high)."""
     elements = filter_elements(corner["netlist"])
     circuit = []
     for name, kind, terminals, rest in elements:
@@ -181,12 +242,19 @@ def passives(corner, folder):
                 for name, kind, _, _ in elements if kind == "c"]
     control += [f"print value_{name}" for name, kind, _, _ in elements if kind == "c"]
     control += [f"let cvar = abs(imag(i(vforce)))/(2*pi*{AC_FREQUENCY:g})", "print cvar"]
+    vmid = corner["vdd"] / 2
+    for end, vctrl in (("low", vmid - WINDOW), ("high", vmid + WINDOW)):
+        control += [f"alter vforce dc={vctrl:.6f}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                    f"let cvar_{end} = abs(imag(i(vforce)))/(2*pi*{AC_FREQUENCY:g})", f"print cvar_{end}"]
     body = "\n".join([header(corner), *clock_circuit(corner["vdd"] / 2), *circuit,
                       ".control", *control, ".endc", ".end", ""])
     text, seconds = ngspice("passives", body, folder)
     values = {name: measured(text, f"value_{name}") for name, _, _, _ in elements}
     found = filter_values(elements, values)
-    found["cvar"] = measured(text, "cvar")
+    for key in ("cvar", "cvar_low", "cvar_high"):
+        found[key] = measured(text, key)
+        if found[key] <= 0:
+            raise BenchError(f"the varactor load {key} reads {found[key]:g} F")
     return found, seconds
 
 
@@ -213,37 +281,53 @@ def reset_time(corner, vctrl, folder):
 
 
 # LINEAR LOOP
-def loop_cases(tables, gains, filter_found, vmid):
+def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
     """Bandwidth and peaking over N across the range, at the lock point and at both window ends.
 
-    Each N takes the band nearest its target at vmid. The window ends take their own Kvco from that
-    band's table and their own pump gain. The lock point takes the Kvco where the band reaches the target
-    and the pump gain interpolated in vctrl between the three curves.
+    Each N takes the band nearest its target at vmid. The window ends take their own pump gain and
+    varactor load, and the Kvco measured at that end (end_kvco, low and high by band) or else the end
+    slope of the band's table. The lock point takes the Kvco where the band reaches the target, and the
+    pump gain and varactor load interpolated in vctrl between the three points.
     """
+    missing = [where for where in ("low", "mid", "high") if where not in gains or where not in loads]
+    if missing:
+        raise LoopError(f"no pump gain or varactor load at {', '.join(missing)}")
     volts = [vmid - WINDOW, vmid, vmid + WINDOW]
     cases = []
     for n in np.linspace(*N_RANGE, 7):
         band = nearest_band(tables, n * FREF, vmid)
-        low_kvco, high_kvco = end_slopes(tables[band])
-        points = [("low", low_kvco, gains["low"]), ("high", high_kvco, gains["high"])]
+        low_kvco, high_kvco = end_kvco[band] if band in end_kvco else end_slopes(tables[band])
+        points = [("low", low_kvco, gains["low"], loads["low"]), ("high", high_kvco, gains["high"], loads["high"])]
         try:
             vctrl, kvco = lock_point(tables[band], n * FREF)
         except ParameterError:
             vctrl = None
         if vctrl is not None:
             gain = float(np.interp(vctrl, volts, [gains["low"], gains["mid"], gains["high"]]))
-            points.append(("lock", kvco, gain))
-        for where, kvco, gain in points:
-            bandwidth, peaking = response_figures(gain, kvco, float(n), filter_found, SAMPLING_DELAY)
-            cases.append({"n": float(n), "band": band, "end": where, "kvco": kvco, "gain": gain,
+            load = float(np.interp(vctrl, volts, [loads["low"], loads["mid"], loads["high"]]))
+            points.append(("lock", kvco, gain, load))
+        for where, kvco, gain, load in points:
+            bandwidth, peaking = response_figures(gain, kvco, float(n), dict(filter_found, cvar=load),
+                                                  SAMPLING_DELAY)
+            cases.append({"n": float(n), "band": band, "end": where, "kvco": kvco, "gain": gain, "cvar": load,
+                          "measured": where != "lock" and band in end_kvco,
                           "bandwidth_hz": bandwidth, "peaking_db": peaking})
     return cases
 
 
+def unmeasured_ends(worst):
+    """A message for each worst case at a window end whose Kvco came from the fit alone."""
+    return [f"the {name} case (N {case['n']:.2f}, band {case['band']}, window {case['end']} end) takes a fitted "
+            "Kvco, since its band is not measured at the window ends"
+            for name, case in worst.items() if case["end"] != "lock" and not case["measured"]]
+
+
 def describe(case):
     where = "lock point" if case["end"] == "lock" else f"window {case['end']} end"
-    return (f"N {case['n']:.2f}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.2f} MHz/V, "
-            f"pump {case['gain'] * 1e6:.2f} uA: {case['bandwidth_hz'] / 1e6:.4f} MHz, {case['peaking_db']:.3f} dB")
+    source = "measured" if case["measured"] else "fitted"
+    return (f"N {case['n']:.2f}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.2f} MHz/V ({source}), "
+            f"pump {case['gain'] * 1e6:.2f} uA, Cvar {case['cvar'] * 1e12:.3f} pF: "
+            f"{case['bandwidth_hz'] / 1e6:.4f} MHz, {case['peaking_db']:.3f} dB")
 
 
 # MODEL AND NOISE BUDGET
@@ -282,7 +366,8 @@ def jitter(folder, loop):
 
 # BENCH
 def measure(corner, folder):
-    """Block figures, parameter file and the linear loop's figures; returns what the model steps need."""
+    """Block figures, parameter file and the linear loop's figures; returns what the model steps need and
+    the failures that leave the figures readable."""
     vmid = corner["vdd"] / 2
 
     points = oscillator_plan(vmid)
@@ -294,8 +379,23 @@ def measure(corner, folder):
     print(f"band0_vmid_ghz = {tables[0][len(tables[0]) // 2][1] / 1e9:.4f}")
     print(f"band31_vmid_ghz = {tables[31][len(tables[31]) // 2][1] / 1e9:.4f}")
 
+    bands = range_bands(tables, vmid)
+    ends = end_plan(bands.values(), vmid)
+    end_hertz, end_seconds = oscillator(corner, ends, folder, "end_slopes")
+    checked = end_check(tables, ends, end_hertz, vmid)
+    for n, band in bands.items():
+        print(f"end_band_{label(n)} = {band}")
+        for index, end in enumerate(("low", "high")):
+            print(f"kvco_end_{label(n)}_{end}_mhz_per_v = {checked[band]['measured'][index] / 1e6:.2f}")
+            print(f"kvco_fit_{label(n)}_{end}_mhz_per_v = {checked[band]['fitted'][index] / 1e6:.2f}")
+            print(f"end_slope_fit_error_{label(n)}_{end}_pct = {checked[band]['differences'][index] * 100:.2f}")
+    band, end, difference = largest_difference(checked)
+    print(f"Largest difference of a fitted end slope from the measured one: band {band}, window {end} end")
+    print(f"end_slope_fit_error_pct = {difference * 100:.2f}")
+    failures = end_failures(checked)
+
     filter_found, passive_seconds = passives(corner, folder)
-    for key in ("c1", "c2", "c3", "cvar"):
+    for key in ("c1", "c2", "c3", "cvar", "cvar_low", "cvar_high"):
         print(f"{key}_pf = {filter_found[key] * 1e12:.4f}")
     for key in ("r2", "r3"):
         print(f"{key}_kohm = {filter_found[key] / 1e3:.4f}")
@@ -305,8 +405,8 @@ def measure(corner, folder):
             "high": pump_curve(corner, vmid + WINDOW, END_STEPS, folder)}
     curves = {where: curve for where, (curve, _) in runs.items()}
     pump_seconds = sum(seconds for _, seconds in runs.values())
-    print(f"Simulation CPU: oscillator {oscillator_seconds / 60:.2f} min, passives {passive_seconds / 60:.2f} min, "
-          f"pump {pump_seconds / 60:.2f} min")
+    print(f"Simulation CPU: oscillator {oscillator_seconds / 60:.2f} min, end slopes {end_seconds / 60:.2f} min, "
+          f"passives {passive_seconds / 60:.2f} min, pump {pump_seconds / 60:.2f} min")
     slopes = {where: pump_slopes(curve, pump_charge.DIV_SKEW) for where, curve in curves.items()}
     gains = {where: slope["across"] for where, slope in slopes.items()}
     for where in ("low", "mid", "high"):
@@ -316,10 +416,10 @@ def measure(corner, folder):
     reset = reset_time(corner, vmid, folder)
     print(f"pfd_reset_ps = {reset * 1e12:.1f}")
 
-    band = nearest_band(tables, NOMINAL_N * FREF, vmid)
-    vctrl, kvco = lock_point(tables[band], NOMINAL_N * FREF)
-    low_kvco, high_kvco = end_slopes(tables[band])
-    print(f"lock_band = {band}")
+    lock_band = nearest_band(tables, NOMINAL_N * FREF, vmid)
+    vctrl, kvco = lock_point(tables[lock_band], NOMINAL_N * FREF)
+    low_kvco, high_kvco = end_slopes(tables[lock_band])
+    print(f"lock_band = {lock_band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"kvco_window_low_mhz_per_v = {low_kvco / 1e6:.2f}")
@@ -328,19 +428,23 @@ def measure(corner, folder):
     parameter_file = folder / PARAMETER_FILE
     parameter_file.write_text(parameter_text(corner["vdd"], vmid, WINDOW, FREF, filter_found, curves["mid"], tables))
 
-    worst = worst_cases(loop_cases(tables, gains, filter_found, vmid))
+    loads = {where: filter_found[key] for where, key in (("low", "cvar_low"), ("mid", "cvar"), ("high", "cvar_high"))}
+    end_kvco = {band: item["measured"] for band, item in checked.items()}
+    worst = worst_cases(loop_cases(tables, gains, filter_found, vmid, loads, end_kvco))
     print(f"Lowest bandwidth (linear loop from the measured parameters): {describe(worst['lowest'])}")
     print(f"Highest bandwidth (linear loop from the measured parameters): {describe(worst['highest'])}")
     print(f"Highest peaking (linear loop from the measured parameters): {describe(worst['peaking'])}")
     print(f"bandwidth_mhz = {worst['lowest']['bandwidth_hz'] / 1e6:.4f}")
     print(f"bandwidth_mhz = {worst['highest']['bandwidth_hz'] / 1e6:.4f}")
     print(f"peaking_db = {worst['peaking']['peaking_db']:.3f}")
+    failures += unmeasured_ends(worst)
 
     # The noise budget takes the curve measured at vmid, the nearest to the lock point.
     curve = [(error - pump_charge.DIV_SKEW, charge) for error, charge in curves["mid"]]
-    return parameter_file, {"n": NOMINAL_N, "fref_hz": FREF, "kvco_hz_per_v": kvco, "charge_curve": curve,
-                            "gain_a": gains["mid"], "filter": dict(filter_found), "band": band, "vctrl_v": vctrl,
-                            "pfd_reset_s": reset}
+    load = float(np.interp(vctrl, [vmid - WINDOW, vmid, vmid + WINDOW], [loads["low"], loads["mid"], loads["high"]]))
+    loop = {"n": NOMINAL_N, "fref_hz": FREF, "kvco_hz_per_v": kvco, "charge_curve": curve, "gain_a": gains["mid"],
+            "filter": dict(filter_found, cvar=load), "band": lock_band, "vctrl_v": vctrl, "pfd_reset_s": reset}
+    return parameter_file, loop, failures
 
 
 def cpu_minutes():
@@ -354,13 +458,15 @@ def main():
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
               "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
-        parameter_file, loop = measure(corner, folder)
+        parameter_file, loop, failures = measure(corner, folder)
     except (BenchError, ParameterError, LoopError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"Error: model bench: {error}")
         print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 1
 
-    failed = 0
+    for failure in failures:
+        print(f"Error: model bench: {failure}")
+    failed = 1 if failures else 0
     parts = {"blocks": cpu_minutes()}
     for scenario, names in SCENARIOS.items():
         used = cpu_minutes()
@@ -373,18 +479,22 @@ def main():
             failed = 1
         parts[scenario] = cpu_minutes() - used
 
-    if corner["name"] == "tt":
-        used = cpu_minutes()
-        try:
-            value, result = jitter(folder, loop)
-            parts["noise"] = cpu_minutes() - used
-            parts["noise simulation"] = result["cpu_minutes"]
-            print("Integrated jitter 10 kHz to 50 MHz below is an estimate from simulated sensitivities and device "
-                  "noise (noise budget), not a measured random jitter")
-            print(f"jitter_rms_ps = {value:.3f}")
-        except (BenchError, RuntimeError, OSError, ValueError, KeyError, ImportError) as error:
-            print(f"Error: model bench: noise budget: {error}")
-            failed = 1
+    used = cpu_minutes()
+    try:
+        value, result = jitter(folder, loop)
+        parts["noise"] = cpu_minutes() - used
+        parts["noise simulation"] = result["cpu_minutes"]
+        print("Integrated jitter 10 kHz to 50 MHz below is an estimate from simulated sensitivities and device "
+              "noise (noise budget), not a measured random jitter")
+        print(f"jitter_rms_ps = {value:.3f}")
+        print(f"jitter_with_reference_ps = {float(result['jitter_with_reference_ps']):.3f}")
+        print(f"reference_jitter_ps = {float(result['reference_jitter_ps']):.3f}")
+        for name, source in sorted(result["sources"].items(), key=lambda item: -item[1]["share"]):
+            print(f"jitter_{name}_ps = {float(source['jitter_ps']):.3f}")
+            print(f"jitter_share_{name}_pct = {float(source['share']) * 100:.1f}")
+    except (BenchError, RuntimeError, OSError, ValueError, KeyError, ImportError) as error:
+        print(f"Error: model bench: noise budget: {error}")
+        failed = 1
 
     print("CPU by part: " + ", ".join(f"{name} {minutes:.2f} min" for name, minutes in parts.items()))
     print(f"cpu_minutes = {cpu_minutes():.2f}")

@@ -69,6 +69,36 @@ def end_slopes(table):
     return (f1 - f0) / (v1 - v0), (f3 - f2) / (v3 - v2)
 
 
+def measured_end_slopes(points, vmid, window, span):
+    """Kvco in Hz/V over the last span of vctrl at each end of the window, from one band's measured
+    (vctrl, frequency) points, which must hold both ends and the points span inside them."""
+    wanted = (vmid - window, vmid - window + span, vmid + window - span, vmid + window)
+    found = []
+    for volts in wanted:
+        hertz = [value for vctrl, value in points if abs(vctrl - volts) < 1e-6]
+        if len(hertz) != 1:
+            raise ParameterError(f"{len(hertz)} measured points at {volts:.3f} V, not one")
+        if not (math.isfinite(hertz[0]) and hertz[0] > 0):
+            raise ParameterError(f"the point at {volts:.3f} V reads {hertz[0]!r} Hz")
+        found.append(hertz[0])
+    slopes = ((found[1] - found[0]) / span, (found[3] - found[2]) / span)
+    if min(slopes) <= 0:
+        raise ParameterError("the measured band does not rise with vctrl at a window end")
+    return slopes
+
+
+def slope_differences(fitted, measured):
+    """Difference of each fitted end slope from the measured one, as a fraction of the measured."""
+    if len(fitted) != len(measured):
+        raise ParameterError(f"{len(fitted)} fitted end slopes against {len(measured)} measured")
+    differences = []
+    for fit, found in zip(fitted, measured):
+        if not (math.isfinite(fit) and math.isfinite(found) and found > 0):
+            raise ParameterError(f"end slopes {fit!r} and {found!r} Hz/V cannot be compared")
+        differences.append((fit - found) / found)
+    return differences
+
+
 def nearest_band(tables, target_hz, vmid):
     """The band whose frequency at vmid is nearest the target."""
     return min(tables, key=lambda band: abs(np.interp(vmid, *zip(*tables[band])) - target_hz))
