@@ -363,10 +363,10 @@ def test_end_plan_takes_each_band_once_at_the_window_ends_and_the_end_segments()
     assert [vctrl for _, vctrl in plan[4:]] == pytest.approx([0.4, 0.45, 0.75, 0.8])
 
 
-def test_range_bands_take_the_bands_of_the_lowest_and_highest_n():
+def test_case_bands_take_the_band_of_each_n():
     volts = np.linspace(0.4, 0.8, 9)
     tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
-    assert model.range_bands(tables, 0.6) == {30.5: 2, 32.0: 10}
+    assert model.case_bands(tables, 0.6) == {30.5: 2, 30.75: 4, 31.0: 5, 31.25: 6, 31.5: 7, 31.75: 9, 32.0: 10}
 
 
 def tank_tables():
@@ -423,7 +423,7 @@ def test_largest_difference_in_both_orders():
 
 
 def test_labels_of_the_range_ends():
-    assert [model.label(n) for n in model.N_RANGE] == ["n30p5", "n32"]
+    assert [model.label(n) for n in model.N_CASES] == ["n30p5", "n30p75", "n31", "n31p25", "n31p5", "n31p75", "n32"]
 
 
 # VARACTOR LOAD AT THE WINDOW ENDS

@@ -34,9 +34,10 @@ MIDDLE_BAND, END_BANDS, CHECK_BANDS = 16, (0, 31), (8, 24)
 # then drifts by under 20 ppm over 30 ns. At 2.7 GHz the last rise comes by 5.1 ns.
 FIRST_RISE, PERIODS, OSCILLATOR_STOP = 6, 8, 5.4e-9
 NOMINAL_N, N_RANGE = 31.25, (30.5, 32.0)
+N_CASES = tuple(np.linspace(*N_RANGE, 7).tolist())
 # The model interpolates a band table linearly, so its Kvco at a window end is the slope of the table's
-# end segment. The bands that the ends of the N range take are measured over that same 50 mV segment,
-# and the fitted slope may differ from the measured one by END_SLOPE_LIMIT of it.
+# end segment. Every band that the loop's cases take is measured over that same 50 mV segment at both
+# ends, and the fitted slope may differ from the measured one by END_SLOPE_LIMIT of it.
 END_SPAN = 2 * WINDOW / (TABLE_POINTS - 1)
 END_SLOPE_LIMIT = 0.02
 # The leading step comes first at the window ends, and its late charge falls in the lagging step's
@@ -116,9 +117,9 @@ def band_fit(points, hertz, vmid):
 
 
 # END SLOPES
-def range_bands(tables, vmid):
-    """The band that each end of the N range takes at vmid."""
-    return {n: nearest_band(tables, n * FREF, vmid) for n in N_RANGE}
+def case_bands(tables, vmid):
+    """The band that each N of the loop's cases takes at vmid."""
+    return {n: nearest_band(tables, n * FREF, vmid) for n in N_CASES}
 
 
 def end_plan(bands, vmid):
@@ -294,7 +295,7 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
         raise LoopError(f"no pump gain or varactor load at {', '.join(missing)}")
     volts = [vmid - WINDOW, vmid, vmid + WINDOW]
     cases = []
-    for n in np.linspace(*N_RANGE, 7):
+    for n in N_CASES:
         band = nearest_band(tables, n * FREF, vmid)
         low_kvco, high_kvco = end_kvco[band] if band in end_kvco else end_slopes(tables[band])
         points = [("low", low_kvco, gains["low"], loads["low"]), ("high", high_kvco, gains["high"], loads["high"])]
@@ -379,7 +380,7 @@ def measure(corner, folder):
     print(f"band0_vmid_ghz = {tables[0][len(tables[0]) // 2][1] / 1e9:.4f}")
     print(f"band31_vmid_ghz = {tables[31][len(tables[31]) // 2][1] / 1e9:.4f}")
 
-    bands = range_bands(tables, vmid)
+    bands = case_bands(tables, vmid)
     ends = end_plan(bands.values(), vmid)
     end_hertz, end_seconds = oscillator(corner, ends, folder, "end_slopes")
     checked = end_check(tables, ends, end_hertz, vmid)
