@@ -308,7 +308,8 @@ def test_loop_cases_take_the_lock_point_with_the_gain_between_the_curves():
     volts = np.linspace(0.4, 0.8, 9)
     tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
     gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
-    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 0.0, "mid": 0.0, "high": 0.0}, {})
+    fitted = {band: parameters.end_slopes(table) for band, table in tables.items()}
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 0.0, "mid": 0.0, "high": 0.0}, fitted)
     assert len(cases) == 21
     lock = [case for case in cases if case["end"] == "lock"]
     assert len(lock) == 7
@@ -481,7 +482,8 @@ def test_loop_cases_take_measured_end_slopes_and_each_end_load():
     tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
     gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
     loads = {"low": 1.2e-12, "mid": 0.7e-12, "high": 0.3e-12}
-    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, {2: (40e6, 60e6)})
+    end_kvco = {band: (70e6, 90e6) for band in range(12)} | {2: (40e6, 60e6)}
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, end_kvco)
     first = {case["end"]: case for case in cases if case["n"] == 30.5}
     assert first["low"]["band"] == 2 and first["low"]["measured"] and first["high"]["measured"]
     assert first["low"]["kvco"] == pytest.approx(40e6) and first["high"]["kvco"] == pytest.approx(60e6)
@@ -491,25 +493,21 @@ def test_loop_cases_take_measured_end_slopes_and_each_end_load():
     assert (first["low"]["bandwidth_hz"], first["low"]["peaking_db"]) == pytest.approx(expected)
     vctrl = 0.6 + (3.05e9 - 3.001e9 - 40e6) / 80e6
     assert first["lock"]["cvar"] == pytest.approx(np.interp(vctrl, [0.4, 0.6, 0.8], [1.2e-12, 0.7e-12, 0.3e-12]))
-    last = [case for case in cases if case["n"] == 32.0 and case["end"] != "lock"]
-    assert all(not case["measured"] and case["kvco"] == pytest.approx(80e6) for case in last)
+    last = {case["end"]: case for case in cases if case["n"] == 32.0}
+    assert last["low"]["band"] == 10 and last["low"]["kvco"] == pytest.approx(70e6)
+    assert last["high"]["kvco"] == pytest.approx(90e6) and last["lock"]["kvco"] == pytest.approx(80e6)
 
 
-def test_loop_cases_without_a_load_fail():
+def test_loop_cases_without_a_load_or_a_measured_band_fail():
     volts = np.linspace(0.4, 0.8, 9)
     tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
+    gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
+    end_kvco = {band: (70e6, 90e6) for band in range(12)}
     with pytest.raises(loop_response.LoopError):
-        model.loop_cases(tables, {"low": 80e-6, "mid": 90e-6, "high": 110e-6}, PLAN_FILTER, 0.6,
-                         {"low": 1e-12, "high": 1e-12}, {})
-
-
-def test_worst_case_at_an_unmeasured_window_end_is_reported():
-    measured = {"n": 30.5, "band": 2, "end": "low", "measured": True}
-    fitted = {"n": 31.75, "band": 8, "end": "high", "measured": False}
-    lock = {"n": 31.75, "band": 8, "end": "lock", "measured": False}
-    assert model.unmeasured_ends({"lowest": measured, "highest": lock, "peaking": lock}) == []
-    messages = model.unmeasured_ends({"lowest": measured, "highest": fitted, "peaking": lock})
-    assert len(messages) == 1 and "highest" in messages[0] and "band 8" in messages[0]
+        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 1e-12, "high": 1e-12}, end_kvco)
+    del end_kvco[10]
+    with pytest.raises(loop_response.LoopError):
+        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 1e-12, "mid": 1e-12, "high": 1e-12}, end_kvco)
 
 
 def test_describe_names_the_slope_source_and_the_load():

@@ -286,9 +286,9 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
     """Bandwidth and peaking over N across the range, at the lock point and at both window ends.
 
     Each N takes the band nearest its target at vmid. The window ends take their own pump gain and
-    varactor load, and the Kvco measured at that end (end_kvco, low and high by band) or else the end
-    slope of the band's table. The lock point takes the Kvco where the band reaches the target, and the
-    pump gain and varactor load interpolated in vctrl between the three points.
+    varactor load, and the Kvco measured at that end (end_kvco, low and high by band). The lock point
+    takes the Kvco of the band's table where it reaches the target, and the pump gain and varactor load
+    interpolated in vctrl between the three points.
     """
     missing = [where for where in ("low", "mid", "high") if where not in gains or where not in loads]
     if missing:
@@ -297,7 +297,9 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
     cases = []
     for n in N_CASES:
         band = nearest_band(tables, n * FREF, vmid)
-        low_kvco, high_kvco = end_kvco[band] if band in end_kvco else end_slopes(tables[band])
+        if band not in end_kvco:
+            raise LoopError(f"band {band}, which N {n:.2f} takes, has no measured end slopes")
+        low_kvco, high_kvco = end_kvco[band]
         points = [("low", low_kvco, gains["low"], loads["low"]), ("high", high_kvco, gains["high"], loads["high"])]
         try:
             vctrl, kvco = lock_point(tables[band], n * FREF)
@@ -311,16 +313,9 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
             bandwidth, peaking = response_figures(gain, kvco, float(n), dict(filter_found, cvar=load),
                                                   SAMPLING_DELAY)
             cases.append({"n": float(n), "band": band, "end": where, "kvco": kvco, "gain": gain, "cvar": load,
-                          "measured": where != "lock" and band in end_kvco,
+                          "measured": where != "lock",
                           "bandwidth_hz": bandwidth, "peaking_db": peaking})
     return cases
-
-
-def unmeasured_ends(worst):
-    """A message for each worst case at a window end whose Kvco came from the fit alone."""
-    return [f"the {name} case (N {case['n']:.2f}, band {case['band']}, window {case['end']} end) takes a fitted "
-            "Kvco, since its band is not measured at the window ends"
-            for name, case in worst.items() if case["end"] != "lock" and not case["measured"]]
 
 
 def describe(case):
@@ -438,7 +433,6 @@ def measure(corner, folder):
     print(f"bandwidth_mhz = {worst['lowest']['bandwidth_hz'] / 1e6:.4f}")
     print(f"bandwidth_mhz = {worst['highest']['bandwidth_hz'] / 1e6:.4f}")
     print(f"peaking_db = {worst['peaking']['peaking_db']:.3f}")
-    failures += unmeasured_ends(worst)
 
     # The noise budget takes the curve measured at vmid, the nearest to the lock point.
     curve = [(error - pump_charge.DIV_SKEW, charge) for error, charge in curves["mid"]]
