@@ -520,6 +520,7 @@ def test_describe_names_the_slope_source_and_the_load():
 
 # JITTER AT EVERY CORNER
 NOISE_RESULT = {"jitter_with_reference_ps": 0.95, "reference_jitter_ps": 0.08, "cpu_minutes": 1.5,
+                "dsm_linear_jitter_ps": 0.41, "dsm_kink_jitter_ps": 0.62,
                 "sources": {"pump": {"jitter_ps": 0.3, "share": 0.1}, "dsm": {"jitter_ps": 0.8, "share": 0.7}}}
 
 
@@ -546,6 +547,7 @@ def test_jitter_is_printed_at_every_corner_with_the_reference_apart(monkeypatch,
     lines = capsys.readouterr().out.splitlines()
     assert "jitter_rms_ps = 0.940" in lines
     assert "jitter_with_reference_ps = 0.950" in lines
+    assert "dsm_linear_jitter_ps = 0.410" in lines and "dsm_kink_jitter_ps = 0.620" in lines
     assert any("estimate" in line for line in lines)
     shares = [line for line in lines if line.startswith("jitter_share_")]
     assert shares == ["jitter_share_dsm_pct = 70.0", "jitter_share_pump_pct = 10.0"]

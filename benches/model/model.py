@@ -484,6 +484,8 @@ def main():
         print(f"jitter_rms_ps = {value:.3f}")
         print(f"jitter_with_reference_ps = {float(result['jitter_with_reference_ps']):.3f}")
         print(f"reference_jitter_ps = {float(result['reference_jitter_ps']):.3f}")
+        print(f"dsm_linear_jitter_ps = {float(result['dsm_linear_jitter_ps']):.3f}")
+        print(f"dsm_kink_jitter_ps = {float(result['dsm_kink_jitter_ps']):.3f}")
         for name, source in sorted(result["sources"].items(), key=lambda item: -item[1]["share"]):
             print(f"jitter_{name}_ps = {float(source['jitter_ps']):.3f}")
             print(f"jitter_share_{name}_pct = {float(source['share']) * 100:.1f}")
