@@ -106,13 +106,14 @@ required. An unknown, repeated or malformed item stops the run.
    * - ``fref``
      - 100 MHz
    * - ``filter``
-     - C1, R2, C2, R3, C3 as netlisted at the corner, and CVAR, the varactor load on vctrl from an AC
-       analysis of the oscillator's vctrl input
+     - C1, R2, C2, R3, C3 as netlisted at the corner, and CVAR, the varactor load on vctrl at vmid from
+       an AC analysis of the oscillator's vctrl input
    * - ``pump``
      - the PFD and pump charge per reference cycle against the phase error, with the real filter
        (``pump_charge`` deck)
    * - ``band``
-     - each band's frequency against vctrl from the oscillator's tuning runs
+     - each band's frequency against vctrl, nine points from vmid - 0.2 V to vmid + 0.2 V, from a fit
+       to the oscillator's tuning runs
    * - ``pfd_dead_s``
      - optional, 0 when absent
 
@@ -185,6 +186,64 @@ edge, a missing lock within 60 us or an unparsed line.
 a Hann-weighted transform evaluated exactly at each frequency, and gives each sideband as
 20 log10(Δf_peak / (2 f)) by narrow-band FM. The worst of the three is printed.
 
+Model bench
+-----------
+
+The ``model`` bench (``benches/model/model.py``) measures the blocks on the schematic at its corner,
+writes the parameter file, judges the linear loop built from the same figures, runs the three
+scenarios of the rows and calls the noise budget. At each corner it takes:
+
+- the oscillator, loaded as in the top, in short kicked runs: band 16 at five vctrl points across the
+  window, bands 0 and 31 at both window ends, and bands 8 and 24 at vmid;
+- a fit of 1/f^2, quadratic in the band code and cubic in vctrl with one cross term, to those eleven
+  points, checked against bands 8 and 24, which are held out of it (``band_fit_error_mhz``);
+- in a second oscillator deck, every band that the loop's cases take at vmid - 0.2 V, vmid - 0.15 V,
+  vmid + 0.15 V and vmid + 0.2 V;
+- each loop filter element alone, and the varactor load on vctrl at vmid and at both window ends,
+  from an AC analysis at 1 MHz with the tank at rest;
+- the PFD and pump's charge against phase error (``pump_charge`` deck) at vmid and at both window ends.
+
+The linear loop is worked for N from 30.5 to 32 in steps of 0.25, each in the band nearest its target
+at vmid, at the lock point and at both window ends, with half a reference period of sampling delay.
+A window end takes the pump gain and the varactor load measured at that end, and the Kvco measured
+over the last 50 mV there. That is the table's end segment, which the model interpolates. The lock
+point takes the fitted table's Kvco and the pump gain and varactor load interpolated in vctrl.
+
+The fitted table's end segment is compared with the measured slope over the same 50 mV, as
+(fitted - measured)/measured. A difference of more than 2% at either end of any measured band fails
+the bench with an ``Error: model bench`` line and a non-zero exit, after every figure is printed,
+since the model's own tables then misstate the loop gain at the window ends.
+
+The noise budget runs at lock for N = 31.25 at every corner, with the lock band, vctrl and Kvco, the
+pump curve and gain at vmid, the filter with the varactor load at the lock vctrl, 8 kicks and 8 bias
+points (design note "Noise budget").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Meaning
+   * - ``bandwidth_mhz`` (twice), ``peaking_db``
+     - lowest and highest bandwidth and highest peaking over the loop's cases, each described on a
+       line of its own with its N, band, end, Kvco, pump gain and varactor load
+   * - ``end_band_nN``
+     - the band that N takes (``n30p5`` for 30.5)
+   * - ``kvco_end_nN_low_mhz_per_v``, ``kvco_end_nN_high_mhz_per_v``
+     - measured Kvco over the last 50 mV at each window end
+   * - ``kvco_fit_nN_low_mhz_per_v``, ``kvco_fit_nN_high_mhz_per_v``
+     - the fitted table's end segment
+   * - ``end_slope_fit_error_nN_low_pct``, ``end_slope_fit_error_nN_high_pct``, ``end_slope_fit_error_pct``
+     - fitted less measured, in percent of the measured, and the largest of them in size
+   * - ``cvar_pf``, ``cvar_low_pf``, ``cvar_high_pf``
+     - varactor load at vmid and at the window ends
+   * - ``lock_time_us``, ``monitor_missed``, ``monitor_false_flags``, ``frac_spur_dbc``
+     - the model's scenarios with the bench's parameter file
+   * - ``jitter_rms_ps``, ``jitter_with_reference_ps``
+     - noise budget estimate, 10 kHz to 50 MHz, without and with the reference profile
+   * - ``jitter_SOURCE_ps``, ``jitter_share_SOURCE_pct``
+     - each source's part of the estimate and its share of the variance
+
 Results
 -------
 
@@ -222,6 +281,69 @@ With a linear pump the near-integer spur comes only from the modulator's own pat
 ``frac_spur`` run with the tt tables and the pump curve measured at ff_cold, vctrl 0.63 V
 (``pump_charge`` deck, schematic, slopes of 113 and 109 fC/ns) reads -40.4 dBc, so the curve's
 asymmetry sets this figure and the model bench's measured curves decide the stretch row.
+
+The ``model`` bench at each corner (``signoff sim signoff/wurtx.toml model --corner CORNER``, block
+figures from schematic runs, then the linear loop and the model with the parameters from them) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Bandwidth, lowest and highest
+     - 0.842 and 1.035 MHz
+     - 0.789 and 0.991 MHz
+     - 0.867 and 1.157 MHz
+   * - Lowest bandwidth case
+     - N 30.5, band 20, low end, 60.74 MHz/V, 90.8 uA
+     - N 30.5, band 12, high end, 63.14 MHz/V, 73.3 uA
+     - N 30.5, band 29, low end, 58.58 MHz/V, 108.6 uA
+   * - Highest bandwidth case
+     - N 32, band 10, lock point, 80.30 MHz/V (fitted)
+     - N 31.75, band 4, lock point, 80.36 MHz/V (fitted)
+     - N 32, band 18, high end, 80.64 MHz/V
+   * - Peaking, highest
+     - 1.136 dB, the lowest case
+     - 1.056 dB, the highest case
+     - 1.279 dB, the lowest case
+   * - Fitted end slope against measured, largest
+     - -3.05% (band 18, low end)
+     - -5.03% (band 5, high end)
+     - -5.20% (band 20, low end)
+   * - Varactor load, low end, vmid, high end
+     - 0.780, 0.671, 0.571 pF
+     - 0.732, 0.628, 0.536 pF
+     - 0.842, 0.732, 0.625 pF
+   * - ``lock_time_us``
+     - 21.83
+     - 21.69
+     - 21.61
+   * - ``monitor_missed``, ``monitor_false_flags``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``frac_spur_dbc``
+     - -52.6
+     - -48.6
+     - -37.5
+   * - Jitter without and with the reference (estimate)
+     - 0.727 and 0.732 ps
+     - 0.852 and 0.856 ps
+     - 2.128 and 2.130 ps
+   * - CPU of the whole bench, two runs
+     - 11.8 and 13.1 min
+     - 11.3 and 12.2 min
+     - 12.6 and 12.5 min
+
+Every fitted end slope that differs from the measured one by more than 2% fails the bench, so it exits
+with an error at all three corners (note "Model bench: the band fit misses the window-end slopes").
+The jitter estimate at ff_cold is over the row's 1.5 ps (note "Model bench: the jitter estimate at
+ff_cold is over 1.5 ps"). Of the CPU time, about 2 minutes go to the fitted oscillator points, 3.9 to 4.9
+to the end slopes, 3.4 to 4.4 to the pump curves, 0.7 to 1.3 to the scenarios and 0.5 to 1.1 to the
+noise budget.
 
 Not modelled
 ------------

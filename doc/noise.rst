@@ -4,9 +4,9 @@ Noise budget
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter
 of WURTX is an estimate built from simulated sensitivities and device noise. The budget is
 ``model/noise_budget.py``. The ``noise`` bench runs it at one corner through the sign-off header and
-netlist after finding its own oscillator preset and pump charge curve, and the ``model`` bench calls its
-``estimate`` function at tt with the figures it has measured. Every figure in this note is an estimate
-on the schematic.
+netlist after finding its own oscillator preset and pump charge curve. The ``model`` bench calls its
+``estimate`` function at every corner with the figures it has measured, since the ``jitter`` row holds
+at every corner. Every figure in this note is an estimate on the schematic.
 
 Oscillator
 ----------
@@ -79,7 +79,8 @@ time, so its excess over the white level counts with the duty squared.
 
 R2 and R3 add 4kTR at the corner's temperature, taken to vctrl through the filter's nodal equations.
 The standalone bench takes the loop filter's nominal values with the corner's rppd and cap_cmim
-factors, and the ``model`` bench passes the values it measures.
+factors, and the ``model`` bench passes the values it measures, with the varactor load taken at the
+lock vctrl.
 
 Modulator
 ---------
@@ -134,9 +135,8 @@ for the estimate itself, most of it in the kick transient. The ss_hot run did no
 
 These runs, and the plot, had the plan's filter (R2 17 kohm, C2 120 pF, C1 2 pF, R3 6 kohm, C3 3 pF).
 The filter now has 19.5/17 of that impedance (design review DR33), and the ``noise`` bench takes the
-new values, but it has not been run with them. The ``model`` bench's estimate at tt with the present
-filter, from the values it measures, reads 0.725 ps (last clean-clone CI run, 8 kicks and 8 bias
-points, estimate).
+new values, but it has not been run with them. The ``model`` bench's estimates with the present filter
+are listed at the end of this note.
 
 .. list-table:: Loop at lock, as each run found it
    :header-rows: 1
@@ -226,8 +226,9 @@ points, estimate).
      - 0.738
      - 0.895
 
-The worst corner is ff_cold. The estimate at tt, 0.59 ps, is under the specification's 1.5 ps. The
-modulator dominates at every corner. Through a straight pump it would give 0.460, 0.341 and 0.645 ps,
+The worst corner is ff_cold. Every estimate of these runs is under the specification's 1.5 ps, which
+holds at every corner, but the ``model`` bench's estimate at ff_cold below is not. The modulator
+dominates at every corner. Through a straight pump it would give 0.460, 0.341 and 0.645 ps,
 so the measured curve's bends add little at tt and most at ss_hot, where two lines fitted to the
 leading and lagging points already give 0.584 ps. The fold depends strongly on the curve's shape
 between its six points. A curve from an earlier run of the ``pump_charge`` bench at ff_cold, whose
@@ -288,3 +289,73 @@ The plot run at ff_cold, with 40 kicks and 32 bias points, read 0.892 ps for the
 the reference, against 0.891 and 0.895 ps from the corner run. Its clamp share is 20.0% at 1 MHz and
 19.7% at 10 MHz, the npn pair reads -121.4 dBc/Hz free-running at 1 MHz, and the kick asymmetry is
 2.2%. It took 13.1 CPU-minutes.
+
+Model bench estimates
+---------------------
+
+The ``model`` bench runs the budget at every corner with the present filter and the figures it
+measures itself, with 8 kicks and 8 bias points (``signoff sim signoff/wurtx.toml model --corner
+CORNER``, schematic, estimate). It prints the estimate without the reference as ``jitter_rms_ps``,
+with the reference profile as ``jitter_with_reference_ps``, and each source's part and share.
+
+.. list-table:: Integrated jitter 10 kHz to 50 MHz by source, ps rms (share of the IP's variance), model bench, estimate
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - modulator through the pump curve
+     - 0.617 (72.0%)
+     - 0.707 (68.8%)
+     - 2.069 (94.5%)
+   * - pump, on states by duty
+     - 0.288 (15.6%)
+     - 0.337 (15.7%)
+     - 0.466 (4.8%)
+   * - oscillator npn pair
+     - 0.158 (4.7%)
+     - 0.251 (8.6%)
+     - 0.103 (0.2%)
+   * - loop filter resistors
+     - 0.127 (3.0%)
+     - 0.160 (3.5%)
+     - 0.110 (0.3%)
+   * - oscillator clamp
+     - 0.104 (2.1%)
+     - 0.082 (0.9%)
+     - 0.071 (0.1%)
+   * - oscillator bias
+     - 0.092 (1.6%)
+     - 0.084 (1.0%)
+     - 0.051 (0.1%)
+   * - tank loss
+     - 0.067 (0.9%)
+     - 0.098 (1.3%)
+     - 0.054 (0.1%)
+   * - band switches
+     - 0.021 (0.1%)
+     - 0.028 (0.1%)
+     - 0.018
+   * - tank loads
+     - 0.008
+     - 0.012
+     - 0.007
+   * - **IP's own noise**
+     - **0.727**
+     - **0.852**
+     - **2.128**
+   * - reference profile, apart
+     - 0.079
+     - 0.078
+     - 0.080
+   * - IP and reference
+     - 0.732
+     - 0.856
+     - 2.130
+
+The estimate at ff_cold is over the specification's 1.5 ps, and the modulator's term through the pump
+curve measured at vmid makes nearly all of it (note "Model bench: the jitter estimate at ff_cold is
+over 1.5 ps"). The ``noise`` bench's earlier ff_cold run read 0.784 ps for the same term with its own
+curve and the plan's filter, which shows again how strongly the fold depends on the curve's shape.
+The noise budget adds about 1 CPU-minute to the bench at each corner.
