@@ -241,6 +241,11 @@ points (design note "Noise budget").
      - the model's scenarios with the bench's parameter file
    * - ``jitter_rms_ps``, ``jitter_with_reference_ps``
      - noise budget estimate, 10 kHz to 50 MHz, without and with the reference profile
+   * - ``reference_jitter_ps``
+     - the reference profile's part alone
+   * - ``dsm_linear_jitter_ps``, ``dsm_kink_jitter_ps``
+     - the modulator's part through a straight pump and through two lines fitted to the leading and
+       lagging points, for comparison
    * - ``jitter_SOURCE_ps``, ``jitter_share_SOURCE_pct``
      - each source's part of the estimate and its share of the variance
 

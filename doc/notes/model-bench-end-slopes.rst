@@ -34,9 +34,9 @@ repeats exactly. Band 16 at both window ends read the same frequency to eleven d
 at tt.
 
 The first version measured only the bands of N = 30.5 and N = 32. At tt and ss_hot the lowest
-bandwidth then moved to N = 30.75, whose band still took the fitted slope, which is low by about
-3%. Every band that a window-end case takes is therefore measured, at 28 oscillator points, about
-4 CPU-minutes a corner.
+bandwidth then moved to N = 30.75 (0.830 MHz at tt, 0.780 MHz at ss_hot), whose band still took the
+fitted slope, which is low there by about 3%. Every band that a window-end case takes is therefore measured, at 28 oscillator points, 3.9 to
+4.9 CPU-minutes a corner.
 
 Cause
 -----
