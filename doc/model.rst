@@ -198,7 +198,8 @@ scenarios of the rows and calls the noise budget. At each corner it takes:
 - a fit of 1/f^2, quadratic in the band code and cubic in vctrl with one cross term, to those eleven
   points, checked against bands 8 and 24, which are held out of it (``band_fit_error_mhz``);
 - in a second oscillator deck, every band that the loop's cases take at vmid - 0.2 V, vmid - 0.15 V,
-  vmid + 0.15 V and vmid + 0.2 V;
+  vmid + 0.15 V and vmid + 0.2 V, and in a further deck any band that a case moves to once the tables
+  are corrected by these points;
 - each loop filter element alone, and the varactor load on vctrl at vmid and at both window ends,
   from an AC analysis at 1 MHz with the tank at rest;
 - the PFD and pump's charge against phase error (``pump_charge`` deck) at vmid and at both window ends.
@@ -207,12 +208,17 @@ The linear loop is worked for N from 30.5 to 32 in steps of 0.25, each in the ba
 at vmid, at the lock point and at both window ends, with half a reference period of sampling delay.
 A window end takes the pump gain and the varactor load measured at that end, and the Kvco measured
 over the last 50 mV there. That is the table's end segment, which the model interpolates. The lock
-point takes the fitted table's Kvco and the pump gain and varactor load interpolated in vctrl.
+point takes the table's Kvco and the pump gain and varactor load interpolated in vctrl.
 
-The fitted table's end segment is compared with the measured slope over the same 50 mV, as
-(fitted - measured)/measured. A difference of more than 2% at either end of any measured band fails
+The fit alone misses the measured end slopes by up to 5%, because its cubic does not follow the
+varactor's bend in the last 50 mV of the window. Every band table therefore takes the measured bands'
+residuals from the fit at the four measured offsets, interpolated in the band code between the nearest
+measured bands (held beyond the outermost), and in vctrl between the offsets. A measured band's table
+passes through its own points. The tables are checked by holding each measured band out: its table
+built from the other measured bands alone is compared with its measured slope over the same 50 mV,
+as (table - measured)/measured. A difference of more than 2% at either end of any measured band fails
 the bench with an ``Error: model bench`` line and a non-zero exit, after every figure is printed,
-since the model's own tables then misstate the loop gain at the window ends.
+since the model's tables would then misstate the loop gain between the measured bands.
 
 The noise budget runs at lock for N = 31.25 at every corner, with the lock band, vctrl and Kvco, the
 pump curve and gain at vmid, the filter with the varactor load at the lock vctrl, 8 kicks and 8 bias
@@ -231,10 +237,11 @@ points (design note "Noise budget").
      - the band that N takes (``n30p5`` for 30.5)
    * - ``kvco_end_nN_low_mhz_per_v``, ``kvco_end_nN_high_mhz_per_v``
      - measured Kvco over the last 50 mV at each window end
-   * - ``kvco_fit_nN_low_mhz_per_v``, ``kvco_fit_nN_high_mhz_per_v``
-     - the fitted table's end segment
+   * - ``kvco_held_out_nN_low_mhz_per_v``, ``kvco_held_out_nN_high_mhz_per_v``
+     - the end segment of the band's table built without its own points
    * - ``end_slope_fit_error_nN_low_pct``, ``end_slope_fit_error_nN_high_pct``, ``end_slope_fit_error_pct``
-     - fitted less measured, in percent of the measured, and the largest of them in size
+     - that end segment less the measured slope, in percent of the measured, and the largest of them
+       in size
    * - ``cvar_pf``, ``cvar_low_pf``, ``cvar_high_pf``
      - varactor load at vmid and at the window ends
    * - ``lock_time_us``, ``monitor_missed``, ``monitor_false_flags``, ``frac_spur_dbc``
@@ -299,32 +306,32 @@ figures from schematic runs, then the linear loop and the model with the paramet
      - ss_hot
      - ff_cold
    * - Bandwidth, lowest and highest
-     - 0.842 and 1.035 MHz
-     - 0.789 and 0.991 MHz
+     - 0.842 and 1.044 MHz
+     - 0.789 and 0.988 MHz
      - 0.867 and 1.157 MHz
    * - Lowest bandwidth case
      - N 30.5, band 20, low end, 60.74 MHz/V, 90.8 uA
      - N 30.5, band 12, high end, 63.14 MHz/V, 73.3 uA
      - N 30.5, band 29, low end, 58.58 MHz/V, 108.6 uA
    * - Highest bandwidth case
-     - N 32, band 10, lock point, 80.30 MHz/V (fitted)
-     - N 31.75, band 4, lock point, 80.36 MHz/V (fitted)
+     - N 32, band 10, lock point, 80.91 MHz/V (table)
+     - N 31.75, band 4, lock point, 80.17 MHz/V (table)
      - N 32, band 18, high end, 80.64 MHz/V
    * - Peaking, highest
      - 1.136 dB, the lowest case
-     - 1.056 dB, the highest case
+     - 1.055 dB, the highest case
      - 1.279 dB, the lowest case
-   * - Fitted end slope against measured, largest
-     - -3.05% (band 18, low end)
-     - -5.03% (band 5, high end)
-     - -5.20% (band 20, low end)
+   * - Held-out table end slope against measured, largest
+     - +0.86%
+     - -1.16%
+     - +1.51%
    * - Varactor load, low end, vmid, high end
      - 0.780, 0.671, 0.571 pF
      - 0.732, 0.628, 0.536 pF
      - 0.842, 0.732, 0.625 pF
    * - ``lock_time_us``
-     - 21.83
-     - 21.69
+     - 21.77
+     - 21.91
      - 21.61
    * - ``monitor_missed``, ``monitor_false_flags``
      - 0, 0
@@ -332,23 +339,24 @@ figures from schematic runs, then the linear loop and the model with the paramet
      - 0, 0
    * - ``frac_spur_dbc``
      - -52.6
-     - -48.6
+     - -48.5
      - -37.5
    * - Jitter without and with the reference (estimate)
-     - 0.727 and 0.732 ps
-     - 0.852 and 0.856 ps
-     - 2.128 and 2.130 ps
-   * - CPU of the whole bench, two runs
-     - 11.8 and 13.1 min
-     - 11.3 and 12.2 min
-     - 12.6 and 12.5 min
+     - 0.720 and 0.724 ps
+     - 0.843 and 0.846 ps
+     - 2.126 and 2.127 ps
+   * - CPU of the whole bench
+     - 9.7 min
+     - 9.8 min
+     - 10.0 min
 
-Every fitted end slope that differs from the measured one by more than 2% fails the bench, so it exits
-with an error at all three corners (note "Model bench: the band fit misses the window-end slopes").
-The jitter estimate at ff_cold is over the row's 1.5 ps (note "Model bench: the jitter estimate at
-ff_cold is over 1.5 ps"). Of the CPU time, about 2 minutes go to the fitted oscillator points, 3.9 to 4.9
-to the end slopes, 3.4 to 4.4 to the pump curves, 0.7 to 1.3 to the scenarios and 0.5 to 1.1 to the
-noise budget.
+The band tables take the measured end points, and every held-out band's end slope is within 2% of
+its measured one at the three corners (note "Model bench: the band fit misses the window-end
+slopes"). The jitter estimate at ff_cold is over the row's 1.5 ps (note "Model bench: the jitter
+estimate at ff_cold is over 1.5 ps"). Of the CPU time, about 8.2 to 8.4 minutes go to the block
+runs (the fitted oscillator points, the end slopes, the passives and the pump curves), 0.8 to 0.9 to
+the scenarios and 0.7 to the noise budget. These runs shared the machine with three to five other
+simulations.
 
 Not modelled
 ------------

@@ -354,6 +354,11 @@ with the reference profile as ``jitter_with_reference_ps``, and each source's pa
      - 0.856
      - 2.130
 
+These figures come from the bench's runs before its band tables took the measured window-end
+points (note "Model bench: the band fit misses the window-end slopes"). The runs after that change
+read 0.720, 0.843 and 2.126 ps at tt, ss_hot and ff_cold, with the modulator's term at 0.621,
+0.705 and 2.070 ps (estimates).
+
 The estimate at ff_cold is over the specification's 1.5 ps, and the modulator's term through the pump
 curve measured at vmid makes nearly all of it (note "Model bench: the jitter estimate at ff_cold is
 over 1.5 ps"). The ``noise`` bench's earlier ff_cold run read 0.784 ps for the same term with its own

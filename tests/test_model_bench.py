@@ -423,6 +423,124 @@ def test_largest_difference_in_both_orders():
         model.largest_difference({})
 
 
+# BAND TABLES CORRECTED BY THE MEASURED BANDS
+END_OFFSETS = (-0.2, -0.15, 0.15, 0.2)
+
+
+def tank_fit():
+    return parameters.fit_bands(tank_points(model.oscillator_plan(0.6)), 0.6, 0.2)
+
+
+def shifted_band(coefficients, band, shifts):
+    """{offset: frequency} of a band whose points lie shifts (Hz, one per end offset) off the fit."""
+    return {offset: float(parameters.fitted_frequency(coefficients, band, 0.6 + offset, 0.6, 0.2)[0]) + shift
+            for offset, shift in zip(END_OFFSETS, shifts)}
+
+
+def test_corrected_tables_pass_through_measured_points_and_interpolate_between_bands():
+    coefficients = tank_fit()
+    plain = parameters.band_tables(coefficients, 0.6, 0.2)
+    measured = {10: shifted_band(coefficients, 10, (-1e6, -0.5e6, 0.5e6, 1e6)),
+                20: shifted_band(coefficients, 20, (3e6, 2.5e6, 1.5e6, 1e6))}
+    tables = parameters.corrected_tables(coefficients, 0.6, 0.2, measured)
+    for band in (10, 20):
+        volts, hertz = zip(*tables[band])
+        assert [hertz[index] for index in (0, 1, 7, 8)] == pytest.approx(
+            [measured[band][offset] for offset in END_OFFSETS], abs=1.0)
+    # band 15 lies halfway, so it takes the mean of the two bands' residuals at each offset
+    moved = [new - old for (_, new), (_, old) in zip(tables[15], plain[15])]
+    assert moved[0] == pytest.approx(1e6, abs=1.0)
+    assert moved[8] == pytest.approx(1e6, abs=1.0)
+    assert moved[1] == pytest.approx(1e6, abs=1.0)
+    assert [new - old for (_, new), (_, old) in zip(tables[10], plain[10])][4] == pytest.approx(0.0, abs=1.0)
+    # beyond the measured bands the nearest measured band's residuals hold
+    assert [new - old for (_, new), (_, old) in zip(tables[3], plain[3])][0] == pytest.approx(-1e6, abs=1.0)
+    assert [new - old for (_, new), (_, old) in zip(tables[28], plain[28])][8] == pytest.approx(1e6, abs=1.0)
+    assert parameters.corrected_tables(coefficients, 0.6, 0.2, {}) == plain
+
+
+def test_corrected_tables_refuse_unequal_offsets_short_offsets_and_falling_bands():
+    coefficients = tank_fit()
+    good = shifted_band(coefficients, 10, (0, 0, 0, 0))
+    with pytest.raises(parameters.ParameterError):
+        parameters.corrected_tables(coefficients, 0.6, 0.2, {10: good, 20: {-0.2: 3.0e9, 0.2: 3.1e9}})
+    with pytest.raises(parameters.ParameterError):
+        parameters.corrected_tables(coefficients, 0.6, 0.2, {10: {-0.15: 3.0e9, 0.15: 3.1e9}})
+    falling = shifted_band(coefficients, 10, (0, -300e6, 0, 0))
+    with pytest.raises(parameters.ParameterError):
+        parameters.corrected_tables(coefficients, 0.6, 0.2, {10: falling})
+    with pytest.raises(parameters.ParameterError):
+        parameters.corrected_tables(coefficients, 0.6, 0.2, {10: {**good, 0.2: float("nan")}})
+
+
+def test_end_points_group_by_band_and_refuse_repeats():
+    points = [(4, 0.4), (4, 0.45), (9, 0.4)]
+    assert model.end_points(points, [1.0, 2.0, 3.0], 0.6) == {4: {-0.2: 1.0, -0.15: 2.0}, 9: {-0.2: 3.0}}
+    with pytest.raises(model.BenchError):
+        model.end_points(points, [1.0, 2.0], 0.6)
+    with pytest.raises(model.BenchError):
+        model.end_points([(4, 0.4), (4, 0.4)], [1.0, 2.0], 0.6)
+
+
+def test_held_out_tables_use_the_other_bands_only():
+    coefficients = tank_fit()
+    measured = {10: shifted_band(coefficients, 10, (1e6, 1e6, 1e6, 1e6)),
+                20: shifted_band(coefficients, 20, (-2e6, -2e6, -2e6, -2e6))}
+    held = model.held_out_tables(coefficients, 0.6, measured)
+    plain = parameters.band_tables(coefficients, 0.6, 0.2)
+    assert held[10][0][1] - plain[10][0][1] == pytest.approx(-2e6, abs=1.0)
+    assert held[20][0][1] - plain[20][0][1] == pytest.approx(1e6, abs=1.0)
+    with pytest.raises(model.BenchError):
+        model.held_out_tables(coefficients, 0.6, {10: measured[10]})
+
+
+def range_fit():
+    """Fit of a tank whose bands cover 2.9 to 3.4 GHz in steps of about 16 MHz, as the oscillator's do."""
+    points = [(band, vctrl, 3.40e9 * (1 - 0.0047 * band) + 75e6 * (vctrl - 0.6))
+              for band, vctrl in model.oscillator_plan(0.6)]
+    return parameters.fit_bands(points, 0.6, 0.2)
+
+
+def test_measured_case_bands_follow_the_corrected_tables(monkeypatch, tmp_path):
+    coefficients = range_fit()
+    tables = parameters.band_tables(coefficients, 0.6, 0.2)
+    first = model.case_bands(tables, 0.6)
+    decks = []
+
+    def fake_oscillator(corner, points, folder, name):
+        decks.append((name, sorted({band for band, _ in points})))
+        # every point reads 9 MHz above the fit, over half a band step, which moves some cases one band
+        return [float(parameters.fitted_frequency(coefficients, band, vctrl, 0.6, 0.2)[0]) + 9e6
+                for band, vctrl in points], 1.0
+
+    monkeypatch.setattr(model, "oscillator", fake_oscillator)
+    corner = {"name": "tt", "vdd": 1.2}
+    bands, corrected, ends, hertz, seconds = model.measure_case_bands(corner, coefficients, tables, tmp_path)
+    assert decks[0] == ("end_slopes", sorted(set(first.values())))
+    assert set(bands.values()) <= {band for band, _ in ends}
+    assert bands == model.case_bands(corrected, 0.6)
+    assert bands != first and all(bands[n] - first[n] in (0, 1) for n in first)
+    assert decks[1] == ("end_slopes1", sorted(set(bands.values()) - set(first.values())))
+    assert len(decks) == 2
+    assert seconds == 2.0 and len(hertz) == len(ends)
+
+
+def test_measured_case_bands_give_up_after_the_last_round(monkeypatch, tmp_path):
+    coefficients = range_fit()
+    tables = parameters.band_tables(coefficients, 0.6, 0.2)
+    shift = iter([9e6, 18e6])
+
+    def fake_oscillator(corner, points, folder, name):
+        step = next(shift)
+        return [float(parameters.fitted_frequency(coefficients, band, vctrl, 0.6, 0.2)[0]) + step
+                for band, vctrl in points], 1.0
+
+    monkeypatch.setattr(model, "oscillator", fake_oscillator)
+    monkeypatch.setattr(model, "END_ROUNDS", 1)
+    with pytest.raises(model.BenchError, match="unmeasured bands"):
+        model.measure_case_bands({"name": "tt", "vdd": 1.2}, coefficients, tables, tmp_path)
+
+
 def test_labels_of_the_range_ends():
     assert [model.label(n) for n in model.N_CASES] == ["n30p5", "n30p75", "n31", "n31p25", "n31p5", "n31p75", "n32"]
 
@@ -515,7 +633,7 @@ def test_describe_names_the_slope_source_and_the_load():
             "bandwidth_hz": 0.8e6, "peaking_db": 1.1}
     text = model.describe(case)
     assert "window low end" in text and "61.50 MHz/V (measured)" in text and "Cvar 0.900 pF" in text
-    assert "fitted" in model.describe(dict(case, measured=False))
+    assert "(table)" in model.describe(dict(case, measured=False))
 
 
 # JITTER AT EVERY CORNER

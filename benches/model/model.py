@@ -22,8 +22,8 @@ from loop import (FREF, SERIALIZER, BenchError, band_bits, header, measured, ngs
 # the path, so it is there only while its own modules load.
 sys.path.insert(0, HERE)
 from loop_response import LoopError, response_figures, worst_cases  # noqa: E402
-from parameters import (TABLE_POINTS, ParameterError, band_tables, end_slopes, fit_bands, fit_error_hz,  # noqa: E402
-                        lock_point, measured_end_slopes, model_curve, nearest_band, parameter_text, pump_slopes,
+from parameters import (TABLE_POINTS, ParameterError, band_tables, corrected_tables, end_slopes,  # noqa: E402
+                        fit_bands, fit_error_hz, lock_point, measured_end_slopes, model_curve, nearest_band, parameter_text, pump_slopes,
                         slope_differences)
 sys.path.remove(HERE)
 
@@ -37,9 +37,11 @@ NOMINAL_N, N_RANGE = 31.25, (30.5, 32.0)
 N_CASES = tuple(np.linspace(*N_RANGE, 7).tolist())
 # The model interpolates a band table linearly, so its Kvco at a window end is the slope of the table's
 # end segment. Every band that the loop's cases take is measured over that same 50 mV segment at both
-# ends, and the fitted slope may differ from the measured one by END_SLOPE_LIMIT of it.
+# ends and corrects the tables. With a band's own points left out, its table's end slope may differ from
+# the measured one by END_SLOPE_LIMIT of it.
 END_SPAN = 2 * WINDOW / (TABLE_POINTS - 1)
 END_SLOPE_LIMIT = 0.02
+END_ROUNDS = 3                        # end-slope decks before every case band has been measured
 # The leading step comes first at the window ends, and its late charge falls in the lagging step's
 # cycles as it does in the vmid curve's order.
 END_STEPS = (0.25e-9, -0.25e-9)
@@ -129,8 +131,8 @@ def end_plan(bands, vmid):
 
 
 def end_check(tables, points, hertz, vmid):
-    """Measured and fitted end slopes, low end then high end, of each band in points, and the fitted
-    slopes' differences from the measured as fractions."""
+    """Measured end slopes, low end then high end, of each band in points, the end slopes of the same
+    band in tables, and the latter's differences from the measured as fractions."""
     if len(points) != len(hertz):
         raise BenchError(f"{len(hertz)} frequencies for {len(points)} oscillator points")
     checked = {}
@@ -142,6 +144,56 @@ def end_check(tables, points, hertz, vmid):
         fitted = end_slopes(tables[band])
         checked[band] = {"measured": measured, "fitted": fitted, "differences": slope_differences(fitted, measured)}
     return checked
+
+
+def end_points(points, hertz, vmid):
+    """{band: {vctrl offset: frequency}} of the end-slope decks' points."""
+    if len(points) != len(hertz):
+        raise BenchError(f"{len(hertz)} frequencies for {len(points)} oscillator points")
+    found = {}
+    for (band, vctrl), value in zip(points, hertz):
+        offset = round(vctrl - vmid, 6)
+        if offset in found.setdefault(band, {}):
+            raise BenchError(f"band {band} was measured twice at {vctrl:.3f} V")
+        found[band][offset] = value
+    return found
+
+
+def measure_case_bands(corner, coefficients, tables, folder):
+    """Measures the window ends of every band that the loop's cases take, and corrects the tables by them.
+
+    The corrected tables can move a case to a band not measured yet, which the next deck measures.
+    Returns the case bands, the corrected tables, the end points, their frequencies and the CPU seconds.
+    """
+    vmid = corner["vdd"] / 2
+    ends, end_hertz, end_seconds = [], [], 0.0
+    for round_index in range(END_ROUNDS + 1):
+        bands = case_bands(tables, vmid)
+        wanted = sorted(set(bands.values()) - {band for band, _ in ends})
+        if not wanted:
+            return bands, tables, ends, end_hertz, end_seconds
+        if round_index == END_ROUNDS:
+            break
+        plan = end_plan(wanted, vmid)
+        hertz, seconds = oscillator(corner, plan, folder, f"end_slopes{round_index or ''}")
+        ends, end_hertz, end_seconds = ends + plan, end_hertz + hertz, end_seconds + seconds
+        try:
+            tables = corrected_tables(coefficients, vmid, WINDOW, end_points(ends, end_hertz, vmid))
+        except ParameterError as error:
+            raise BenchError(f"band tables: {error}") from None
+    raise BenchError(f"the loop's cases still take unmeasured bands {wanted} after {END_ROUNDS} end-slope decks")
+
+
+def held_out_tables(coefficients, vmid, measured):
+    """Each measured band's table from the fit corrected by the other measured bands alone."""
+    if len(measured) < 2:
+        raise BenchError("a band can be held out only with at least two measured bands")
+    try:
+        return {band: corrected_tables(coefficients, vmid, WINDOW,
+                                       {other: points for other, points in measured.items() if other != band})[band]
+                for band in measured}
+    except ParameterError as error:
+        raise BenchError(f"band tables: {error}") from None
 
 
 def largest_difference(checked):
@@ -160,8 +212,8 @@ def end_failures(checked, limit=END_SLOPE_LIMIT):
         for index, end in enumerate(("low", "high")):
             difference = item["differences"][index]
             if abs(difference) > limit:
-                failures.append(f"band {band}: the fitted Kvco at the window {end} end, "
-                                f"{item['fitted'][index] / 1e6:.2f} MHz/V, differs by {difference * 100:.2f}% from "
+                failures.append(f"band {band}: its table without its own points gives a Kvco at the window {end} "
+                                f"end of {item['fitted'][index] / 1e6:.2f} MHz/V, which differs by {difference * 100:.2f}% from "
                                 f"the measured {item['measured'][index] / 1e6:.2f} MHz/V (limit {limit * 100:g}%)")
     return failures
 
@@ -320,7 +372,7 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
 
 def describe(case):
     where = "lock point" if case["end"] == "lock" else f"window {case['end']} end"
-    source = "measured" if case["measured"] else "fitted"
+    source = "measured" if case["measured"] else "table"
     return (f"N {case['n']:.2f}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.2f} MHz/V ({source}), "
             f"pump {case['gain'] * 1e6:.2f} uA, Cvar {case['cvar'] * 1e12:.3f} pF: "
             f"{case['bandwidth_hz'] / 1e6:.4f} MHz, {case['peaking_db']:.3f} dB")
@@ -375,18 +427,17 @@ def measure(corner, folder):
     print(f"band0_vmid_ghz = {tables[0][len(tables[0]) // 2][1] / 1e9:.4f}")
     print(f"band31_vmid_ghz = {tables[31][len(tables[31]) // 2][1] / 1e9:.4f}")
 
-    bands = case_bands(tables, vmid)
-    ends = end_plan(bands.values(), vmid)
-    end_hertz, end_seconds = oscillator(corner, ends, folder, "end_slopes")
-    checked = end_check(tables, ends, end_hertz, vmid)
+    bands, tables, ends, end_hertz, end_seconds = measure_case_bands(corner, coefficients, tables, folder)
+    checked = end_check(held_out_tables(coefficients, vmid, end_points(ends, end_hertz, vmid)), ends, end_hertz, vmid)
     for n, band in bands.items():
         print(f"end_band_{label(n)} = {band}")
         for index, end in enumerate(("low", "high")):
             print(f"kvco_end_{label(n)}_{end}_mhz_per_v = {checked[band]['measured'][index] / 1e6:.2f}")
-            print(f"kvco_fit_{label(n)}_{end}_mhz_per_v = {checked[band]['fitted'][index] / 1e6:.2f}")
+            print(f"kvco_held_out_{label(n)}_{end}_mhz_per_v = {checked[band]['fitted'][index] / 1e6:.2f}")
             print(f"end_slope_fit_error_{label(n)}_{end}_pct = {checked[band]['differences'][index] * 100:.2f}")
     band, end, difference = largest_difference(checked)
-    print(f"Largest difference of a fitted end slope from the measured one: band {band}, window {end} end")
+    print(f"Largest difference of a held-out band's table end slope from the measured one: band {band}, "
+          f"window {end} end")
     print(f"end_slope_fit_error_pct = {difference * 100:.2f}")
     failures = end_failures(checked)
 

@@ -62,6 +62,37 @@ def band_tables(coefficients, vmid, window):
     return tables
 
 
+def corrected_tables(coefficients, vmid, window, measured):
+    """Band tables from the fit, each moved by the measured bands' residuals at the same vctrl offsets.
+
+    measured maps a band to {vctrl offset from vmid: frequency}, every band at the same offsets, which
+    must include both window ends. A band between two measured bands takes their residuals interpolated
+    in the band code, and a band beyond the last measured one takes that band's. Between the offsets
+    the residual is interpolated in vctrl, so a measured band's table passes through its own points.
+    """
+    tables = band_tables(coefficients, vmid, window)
+    if not measured:
+        return tables
+    offsets = sorted(next(iter(measured.values())))
+    if any(sorted(points) != offsets for points in measured.values()):
+        raise ParameterError("the measured bands were not all measured at the same vctrl offsets")
+    if offsets[0] > -window + 1e-9 or offsets[-1] < window - 1e-9:
+        raise ParameterError("the measured offsets do not reach both window ends")
+    codes = sorted(measured)
+    residuals = np.array([[measured[band][offset] - fitted_frequency(coefficients, band, vmid + offset, vmid, window)[0]
+                           for offset in offsets] for band in codes])
+    if not np.all(np.isfinite(residuals)):
+        raise ParameterError("a measured band point is not finite")
+    for band, table in tables.items():
+        at_offsets = [float(np.interp(band, codes, residuals[:, index])) for index in range(len(offsets))]
+        volts = np.array([volt for volt, _ in table])
+        hertz = np.array([value for _, value in table]) + np.interp(volts - vmid, offsets, at_offsets)
+        if np.any(np.diff(hertz) <= 0):
+            raise ParameterError(f"the corrected band {band} does not rise with vctrl")
+        tables[band] = list(zip(volts.tolist(), hertz.tolist()))
+    return tables
+
+
 def end_slopes(table):
     """Kvco in Hz/V over the first and the last segment of a band table, as the model interpolates it."""
     (v0, f0), (v1, f1) = table[0], table[1]

@@ -7,6 +7,7 @@ ends, where the model and the linear loop take the slope of the table's end segm
 DR47). We now measure every band that the loop's cases take at vmid - 0.2 V, vmid - 0.15 V,
 vmid + 0.15 V and vmid + 0.2 V in one more oscillator deck, and the bench fails when a fitted end
 segment differs from the measured slope over the same 50 mV by more than 2%.
+The first form of that check failed at every corner, so the tables now take the measured points.
 
 What we saw
 -----------
@@ -46,25 +47,62 @@ flatten its slope at both ends of the window (note "VCO: varactor slope at the t
 window"), and the cubic does not follow the bend in the last 50 mV. The fit's largest residual on
 its own points is 0.38 to 0.41 MHz, about an eighth of what a band moves over 50 mV at the ends.
 
-Effect on the rows
-------------------
-
-The linear loop's window-end cases now take the measured slopes and the varactor load measured at
-that end (0.78 pF low and 0.57 pF high against 0.67 pF at vmid, tt).
-
-- The lowest bandwidth rose from 0.821 to 0.842 MHz at tt, from 0.768 to 0.789 MHz at ss_hot and
-  from 0.853 to 0.867 MHz at ff_cold, since the measured slopes at the deciding ends are higher than
-  the fit's. The heavier varactor load at the low end takes back part of it.
-- ff_cold's highest rose from 1.154 to 1.157 MHz, with band 18's measured high-end slope of
-  80.64 MHz/V (80.50 fitted) and the lighter load at that end (0.63 against 0.73 pF).
-- The lock-point cases still take the fitted table. The highest bandwidth at tt and ss_hot is a lock
-  point, where the fit's slope has not been checked.
-
 Fix
 ---
 
-Not made. The model's parameter file still holds the fitted tables, so its lock time, monitor and
-spur runs see end slopes that are up to 5% off. Either the fit needs terms that follow the ends,
-which needs more measured points inside the window, or the tables of the case bands take their end
-segments from the measured points. Until then the bench fails by its own check, and every row of the
-``model`` bench reads as not measured at every corner.
+Every band table now takes the measured bands' residuals from the fit at the four measured offsets.
+A band between two measured bands takes their residuals interpolated in the band code, a band beyond
+the outermost takes that band's, and between the offsets the residual is interpolated in vctrl. A
+measured band's table then passes through its own points, and the model's parameter file holds these
+tables. Where the corrected tables move a case to a band not yet measured (ss_hot and ff_cold), a
+further deck measures it.
+
+The check now holds each measured band out: its table is built from the other measured bands alone
+and its end segments are compared with its measured slopes, so it tests the tables where the model
+uses them between measured bands. Worked on the points of the three failing runs above, interpolating
+the residual between bands predicted a held-out band's end slope within 0.86 to 1.56%, where a fit
+of 1/f^2 with terms up to the fifth power of vctrl and cross terms in the band code still missed by
+2.3 to 4.4% held out.
+
+Effect on the rows
+------------------
+
+The ``model`` bench after the fix (``signoff sim signoff/wurtx.toml model --corner CORNER``,
+schematic blocks, model with parameters from them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Held-out end slope less measured, largest
+     - +0.86%
+     - -1.16%
+     - +1.51%
+   * - Bandwidth, lowest (before DR47's change)
+     - 0.842 MHz (0.821)
+     - 0.789 MHz (0.768)
+     - 0.867 MHz (0.853)
+   * - Bandwidth, highest (before)
+     - 1.044 MHz (1.035)
+     - 0.988 MHz (0.991)
+     - 1.157 MHz (1.154)
+   * - Peaking, highest
+     - 1.136 dB
+     - 1.055 dB
+     - 1.279 dB
+   * - Varactor load, low end, vmid, high end
+     - 0.780, 0.671, 0.571 pF
+     - 0.732, 0.628, 0.536 pF
+     - 0.842, 0.732, 0.625 pF
+   * - End-slope decks, CPU of the whole bench
+     - 1, 9.7 min
+     - 2, 9.8 min
+     - 2, 10.0 min
+
+The lowest bandwidth rose at every corner, since the measured slopes at the deciding ends are higher
+than the fit's, and the heavier varactor load at the low end takes back part of it. The lowest case
+is N = 30.5 at every corner (band 20 low end at tt, band 12 high end at ss_hot, band 29 low end at
+ff_cold), so ss_hot keeps 5.2% of margin above 0.75 MHz.

@@ -39,6 +39,11 @@ Every figure is an estimate from simulated sensitivities and device noise, 10 kH
      - 74.69 and 78.77 uA
      - 87.84 and 104.28 uA
 
+These figures come from the bench's runs before its band tables took the measured window-end
+points (note "Model bench: the band fit misses the window-end slopes"). The runs after that change
+read 0.720, 0.843 and 2.126 ps at tt, ss_hot and ff_cold, with the modulator's term at 0.621,
+0.705 and 2.070 ps (estimates).
+
 Cause
 -----
 
