@@ -62,11 +62,72 @@ def band_tables(coefficients, vmid, window):
     return tables
 
 
+def corrected_tables(coefficients, vmid, window, measured):
+    """Band tables from the fit, each moved by the measured bands' residuals at the same vctrl offsets.
+
+    measured maps a band to {vctrl offset from vmid: frequency}, every band at the same offsets, which
+    must include both window ends. A band between two measured bands takes their residuals interpolated
+    in the band code, and a band beyond the last measured one takes that band's. Between the offsets
+    the residual is interpolated in vctrl, so a measured band's table passes through its own points.
+    """
+    tables = band_tables(coefficients, vmid, window)
+    if not measured:
+        return tables
+    offsets = sorted(next(iter(measured.values())))
+    if any(sorted(points) != offsets for points in measured.values()):
+        raise ParameterError("the measured bands were not all measured at the same vctrl offsets")
+    if offsets[0] > -window + 1e-9 or offsets[-1] < window - 1e-9:
+        raise ParameterError("the measured offsets do not reach both window ends")
+    codes = sorted(measured)
+    residuals = np.array([[measured[band][offset] - fitted_frequency(coefficients, band, vmid + offset, vmid, window)[0]
+                           for offset in offsets] for band in codes])
+    if not np.all(np.isfinite(residuals)):
+        raise ParameterError("a measured band point is not finite")
+    for band, table in tables.items():
+        at_offsets = [float(np.interp(band, codes, residuals[:, index])) for index in range(len(offsets))]
+        volts = np.array([volt for volt, _ in table])
+        hertz = np.array([value for _, value in table]) + np.interp(volts - vmid, offsets, at_offsets)
+        if np.any(np.diff(hertz) <= 0):
+            raise ParameterError(f"the corrected band {band} does not rise with vctrl")
+        tables[band] = list(zip(volts.tolist(), hertz.tolist()))
+    return tables
+
+
 def end_slopes(table):
     """Kvco in Hz/V over the first and the last segment of a band table, as the model interpolates it."""
     (v0, f0), (v1, f1) = table[0], table[1]
     (v2, f2), (v3, f3) = table[-2], table[-1]
     return (f1 - f0) / (v1 - v0), (f3 - f2) / (v3 - v2)
+
+
+def measured_end_slopes(points, vmid, window, span):
+    """Kvco in Hz/V over the last span of vctrl at each end of the window, from one band's measured
+    (vctrl, frequency) points, which must hold both ends and the points span inside them."""
+    wanted = (vmid - window, vmid - window + span, vmid + window - span, vmid + window)
+    found = []
+    for volts in wanted:
+        hertz = [value for vctrl, value in points if abs(vctrl - volts) < 1e-6]
+        if len(hertz) != 1:
+            raise ParameterError(f"{len(hertz)} measured points at {volts:.3f} V, not one")
+        if not (math.isfinite(hertz[0]) and hertz[0] > 0):
+            raise ParameterError(f"the point at {volts:.3f} V reads {hertz[0]!r} Hz")
+        found.append(hertz[0])
+    slopes = ((found[1] - found[0]) / span, (found[3] - found[2]) / span)
+    if min(slopes) <= 0:
+        raise ParameterError("the measured band does not rise with vctrl at a window end")
+    return slopes
+
+
+def slope_differences(fitted, measured):
+    """Difference of each fitted end slope from the measured one, as a fraction of the measured."""
+    if len(fitted) != len(measured):
+        raise ParameterError(f"{len(fitted)} fitted end slopes against {len(measured)} measured")
+    differences = []
+    for fit, found in zip(fitted, measured):
+        if not (math.isfinite(fit) and math.isfinite(found) and found > 0):
+            raise ParameterError(f"end slopes {fit!r} and {found!r} Hz/V cannot be compared")
+        differences.append((fit - found) / found)
+    return differences
 
 
 def nearest_band(tables, target_hz, vmid):
