@@ -535,16 +535,26 @@ and the locked limits, and whose findings are DR51 to DR55.
        the worst corner. The ff_cold pump curve's lead and lag slopes differ by 17%, and the
        reference was computed inside the budget but not reported.
      - serious
-     - DR46_FIX
-     - DR46_COVER
+     - Mended in the bench. The ``model`` bench runs the noise budget at every corner and prints
+       ``jitter_rms_ps``, the reference under its stated profile apart (``jitter_with_reference_ps``)
+       and each source's share. At ff_cold the estimate reads 2.13 ps, nearly all of it the modulator
+       folded through the vmid pump curve, whose lead slope is 18.7% above its lag slope (DR51).
+     - Unit test of the bench's jitter at three corners. ``model`` bench row ``jitter`` at three
+       corners (estimate). Open: ``wurtx:spec:jitter`` and ``noise_sources`` in ``signoff/pending``.
    * - DR47
      - The lowest bandwidth is decided at N = 30.5 at a window end, but only band 16 was measured
        inside the window, the deciding band's end slope came from a 7-term fit with no check on its
        error, and the varactor load at vmid served both ends. At ss_hot the row read 0.768 MHz, 2.4%
        above its limit, so a 3% error in the fitted slope could hide a miss.
      - serious
-     - DR47_FIX
-     - DR47_COVER
+     - Mended. Every band that the loop's cases take (N 30.5 to 32) is measured at vmid +/- 0.2 V and
+       +/- 0.15 V, the window-end cases take those slopes and the varactor load measured at that end,
+       and every band table takes the measured bands' residuals from the fit. The fit alone missed by
+       up to 5.2%. Each measured band held out of the tables must come within 2% of its measured end
+       slopes, or the bench fails.
+     - Unit tests of the end slopes, the corrected tables, the held-out check and the further deck.
+       ``model`` bench rows ``bandwidth`` and ``peaking`` at three corners (held out within 0.86,
+       1.16 and 1.51%).
    * - DR48
      - The ``logic`` bench runs on band tables and a linear 92 uA pump recorded from earlier runs, so a
        change to the oscillator, filter or pump that breaks acquisition leaves ``logic_failures`` at 0
