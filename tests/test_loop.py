@@ -251,7 +251,8 @@ CLOCK_MODELS = ([0.6, 0.675, 0.7], [3.119e9, 3.125e9, 3.127e9])
 
 
 def closed(clock_models=None):
-    return loop.closed_deck(CORNER, 15, 0.675, 12.77e-9, "0", 62e-9, ["v(div)"], clock_models).splitlines()
+    load = None if clock_models is None else 0.68e-12
+    return loop.closed_deck(CORNER, 15, 0.675, 12.77e-9, "0", 62e-9, ["v(div)"], clock_models, load).splitlines()
 
 
 def test_behavioural_mmd_reads_the_modulator_without_bridges_or_buffers():

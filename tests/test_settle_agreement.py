@@ -91,27 +91,22 @@ def test_phase_step_of_a_short_or_garbled_response_fails():
 
 
 # BAND TABLES FROM THE END BANDS
-def test_band_tables_scale_the_lock_band_to_the_measured_ends(tmp_path):
+def test_band_tables_scale_the_lock_band_to_the_measured_ends():
     import settle
 
     fast, slow = 3.36e9, 2.91e9
-    (tmp_path / "band00.log").write_text(f"f0 = {fast:.10e}\n")
-    (tmp_path / "band31.log").write_text(f"f0 = {slow:.10e}\n")
     band = 15
     own = (fast**-2 + (slow**-2 - fast**-2) * band / 31) ** -0.5
-    tables = settle.band_tables(band, ([0.6, 0.7], [own, own + 8e6]), tmp_path)
+    tables = settle.band_tables(band, ([0.6, 0.7], [own, own + 8e6]), {0: fast, 31: slow})
     assert tables[band] == [(0.6, own), (0.7, own + 8e6)]
     assert tables[0][0][1] == pytest.approx(fast, rel=1e-12)
     assert tables[31][0][1] == pytest.approx(slow, rel=1e-12)
     assert tables[8][0][1] > own > tables[20][0][1]
 
 
-@pytest.mark.parametrize("slow", [None, "f0 = failed\n", "f1 = 2.91e9\n"])
-def test_band_tables_fail_without_both_ends(tmp_path, slow):
+@pytest.mark.parametrize("ends", [{}, {0: 3.36e9}, {0: 3.36e9, 31: float("nan")}, {0: 3.36e9, 31: -2.91e9}])
+def test_band_tables_fail_without_both_ends(ends):
     import settle
 
-    (tmp_path / "band00.log").write_text("f0 = 3.36e9\n")
-    if slow is not None:
-        (tmp_path / "band31.log").write_text(slow)
-    with pytest.raises((settle.BenchError, OSError)):
-        settle.band_tables(15, ([0.6, 0.7], [3.12e9, 3.13e9]), tmp_path)
+    with pytest.raises(settle.BenchError):
+        settle.band_tables(15, ([0.6, 0.7], [3.12e9, 3.13e9]), ends)

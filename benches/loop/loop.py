@@ -19,7 +19,9 @@ from solver import klu_fallback  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF = 100e6
-INT_PART, FRAC = 15, 655360          # N = 2 x (15 + 655360 / 2^20) = 31.25
+# N = 2 x (15 + 655360 / 2^20) = 31.25. The modulator build reads the same variables, which are set only
+# for design runs at other ratios.
+INT_PART, FRAC = int(os.environ.get("DSM_INT_PART", 15)), int(os.environ.get("DSM_FRAC", 655360))
 TARGET = 2 * (INT_PART + FRAC / 2**20) * FREF
 STEPS_PER_CYCLE = 50
 STOP = 3e-6                          # settling run, and the whole deck where WURTX_LOOP=full
@@ -27,6 +29,12 @@ TEN_CYCLES = 101e-9                  # ten reference cycles after the PFD is ena
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
+WINDOW_OFFSETS = (-0.2, -0.1, 0.1, 0.2)  # lock band points about vmid, beside vmid itself
+PHASE_CYCLES = 200                   # reference cycles of the idle phase run
+CHECKED_EDGES = 4                    # div edges of the settling run before the PFD is enabled
+START_CHOICES = 16                   # reference cycles that the PFD enable may be put off by
+WANDER_SPAN = 32                     # cycles of the modulator's wander that the start is chosen on
+EDGE_MATCH = 10e-12                  # those edges against the phase run's
 IDLE_DELAY = 15e-9                   # reference delay while the pump idles, before the reference is moved
 SWITCH_MARGIN = 0.2e-9               # from any corner of either reference waveform when it is switched
 MAX_SHIFT = 4.7e-9                   # larger moves of the reference are made in two halves
@@ -291,25 +299,39 @@ def refine(corner, folder, band, vctrl, kvco, points):
     raise BenchError(f"the vctrl preset did not settle within {PRESET_TOLERANCE * 1e3:g} mV")
 
 
-def preset(corner, folder):
-    """The band nearest the target at vmid, then the vctrl that gives the target in that band.
+def preset(corner, folder, ends=None):
+    """The band nearest the target at vmid, the lock band across the whole vctrl window, and the vctrl that gives
+    the target in that band. The end bands' frequencies at vmid are kept in ends where it is given.
 
     The tank capacitance grows about linearly with the band code, so 1/f^2 of the two end bands
     predicts the band, and each further count moves the prediction by one band at most.
     """
     vmid = corner["vdd"] / 2
-    frequency = band_frequencies(corner, folder, {})
+    found = dict(zip((0, 31), oscillator(corner, [(0, vmid), (31, vmid)], folder, "ends")))
+    if ends is not None:
+        ends.update(found)
+    frequency = band_frequencies(corner, folder, found)
     band = search_band(frequency)
 
-    volts = [vmid - 0.1, vmid, vmid + 0.1]
-    hertz = oscillator(corner, [(band, volts[0]), (band, volts[2])], folder, "window")
-    hertz.insert(1, frequency(band))
-    if not hertz[0] < TARGET < hertz[2]:
-        raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz within vmid +/- 0.1 V: {hertz}")
+    volts = [vmid + offset for offset in WINDOW_OFFSETS]
+    hertz = oscillator(corner, [(band, volt) for volt in volts], folder, "window")
+    points = sorted([*zip(volts, hertz), (vmid, frequency(band))])
+    return band, *window_preset(corner, folder, band, points)
+
+
+def window_preset(corner, folder, band, points):
+    """vctrl and Kvco where the band's points across the window reach the target, refined by oscillator runs whose
+    points are added to the list."""
+    volts, hertz = (np.array(column) for column in zip(*points))
+    if np.any(np.diff(hertz) <= 0):
+        raise BenchError(f"band {band} does not rise with vctrl across the window: {points}")
+    if not hertz[0] < TARGET < hertz[-1]:
+        raise BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz within the window: {points}")
+    upper = int(np.searchsorted(hertz, TARGET))
+    kvco = float((hertz[upper] - hertz[upper - 1]) / (volts[upper] - volts[upper - 1]))
     vctrl = float(np.interp(TARGET, hertz, volts))
-    kvco = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
-    points = list(zip(volts, hertz))
-    return band, refine(corner, folder, band, vctrl, kvco, points), kvco, points
+    points = list(points)
+    return refine(corner, folder, band, vctrl, kvco, points), kvco, points
 
 
 def quick_preset(corner, folder):
@@ -332,12 +354,13 @@ def quick_preset(corner, folder):
 
 
 # LOOP DECKS
-def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_models=None):
-    """The loop on transistors, or with the fitted behavioural oscillator and dividers where clock_models is given."""
+def closed_deck(corner, band, vctrl, delay, pfd_enable, stop, saved, clock_models=None, load=None):
+    """The loop on transistors, or with the fitted behavioural oscillator and dividers where clock_models is given,
+    with load on vctrl for the varactor."""
     if clock_models is None:
         circuit = top(band_bits(band), pfd_enable)
     else:
-        circuit = settle_circuit(pfd_enable, clock_models)
+        circuit = settle_circuit(pfd_enable, clock_models, load)
     presets = initial_voltages(corner, vctrl, clock_models)
     control = [
         "set noaskquit",
@@ -389,13 +412,21 @@ def pump_core(pfd_enable, probe=False):
     ]
 
 
-def settle_circuit(pfd_enable, clock_models):
+def settle_circuit(pfd_enable, clock_models, load):
     """PFD, pump, filter and bias as transistors; oscillator, divide-by-2 and MMD as XSPICE models."""
+    return "\n".join([*pump_core(pfd_enable), "", *fitted_clocks(clock_models, load)])
+
+
+def fitted_clocks(clock_models, load):
+    """The fitted oscillator with its varactor load on vctrl, the divide-by-2 and MMD models, and the div buffer."""
     volts, hertz = clock_models
-    return "\n".join([
-        *pump_core(pfd_enable),
-        "",
+    if load is None or not np.isfinite(load) or not 0 < load < 5e-12:
+        raise BenchError(f"no usable varactor load for the fitted oscillator ({load})")
+    return [
         "* FITTED OSCILLATOR AND DIVIDERS",
+        # d_osc draws no current from its control input, so the varactor load of the transistor oscillator,
+        # measured by the same bench run at the lock point, sits on vctrl in its place.
+        f"cvaractor vctrl 0 {load:.6e}",
         "avco vctrl vco_d vco_fit",
         f".model vco_fit d_osc cntl_array=[{' '.join(f'{volt:.6f}' for volt in volts)}]",
         f"+ freq_array=[{' '.join(f'{value:.6e}' for value in hertz)}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
@@ -408,6 +439,28 @@ def settle_circuit(pfd_enable, clock_models):
         "adiv_out [div_d] [div_dac] to_analog",
         "xdiv_buffer div div_dac vdd_bench 0 sg13g2_buf_2",
         "xw_div div 0 cparasitic c=10f",
+    ]
+
+
+def phase_deck(corner, vctrl, delay, stop, clock_models, load):
+    """The idle settling deck with vctrl forced in place of the pump and filter. The PFD stays in, disabled, so
+    that the reference and div buffers drive the same load as in the settling run."""
+    saved = "v(div) v(ref)"
+    return "\n".join([
+        header(corner),
+        "* SUPPLIES AND CONTROLS",
+        "vsup vdd_ip 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "vpfd_en pfd_en 0 0",
+        f"vforce vctrl 0 {vctrl:.6f}",
+        "xpfd ref div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd_ip 0 pfd",
+        "",
+        *fitted_clocks(clock_models, load),
+        reference(delay),
+        modulator(False),
+        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+        f"tran {step():.4e} {stop:.4e} 0 200e-12", "rusage all", f"wrdata wave.txt {saved}",
+        ".endc", ".end", "",
     ])
 
 
@@ -425,15 +478,15 @@ def edges(times, values, level):
     return np.array(rising_crossings(list(times), list(values), level))
 
 
-def start_phase(corner, band, vctrl, folder, prefix, clock_models=None):
-    """First div edge and mean div phase against the reference, with the pump idle.
+def start_phase(corner, band, vctrl, folder, prefix):
+    """First div edge and mean div phase against the reference, with the pump idle, for the whole transistor deck.
 
     Returns the reference delay that makes the reference lead the mean div edge by PHASE_ERROR, and
     the time at which the PFD is enabled: the middle of the first reference cycle after a div edge.
     """
     level, delay = corner["vdd"] / 2, 15e-9
     _, _, wave = run_deck(f"{prefix}_phase", closed_deck(corner, band, vctrl, delay, "0", delay + 47e-9,
-                                                         ["v(div)", "v(ref)"], clock_models), folder)
+                                                         ["v(div)", "v(ref)"]), folder)
     div = edges(wave[:, 0], wave[:, 1], level)
     ref = edges(wave[:, 0], wave[:, 2], level)
     if not len(div):
@@ -445,6 +498,98 @@ def start_phase(corner, band, vctrl, folder, prefix, clock_models=None):
     delay += mean_offset(div, ref) - PHASE_ERROR
     first_ref = delay + 10e-9 * np.ceil((div[0] - delay) / 10e-9)
     return delay, first_ref + 5e-9
+
+
+def fitted_start(corner, vctrl, folder, prefix, clock_models, load):
+    """Reference delay and PFD enable time of the settling run, from idle runs of the fitted clocks with vctrl
+    forced, and the figures of the estimate.
+
+    A short run first takes the mean div edge of three cycles, and the long run has its reference there. The
+    modulator's word then changes as far from the MMD model's reload as in the settling run, so both runs load
+    the same word in each cycle. A reference several nanoseconds away can shift the sequence by a word, which
+    moves every later div edge by up to about 2 ns. The PFD is enabled 5 ns before the first compared reference
+    edge, which quiet_start picks after the first CHECKED_EDGES div edges.
+    """
+    level = corner["vdd"] / 2
+
+    def idle(name, delay, stop):
+        _, seconds, wave = run_deck(name, phase_deck(corner, vctrl, delay, stop, clock_models, load), folder)
+        return edges(wave[:, 0], wave[:, 1], level), edges(wave[:, 0], wave[:, 2], level), seconds
+
+    div, ref, short_seconds = idle(f"{prefix}_phase_short", IDLE_DELAY, IDLE_DELAY + 47e-9)
+    ref = ref[ref > IDLE_DELAY + 15e-9]
+    if not len(div) or len(ref) < 3:
+        raise BenchError(f"{prefix}: {len(div)} div and {len(ref)} reference edges in the short phase run")
+    near = IDLE_DELAY + mean_offset(div, ref[:3]) - PHASE_ERROR
+
+    div, ref, long_seconds = idle(f"{prefix}_phase", near, near + 15e-9 + 10e-9 * (PHASE_CYCLES + 1))
+    # The first modulator word takes effect one cycle after the first falling reference edge.
+    ref = ref[ref > near + 15e-9]
+    estimate = phase_estimate(div, ref, ref[0])
+    if len(div) < CHECKED_EDGES:
+        raise BenchError(f"only {len(div)} div edges in the phase run")
+    earliest = int(np.searchsorted(estimate["edges"], div[CHECKED_EDGES - 1] + 7e-9))
+    first = quiet_start(estimate["wander"], earliest)
+
+    # The line is read at the first compared edge of the moved reference, which lies a few tens of
+    # picoseconds from the phase run's.
+    delay = near
+    for _ in range(2):
+        compared = estimate["edges"][first] + delay - near
+        found = phase_estimate(div, ref, compared)
+        delay = near + found["phase"] - PHASE_ERROR
+    wander = np.cumsum(estimate["wander"][first:first + WANDER_SPAN])
+    return {**found, "delay": delay, "enable": float(estimate["edges"][first] + delay - near - 5e-9), "near": near,
+            "div": div, "seconds": short_seconds + long_seconds, "put_off": first - earliest,
+            "wander_sum": float(np.mean(wander))}
+
+
+def quiet_start(wander, earliest, choices=START_CHOICES, span=WANDER_SPAN):
+    """Index of the first compared reference edge, from earliest to choices - 1 edges later.
+
+    The loop integrates the phase error from the moment it is closed, so the modulator's wander adds the running
+    sum of its own values from that edge to the step. That sum settles about a level which depends on the
+    modulator's state at the edge and which can reach a third of the 100 ps step's own, so the edge whose
+    running sum averages nearest zero over span cycles is taken.
+    """
+    wander = np.asarray(wander, dtype=float)
+    if earliest < 0 or len(wander) < earliest + choices + span or not np.all(np.isfinite(wander)):
+        raise BenchError(f"{len(wander)} cycles of wander do not hold {choices} starts from cycle {earliest}")
+    levels = [abs(np.mean(np.cumsum(wander[index:index + span]))) for index in range(earliest, earliest + choices)]
+    return earliest + int(np.argmin(levels))
+
+
+def phase_estimate(div, ref, moment, cycles=PHASE_CYCLES):
+    """Div phase against the reference at moment, from the first cycles reference edges of an idle run.
+
+    Each reference edge is paired with the one div edge within half a period of it. The offsets wander with the
+    modulator and drift with the fitted oscillator's frequency error at the preset, so a straight line is fitted
+    with raised-cosine weights and read at moment. The weights and their slope fall to zero at both ends, so the
+    (1 - z^-1)^2-shaped wander, which a plain mean over N cycles leaves at up to 1.3 ns / N, leaves under a
+    picosecond in 200 cycles.
+    """
+    div, ref = np.asarray(div, dtype=float), np.asarray(ref, dtype=float)
+    if div.ndim != 1 or ref.ndim != 1 or not (np.all(np.isfinite(div)) and np.all(np.isfinite(ref))):
+        raise BenchError("the phase run's edges are not finite lists")
+    if np.any(np.diff(div) <= 0) or np.any(np.diff(ref) <= 0):
+        raise BenchError("the phase run's edges do not rise")
+    if len(ref) < cycles:
+        raise BenchError(f"only {len(ref)} reference edges in the phase run, not {cycles}")
+    ref = ref[:cycles]
+    period = float(np.median(np.diff(ref)))
+    if np.any(np.abs(np.diff(ref) - period) > 0.01 * period):
+        raise BenchError("the phase run's reference edges are not evenly spaced")
+    offsets = []
+    for edge in ref:
+        near = div[np.abs(div - edge) < period / 2]
+        if len(near) != 1:
+            raise BenchError(f"{len(near)} div edges within half a period of the reference edge at {edge:g} s")
+        offsets.append(near[0] - edge)
+    offsets = np.array(offsets)
+    weights = np.sin(np.pi * (np.arange(cycles) + 0.5) / cycles) ** 2
+    drift, phase = np.polyfit(ref - moment, offsets, 1, w=np.sqrt(weights))
+    return {"phase": float(phase), "drift": float(drift), "cycles": cycles, "mean": float(np.mean(offsets)),
+            "edges": ref, "wander": offsets - phase - drift * (ref - moment)}
 
 
 def mean_offset(div, ref):

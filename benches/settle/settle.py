@@ -12,8 +12,9 @@ BENCHES = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(BENCHES / "loop"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from agreement import AgreementError, agreement_pct, phase_step_s, read_response  # noqa: E402
-from loop import (STOP, TARGET, WINDOWS, BenchError, closed_deck, enable_after, run_bench,  # noqa: E402
-                  run_deck, start_phase)
+from loop import (EDGE_MATCH, FRAC, INT_PART, PHASE_ERROR, STOP, TARGET, WINDOWS, BenchError,  # noqa: E402
+                  band_bits, closed_deck, edges, enable_after, fitted_start, header, measured, ngspice, phase_estimate,
+                  preset, run_bench, run_deck)
 
 # The model bench is loaded from its file under another name, because the package model has the same
 # name. Loading it also loads its module parameters.
@@ -23,30 +24,52 @@ _spec.loader.exec_module(model)
 from parameters import ParameterError, parameter_text  # noqa: E402
 
 FREF = 100e6
-SMALLEST_STEP = 20e-12                # a fifth of the intended 100 ps
+STEP_TOLERANCE = 15e-12               # on the step that the settling run answers
 # Steps to 1.5 ns span the modulator's phase excursions of up to 1.2 ns.
 PUMP_STEPS = (0.25e-9, -0.25e-9, 1.5e-9, -1.5e-9)
 
 
-def settle(corner, band, vctrl, points, folder):
+def settle(corner, band, vctrl, points, folder, ends):
     """3 us from the phase error with the oscillator and dividers fitted to the preset runs at this corner.
 
     The fitted oscillator runs at the frequency that its table gives for vctrl, so the mean frequency of a
     window is the mean of that table over vctrl in the window.
     """
+    print(f"ratio_n = {2 * (INT_PART + FRAC / 2**20):.6f}")
     unique = dict(sorted((round(volt, 4), value) for volt, value in points))
     models = (list(unique), list(unique.values()))
-    delay, enable = start_phase(corner, band, vctrl, folder, "settle", models)
+    load = varactor_load(corner, band, vctrl, folder)
+    print(f"varactor_load_pf = {load * 1e12:.4f}")
+
+    start = fitted_start(corner, vctrl, folder, "settle", models, load)
+    delay, enable = start["delay"], start["enable"]
+    print(f"start_phase_cycles = {start['cycles']}")
+    print(f"start_drift_ps_per_us = {start['drift'] * 1e6:.2f}")
+    print(f"start_drift_removed_ps = {(start['mean'] - start['phase']) * 1e12:.2f}")
+    print(f"start_three_cycle_error_ps = {(start['near'] - delay) * 1e12:.1f}")
+    print(f"start_put_off_cycles = {start['put_off']}")
+    print(f"start_wander_sum_ps = {start['wander_sum'] * 1e12:.1f}")
+    print(f"reference_delay_ns = {delay * 1e9:.4f}")
+    print(f"pfd_enable_ns = {enable * 1e9:.3f}")
+    print(f"phase_run_cpu_minutes = {start['seconds'] / 60:.2f}")
+
     _, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
-                                                       ["v(vctrl)"], models), folder)
+                                                       ["v(vctrl)", "v(div)", "v(ref)"], models, load), folder)
     times, control = wave[:, 0], wave[:, 1]
+    div, ref = (edges(times, wave[:, column], corner["vdd"] / 2) for column in (2, 3))
+    idle_edges_match(div, start["div"], enable)
     held = control[times >= enable]
     if held.min() < models[0][0] or held.max() > models[0][-1]:
         raise BenchError(f"vctrl left the fitted points ({held.min():.4f} to {held.max():.4f} V)")
     frequency = np.interp(control, *models)
-    for start, stop in zip(WINDOWS, WINDOWS[1:]):
-        print(f"freq_error_ppm = {table_window_ppm(times, frequency, start, stop):.3f}")
+    for start_time, stop_time in zip(WINDOWS, WINDOWS[1:]):
+        print(f"freq_error_ppm = {table_window_ppm(times, frequency, start_time, stop_time):.3f}")
     print(f"vctrl_final_v = {float(np.mean(control[times >= WINDOWS[-2]])):.5f}")
+    # The loop settles where the transistor PFD and pump deliver no net charge, so the step that it answers is
+    # the start's lead less this offset.
+    locked = ref[(ref > WINDOWS[0]) & (ref < STOP - 10e-9)]
+    lock = phase_estimate(div, locked, float(np.mean(locked)), len(locked))
+    print(f"lock_div_offset_ps = {lock['phase'] * 1e12:.1f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     rows = [(time, float(np.interp(time, times, control)), table_window_ppm(times, frequency, time - 5e-9, time + 5e-9))
             for time in np.arange(enable + 10e-9, STOP - 10e-9, 10e-9)]
@@ -54,9 +77,43 @@ def settle(corner, band, vctrl, points, folder):
 
     response = (times - enable, (frequency / TARGET - 1) * 1e6)
     try:
-        model_agreement(corner, band, vctrl, models, enable, response, folder)
+        step = model_agreement(corner, band, vctrl, models, load, ends, enable, response, folder)
     except (AgreementError, ParameterError) as error:
         raise BenchError(f"agreement: {error}") from None
+    print(f"bench_cpu_minutes = {cpu_seconds() / 60:.2f}")
+    if abs(step - PHASE_ERROR) > STEP_TOLERANCE:
+        raise BenchError(f"the settling run answers a step of {step * 1e12:.1f} ps, not "
+                         f"{PHASE_ERROR * 1e12:.0f} +/- {STEP_TOLERANCE * 1e12:.0f} ps")
+
+
+def varactor_load(corner, band, vctrl, folder):
+    """Capacitance into vctrl of the transistor oscillator in the lock band at vctrl, the tank at rest, from a
+    1 MHz small-signal run of the model bench's oscillator circuit."""
+    control = ["set noaskquit"]
+    control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
+    control += [f"ac lin 1 {model.AC_FREQUENCY:g} {model.AC_FREQUENCY:g}",
+                f"let cvar = abs(imag(i(vforce)))/(2*pi*{model.AC_FREQUENCY:g})", "print cvar"]
+    body = "\n".join([header(corner), *model.clock_circuit(vctrl), ".control", *control, ".endc", ".end", ""])
+    run = folder / "varactor"
+    run.mkdir(exist_ok=True)
+    text, _ = ngspice("varactor", body, run)
+    return measured(text, "cvar")
+
+
+def idle_edges_match(settled, phase, enable):
+    """The settling run's div edges before the PFD is enabled must be the phase run's, or the two runs did not
+    load the same modulator words."""
+    settled = np.asarray(settled, dtype=float)
+    settled = settled[settled < enable]
+    if len(settled) < 2:
+        raise BenchError(f"only {len(settled)} div edges before the PFD is enabled")
+    phase = np.asarray(phase, dtype=float)
+    if not len(phase):
+        raise BenchError("no div edges in the phase run")
+    apart = max(float(np.min(np.abs(phase - edge))) for edge in settled)
+    print(f"idle_edge_difference_ps = {apart * 1e12:.2f}")
+    if apart > EDGE_MATCH:
+        raise BenchError(f"the settling run's idle div edges lie up to {apart * 1e12:.1f} ps from the phase run's")
 
 
 def table_window_ppm(times, frequency, start, stop):
@@ -74,11 +131,12 @@ def cpu_seconds():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
-def band_tables(band, models, folder):
+def band_tables(band, models, ends):
     """The lock band from the fitted points, and every other band scaled from it by the end bands' frequencies at
     vmid, which the preset search measured. Only the lock band is used, since the model holds the band."""
-    ends = [model.measured((folder / f"band{code:02d}.log").read_text(), "f0") for code in (0, 31)]
-    inverse = [value**-2 for value in ends]
+    if set(ends) != {0, 31} or not all(np.isfinite(value) and value > 0 for value in ends.values()):
+        raise BenchError(f"the end bands' frequencies are {ends}")
+    inverse = [ends[code] ** -2 for code in (0, 31)]
     law = [inverse[0] + (inverse[1] - inverse[0]) * code / 31 for code in range(32)]
     tables = {code: [(volt, value * (law[band] / law[code]) ** 0.5) for volt, value in zip(*models)]
               for code in range(32)}
@@ -86,32 +144,41 @@ def band_tables(band, models, folder):
     return tables
 
 
-def model_agreement(corner, band, vctrl, models, enable, response, folder):
+def model_agreement(corner, band, vctrl, models, load, ends, enable, response, folder):
     """The model's response to the phase step that the settling run answers, with the run's fitted oscillator
-    points and a pump curve and passives measured here at the corner."""
+    points and varactor load, and a pump curve and passives measured here at the corner. Returns the step."""
     before = cpu_seconds()
     curve, _ = model.pump_curve(corner, vctrl, PUMP_STEPS, folder)
     filter_found, _ = model.passives(corner, folder)
+    filter_found["cvar"] = load
     parameter_file = folder / model.PARAMETER_FILE
     vmid = corner["vdd"] / 2
     parameter_file.write_text(parameter_text(corner["vdd"], vmid, model.WINDOW, FREF, filter_found, curve,
-                                             band_tables(band, models, folder)))
+                                             band_tables(band, models, ends)))
 
-    # The phase run finds the mean div edge from three cycles of modulator wander, so the settling run's
-    # step is taken from the area of its own response, and the model is given that step.
+    # The model is given the step that the settling run answers, read from the area of its frequency error,
+    # so that the comparison holds whatever static phase offset the transistor PFD and pump settle at.
     stop = STOP - enable
     step = phase_step_s(*response, stop)
-    if step < SMALLEST_STEP:
-        raise BenchError(f"the settling run answers a phase step of {step * 1e12:.1f} ps, too little to compare")
     print(f"agreement_step_ps = {step * 1e12:.1f}")
+    if step < PHASE_ERROR / 5:
+        raise BenchError(f"the settling run answers a phase step of {step * 1e12:.1f} ps, too little to compare")
     options = ["--band", str(band), "--vctrl", f"{vctrl:.5f}", "--step-ps", f"{step * 1e12:.2f}",
-               "--stop-us", f"{stop * 1e6:.4f}"]
+               "--stop-us", f"{stop * 1e6:.4f}", "--int", str(INT_PART), "--frac", str(FRAC)]
     model.run_model("step", parameter_file, folder, options)
     modelled = read_response(folder / "model_step" / "step.csv")
     print(f"agreement_pct = {agreement_pct(response, modelled, stop - 10e-9):.2f}")
     print(f"agreement_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+    return step
 
 
 # MAIN
+def main():
+    ends = {}
+    return run_bench("settle", lambda corner, band, vctrl, points, folder: settle(corner, band, vctrl, points, folder,
+                                                                                   ends),
+                     lambda corner, folder: preset(corner, folder, ends))
+
+
 if __name__ == "__main__":
-    sys.exit(run_bench("settle", settle))
+    sys.exit(main())
