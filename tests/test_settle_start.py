@@ -132,6 +132,37 @@ def test_reference_is_moved_to_lead_the_mean_div_edge_at_the_first_compared_edge
     assert lead == pytest.approx(loop.PHASE_ERROR, abs=2e-12)
 
 
+def test_long_run_is_repeated_when_the_short_estimate_is_far_out(monkeypatch, sequences):
+    div = div_edges(sequences[31.25][:loop.PHASE_CYCLES + 60], 31.25, 30.0)
+    calls = []
+    monkeypatch.setattr(loop, "run_deck", fake_runs(div, calls))
+    monkeypatch.setattr(loop, "circular_offset", lambda div, ref: 0.5e-9)
+    start = loop.fitted_start(CORNER, 0.675, None, "settle", ([0.5, 0.9], [3.0e9, 3.2e9]), 0.68e-12)
+    assert [name for name, _, _ in calls] == ["settle_phase_short", "settle_phase", "settle_phase_again"]
+    assert abs(calls[2][1] - start["delay"]) < loop.MOVE_LIMIT < abs(calls[1][1] - start["delay"])
+    lead = true_phase(div_edges(sequences[31.25], 31.25, 30.0), start["delay"], start["enable"] + 5e-9)
+    assert lead == pytest.approx(loop.PHASE_ERROR, abs=2e-12)
+
+
+def test_start_fails_when_the_reference_keeps_moving(monkeypatch, sequences):
+    div = div_edges(sequences[31.25][:loop.PHASE_CYCLES + 60], 31.25, 0.0)
+    calls = []
+
+    def following(name, body, folder):
+        return fake_runs(div + 3e-9 * len(calls), calls)(name, body, folder)
+
+    monkeypatch.setattr(loop, "run_deck", following)
+    with pytest.raises(loop.BenchError):
+        loop.fitted_start(CORNER, 0.675, None, "settle", ([0.5, 0.9], [3.0e9, 3.2e9]), 0.68e-12)
+
+
+def test_circular_offset_holds_offsets_near_half_a_period():
+    ref = 15e-9 + 10e-9 * np.arange(3)
+    assert loop.circular_offset(ref + np.array([4.52e-9, 5.01e-9, 4.19e-9]), ref) == pytest.approx(4.573e-9, abs=5e-12)
+    assert loop.mean_offset(ref + np.array([4.52e-9, 5.01e-9, 4.19e-9]), ref) == pytest.approx(1.24e-9, abs=5e-12)
+    assert loop.circular_offset(ref + np.array([0.1e-9, 0.3e-9, -0.2e-9]), ref) == pytest.approx(0.0667e-9, abs=2e-12)
+
+
 def test_start_is_taken_where_the_running_sum_of_the_wander_averages_nearest_zero(sequences):
     div = div_edges(sequences[31.25][:loop.PHASE_CYCLES + 4], 31.25, 0.0)
     ref = 2.7e-9 + BUFFER + 10e-9 * np.arange(loop.PHASE_CYCLES)

@@ -35,6 +35,9 @@ CHECKED_EDGES = 4                    # div edges of the settling run before the 
 START_CHOICES = 16                   # reference cycles that the PFD enable may be put off by
 WANDER_SPAN = 32                     # cycles of the modulator's wander that the start is chosen on
 EDGE_MATCH = 10e-12                  # those edges against the phase run's
+# The settling run's reference may lie this far from the long phase run's, so that the falling edge, on which
+# the modulator's word changes, keeps clear of the MMD model's reload through 1.2 ns of wander.
+MOVE_LIMIT = 2e-9
 IDLE_DELAY = 15e-9                   # reference delay while the pump idles, before the reference is moved
 SWITCH_MARGIN = 0.2e-9               # from any corner of either reference waveform when it is switched
 MAX_SHIFT = 4.7e-9                   # larger moves of the reference are made in two halves
@@ -504,7 +507,7 @@ def fitted_start(corner, vctrl, folder, prefix, clock_models, load):
     """Reference delay and PFD enable time of the settling run, from idle runs of the fitted clocks with vctrl
     forced, and the figures of the estimate.
 
-    A short run first takes the mean div edge of three cycles, and the long run has its reference there. The
+    A short run first takes the mean div phase of three cycles, and the long run has its reference there. The
     modulator's word then changes as far from the MMD model's reload as in the settling run, so both runs load
     the same word in each cycle. A reference several nanoseconds away can shift the sequence by a word, which
     moves every later div edge by up to about 2 ns. The PFD is enabled 5 ns before the first compared reference
@@ -516,32 +519,46 @@ def fitted_start(corner, vctrl, folder, prefix, clock_models, load):
         _, seconds, wave = run_deck(name, phase_deck(corner, vctrl, delay, stop, clock_models, load), folder)
         return edges(wave[:, 0], wave[:, 1], level), edges(wave[:, 0], wave[:, 2], level), seconds
 
-    div, ref, short_seconds = idle(f"{prefix}_phase_short", IDLE_DELAY, IDLE_DELAY + 47e-9)
+    div, ref, seconds = idle(f"{prefix}_phase_short", IDLE_DELAY, IDLE_DELAY + 47e-9)
     ref = ref[ref > IDLE_DELAY + 15e-9]
     if not len(div) or len(ref) < 3:
         raise BenchError(f"{prefix}: {len(div)} div and {len(ref)} reference edges in the short phase run")
-    near = IDLE_DELAY + mean_offset(div, ref[:3]) - PHASE_ERROR
+    short = IDLE_DELAY + circular_offset(div, ref[:3]) - PHASE_ERROR
 
-    div, ref, long_seconds = idle(f"{prefix}_phase", near, near + 15e-9 + 10e-9 * (PHASE_CYCLES + 1))
-    # The first modulator word takes effect one cycle after the first falling reference edge.
-    ref = ref[ref > near + 15e-9]
-    estimate = phase_estimate(div, ref, ref[0])
-    if len(div) < CHECKED_EDGES:
-        raise BenchError(f"only {len(div)} div edges in the phase run")
-    earliest = int(np.searchsorted(estimate["edges"], div[CHECKED_EDGES - 1] + 7e-9))
-    first = quiet_start(estimate["wander"], earliest)
+    # A long run is repeated once with its reference moved, when the short run's estimate was too far out.
+    near = short
+    for name in ("phase", "phase_again"):
+        div, ref, more = idle(f"{prefix}_{name}", near, near + 15e-9 + 10e-9 * (PHASE_CYCLES + 1))
+        seconds += more
+        # The first modulator word takes effect one cycle after the first falling reference edge.
+        ref = ref[ref > near + 15e-9]
+        estimate = phase_estimate(div, ref, ref[0])
+        if len(div) < CHECKED_EDGES:
+            raise BenchError(f"only {len(div)} div edges in the phase run")
+        earliest = int(np.searchsorted(estimate["edges"], div[CHECKED_EDGES - 1] + 7e-9))
+        first = quiet_start(estimate["wander"], earliest)
 
-    # The line is read at the first compared edge of the moved reference, which lies a few tens of
-    # picoseconds from the phase run's.
-    delay = near
-    for _ in range(2):
-        compared = estimate["edges"][first] + delay - near
-        found = phase_estimate(div, ref, compared)
-        delay = near + found["phase"] - PHASE_ERROR
+        # The line is read at the first compared edge of the moved reference.
+        delay = near
+        for _ in range(2):
+            compared = estimate["edges"][first] + delay - near
+            found = phase_estimate(div, ref, compared)
+            delay = near + found["phase"] - PHASE_ERROR
+        if abs(delay - near) < MOVE_LIMIT:
+            break
+        near = delay
+    else:
+        raise BenchError(f"the reference still moves by {(delay - near) * 1e9:.3f} ns after a second long phase run")
     wander = np.cumsum(estimate["wander"][first:first + WANDER_SPAN])
-    return {**found, "delay": delay, "enable": float(estimate["edges"][first] + delay - near - 5e-9), "near": near,
-            "div": div, "seconds": short_seconds + long_seconds, "put_off": first - earliest,
-            "wander_sum": float(np.mean(wander))}
+    return {**found, "delay": delay, "enable": float(estimate["edges"][first] + delay - near - 5e-9), "near": short,
+            "div": div, "seconds": seconds, "put_off": first - earliest, "wander_sum": float(np.mean(wander))}
+
+
+def circular_offset(div, ref, period=10e-9):
+    """Mean offset from each reference edge to its nearest div edge, taken as a mean phase on the circle of the
+    reference period, so that offsets either side of half a period do not cancel."""
+    offsets = np.array([div[np.argmin(abs(div - edge))] - edge for edge in ref])
+    return float(np.angle(np.mean(np.exp(2j * np.pi * offsets / period))) * period / (2 * np.pi))
 
 
 def quiet_start(wander, earliest, choices=START_CHOICES, span=WANDER_SPAN):
