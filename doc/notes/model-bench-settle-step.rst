@@ -64,5 +64,7 @@ The agreement's CPU holds a pump charge run at the preset vctrl (steps of 0.25 a
 way), the loop filter elements and the model's ``step`` scenario. The settling run's own figures and
 decks are unchanged.
 
-The phase run itself is unchanged, because the lock rows judge the settling run as it stands. A phase
-run over more reference cycles would give a start nearer 100 ps.
+The phase run was left unchanged here. It now fits the div phase over 200 idle cycles and the start
+leads the mean div edge by 100 ps, so the figures above belong to the old start (note "Settle: the
+start from 200 idle cycles, and the varactor load on vctrl"). The answered step then differs from
+100 ps by the loop's own lock offset.
