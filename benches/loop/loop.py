@@ -507,11 +507,11 @@ def fitted_start(corner, vctrl, folder, prefix, clock_models, load):
     """Reference delay and PFD enable time of the settling run, from idle runs of the fitted clocks with vctrl
     forced, and the figures of the estimate.
 
-    A short run first takes the mean div phase of three cycles, and the long run has its reference there. The
-    modulator's word then changes as far from the MMD model's reload as in the settling run, so both runs load
-    the same word in each cycle. A reference several nanoseconds away can shift the sequence by a word, which
-    moves every later div edge by up to about 2 ns. The PFD is enabled 5 ns before the first compared reference
-    edge, which quiet_start picks after the first CHECKED_EDGES div edges.
+    A short run first takes the mean div phase of three cycles, and the long run has its reference there, within
+    MOVE_LIMIT of the settling run's. The modulator's word, which changes on the falling reference edge, then
+    meets the MMD model's reload in the same order in both runs. A reference several nanoseconds away can shift
+    the sequence by a word, which moves every later div edge by up to about 2 ns. The PFD is enabled 5 ns before
+    the first compared reference edge, which quiet_start picks after the first CHECKED_EDGES div edges.
     """
     level = corner["vdd"] / 2
 
@@ -565,9 +565,9 @@ def quiet_start(wander, earliest, choices=START_CHOICES, span=WANDER_SPAN):
     """Index of the first compared reference edge, from earliest to choices - 1 edges later.
 
     The loop integrates the phase error from the moment it is closed, so the modulator's wander adds the running
-    sum of its own values from that edge to the step. That sum settles about a level which depends on the
-    modulator's state at the edge and which can reach a third of the 100 ps step's own, so the edge whose
-    running sum averages nearest zero over span cycles is taken.
+    sum of its own values from that edge to the step. That sum settles about a level set by the modulator's
+    state at the edge, which acts as a further step, so the edge whose running sum averages nearest zero over
+    span cycles is taken.
     """
     wander = np.asarray(wander, dtype=float)
     if earliest < 0 or len(wander) < earliest + choices + span or not np.all(np.isfinite(wander)):
