@@ -150,6 +150,10 @@ taken on the circle (below), which moves the long run's reference by 0.35 ps at 
      - 1.9, 6.6, 12.8 min
      - 2.0, 9.5, 17.1 min
 
+The bench as committed, run once more at tt, put the PFD enable off by 15 cycles rather than 14,
+since two starts' wander sums lie close, and read a step of 116.8 ps, a lock offset of -17.2 ps,
+-1.3 ppm and -2.4 ppm, and 8.8 % (2.6, 8.8 and 16.7 CPU-minutes).
+
 The last CI run before the change read -1.0/-0.6, -1.8/-1.9 and +1.2/-6.3 ppm, 12.4, 9.1 and
 14.6 %, and steps of 61.3, 79.5 and 51.3 ps at tt, ss_hot and ff_cold.
 
