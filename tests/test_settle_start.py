@@ -281,3 +281,25 @@ def test_varactor_load_reads_its_run(monkeypatch, tmp_path, log, expected):
     assert all(line in lines for line in settle.model.clock_circuit(0.7))
     assert [line for line in lines if line.startswith("alter vb")] == [
         "alter vb0 dc=0.0000", "alter vb1 dc=1.2000", "alter vb2 dc=1.2000", "alter vb3 dc=0.0000", "alter vb4 dc=0.0000"]
+
+
+# START LEAD FROM THE RUN'S OWN STEP AND LOCK OFFSET
+@pytest.mark.parametrize("step_ps, offset_ps, lead_ps", [(117.2, -17.2, 100.0), (133.7, -34.6, 99.1),
+                                                         (105.6, -7.1, 98.5), (88.0, 2.0, 90.0)])
+def test_start_lead_adds_the_lock_offset_to_the_step(step_ps, offset_ps, lead_ps):
+    import settle
+    assert settle.start_lead(step_ps * 1e-12, offset_ps * 1e-12) == pytest.approx(lead_ps * 1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("step_ps, offset_ps", [(117.2, 0.0), (133.7, +34.6), (80.0, -17.2), (50.0, 0.0),
+                                                (200.0, -100.0 + 116.0)])
+def test_start_lead_outside_its_band_fails(step_ps, offset_ps):
+    import settle
+    with pytest.raises(settle.BenchError):
+        settle.start_lead(step_ps * 1e-12, offset_ps * 1e-12)
+
+
+def test_start_lead_of_a_missing_figure_fails():
+    import settle
+    with pytest.raises(settle.BenchError):
+        settle.start_lead(float("nan"), -17e-12)

@@ -24,7 +24,7 @@ _spec.loader.exec_module(model)
 from parameters import ParameterError, parameter_text  # noqa: E402
 
 FREF = 100e6
-STEP_TOLERANCE = 15e-12               # on the step that the settling run answers
+STEP_TOLERANCE = 15e-12               # on the start's lead, and the row on the step answered
 # Steps to 1.5 ns span the modulator's phase excursions of up to 1.2 ns.
 PUMP_STEPS = (0.25e-9, -0.25e-9, 1.5e-9, -1.5e-9)
 
@@ -80,10 +80,27 @@ def settle(corner, band, vctrl, points, folder, ends):
         step = model_agreement(corner, band, vctrl, models, load, ends, enable, response, folder)
     except (AgreementError, ParameterError) as error:
         raise BenchError(f"agreement: {error}") from None
+    print(f"answered_step_ps = {step * 1e12:.1f}")
+    print(f"start_lead_ps = {start_lead(step, lock['phase']) * 1e12:.1f}")
     print(f"bench_cpu_minutes = {cpu_seconds() / 60:.2f}")
-    if abs(step - PHASE_ERROR) > STEP_TOLERANCE:
-        raise BenchError(f"the settling run answers a step of {step * 1e12:.1f} ps, not "
+
+
+def start_lead(step, lock_offset):
+    """The start's lead on the mean div edge as the run itself shows it: the step answered, from the area of the
+    frequency error, plus the div edge's offset in lock. Outside PHASE_ERROR +/- STEP_TOLERANCE the start
+    estimate failed.
+
+    The step answered is judged by its own row, since the loop's lock offset (the transistor PFD and pump's
+    static phase error) moves it as well as the start does.
+    """
+    lead = step + lock_offset
+    if not np.isfinite(lead):
+        raise BenchError(f"no start lead from a step of {step!r} s and a lock offset of {lock_offset!r} s")
+    if abs(lead - PHASE_ERROR) > STEP_TOLERANCE:
+        raise BenchError(f"the settling run started {lead * 1e12:.1f} ps ahead of the mean div edge (step answered "
+                         f"{step * 1e12:.1f} ps, lock offset {lock_offset * 1e12:.1f} ps), not "
                          f"{PHASE_ERROR * 1e12:.0f} +/- {STEP_TOLERANCE * 1e12:.0f} ps")
+    return lead
 
 
 def varactor_load(corner, band, vctrl, folder):
