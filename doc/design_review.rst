@@ -573,8 +573,11 @@ and the locked limits, and whose findings are DR51 to DR55.
        measured varactor load (0.63 to 0.73 pF against C3 = 2.6 pF), so ``model_agreement`` compared
        unlike loops.
      - minor
-     - DR49_FIX
-     - DR49_COVER
+     - Mended. The settling deck and its phase runs carry the oscillator's varactor load on vctrl,
+       measured in the same bench at the lock band and preset vctrl (0.63 to 0.68 pF), and the model
+       is given the same value.
+     - ``settle`` bench ``varactor_load_pf`` and row ``model_agreement`` at three corners; unit tests of
+       the load and the decks.
    * - DR50
      - CI took 56 minutes and 291 CPU-minutes on 8 cores, and the pump benches with 60 mismatch runs
        are still to come. No check can be dropped to fit a 2-core machine.
@@ -587,8 +590,15 @@ and the locked limits, and whose findings are DR51 to DR55.
        1 ns off, swing vctrl out of the fitted oscillator points and leave the last windows on the
        loop's slow tail.
      - serious
-     - DR56_FIX
-     - DR56_COVER
+     - Mended for the start. The reference is placed from a weighted line through 200 idle cycles of
+       a behavioural phase run, read at the first compared edge, so the start leads the mean div edge
+       by 100 ps within a picosecond at every corner and at N = 30.5, 31.25 and 31.9. The PFD is
+       enabled where the modulator's wander sums to nearly zero, and the oscillator table spans the
+       whole window. The step answered is still 105.6 to 133.7 ps, because the loop locks with the div
+       edge 7 to 35 ps ahead (the static phase error of DR43), so it has a row of its own.
+     - ``tests/test_settle_start.py`` (the estimate at three ratios on the RTL modulator's sequence).
+       ``settle`` bench: the start's lead as the run shows it fails the bench outside 100 +/- 15 ps.
+       Open: row ``settle_answered_step`` in ``signoff/pending``.
    * - DR57
      - At the crossing of ff, 125 C and 1.14 V with bcs passives Kvco at the low window end of band 29
        reads 45.6 MHz/V against 82 MHz/V at lock, and the bandwidth 0.638 MHz at N = 30.5. The loop
