@@ -233,21 +233,28 @@ def step():
 
 
 # OSCILLATOR AT THE CORNER
+def point_runs(corner, points, stop, first_rise, periods):
+    """Control lines that set each (band, vctrl) point, run it for stop and print its frequency as f<index>,
+    from the tank's rising zero crossings first_rise and first_rise + periods."""
+    control = []
+    for index, (band, vctrl) in enumerate(points):
+        # Sources are altered in place, since alterparam needs a reset that parses the deck again.
+        control += [f"alter vforce dc={vctrl:.6f}"]
+        control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
+        control += [f"tran {step():.4e} {stop} 0 {step():.4e}",
+                    f"meas tran first{index} when v(tank_p)=v(tank_n) rise={first_rise}",
+                    f"meas tran last{index} when v(tank_p)=v(tank_n) rise={first_rise + periods}",
+                    f"let f{index} = {periods}/(last{index} - first{index})", f"print f{index}"]
+    return control
+
+
 def oscillator(corner, points, folder, name):
     """Frequency of each (band, vctrl) point, the tank loaded as in the top and vctrl forced.
 
     The MMD beyond its first cell is left out because it loads only the divide-by-2 output and its
     operating point needs ngspice's slow transient fallback.
     """
-    control = ["set noaskquit"]
-    for index, (band, vctrl) in enumerate(points):
-        # Sources are altered in place, since alterparam needs a reset that parses the deck again.
-        control += [f"alter vforce dc={vctrl:.6f}"]
-        control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
-        control += [f"tran {step():.4e} 14n 0 {step():.4e}",
-                    f"meas tran first{index} when v(tank_p)=v(tank_n) rise=15",
-                    f"meas tran last{index} when v(tank_p)=v(tank_n) rise=35",
-                    f"let f{index} = 20/(last{index} - first{index})", f"print f{index}"]
+    control = ["set noaskquit", *point_runs(corner, points, "14n", 15, 20)]
     body = "\n".join([
         header(corner),
         "vsup vdd 0 {vdd}",

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
 import pump_charge  # noqa: E402
 from loop import (FREF, SERIALIZER, BenchError, band_bits, header, measured, ngspice, ngspice_klu,  # noqa: E402
-                  pump_core, step)
+                  point_runs, pump_core, step)
 
 # This folder holds model.py, which hides the package model from any later import while the folder is on
 # the path, so it is there only while its own modules load.
@@ -77,15 +77,7 @@ def clock_circuit(vforce):
 
 def oscillator(corner, points, folder, name="oscillator"):
     """Frequency of each (band, vctrl) point from a short kicked run."""
-    control = ["set noaskquit"]
-    for index, (band, vctrl) in enumerate(points):
-        # Sources are altered in place, since alterparam needs a reset that parses the deck again.
-        control += [f"alter vforce dc={vctrl:.6f}"]
-        control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
-        control += [f"tran {step():.4e} {OSCILLATOR_STOP:.4e} 0 {step():.4e}",
-                    f"meas tran first{index} when v(tank_p)=v(tank_n) rise={FIRST_RISE}",
-                    f"meas tran last{index} when v(tank_p)=v(tank_n) rise={FIRST_RISE + PERIODS}",
-                    f"let f{index} = {PERIODS}/(last{index} - first{index})", f"print f{index}"]
+    control = ["set noaskquit", *point_runs(corner, points, f"{OSCILLATOR_STOP:.4e}", FIRST_RISE, PERIODS)]
     body = "\n".join([
         header(corner), *clock_circuit(corner["vdd"] / 2),
         f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
