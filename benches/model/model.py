@@ -15,8 +15,8 @@ HERE = str(Path(__file__).resolve().parent)
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
 import pump_charge  # noqa: E402
-from loop import (FREF, SERIALIZER, BenchError, band_bits, header, measured, ngspice, ngspice_klu,  # noqa: E402
-                  point_runs, pump_core, step)
+from loop import (FREF, SERIALIZER, BenchError, header, measured, ngspice, ngspice_klu, point_runs,  # noqa: E402
+                  pump_core)
 
 # This folder holds model.py, which hides the package model from any later import while the folder is on
 # the path, so it is there only while its own modules load.
