@@ -85,14 +85,19 @@ at every corner. Benches share no results, so each one first finds its own oscil
 
 | Bench | Run | What is transistors | Figures |
 |---|---|---|---|
-| `settle`, `loop` | oscillator preset | bias, vco (with the coil model), div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v` |
-| `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted to the preset run's points at that corner | `freq_error_ppm` (last two 0.5 us windows), `vctrl_final_v`, `cpu_minutes` |
-| `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_gain_ratio`, `power_mw`, `ten_cycle_cpu_minutes` |
+| `settle`, `loop` | oscillator preset: bands 0 and 31 in one deck, then the band nearest the target (KLU, sources altered in place); `settle` also takes the lock band at vmid +/- 0.1 and +/- 0.2 V and the varactor load from a 1 MHz run | bias, vco (with the coil model), div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v`, `varactor_load_pf` |
+| `settle` | phase runs, 62 ns and 2 us, PFD held off | the fitted oscillator (with its varactor load) and dividers, kit reference and div buffers, vctrl forced | `start_phase_cycles`, `start_drift_ps_per_us`, `start_three_cycle_error_ps`, `start_put_off_cycles`, `reference_delay_ns`, `pfd_enable_ns` |
+| `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
+| `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_step_mv`, `ten_cycle_expected_pump_mv`, `ten_cycle_gain_ratio`, `power_mw`, `ten_cycle_cpu_minutes` |
 
 The rows `lock_transistors_tt` and `lock_transistors` judge the settling run, and
-`lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. The row
-`model_agreement` compares the real-number model with the settling run on the step that the
-settling run answers (`agreement_pct`). With `WURTX_LOOP=full` the loop
+`lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. The sign reads 1
+only when the C2 step less the filter's idle settling has the sign of the reference lead and at least
+a quarter of the expected pump part, the filter's exact response to Icp over each cycle's lead less
+the same settling, so a pump that never reaches the filter reads 0 (design review DR45, note "Loop:
+ten-cycle sign from the pump's part of the C2 step"). The row `model_agreement` compares the
+real-number model with the settling run on the step that the settling run answers (`agreement_pct`),
+and the project's row `settle_answered_step` holds that step to 100 +/- 15 ps. With `WURTX_LOOP=full` the loop
 bench runs the whole transistor deck for 3 us in place of the ten cycles. That run is recorded
 outside CI.
 
@@ -104,10 +109,14 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benche
 | ss_hot | 7, 0.5447 V | -1.8 ppm, -1.9 ppm, 12.7 min | 9.1 %, 79.5 ps | 0, 78.7 ps, +0.27 mV, 1.28, 23.9 min | 11.2 mW |
 | ff_cold | 24, 0.7045 V | +1.2 ppm, -6.3 ppm, 14.9 min | 14.6 %, 51.3 ps | 0, 94.1 ps, +0.49 mV, 1.22, 38.8 min | 21.3 mW |
 
-The settling run answers a step of 51 to 79 ps rather than 100 ps, because its phase run averages
-only three cycles of modulator wander, so the agreement takes the step from the area of the run's own
-frequency error (note "Settle: the settling run answers a 51 to 79 ps step, not 100 ps"). The
-model's step is taken less an unstepped twin run with the same modulator sequence, so that the
+The settling run's reference leads the mean div edge of 200 idle cycles by 100 ps, read from a
+weighted line through them so that the oscillator's drift and the modulator's wander drop out, and the
+PFD is enabled where the wander sums to nearly zero (design review DR56, note "Settle: the start from
+200 idle cycles, and the varactor load on vctrl"). The loop then locks with the div edge ahead of the
+reference by the PFD and pump's static phase error with the modulator running, so the step that it
+answers is the 100 ps lead less that offset. The bench fails when the two, added back, miss 100 ps by
+more than 15 ps, which would mean a wrong start. The agreement takes the step from the area of the
+run's own frequency error. The model's step is taken less an unstepped twin run with the same modulator sequence, so that the
 agreement does not follow where the step falls in that sequence (note "Loop and settle benches: CPU
 time against time step tolerance"). The gain ratio is over 1 mostly because the div edge reaches its
 PFD flip-flop 15 to 31 ps later than the reference edge. Taken at the flip-flops, the ratio read
@@ -179,9 +188,15 @@ The registers sit on an APB port without wait states.
 | | | 19:16 | 0 | R | sequencer state: 0 off, 1 bias, 2 preset, 3 search, 4 align, 5 close, 6 acquire, 7 locked, 8 hold, 9 failed |
 | 0x1c | COUNT | 15:0 | 0 | R | rising monitor edges in the last 2^14-cycle window (16,000 at N = 31.25) |
 
-Other addresses read 0. The `logic` bench closes the logic around the real-number model with the
-band tables of all three corners (generated by `scripts/model_params.py` from the `vco` bench's
-tables into `tests/cases/`), and runs the Icarus reset test.
+Other addresses read 0. The `logic` bench closes the logic around the real-number model and runs
+the Icarus reset test. It simulates no block: it runs on recorded inputs in
+`tests/cases/model_params_{tt,ss_hot,ff_cold}.txt`, which `scripts/model_params.py` writes (`make
+model_params`) from the `vco` bench's band tables at each corner (schematic). The filter takes the
+nominal values of `blocks/loopfilter.spice` with 1 pF of varactor load, and the pump is a linear
+92 uA, both constants of the script and the same at every corner, while the `model` bench measures
+73 to 110 uA (open item `logic_recorded_pump`). Each file carries a SHA-256 digest of the netlists,
+corners and constants that it stands for. When one of them changes, the bench stops and a test fails
+until the files are written again (design review DR48).
 
 ## Model and noise budget
 
@@ -189,15 +204,20 @@ The real-number model (`model/`, design note `doc/model.rst`) places the real lo
 event-driven models of the bias, PFD and pump, the third-order filter (updated exactly between
 events), the oscillator (32 band tables), the divide-by-2, the MMD with its retiming register and the
 monitor divider, with assertions on vctrl, the ratio word, lost reference edges and false lock. The
-`model` bench measures the blocks at its corner (oscillator bands, the filter's elements, the pump's
-charge against phase at vmid and both window ends), writes the model's parameter file, computes
-bandwidth and peaking of the linear loop from the same figures over N 30.5 to 32 at the lock point
-and both window ends, with the pump gain taken across the quiet point and half a reference period of
-sampling delay (design review DR32, DR33, DR35), and runs the model for lock time, the monitor and
-the near-integer spur. At tt it also calls the noise budget (`model/noise_budget.py`, note
-`doc/noise.rst`), whose jitter is an estimate from the oscillator's impulse sensitivity function,
+`model` bench measures the blocks at its corner: oscillator bands and a fit of them, every band that
+the loop's cases take at vmid +/- 0.15 V and +/- 0.2 V, the filter's elements, the varactor load at
+vmid and both window ends, and the pump's charge against phase at vmid and both window ends. The band
+tables take the measured bands' points, and each measured band held out of them must come within 2%
+of its measured end slopes, or the bench fails (design review DR47). The bench writes the model's
+parameter file and computes bandwidth and peaking of the linear loop over N 30.5 to 32 at the lock
+point and both window ends, each end with its measured Kvco, pump gain and varactor load, the pump
+gain taken across the quiet point, and half a reference period of sampling delay (design review DR32,
+DR33, DR35). It runs the model for lock time, the monitor and the near-integer spur, and at every
+corner calls the noise budget (`model/noise_budget.py`, note `doc/noise.rst`, design review DR46),
+whose jitter is an estimate from the oscillator's impulse sensitivity function,
 `.noise` of its devices at 8 points of the cycle, `.noise` of the pump at lock, the modulator's own
-sequence folded through the measured pump curve, and the loop's transfer. The `settle` bench runs
+sequence folded through the measured pump curve, and the loop's transfer. It prints the reference
+under its stated profile apart (`jitter_with_reference_ps`). The `settle` bench runs
 the model on the phase step that its settling run answers, less an unstepped twin run with the same
 modulator sequence, and prints the agreement.
 
