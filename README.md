@@ -131,7 +131,8 @@ DR13, note "Loop: transistor pump and PFD leave about 20 ppm of slow wander"). T
 bench measures the charge against phase error (`doc/plots/charge_curve_tt.png`), and the model and
 the noise budget take the curve that the model bench measures at the corner. The lock transient of
 the settling run at tt is in `doc/plots/lock_transient_tt.png`, drawn from a `signoff sim` run of the
-`settle` bench with the present filter that read the same windows as the CI run.
+`settle` bench at tt with the start from 200 idle cycles (schematic PFD, pump, filter and bias),
+which read -1.8 and -2.4 ppm in the last two windows.
 
 ## CPU time
 
