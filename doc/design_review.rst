@@ -582,8 +582,14 @@ and the locked limits, and whose findings are DR51 to DR55.
      - CI took 56 minutes and 291 CPU-minutes on 8 cores, and the pump benches with 60 mismatch runs
        are still to come. No check can be dropped to fit a 2-core machine.
      - serious
-     - DR50_FIX
-     - DR50_COVER
+     - Mended within the new budget of about 420 CPU-minutes and 80 minutes on 8 cores. The oscillator
+       presets of ``settle`` and ``loop`` run under KLU with their sources altered in place, and bands
+       0 and 31 share one deck. Every KLU deck runs again under the default solver where its KLU run
+       fails. The last clean-clone run took 52 minutes and 257 CPU-minutes, and no bench more than 42%
+       of its own limit. The 30-minute aim of the specification is not met, and a 2-core machine
+       would need about 130 minutes.
+     - The README's CPU table from the last clean-clone run. Unit test of the solver fallback. Open:
+       ``ci_time`` in ``signoff/pending``.
    * - DR56
      - The settling run took its start phase from the mean div edge over three cycles of modulator
        wander, so it answered 51 to 79 ps at fraction 0.625, and at other ratios it could start about

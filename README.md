@@ -25,19 +25,19 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc |  | pending | no value in the last run |  |
 | ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
 | static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps |  | pending | no value in the last run |  |
-| jitter | model.jitter_rms_ps | <= 1.5 ps | 0.725 | met | signoff run, bench model, worst at tt | model estimate: noise budget from schematic sensitivities and device noise |
-| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.7682 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
-| peaking | model.peaking_db | <= 1.5 dB | 1.277 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_time | model.lock_time_us | <= 30 us | 21.83 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
+| jitter | model.jitter_rms_ps | <= 1.5 ps | 2.126 | pending | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.7893 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| peaking | model.peaking_db | <= 1.5 dB | 1.279 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| lock_time | model.lock_time_us | <= 30 us | 21.91 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
 | monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -37.51 | missed | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -1.037 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -6.261 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -2.36 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.341 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | power | loop.power_mw | <= 90 mW | 16.43 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % | 14.64 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| model_agreement | settle.agreement_pct | <= 20 % | 8.54 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
@@ -51,6 +51,7 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -1.737 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
 | chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
 | mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
+| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 134.1 | pending | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 <!-- results:end -->
 
 ## Blocks
@@ -103,11 +104,11 @@ outside CI.
 
 In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benches gave:
 
-| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Agreement with the model, step answered | Ten transistor cycles: count error, reference lead, C2 step, gain ratio, CPU | Power (ten-cycle run) |
+| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step, pump part against expected, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6748 V | -1.0 ppm, -0.6 ppm, 14.0 min | 12.4 %, 61.3 ps | 0, 80.4 ps, +0.33 mV, 1.22, 32.5 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | -1.8 ppm, -1.9 ppm, 12.7 min | 9.1 %, 79.5 ps | 0, 78.7 ps, +0.27 mV, 1.28, 23.9 min | 11.2 mW |
-| ff_cold | 24, 0.7045 V | +1.2 ppm, -6.3 ppm, 14.9 min | 14.6 %, 51.3 ps | 0, 94.1 ps, +0.49 mV, 1.22, 38.8 min | 21.3 mW |
+| tt | 15, 0.6745 V | -1.8 ppm, -2.4 ppm, 11.1 min | 99.8 ps, -17.4 ps, 117.1 ps, 8.5 % | 0, 80.9 ps, +0.332 mV, +0.292 against +0.233 mV, 1.21, 26.7 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | -0.7 ppm, -3.3 ppm, 10.5 min | 99.3 ps, -34.8 ps, 134.1 ps, 6.6 % | 0, 78.7 ps, +0.267 mV, +0.240 against +0.181 mV, 1.28, 19.2 min | 11.2 mW |
+| ff_cold | 24, 0.7046 V | +0.2 ppm, -7.3 ppm, 10.8 min | 98.3 ps, -7.2 ps, 105.5 ps, 8.0 % | 0, 93.9 ps, +0.486 mV, +0.435 against +0.346 mV, 1.22, 32.6 min | 21.3 mW |
 
 The settling run's reference leads the mean div edge of 200 idle cycles by 100 ps, read from a
 weighted line through them so that the oscillator's drift and the modulator's wander drop out, and the
@@ -136,19 +137,23 @@ which read -1.8 and -2.4 ppm in the last two windows.
 
 ## CPU time
 
-The last `.ci/run` on a clean clone took 56 minutes of wall time and 291 CPU-minutes (user and
+The last `.ci/run` on a clean clone took 52 minutes of wall time and 257 CPU-minutes (user and
 system time of the whole run, pytest included), with the benches of `signoff run` in parallel on
-8 cores; the run before the mmd, model and settle benches were cut took 328. That is still over the
-project's budget of about 200 CPU-minutes, and a 2-core machine would need about 146 minutes, over
-CI's 120-minute limit (open item `ci_time`). The benches printed, in CPU-minutes:
+8 cores. That is inside the project's budget of about 420 CPU-minutes and 80 minutes of wall time,
+and the longest bench, the `loop` bench at ff_cold, ran for about 36 minutes against its 95-minute
+limit (38%); `settle` reached 42% of its limit and `model` 40%. A 2-core machine would need about
+130 minutes for the same run, and about 170 to 185 once the pump benches with their 60 mismatch runs
+are in, so it cannot finish inside CI's 120 minutes; no check is dropped for it (open item
+`ci_time`). The ten-cycle run alone takes 19 to 33 CPU-minutes a corner, so CI cannot meet the
+specification's aim of 30 minutes. The benches printed, in CPU-minutes:
 
 | Bench | tt | ss_hot | ff_cold | What is counted |
 |---|---|---|---|---|
-| `loop` | 32.5 | 23.9 | 38.8 | the one run of idle stretch and ten cycles; the preset adds about 4 to 5 |
-| `settle` | 14.0 + 2.7 | 12.7 + 2.8 | 14.9 + 2.7 | the settling run, then the model's step; the preset and phase run add about 5 |
-| `mmd` | 17.4 | 16.9 | 16.8 | the whole bench |
-| `model` | 12.4 | 10.4 | 10.5 | the whole bench, with the noise budget at tt |
-| `logic` | 2.6 | | | one run, no corner |
+| `loop` | 26.7 | 19.2 | 32.6 | the one run of idle stretch and ten cycles; the preset adds about 3 to 4 |
+| `settle` | 19.7 | 18.1 | 20.0 | the whole bench: preset, phase runs (2.4 to 2.6), settling run (10.5 to 11.1) and the model's step (1.8 to 2.0) |
+| `mmd` | 13.8 | 13.0 | 13.4 | the whole bench |
+| `model` | 15.0 | 15.7 | 15.7 | the whole bench, with the window-end slopes and the noise budget at every corner |
+| `logic` | 1.6 | | | one run, no corner |
 
 The `vco` and `outbuf` benches make up most of the rest. The ten-cycle run keeps ngspice's trtol of
 1, which any XSPICE device sets: `.option xtrtol` at 3 and 7 cut its time points by a quarter and
