@@ -62,7 +62,7 @@ and its end segments are compared with its measured slopes, so it tests the tabl
 uses them between measured bands. Worked on the points of the three failing runs above, interpolating
 the residual between bands predicted a held-out band's end slope within 0.86 to 1.56%, where a fit
 of 1/f^2 with terms up to the fifth power of vctrl and cross terms in the band code still missed by
-2.3 to 4.4% held out.
+2.9 to 4.4% held out.
 
 Effect on the rows
 ------------------
