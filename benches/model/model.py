@@ -23,8 +23,8 @@ from loop import (FREF, SERIALIZER, BenchError, header, measured, ngspice, ngspi
 sys.path.insert(0, HERE)
 from loop_response import LoopError, response_figures, worst_cases  # noqa: E402
 from parameters import (TABLE_POINTS, ParameterError, band_tables, corrected_tables, end_slopes,  # noqa: E402
-                        fit_bands, fit_error_hz, lock_point, measured_end_slopes, model_curve, nearest_band, parameter_text, pump_slopes,
-                        slope_differences)
+                        fit_bands, fit_error_hz, lock_point, measured_end_slopes, model_curve, nearest_band,
+                        parameter_text, pump_slopes, slope_differences)
 sys.path.remove(HERE)
 
 WINDOW = 0.2                          # vctrl window about vmid
@@ -130,7 +130,7 @@ def end_check(tables, points, hertz, vmid):
     checked = {}
     for band in sorted({band for band, _ in points}):
         if band not in tables:
-            raise BenchError(f"band {band} has no fitted table")
+            raise BenchError(f"band {band} has no table")
         rows = [(vctrl, value) for (each, vctrl), value in zip(points, hertz) if each == band]
         measured = measured_end_slopes(rows, vmid, WINDOW, END_SPAN)
         fitted = end_slopes(tables[band])
@@ -189,7 +189,7 @@ def held_out_tables(coefficients, vmid, measured):
 
 
 def largest_difference(checked):
-    """(band, end, difference) of the fitted end slope furthest from its measured one."""
+    """(band, end, difference) of the table end slope furthest from its measured one."""
     rows = [(band, end, item["differences"][index]) for band, item in checked.items()
             for index, end in enumerate(("low", "high"))]
     if not rows:
@@ -198,7 +198,7 @@ def largest_difference(checked):
 
 
 def end_failures(checked, limit=END_SLOPE_LIMIT):
-    """A message for each fitted end slope that differs from the measured one by more than limit."""
+    """A message for each table end slope that differs from the measured one by more than limit."""
     failures = []
     for band, item in checked.items():
         for index, end in enumerate(("low", "high")):
