@@ -596,15 +596,18 @@ and the locked limits, and whose findings are DR51 to DR55.
        1 ns off, swing vctrl out of the fitted oscillator points and leave the last windows on the
        loop's slow tail.
      - serious
-     - Mended for the start. The reference is placed from a weighted line through 200 idle cycles of
-       a behavioural phase run, read at the first compared edge, so the start leads the mean div edge
-       by 100 ps within a picosecond at every corner and at N = 30.5, 31.25 and 31.9. The PFD is
-       enabled where the modulator's wander sums to nearly zero, and the oscillator table spans the
-       whole window. The step answered is still 105.6 to 133.7 ps, because the loop locks with the div
-       edge 7 to 35 ps ahead (the static phase error of DR43), so it has a row of its own.
-     - ``tests/test_settle_start.py`` (the estimate at three ratios on the RTL modulator's sequence).
-       ``settle`` bench: the start's lead as the run shows it fails the bench outside 100 +/- 15 ps.
-       Open: row ``settle_answered_step`` in ``signoff/pending``.
+     - Mended. The reference is placed from a weighted line through 200 idle cycles of a behavioural
+       phase run, read at the first compared edge, so the start leads the mean div edge as intended
+       within a picosecond or two at every corner and at N = 30.5, 31.25 and 31.9. The PFD is enabled
+       where the modulator's wander sums to nearly zero, and the oscillator table spans the whole
+       window. The loop locks with the div edge 7 to 35 ps ahead (the static phase error of DR43 with
+       the modulator running), so a lock offset run of two held pumps either side of the mean div
+       edge finds that point first, and the reference leads it by 100 ps. The step answered read
+       105.6 to 133.7 ps before and 107.0 ps at ss_hot after.
+     - ``tests/test_settle_start.py`` (the estimate at three ratios on the RTL modulator's sequence,
+       the lock point of synthetic pumps). ``settle`` bench: the start's lead as the run shows it
+       fails the bench more than 15 ps from the intended lead, and the row ``settle_answered_step``
+       holds the step answered to 85 to 115 ps at three corners.
    * - DR57
      - At the crossing of ff, 125 C and 1.14 V with bcs passives Kvco at the low window end of band 29
        reads 45.6 MHz/V against 82 MHz/V at lock, and the bandwidth 0.638 MHz at N = 30.5. The loop

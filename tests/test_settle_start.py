@@ -284,22 +284,91 @@ def test_varactor_load_reads_its_run(monkeypatch, tmp_path, log, expected):
 
 
 # START LEAD FROM THE RUN'S OWN STEP AND LOCK OFFSET
-@pytest.mark.parametrize("step_ps, offset_ps, lead_ps", [(117.2, -17.2, 100.0), (133.7, -34.6, 99.1),
-                                                         (105.6, -7.1, 98.5), (88.0, 2.0, 90.0)])
-def test_start_lead_adds_the_lock_offset_to_the_step(step_ps, offset_ps, lead_ps):
+@pytest.mark.parametrize("step_ps, offset_ps, intended_ps, lead_ps", [
+    (117.2, -17.2, 100.0, 100.0), (133.7, -34.6, 100.0, 99.1), (105.6, -7.1, 100.0, 98.5),
+    (100.4, -17.0, 83.0, 83.4), (99.0, -34.6, 65.2, 64.4)])
+def test_start_lead_adds_the_lock_offset_to_the_step(step_ps, offset_ps, intended_ps, lead_ps):
     import settle
-    assert settle.start_lead(step_ps * 1e-12, offset_ps * 1e-12) == pytest.approx(lead_ps * 1e-12, abs=1e-15)
+    lead = settle.start_lead(step_ps * 1e-12, offset_ps * 1e-12, intended_ps * 1e-12)
+    assert lead == pytest.approx(lead_ps * 1e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("step_ps, offset_ps", [(117.2, 0.0), (133.7, +34.6), (80.0, -17.2), (50.0, 0.0),
-                                                (200.0, -100.0 + 116.0)])
-def test_start_lead_outside_its_band_fails(step_ps, offset_ps):
+@pytest.mark.parametrize("step_ps, offset_ps, intended_ps", [(117.2, 0.0, 100.0), (133.7, +34.6, 100.0),
+                                                             (80.0, -17.2, 100.0), (117.2, -17.2, 83.0),
+                                                             (200.0, -100.0 + 116.0, 100.0)])
+def test_start_lead_outside_its_band_fails(step_ps, offset_ps, intended_ps):
     import settle
     with pytest.raises(settle.BenchError):
-        settle.start_lead(step_ps * 1e-12, offset_ps * 1e-12)
+        settle.start_lead(step_ps * 1e-12, offset_ps * 1e-12, intended_ps * 1e-12)
 
 
 def test_start_lead_of_a_missing_figure_fails():
     import settle
     with pytest.raises(settle.BenchError):
-        settle.start_lead(float("nan"), -17e-12)
+        settle.start_lead(float("nan"), -17e-12, 100e-12)
+
+
+# LOCK OFFSET FROM TWO PUMPS
+GRID = 5e-12
+PULSE = 0.4e-9
+
+
+def square(times, rising):
+    """Rail-to-rail square wave with 50 ps ramps, high for 5 ns from each rising edge."""
+    values = np.zeros_like(times)
+    for edge in rising:
+        values = np.maximum(values, np.clip((times - edge) / 50e-12, 0, 1) * np.clip((edge + 5e-9 - times) / 50e-12,
+                                                                                     0, 1))
+    return 1.2 * values
+
+
+def pump_wave(lock_ps, slope_fc_per_ps, enable=40e-9, cycles=None, wander_ps=300.0, swap=False):
+    """Offset run columns of two pumps 50 ps either side of the mean div edge, each cycle delivering
+    slope x (phase - lock) as a 0.4 ns pulse after the reference edge, with the div edge wandering."""
+    import settle
+    cycles = cycles or settle.OFFSET_SKIP + settle.OFFSET_CYCLES + 2
+    rng = np.random.default_rng(7)
+    wander = np.diff(rng.uniform(-wander_ps, wander_ps, cycles + 3), 2)[:cycles + 1] * 1e-12 / 2
+    centres = enable + 5e-9 + 10e-9 * np.arange(cycles + 1)
+    div = centres + wander
+    times = np.arange(0, centres[-1] + 6e-9, GRID)
+    columns = [times]
+    for shift in (-settle.OFFSET_SPAN, settle.OFFSET_SPAN):
+        ref = centres + shift
+        charge = slope_fc_per_ps * 1e-3 * ((ref - div) - lock_ps * 1e-12)
+        if swap:
+            charge = -charge
+        current = np.zeros_like(times)
+        for edge, amount in zip(ref, charge):
+            current[(times >= edge) & (times < edge + PULSE)] = amount / PULSE
+        columns += [square(times, ref), square(times, div), current]
+    return np.column_stack(columns), enable
+
+
+@pytest.mark.parametrize("lock_ps", [-20.0, 0.0, 17.4, 34.8, 80.0])
+def test_lock_point_finds_the_zero_of_the_charge(lock_ps):
+    import settle
+    wave, enable = pump_wave(lock_ps, -0.095)
+    found = settle.lock_point(wave, 0.6, enable)
+    assert found["offset"] == pytest.approx(lock_ps * 1e-12, abs=0.3e-12)
+    assert found["slope"] == pytest.approx(-0.095e-3, rel=0.02)
+
+
+def test_lock_point_of_a_rising_charge_fails():
+    import settle
+    wave, enable = pump_wave(10.0, -0.095, swap=True)
+    with pytest.raises(settle.BenchError):
+        settle.lock_point(wave, 0.6, enable)
+
+
+def test_lock_point_of_a_short_or_broken_run_fails():
+    import settle
+    wave, enable = pump_wave(10.0, -0.095, cycles=settle.OFFSET_SKIP + settle.OFFSET_CYCLES - 4)
+    with pytest.raises(settle.BenchError):
+        settle.lock_point(wave, 0.6, enable)
+    wave, enable = pump_wave(10.0, -0.095)
+    with pytest.raises(settle.BenchError):
+        settle.lock_point(wave[:, :6], 0.6, enable)
+    wave[100, 3] = np.nan
+    with pytest.raises(settle.BenchError):
+        settle.lock_point(wave, 0.6, enable)

@@ -414,13 +414,23 @@ def pump_core(pfd_enable, probe=False):
         f"vpfd_en pfd_en 0 {pfd_enable}",
         "",
         "* TRANSISTORS",
-        "xbias en 0 0 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd_ip 0 bias",
-        "xpfd ref div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd_ip 0 pfd",
-        f"xcp up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n 0 trim0 trim1 iref_cp vpreset {pump_out} vdd_ip 0 chargepump",
+        *pump_cells("", "ref", "div", pump_out),
         *(["vcharge cp_pin cp_out 0"] if probe else []),
         "xlf cp_out vctrl 0 loopfilter",
         "xw_cp_out cp_out 0 cparasitic c=20f",
         "xw_vctrl vctrl 0 cparasitic c=20f",
+    ]
+
+
+def pump_cells(tag, ref, div, out):
+    """Bias, PFD and pump from ref and div into out. A tag other than "" names a copy's instances and inner nets
+    apart, beside the first."""
+    controls = "up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n".replace(" ", f"{tag} ") + tag
+    return [
+        f"xbias{tag} en 0 0 vmid{tag} vpreset{tag} iref_cp{tag} ibias_vco{tag} ibias_div{tag} ibias_out{tag} "
+        f"ibias_mon{tag} vdd_ip 0 bias",
+        f"xpfd{tag} {ref} {div} pfd_en {controls} vdd_ip 0 pfd",
+        f"xcp{tag} {controls} 0 trim0 trim1 iref_cp{tag} vpreset{tag} {out} vdd_ip 0 chargepump",
     ]
 
 

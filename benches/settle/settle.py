@@ -13,8 +13,9 @@ sys.path.insert(0, str(BENCHES / "loop"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from agreement import AgreementError, agreement_pct, phase_step_s, read_response  # noqa: E402
 from loop import (EDGE_MATCH, FRAC, INT_PART, PHASE_ERROR, STOP, TARGET, WINDOWS, BenchError,  # noqa: E402
-                  band_bits, closed_deck, edges, enable_after, fitted_start, header, measured, ngspice, phase_estimate,
-                  preset, run_bench, run_deck)
+                  band_bits, closed_deck, edges, enable_after, fitted_clocks, fitted_start, header, measured, ngspice,
+                  phase_estimate, preset, pump_cells, reference, modulator, run_bench, run_deck)
+from loop import step as tran_step  # noqa: E402
 
 # The model bench is loaded from its file under another name, because the package model has the same
 # name. Loading it also loads its module parameters.
@@ -27,6 +28,13 @@ FREF = 100e6
 STEP_TOLERANCE = 15e-12               # on the start's lead, and the row on the step answered
 # Steps to 1.5 ns span the modulator's phase excursions of up to 1.2 ns.
 PUMP_STEPS = (0.25e-9, -0.25e-9, 1.5e-9, -1.5e-9)
+# Lock offset run: two pumps whose references sit this far either side of the start's reference moved back by
+# PHASE_ERROR, enabled in the first cycle after OFFSET_ENABLE, and read over OFFSET_CYCLES cycles once their
+# tails have died away. At ss_hot, 20 to 64 cycles read the same zero to within 1.5 ps.
+OFFSET_SPAN = 50e-12
+OFFSET_ENABLE = 50e-9
+OFFSET_SKIP = 8
+OFFSET_CYCLES = 24
 
 
 def settle(corner, band, vctrl, points, folder, ends):
@@ -42,7 +50,13 @@ def settle(corner, band, vctrl, points, folder, ends):
     print(f"varactor_load_pf = {load * 1e12:.4f}")
 
     start = fitted_start(corner, vctrl, folder, "settle", models, load)
-    delay, enable = start["delay"], start["enable"]
+    lock = lock_offset(corner, vctrl, start["delay"] + PHASE_ERROR, start["enable"], models, load, folder)
+    print(f"lock_offset_estimate_ps = {-lock['offset'] * 1e12:.1f}")
+    print(f"lock_offset_slope_fc_per_ps = {lock['slope'] * 1e3:.4f}")
+    print(f"lock_offset_cpu_minutes = {lock['seconds'] / 60:.2f}")
+    # The reference is put PHASE_ERROR ahead of where the loop will lock, so the step answered is PHASE_ERROR
+    # whatever the static phase error of the PFD and pump.
+    delay, enable = start["delay"] + lock["offset"], start["enable"] + lock["offset"]
     print(f"start_phase_cycles = {start['cycles']}")
     print(f"start_drift_ps_per_us = {start['drift'] * 1e6:.2f}")
     print(f"start_drift_removed_ps = {(start['mean'] - start['phase']) * 1e12:.2f}")
@@ -68,8 +82,9 @@ def settle(corner, band, vctrl, points, folder, ends):
     # The loop settles where the transistor PFD and pump deliver no net charge, so the step that it answers is
     # the start's lead less this offset.
     locked = ref[(ref > WINDOWS[0]) & (ref < STOP - 10e-9)]
-    lock = phase_estimate(div, locked, float(np.mean(locked)), len(locked))
-    print(f"lock_div_offset_ps = {lock['phase'] * 1e12:.1f}")
+    settled = phase_estimate(div, locked, float(np.mean(locked)), len(locked))
+    print(f"lock_div_offset_ps = {settled['phase'] * 1e12:.1f}")
+    print(f"lock_offset_estimate_error_ps = {(settled['phase'] + lock['offset']) * 1e12:.1f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     rows = [(time, float(np.interp(time, times, control)), table_window_ppm(times, frequency, time - 5e-9, time + 5e-9))
             for time in np.arange(enable + 10e-9, STOP - 10e-9, 10e-9)]
@@ -81,26 +96,123 @@ def settle(corner, band, vctrl, points, folder, ends):
     except (AgreementError, ParameterError) as error:
         raise BenchError(f"agreement: {error}") from None
     print(f"answered_step_ps = {step * 1e12:.1f}")
-    print(f"start_lead_ps = {start_lead(step, lock['phase']) * 1e12:.1f}")
+    print(f"start_lead_ps = {start_lead(step, settled['phase'], PHASE_ERROR - lock['offset']) * 1e12:.1f}")
     print(f"bench_cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
-def start_lead(step, lock_offset):
+def start_lead(step, lock_offset, intended):
     """The start's lead on the mean div edge as the run itself shows it: the step answered, from the area of the
-    frequency error, plus the div edge's offset in lock. Outside PHASE_ERROR +/- STEP_TOLERANCE the start
-    estimate failed.
+    frequency error, plus the div edge's offset in lock. More than STEP_TOLERANCE from the intended lead, the
+    start estimate failed.
 
-    The step answered is judged by its own row, since the loop's lock offset (the transistor PFD and pump's
-    static phase error) moves it as well as the start does.
+    The step answered is judged by its own row, since an error of the lock offset estimate moves it as well.
     """
     lead = step + lock_offset
     if not np.isfinite(lead):
         raise BenchError(f"no start lead from a step of {step!r} s and a lock offset of {lock_offset!r} s")
-    if abs(lead - PHASE_ERROR) > STEP_TOLERANCE:
+    if abs(lead - intended) > STEP_TOLERANCE:
         raise BenchError(f"the settling run started {lead * 1e12:.1f} ps ahead of the mean div edge (step answered "
                          f"{step * 1e12:.1f} ps, lock offset {lock_offset * 1e12:.1f} ps), not "
-                         f"{PHASE_ERROR * 1e12:.0f} +/- {STEP_TOLERANCE * 1e12:.0f} ps")
+                         f"{intended * 1e12:.1f} +/- {STEP_TOLERANCE * 1e12:.0f} ps")
     return lead
+
+
+# LOCK OFFSET
+def offset_deck(corner, vctrl, delays, enable, clock_models, load):
+    """Two PFDs and pumps with the settling run's buffers and loads, each from its own reference at delays and
+    from the one fitted div, into sources that hold vctrl. The first reference also clocks the modulator.
+
+    With a filter of its own on each pump the zero read 1.4 ps from the held pumps' over 64 cycles at ss_hot, but
+    scattered by +/-10 ps between windows of 8 cycles, since each cycle's charge then depends on the ripple that
+    the cycles before it left. The held pumps read the same zero to within 1.5 ps over 20 to 64 cycles.
+    """
+    stop = enable + 10e-9 * (OFFSET_SKIP + OFFSET_CYCLES + 1)
+    saved = "v(ref) v(div) i(vhold) v(ref_b) v(div_b) i(vhold_b)"
+    return "\n".join([
+        header(corner),
+        "* SUPPLIES AND CONTROLS",
+        "vsup vdd_ip 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vtrim0 trim0 0 {vdd}",
+        "vtrim1 trim1 0 0",
+        f"vpfd_en pfd_en 0 {enable_after(enable)}",
+        f"vforce vctrl 0 {vctrl:.6f}",
+        "",
+        "* PUMPS",
+        *pump_cells("", "ref", "div", "cp_out"),
+        f"vhold cp_out 0 {vctrl:.6f}",
+        *pump_cells("_b", "ref_b", "div_b", "cp_out_b"),
+        f"vhold_b cp_out_b 0 {vctrl:.6f}",
+        "",
+        *fitted_clocks(clock_models, load),
+        "xdiv_buffer_b div_b div_dac vdd_bench 0 sg13g2_buf_2",
+        "xw_div_b div_b 0 cparasitic c=10f",
+        reference(delays[0]),
+        f"vref_b ref_source_b 0 pulse(0 {{vdd}} {delays[1]:.6e} 50p 50p 4.95n 10n)",
+        "rref_b ref_source_b ref_in_b 100",
+        "xref_buffer_b ref_b ref_in_b vdd_bench 0 sg13g2_buf_4",
+        modulator(False),
+        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+        f"tran {tran_step():.4e} {stop:.4e} 0 200e-12", "rusage all", f"wrdata wave.txt {saved}",
+        ".endc", ".end", "",
+    ])
+
+
+def lock_offset(corner, vctrl, centre, enable, clock_models, load, folder):
+    """Reference delay less centre at which the PFD and pump deliver no net charge with the modulator running,
+    from two pumps OFFSET_SPAN either side of centre, the delay at which the reference meets the mean div edge.
+
+    The loop locks there, since the modulator's wander lies far above the loop's bandwidth. Each pump's phase is
+    the mean of its own cycles, so the wander's mean over the cycles read is in both and drops out of the line.
+    """
+    delays = (centre - OFFSET_SPAN, centre + OFFSET_SPAN)
+    early = enable - 10e-9 * np.floor((enable - OFFSET_ENABLE) / 10e-9)
+    _, seconds, wave = run_deck("settle_offset", offset_deck(corner, vctrl, delays, early, clock_models, load),
+                                folder)
+    return {**lock_point(wave, corner["vdd"] / 2, early), "seconds": seconds}
+
+
+def lock_point(wave, level, enable):
+    """Zero of the line through the two pumps' mean phase and charge, from the offset run's columns: time, then
+    ref, div and the held source's current of each pump."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim != 2 or wave.shape[1] != 7 or not np.all(np.isfinite(wave)):
+        raise BenchError(f"the lock offset run's waveform has shape {wave.shape}, not 7 finite columns")
+    points = []
+    for column in (1, 4):
+        ref, div = (edges(wave[:, 0], wave[:, column + shift], level) for shift in (0, 1))
+        points.append(pump_balance(wave[:, 0], wave[:, column + 2], ref, div, enable))
+    (phase_a, charge_a), (phase_b, charge_b) = points
+    slope = (charge_b - charge_a) / (phase_b - phase_a)
+    if not np.isfinite(slope) or slope >= 0:
+        raise BenchError(f"the pumps' charge does not fall as the reference moves later ({charge_a:g} C at "
+                         f"{phase_a:g} s, {charge_b:g} C at {phase_b:g} s)")
+    offset = phase_a - charge_a / slope
+    if abs(offset) > 4 * OFFSET_SPAN:
+        raise BenchError(f"the lock offset {offset * 1e12:.1f} ps lies far outside the pumps' +/- "
+                         f"{OFFSET_SPAN * 1e12:.0f} ps")
+    return {"offset": float(offset), "slope": float(slope)}
+
+
+def pump_balance(times, current, ref, div, enable):
+    """Mean reference-to-div phase and mean charge per cycle over OFFSET_CYCLES cycles, each from 5 ns before
+    its reference edge to 5 ns after it, once OFFSET_SKIP cycles have passed since the PFD was enabled."""
+    ref = ref[ref > enable][OFFSET_SKIP:OFFSET_SKIP + OFFSET_CYCLES]
+    if len(ref) < OFFSET_CYCLES or len(times) < 2 or np.any(np.diff(times) < 0):
+        raise BenchError(f"the lock offset run holds {len(ref)} of {OFFSET_CYCLES} reference cycles")
+    phases = []
+    for edge in ref:
+        near = div[np.abs(div - edge) < 5e-9]
+        if len(near) != 1:
+            raise BenchError(f"{len(near)} div edges within half a period of the reference edge at {edge:g} s")
+        phases.append(edge - near[0])
+    bounds = np.concatenate([ref - 5e-9, [ref[-1] + 5e-9]])
+    if times[-1] < bounds[-1]:
+        raise BenchError(f"the lock offset run stops at {times[-1]:g} s, before {bounds[-1]:g} s")
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
+    charges = np.diff(np.interp(bounds, times, cumulative))
+    return float(np.mean(phases)), float(np.mean(charges))
 
 
 def varactor_load(corner, band, vctrl, folder):

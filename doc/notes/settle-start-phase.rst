@@ -35,11 +35,14 @@ The run as built
   zero over 32 cycles (``start_put_off_cycles``, ``start_wander_sum_ps``).
 - The settling run's div edges before the PFD is enabled must lie within 10 ps of the phase run's
   (``idle_edge_difference_ps``). Otherwise the two runs loaded different modulator words.
+- A lock offset run finds where the PFD and pump deliver no net charge with the modulator running,
+  and the reference is moved by that offset, so that it leads the point where the loop will lock by
+  100 ps (below).
 - The bench prints the step that the run answers, from the area of its frequency error
   (``answered_step_ps``), and the mean div edge less the reference edge over the last microsecond
   (``lock_div_offset_ps``). Their sum is the start's lead as the run itself shows it
-  (``start_lead_ps``), and the bench fails when that lies outside 100 +/- 15 ps. The step answered
-  is judged by the project's row ``settle_answered_step`` (85 to 115 ps).
+  (``start_lead_ps``), and the bench fails when that misses the intended lead by more than 15 ps.
+  The step answered is judged by the project's row ``settle_answered_step`` (85 to 115 ps).
 
 Why three cycles were not enough
 --------------------------------
@@ -162,17 +165,65 @@ The last CI run before the change read -1.0/-0.6, -1.8/-1.9 and +1.2/-6.3 ppm, 1
 The step that the loop answers
 ------------------------------
 
-The start now leads the mean div edge by 100 ps to within a picosecond, but the loop settles with
-the div edge ahead of the reference, by 7 ps at ff_cold, 17 ps at tt and 35 ps at ss_hot. The area
-of the frequency error is the start's lead less that offset, so the answered step reads 105.6,
-117.3 and 133.7 ps. The first form of the bench failed on that step at tt and ss_hot. It now fails
-only on the start's lead, and the step has a row of its own, which stays open until the offset is
-gone. In the clean-clone CI run of the bench as committed the start's lead read 99.8, 99.3 and
-98.3 ps and the step 117.1, 134.1 and 105.5 ps at tt, ss_hot and ff_cold. The offset fits the div edge reaching
-its PFD flip-flop 15 to 31 ps after the reference edge (ten-cycle runs of the ``loop`` bench), with
-the pump's lead and lag slopes folding the modulator's swings. It includes the bench's buffers and
-the modulator, so it is not the figure of the ``static_phase_error`` row, whose bench is not
-written, but at ss_hot it is already over that row's 25 ps.
+With the start 100 ps ahead of the mean div edge, the loop settled with the div edge ahead of the
+reference, by 7 ps at ff_cold, 17 ps at tt and 35 ps at ss_hot, so the area of the frequency error read
+105.5, 117.1 and 134.1 ps in the clean-clone CI run of 47e3dd0. The offset is the transistor PFD and
+pump's static phase error with the modulator running, with the bench's own reference and div buffers.
+
+The bench now finds that offset before the settling run and puts the reference 100 ps ahead of it.
+A lock offset run holds two copies of the bias, PFD and pump, each with the settling run's buffers,
+their outputs held at the preset vctrl, beside the fitted oscillator and dividers of the phase runs.
+Their references sit 50 ps either side of the mean div edge, the first also clocking the modulator.
+They are enabled in the first cycle after 50 ns, and each pump's mean phase and mean charge are read
+over 24 cycles after 8 more. The zero of the line through the two points is the lock offset
+(``lock_offset_estimate_ps``, div edge less reference edge). The mean of the wander over the cycles
+read is in both pumps' phases, so it drops out of the line. The run took 2.2 CPU-minutes at ss_hot.
+
+Two forms were tried at ss_hot before this one (schematic, the bench's own preset and start):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pumps into
+     - Enabled, cycles read
+     - Zero, div edge less reference
+     - Charge per unit phase
+     - CPU
+   * - held vctrl
+     - 194 ns, 64
+     - -27.7 ps
+     - 0.0861 fC/ps
+     - 7.6 min
+   * - held vctrl
+     - 54 ns, 24
+     - -26.2 ps
+     - 0.0862 fC/ps
+     - 3.3 min
+   * - a filter each
+     - 1004 ns, 64
+     - -29.1 ps
+     - 0.0805 fC/ps
+     - 7.6 min
+   * - a filter each
+     - 54 ns, 24
+     - -23.8 ps
+     - 0.0804 fC/ps
+     - 2.6 min
+
+Windows of 20 to 64 cycles out of the first run read the same zero within 1.5 ps. With a filter on
+each pump, windows of 8 cycles scattered from -17 to -37 ps, because each cycle's charge then
+depends on the ripple that the cycles before it left. The held pumps are therefore used.
+
+``signoff sim signoff/wurtx.toml settle --corner ss_hot`` with the bench as committed read a lock
+offset estimate of -26.4 ps, a settled offset of -33.6 ps over the last microsecond, a start lead of
+73.4 ps and a step answered of 107.0 ps, -1.1 and -2.0 ppm in the last two windows, 7.2 % agreement
+with the model, and 15.1 CPU-minutes for the whole bench. The settled offset lies 7.3 ps beyond the
+estimate (``lock_offset_estimate_error_ps``). The model, given the same step, stands 4.6% past it on
+average over the last microsecond (3.6% at the end), about 4.9 ps, the overshoot of a loop with
+1.2 dB of peaking whose filter zero sits at 2 us. Most of that difference is therefore the loop not
+yet at rest rather than an error of the estimate.
+The bench fails when the start's lead, as the run shows it, misses the intended lead (100 ps less the
+estimate) by more than 15 ps, and the row ``settle_answered_step`` holds the step to 85 to 115 ps.
 
 Other ratios
 ------------
