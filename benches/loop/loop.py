@@ -405,13 +405,7 @@ def pump_core(pfd_enable, probe=False):
     """
     pump_out = "cp_pin" if probe else "cp_out"
     return [
-        "* SUPPLIES AND CONTROLS",
-        "vsup vdd_ip 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vtrim0 trim0 0 {vdd}",
-        "vtrim1 trim1 0 0",
-        f"vpfd_en pfd_en 0 {pfd_enable}",
+        *pump_controls(pfd_enable),
         "",
         "* TRANSISTORS",
         *pump_cells("", "ref", "div", pump_out),
@@ -419,6 +413,19 @@ def pump_core(pfd_enable, probe=False):
         "xlf cp_out vctrl 0 loopfilter",
         "xw_cp_out cp_out 0 cparasitic c=20f",
         "xw_vctrl vctrl 0 cparasitic c=20f",
+    ]
+
+
+def pump_controls(pfd_enable):
+    """The IP and bench supplies and the pump's static controls."""
+    return [
+        "* SUPPLIES AND CONTROLS",
+        "vsup vdd_ip 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vtrim0 trim0 0 {vdd}",
+        "vtrim1 trim1 0 0",
+        f"vpfd_en pfd_en 0 {pfd_enable}",
     ]
 
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from agreement import AgreementError, agreement_pct, phase_step_s, read_response  # noqa: E402
 from loop import (EDGE_MATCH, FRAC, INT_PART, PHASE_ERROR, STOP, TARGET, WINDOWS, BenchError,  # noqa: E402
                   band_bits, closed_deck, edges, enable_after, fitted_clocks, fitted_start, header, measured, ngspice,
-                  phase_estimate, preset, pump_cells, reference, modulator, run_bench, run_deck)
+                  phase_estimate, preset, pump_cells, pump_controls, reference, modulator, run_bench, run_deck)
 from loop import step as tran_step  # noqa: E402
 
 # The model bench is loaded from its file under another name, because the package model has the same
@@ -130,13 +130,7 @@ def offset_deck(corner, vctrl, delays, enable, clock_models, load):
     saved = "v(ref) v(div) i(vhold) v(ref_b) v(div_b) i(vhold_b)"
     return "\n".join([
         header(corner),
-        "* SUPPLIES AND CONTROLS",
-        "vsup vdd_ip 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vtrim0 trim0 0 {vdd}",
-        "vtrim1 trim1 0 0",
-        f"vpfd_en pfd_en 0 {enable_after(enable)}",
+        *pump_controls(enable_after(enable)),
         f"vforce vctrl 0 {vctrl:.6f}",
         "",
         "* PUMPS",
