@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Delay from each PFD port to its flip-flop output in a loop bench's ten-cycle waveform, and their difference."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = {"ref": "v(ref)", "div": "v(div)", "q_up": "v(xtop.xpfd.q_up)", "q_dn": "v(xtop.xpfd.q_dn)"}
+REACH = 1.5e-9                        # longest port to output delay taken as the same edge
+HALF_PERIOD = 5e-9
+CYCLES = 10
+
+
+class SkewError(Exception):
+    pass
+
+
+def read_wave(path):
+    """The named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise SkewError(f"{path} is empty")
+    names = lines[0].split()
+    missing = [column for column in ("time", *COLUMNS.values()) if column not in names]
+    if missing:
+        raise SkewError(f"{path} has no column {', '.join(missing)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SkewError(f"{path}: {error}") from None
+    if data.shape[1] != len(names) or len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise SkewError(f"{path} does not hold {len(names)} columns over a rising time")
+    return {key: data[:, names.index(column)] for key, column in (("time", "time"), *COLUMNS.items())}
+
+
+def supply(header):
+    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())
+    if len(found) != 1:
+        raise SkewError(f"{header} sets vdd {len(found)} times")
+    return float(found[0])
+
+
+def rises(times, values, level):
+    above = values >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+    return times[index] + (level - values[index]) / slope
+
+
+def delays(port, output):
+    """Each output rise with the last port rise before it, when that is within REACH."""
+    pairs = []
+    for rise in output:
+        before = port[port < rise]
+        if len(before) and rise - before[-1] <= REACH:
+            pairs.append((before[-1], rise - before[-1]))
+    return pairs
+
+
+def cycles(wave, level):
+    """Port lead, reference delay and divider delay for every cycle in which both flip-flops were set."""
+    times = wave["time"]
+    up = delays(rises(times, wave["ref"], level), rises(times, wave["q_up"], level))
+    dn = delays(rises(times, wave["div"], level), rises(times, wave["q_dn"], level))
+    rows = []
+    for ref_edge, ref_delay in up:
+        near = [(div_edge, div_delay) for div_edge, div_delay in dn if abs(div_edge - ref_edge) < HALF_PERIOD]
+        if len(near) == 1:
+            rows.append((near[0][0] - ref_edge, ref_delay, near[0][1]))
+    return np.array(rows).reshape(-1, 3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+",
+                        help="loop bench corner folders, each with header.spice and ten_cycles/wave.txt")
+    arguments = parser.parse_args(argv)
+    try:
+        for run in map(Path, arguments.runs):
+            level = supply(run / "header.spice") / 2
+            rows = cycles(read_wave(run / "ten_cycles" / "wave.txt"), level)
+            if len(rows) != CYCLES:
+                raise SkewError(f"{run}: {len(rows)} cycles with both flip-flops set, not {CYCLES}")
+            print(f"{run.name}:")
+            for lead, ref_delay, div_delay in rows * 1e12:
+                print(f"  lead {lead:8.1f} ps  ref to q_up {ref_delay:6.1f} ps  div to q_dn {div_delay:6.1f} ps  "
+                      f"skew {div_delay - ref_delay:6.2f} ps")
+            skew = (rows[:, 2] - rows[:, 1]) * 1e12
+            print(f"flop_skew_ps = {skew.mean():.2f}")
+            print(f"flop_skew_min_ps = {skew.min():.2f}")
+            print(f"flop_skew_max_ps = {skew.max():.2f}")
+    except (SkewError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
