@@ -88,7 +88,8 @@ at every corner. Benches share no results, so each one first finds its own oscil
 |---|---|---|---|
 | `settle`, `loop` | oscillator preset: bands 0 and 31 in one deck, then the band nearest the target (KLU, sources altered in place); `settle` also takes the lock band at vmid +/- 0.1 and +/- 0.2 V and the varactor load from a 1 MHz run | bias, vco (with the coil model), div2, outbuf, monitor_div and the first MMD cell, vctrl forced | `lock_band`, `vctrl_preset_v`, `kvco_mhz_per_v`, `varactor_load_pf` |
 | `settle` | phase runs, 62 ns and 2 us, PFD held off | the fitted oscillator (with its varactor load) and dividers, kit reference and div buffers, vctrl forced | `start_phase_cycles`, `start_drift_ps_per_us`, `start_three_cycle_error_ps`, `start_put_off_cycles`, `reference_delay_ns`, `pfd_enable_ns` |
-| `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
+| `settle` | lock offset run, 0.4 us | two copies of bias, PFD and pump with the settling run's buffers, outputs held at the preset vctrl, references 50 ps either side of the mean div edge, beside the fitted oscillator and dividers | `lock_offset_estimate_ps`, `lock_offset_slope_fc_per_ps`, `lock_offset_cpu_minutes` |
+| `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `lock_offset_estimate_error_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
 | `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_step_mv`, `ten_cycle_expected_pump_mv`, `ten_cycle_gain_ratio`, `power_mw`, `ten_cycle_cpu_minutes` |
 
 The rows `lock_transistors_tt` and `lock_transistors` judge the settling run, and
@@ -110,13 +111,14 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benche
 | ss_hot | 7, 0.5447 V | -0.7 ppm, -3.3 ppm, 10.5 min | 99.3 ps, -34.8 ps, 134.1 ps, 6.6 % | 0, 78.7 ps, +0.267 mV, +0.240 against +0.181 mV, 1.28, 19.2 min | 11.2 mW |
 | ff_cold | 24, 0.7046 V | +0.2 ppm, -7.3 ppm, 10.8 min | 98.3 ps, -7.2 ps, 105.5 ps, 8.0 % | 0, 93.9 ps, +0.486 mV, +0.435 against +0.346 mV, 1.22, 32.6 min | 21.3 mW |
 
-The settling run's reference leads the mean div edge of 200 idle cycles by 100 ps, read from a
-weighted line through them so that the oscillator's drift and the modulator's wander drop out, and the
-PFD is enabled where the wander sums to nearly zero (design review DR56, note "Settle: the start from
-200 idle cycles, and the varactor load on vctrl"). The loop then locks with the div edge ahead of the
-reference by the PFD and pump's static phase error with the modulator running, so the step that it
-answers is the 100 ps lead less that offset. The bench fails when the two, added back, miss 100 ps by
-more than 15 ps, which would mean a wrong start. The agreement takes the step from the area of the
+The settling run's start is taken from the mean div edge of 200 idle cycles, read from a weighted
+line through them so that the oscillator's drift and the modulator's wander drop out, and the PFD is
+enabled where the wander sums to nearly zero (design review DR56, note "Settle: the start from 200
+idle cycles, and the varactor load on vctrl"). The loop locks with the div edge ahead of the reference
+by the PFD and pump's static phase error with the modulator running, so a lock offset run first finds
+where two held pumps either side of the mean div edge deliver no net charge, and the reference is put
+100 ps ahead of that point. The bench fails when the start's lead, as the run shows it, misses the
+intended lead by more than 15 ps, which would mean a wrong start. The agreement takes the step from the area of the
 run's own frequency error. The model's step is taken less an unstepped twin run with the same modulator sequence, so that the
 agreement does not follow where the step falls in that sequence (note "Loop and settle benches: CPU
 time against time step tolerance"). The gain ratio is over 1 mostly because the div edge reaches its
