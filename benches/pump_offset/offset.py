@@ -1,0 +1,163 @@
+"""Net pump charge per reference cycle at a held phase offset, and the offset at which it is zero."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+from loop import BenchError  # noqa: E402
+
+# The clock inside each kit flip-flop of the PFD, two inverters after its CLK pin. The CLK pins are the
+# PFD's ports themselves, so only here does a slow port edge show as a later clock.
+REFERENCE_CLOCK = "v(xpfd.xff_up.clkpos)"
+DIV_CLOCK = "v(xpfd.xff_dn.clkpos)"
+EDGES = {"reference": "v(ref)", "div": "v(div)", "reference_clock": REFERENCE_CLOCK, "div_clock": DIV_CLOCK}
+COLUMNS = ("time", "i(vcharge)", *EDGES.values())
+HELD_SPREAD = 5e-12                   # port offsets of a held segment must agree within this
+
+
+# WAVEFORM FILE
+def read_wave(path, columns=COLUMNS):
+    """The vectors of a wrdata file written with wr_vecnames and wr_singlescale, by name.
+
+    The header must name exactly the given columns, and every row must hold one finite number for each,
+    with time rising from row to row.
+    """
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = lines[0].split()
+    if tuple(header) != tuple(columns):
+        raise BenchError(f"{path} has the columns {header}, not {list(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(columns):
+            raise BenchError(f"{path}:{number}: {len(words)} numbers where {len(columns)} are expected")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not rise from row to row")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+# CYCLES
+def rising_edges(times, values, level):
+    """Times at which values rise through level, by linear interpolation."""
+    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def cycle_table(wave, level, bounds):
+    """Charge into the filter in each window between consecutive bounds, and the one rising edge that each
+    window must hold of ref, div and the two flip-flop clocks. The charge is the trapezoidal integral of the
+    probe current over the simulator's own time points."""
+    times, current = wave["time"], wave["i(vcharge)"]
+    bounds = np.asarray(bounds, dtype=float)
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
+        raise BenchError("the cycle bounds must rise and number two at least")
+    if times[0] > bounds[0] or times[-1] < bounds[-1]:
+        raise BenchError(f"the waveform covers {times[0]:.4e} to {times[-1]:.4e} s, "
+                         f"not {bounds[0]:.4e} to {bounds[-1]:.4e} s")
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
+    table = {"charge": np.diff(np.interp(bounds, times, cumulative))}
+    for key, name in EDGES.items():
+        found = rising_edges(times, wave[name], level)
+        window = np.searchsorted(bounds, found, side="right") - 1
+        inside = (window >= 0) & (window < len(bounds) - 1)
+        counts = np.bincount(window[inside], minlength=len(bounds) - 1)
+        if np.any(counts != 1):
+            cycle = int(np.nonzero(counts != 1)[0][0])
+            raise BenchError(f"cycle {cycle} holds {counts[cycle]} rising edges of {name}, not one")
+        table[key] = found[inside]
+    return table
+
+
+def held(table, cycles):
+    """Mean port offset (ref edge less div edge), mean charge per cycle and mean input skew over the given
+    cycles, which must all hold the same offset. The skew is the ref edge at its flip-flop's clock less the div
+    edge at its own, for the same port timing."""
+    cycles = list(cycles)
+    if not cycles:
+        raise BenchError("no cycles to hold the offset over")
+    offsets = table["reference"][cycles] - table["div"][cycles]
+    if np.ptp(offsets) > HELD_SPREAD:
+        raise BenchError(f"the port offset moves by {np.ptp(offsets) * 1e12:.2f} ps over cycles {cycles}")
+    skews = (table["reference_clock"][cycles] - table["reference"][cycles]) \
+        - (table["div_clock"][cycles] - table["div"][cycles])
+    return float(np.mean(offsets)), float(np.mean(table["charge"][cycles])), float(np.mean(skews))
+
+
+# ZERO CROSSING
+def zero_offset(offset, charge, gain):
+    """The offset at which the net charge per cycle reaches zero, from a held offset, its charge and the charge
+    per unit offset. The charge falls as the offset grows, because a later ref edge narrows the up pulse."""
+    if not np.isfinite(gain) or gain <= 0:
+        raise BenchError(f"the pump gain {gain} is not a positive current")
+    return offset + charge / gain
+
+
+def secant_gain(first, second, span):
+    """Charge per unit offset between two held (offset, charge, ...) results, or None where their offsets lie
+    closer than span."""
+    (offset_first, charge_first, *_), (offset_second, charge_second, *_) = first, second
+    if abs(offset_second - offset_first) < span:
+        return None
+    return (charge_first - charge_second) / (offset_second - offset_first)
+
+
+def falling(segments, span):
+    """Fails unless the charge of the held results falls as their offset grows, by a least-squares line, where
+    their offsets spread over span or more."""
+    offsets = np.array([segment[0] for segment in segments])
+    charges = np.array([segment[1] for segment in segments])
+    if np.ptp(offsets) < span:
+        return
+    slope = np.polyfit(offsets, charges, 1)[0]
+    if not slope < 0:
+        raise BenchError(f"the charge does not fall as the offset grows from {offsets.min() * 1e12:.2f} to "
+                         f"{offsets.max() * 1e12:.2f} ps ({slope * 1e6:.2f} uA)")
+
+
+def settling(charges, held, tolerance, tail):
+    """First cycle from which the mean of every held consecutive cycles lies within tolerance of the mean of the
+    last tail cycles, and the rms of those last cycles about their mean. A run that never settles returns the
+    number of its means."""
+    charges = np.asarray(charges, dtype=float)
+    if len(charges) < tail + held:
+        raise BenchError(f"{len(charges)} cycles cannot show settling over {held} and {tail} cycles")
+    final = np.mean(charges[-tail:])
+    means = np.convolve(charges, np.ones(held) / held, mode="valid")
+    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
+    first = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    return first, float(np.sqrt(np.mean((charges[-tail:] - final) ** 2)))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise BenchError("no points")
+    return max(values, key=abs)
+
+
+def slopes(curve):
+    """Charge per unit phase of the leading and of the lagging steps, each a least-squares line through zero."""
+    errors = np.array([error for error, _ in curve])
+    charges = np.array([charge for _, charge in curve])
+    found = []
+    for side in (errors > 0, errors < 0):
+        if side.sum() < 2:
+            raise BenchError("the sweep needs two leading and two lagging steps")
+        found.append(float(np.sum(errors[side] * charges[side]) / np.sum(errors[side] ** 2)))
+    if min(found) <= 0:
+        raise BenchError(f"the charge does not rise with the reference lead (slopes {found} A)")
+    return tuple(found)
