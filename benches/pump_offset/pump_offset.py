@@ -48,7 +48,9 @@ SETTLING_RUN = 24
 SETTLED = 0.1e-15
 SETTLED_TAIL = 12
 SAVED = " ".join(offset.COLUMNS[1:])
-INITIAL = ("cp_out", "cp_pin", "xlf.n2", "vctrl", "xcp.dmy")
+# The replica amplifier's output is left free at the operating point. Held at the filter's voltage, it railed
+# the amplifier in mismatch samples, and dmy fell by 0.54 V in the first cycle and took eight to recover.
+INITIAL = ("cp_out", "cp_pin", "xlf.n2", "vctrl")
 
 
 # DECK
