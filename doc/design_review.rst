@@ -508,8 +508,11 @@ and the locked limits, and whose findings are DR51 to DR55.
      - Open. The plan's static phase error budget: matched input buffers and a dedicated div buffer
        (3 ps of skew), a reset of at most 300 ps at ss_hot, bias-branch units equal to the output
        units, the split within 1% at the window ends, the timing path sized for matching.
-     - Open: the ``pump_offset`` bench (row ``static_phase_error``, 20 samples at three corners) is
-       not written yet, ``pump_offset_bench`` in ``signoff/pending``.
+     - ``pump_offset`` bench, row ``static_phase_error``, 20 samples at three corners: mean plus
+       3 sigma 54.8 ps at tt, 81.3 ps at ss_hot and 38.9 ps at ff_cold on the present circuit (clean-clone
+       CI run, schematic). The nominal split at ss_hot reads +2.94% and -1.84% (note "PFD and pump: static
+       phase error baseline"). Open: ``wurtx:spec:static_phase_error`` in ``signoff/pending`` until the
+       PFD and pump repair.
    * - DR44
      - The replica amplifier's compensation zero (3.2 kohm, 5.4 pF) sits at 15 MHz, below crossover,
        so its phase margin is about 26 degrees at ff_cold mid-window by a small-signal estimate. Its
@@ -588,9 +591,10 @@ and the locked limits, and whose findings are DR51 to DR55.
      - Mended within the new budget of about 420 CPU-minutes and 80 minutes on 8 cores. The oscillator
        presets of ``settle`` and ``loop`` run under KLU with their sources altered in place, and bands
        0 and 31 share one deck. Every KLU deck runs again under the default solver where its KLU run
-       fails. The last clean-clone run took 52 minutes and 257 CPU-minutes, and no bench more than 42%
-       of its own limit. The 30-minute aim of the specification is not met, and a 2-core machine
-       would need about 130 minutes.
+       fails. The last clean-clone run, with the pump benches and their 60 mismatch runs, took 74
+       minutes and 347 CPU-minutes on a machine shared with other simulations for its first 40
+       minutes. ``pump_spur`` reached 63% of the 30-minute limit it had then, now 40. The 30-minute aim
+       of the specification is not met, and a 2-core machine would need about 175 minutes.
      - The README's CPU table from the last clean-clone run. Unit test of the solver fallback. Open:
        ``ci_time`` in ``signoff/pending``.
    * - DR56

@@ -22,8 +22,8 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | range_low | vco.fmin_ghz | <= 3.05 GHz | 3.016 | met | signoff run, bench vco, worst at ff_cold | schematic (transistors) |
 | range_high | vco.fmax_ghz | >= 3.2 GHz | 3.256 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
 | band_overlap | vco.band_overlap_pct | >= 20 % | 45.46 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
-| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc |  | pending | no value in the last run |  |
-| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc |  | pending | no value in the last run |  |
+| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -119.5 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
+| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -119.5 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
 | static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps |  | pending | no value in the last run |  |
 | jitter | model.jitter_rms_ps | <= 1.5 ps | 2.126 | pending | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
 | bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.7893 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
@@ -32,12 +32,12 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -37.51 | missed | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -2.36 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.341 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -2.337 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.659 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | power | loop.power_mw | <= 90 mW | 16.43 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % | 8.54 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| model_agreement | settle.agreement_pct | <= 20 % | 8.97 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
@@ -51,7 +51,7 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -1.737 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
 | chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
 | mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
-| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 134.1 | pending | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 107 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 <!-- results:end -->
 
 ## Blocks
@@ -105,11 +105,11 @@ outside CI.
 
 In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benches gave:
 
-| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step, pump part against expected, gain ratio, CPU | Power (ten-cycle run) |
+| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Lock offset estimate, start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step, pump part against expected, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6745 V | -1.8 ppm, -2.4 ppm, 11.1 min | 99.8 ps, -17.4 ps, 117.1 ps, 8.5 % | 0, 80.9 ps, +0.332 mV, +0.292 against +0.233 mV, 1.21, 26.7 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | -0.7 ppm, -3.3 ppm, 10.5 min | 99.3 ps, -34.8 ps, 134.1 ps, 6.6 % | 0, 78.7 ps, +0.267 mV, +0.240 against +0.181 mV, 1.28, 19.2 min | 11.2 mW |
-| ff_cold | 24, 0.7046 V | +0.2 ppm, -7.3 ppm, 10.8 min | 98.3 ps, -7.2 ps, 105.5 ps, 8.0 % | 0, 93.9 ps, +0.486 mV, +0.435 against +0.346 mV, 1.22, 32.6 min | 21.3 mW |
+| tt | 15, 0.6745 V | -0.4 ppm, -2.3 ppm, 9.6 min | -11.5 ps, 88.2 ps, -17.0 ps, 105.3 ps, 8.9 % | 0, 80.9 ps, +0.332 mV, +0.292 against +0.233 mV, 1.21, 23.7 min | 16.4 mW |
+| ss_hot | 7, 0.5447 V | -1.1 ppm, -2.0 ppm, 8.3 min | -26.4 ps, 73.4 ps, -33.6 ps, 107.0 ps, 7.2 % | 0, 78.7 ps, +0.267 mV, +0.240 against +0.181 mV, 1.28, 16.3 min | 11.2 mW |
+| ff_cold | 24, 0.7046 V | +0.8 ppm, -7.7 ppm, 10.3 min | -11.4 ps, 86.8 ps, -6.8 ps, 93.6 ps, 9.0 % | 0, 93.9 ps, +0.486 mV, +0.435 against +0.346 mV, 1.22, 29.8 min | 21.3 mW |
 
 The settling run's start is taken from the mean div edge of 200 idle cycles, read from a weighted
 line through them so that the oscillator's drift and the modulator's wander drop out, and the PFD is
@@ -137,24 +137,54 @@ the settling run at tt is in `doc/plots/lock_transient_tt.png`, drawn from a `si
 `settle` bench at tt with the start from 200 idle cycles (schematic PFD, pump, filter and bias),
 which read -1.8 and -2.4 ppm in the last two windows.
 
+## Pump benches
+
+Two benches judge the PFD and pump on their own, each with the bias and the loop filter. Neither cell
+is drawn yet, so both run on the schematic.
+
+| Bench | Run | Figures |
+|---|---|---|
+| `pump_offset` | one ngspice session a run: at vmid, vmid - 0.2 V and vmid + 0.2 V the reference is held at offsets that close in on zero net charge per cycle; `ref` through a kit `sg13g2_buf_4` and the top level's 8 fF, `div` from the mod output of a `div23` cell with the loads it drives in the MMD; 20 mismatch samples a corner | `static_phase_error_ps` (the worst point, signed, positive when the reference edge lags the div edge in lock), each point's crossing, `input_skew_ps` at the flip-flop clocks; on the nominal run also the lead and lag charge per unit phase over +/-1.3 ns |
+| `pump_spur` | the bench's own oscillator runs for Kvco and the varactor load; at each window point the div edges are moved until the net charge is under 0.02 fC a cycle, then eight whole cycles are read from vctrl and from the pump current; the same run with the PFD held off is the floor; a run with the modulator's phase at N = 31.25 | `ref_spur_dbc` (worst point and harmonic), each point's sideband, `ref_spur_floor_dbc`, `ref_spur_modulated_dbc` |
+
+In the last `.ci/run` on a clean clone (`signoff run`, schematic):
+
+| Corner | Static phase error, mean and sigma of the worst point | Mean +/- 3 sigma | Input skew, mean | Reference spur, worst point | Floor | With the modulator |
+|---|---|---|---|---|---|---|
+| tt | +26.95 ps, 9.27 ps (18 samples) | -0.9 to +54.8 ps | 21.6 ps | -120.42 dBc | -228.8 dBc | -92.27 dBc |
+| ss_hot | +47.64 ps, 11.20 ps | +14.0 to +81.3 ps | 30.5 ps | -124.12 dBc | -208.5 dBc | -94.86 dBc |
+| ff_cold | +16.90 ps, 7.33 ps | -5.1 to +38.9 ps | 14.6 ps | -119.54 dBc | -222.0 dBc | -87.75 dBc |
+
+The spur rows are met with about 70 dB to spare. The static phase error misses its 25 ps at every
+corner, as the baseline's terms predict (note "PFD and pump: static phase error baseline"): the div
+edge reaches its flip-flop 15 to 31 ps after the reference edge, the kit flip-flops' up and down widths
+differ by 5.2 to 10.4 ps sigma, and at ss_hot the split of the currents over the 576 ps reset adds up
+to 17 ps. Two of the 20 samples at tt were stopped from outside the bench while CI ran, and count as
+failed runs. The repair of the PFD and pump to the budget of the plan is the next piece of work.
+
 ## CPU time
 
-The last `.ci/run` on a clean clone took 52 minutes of wall time and 257 CPU-minutes (user and
-system time of the whole run, pytest included), with the benches of `signoff run` in parallel on
-8 cores. That is inside the project's budget of about 420 CPU-minutes and 80 minutes of wall time,
-and the longest bench, the `loop` bench at ff_cold, ran for about 36 minutes against its 95-minute
-limit (38%); `settle` reached 42% of its limit and `model` 40%. A 2-core machine would need about
-130 minutes for the same run, and about 170 to 185 once the pump benches with their 60 mismatch runs
-are in, so it cannot finish inside CI's 120 minutes; no check is dropped for it (open item
-`ci_time`). The ten-cycle run alone takes 19 to 33 CPU-minutes a corner, so CI cannot meet the
-specification's aim of 30 minutes. The benches printed, in CPU-minutes:
+The last `.ci/run` on a clean clone (of d87caf7) took 74 minutes of wall time and 347 CPU-minutes
+(user and system time of the whole run, pytest included), with the benches of `signoff run` in
+parallel on 8 cores. That is inside the project's budget of about 420 CPU-minutes and 80 minutes of
+wall time. Other simulations shared the machine during the first 40 minutes of the run (a load
+average of 9 to 11), so the wall time is an upper figure. Sign-off starts the 60 `pump_offset`
+samples before the `loop` bench, whose ff_cold run, the longest at 34 minutes (36% of its 95-minute
+limit), began 40 minutes in. `settle` reached 49% of its limit and `model` 37%; `pump_spur` ran for
+19 minutes at 12 CPU-minutes, 63% of the 30-minute limit it had, which is now 40 minutes. A 2-core
+machine would need about 175 minutes for the same run, so it cannot finish inside CI's 120 minutes;
+no check is dropped for it (open item `ci_time`). The ten-cycle run alone takes 16 to 30 CPU-minutes
+a corner, so CI cannot meet the specification's aim of 30 minutes. The benches printed, in
+CPU-minutes:
 
 | Bench | tt | ss_hot | ff_cold | What is counted |
 |---|---|---|---|---|
-| `loop` | 26.7 | 19.2 | 32.6 | the one run of idle stretch and ten cycles; the preset adds about 3 to 4 |
-| `settle` | 19.7 | 18.1 | 20.0 | the whole bench: preset, phase runs (2.4 to 2.6), settling run (10.5 to 11.1) and the model's step (1.8 to 2.0) |
-| `mmd` | 13.8 | 13.0 | 13.4 | the whole bench |
-| `model` | 15.0 | 15.7 | 15.7 | the whole bench, with the window-end slopes and the noise budget at every corner |
+| `loop` | 23.7 | 16.3 | 29.8 | the one run of idle stretch and ten cycles; the preset adds about 3 to 4 |
+| `settle` | 19.4 | 17.4 | 20.0 | the whole bench: preset, phase runs (1.9), lock offset run (2.4 to 2.7), settling run (8.3 to 10.3) and the model's step (1.9 to 2.2) |
+| `mmd` | 13.3 | 12.7 | 13.3 | the whole bench |
+| `model` | 11.2 | 11.5 | 11.6 | the whole bench, with the window-end slopes and the noise budget at every corner |
+| `pump_spur` | 12.0 | 12.2 | 12.3 | the whole bench |
+| `pump_offset` | 1.29 | 1.39 | 1.35 | mean of a sample run, 20 a corner (18 at tt) |
 | `logic` | 1.6 | | | one run, no corner |
 
 The `vco` and `outbuf` benches make up most of the rest. The ten-cycle run keeps ngspice's trtol of
@@ -242,7 +272,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make main` | installs the Python packages, builds the modulator's co-simulation, runs the ten-cycle `loop` bench at tt and prints its results table |
 | `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
 
-One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic; design benches: coil, bias, pfd, chargepump, pump_charge, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
+One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic, pump_offset, pump_spur; design benches: coil, bias, pfd, chargepump, pump_charge, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
 
 ## Layout of the repository
 
