@@ -181,6 +181,7 @@ def test_pump_slopes_of_a_kinked_curve_in_both_orders():
         assert slopes["lag"] == pytest.approx(26e-15 / 0.25e-9)
         assert slopes["lead"] == pytest.approx(19e-15 / 0.25e-9)
         assert slopes["across"] == pytest.approx(45e-15 / 0.5e-9)
+        assert parameters.slope_difference(slopes) == pytest.approx(100 * (76e-6 - 104e-6) / 90e-6)
 
 
 def test_falling_or_one_sided_pump_curve_fails():

@@ -24,7 +24,7 @@ sys.path.insert(0, HERE)
 from loop_response import LoopError, response_figures, worst_cases  # noqa: E402
 from parameters import (TABLE_POINTS, ParameterError, band_tables, corrected_tables, end_slopes,  # noqa: E402
                         fit_bands, fit_error_hz, lock_point, measured_end_slopes, model_curve, nearest_band,
-                        parameter_text, pump_slopes, slope_differences)
+                        parameter_text, pump_slopes, slope_difference, slope_differences)
 sys.path.remove(HERE)
 
 WINDOW = 0.2                          # vctrl window about vmid
@@ -452,6 +452,7 @@ def measure(corner, folder):
         print(f"pump_gain_{where}_ua = {gains[where] * 1e6:.2f}")
         print(f"pump_lag_slope_{where}_ua = {slopes[where]['lag'] * 1e6:.2f}")
         print(f"pump_lead_slope_{where}_ua = {slopes[where]['lead'] * 1e6:.2f}")
+        print(f"pump_slope_difference_pct = {slope_difference(slopes[where]):.2f}")
     reset = reset_time(corner, vmid, folder)
     print(f"pfd_reset_ps = {reset * 1e12:.1f}")
 

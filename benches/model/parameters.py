@@ -185,6 +185,11 @@ def pump_slopes(points, quiet_error):
     return slopes
 
 
+
+def slope_difference(slopes):
+    """Lead slope less lag slope, in percent of the slope across the quiet point."""
+    return 100 * (slopes["lead"] - slopes["lag"]) / slopes["across"]
+
 # PARAMETER FILE
 def parameter_text(vdd, vmid, window, fref, filter_values, pump_points, tables):
     """The model parameter file: one item a line, SI units."""
