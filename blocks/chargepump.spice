@@ -84,9 +84,7 @@ xpr_p vpreset preset_n amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 xp_amp_in amp_in vss cparasitic c=5f                             $ estimated wire load
 
 * REPLICA AMPLIFIER
-xamp amp_in dmy dmy vbn vbp vcn vcp vdd vss replica_amp
-xc_dmy dmy vss cap_cmim w=36.5u l=36.5u                          $ 2.0 pF reservoir, dmy moves about 40 mV in a 1.5 ns step
-xp_dmy dmy vss cparasitic c=10f                                  $ estimated wire load
+xamp amp_in dmy dmy vbn vbp vcn vcp vdd vss replica_amp          $ brings the 2 pF reservoir of dmy
 
 * PRESET OUTPUT
 xpo_n dmy preset out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ under 1 kohm, small against R2
@@ -100,6 +98,10 @@ xpo_p dmy preset_n out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=1
 * neither alone reaches 0.37 to 0.77 V at 1.14 V. The second stage is needed for gain:
 * the pump mismatch current flows into dmy, and every millivolt between dmy and out
 * is shared onto out at each switch change.
+* The output stage idles at six source units, because a lead pulse pulls the whole
+* down current (up to 120 uA at ff_cold) out of dmy. Rz is kept just above 1/gm of
+* xa_out. With 3.2 kohm the zero fell below crossover, and the stage1 pole took the
+* phase margin down to 9 degrees at tt and 3 degrees at ff_cold.
 xa_tn tail_n vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u      $ 2 sink units
 xa_n1 fp1 inn tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ weak inversion, large area for offset
 xa_n2 fp2 inp tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ pairs with xa_n1
@@ -114,10 +116,12 @@ xa_nc1 o1 vcn fn1 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36
 xa_nc2 stage1 vcn fn2 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u      $ pairs with xa_nc1
 xa_nb1 fn1 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ wide-swing mirror load
 xa_nb2 fn2 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ pairs with xa_nb1
-xa_out out stage1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ same density as xa_nb1, so stage1 rests at o1
-xa_src out vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 2 source units, 50 uA
-xa_rz stage1 comp vss rppd w=1u l=12u                            $ 3.2 kohm, above 1/gm of xa_out so the zero is in the left half-plane
-xa_cc comp out cap_cmim w=60u l=60u                              $ 5.4 pF Miller capacitor
+xa_out out stage1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=6 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ same density as xa_nb1, so stage1 rests at o1
+xa_src out vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=6 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 6 source units, 150 uA against a 100 uA lead
+xa_rz stage1 comp vss rppd w=1u l=3u                             $ 0.86 kohm, zero above crossover and in the left half-plane
+xa_cc comp out cap_cmim w=68u l=68u                              $ 6.9 pF Miller capacitor, 5.4 pF left ff_cold near 62 degrees
+xc_dmy out vss cap_cmim w=36.5u l=36.5u                          $ 2.0 pF reservoir on dmy, the output pole
+xp_out out vss cparasitic c=10f                                  $ estimated wire load
 xp_fp1 fp1 vss cparasitic c=5f                                   $ estimated wire load
 xp_fp2 fp2 vss cparasitic c=5f                                   $ estimated wire load
 xp_fn1 fn1 vss cparasitic c=5f                                   $ estimated wire load

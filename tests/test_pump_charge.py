@@ -220,6 +220,14 @@ def test_deck_saves_the_probes_after_the_current():
     assert "wrdata charge.txt i(vcharge)" in pump_charge.deck(corner, 0.6, errors).splitlines()
 
 
+
+def test_deck_leaves_the_replica_output_free():
+    errors, _ = pump_charge.schedule()
+    corner = {"name": "tt", "header": "h.spice", "netlist": "n.spice"}
+    conditions = [line for line in pump_charge.deck(corner, 0.6, errors).splitlines() if line.startswith(".ic")]
+    assert len(conditions) == 1
+    assert "v(vctrl)=0.6000" in conditions[0] and "dmy" not in conditions[0]
+
 def test_wave_with_the_wrong_column_count_fails(tmp_path):
     np.savetxt(tmp_path / "charge.txt", np.column_stack([np.arange(5.0), np.ones(5), np.zeros(5)]))
     assert pump_charge.read_wave(tmp_path, 3)[:, 1] == pytest.approx(np.ones(5))

@@ -124,6 +124,38 @@ xcp_pre up_p upn_p dn_p dnn_p upd_p updn_p dnd_p dndn_p pre_p t0_p t1_p iref_pre
 xlf vctrl vctrl_f 0 loopfilter
 xvar vdd vctrl_f vdd vdd sg13_lv_nmos w=10u l=1u ng=1 rfmode=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
+* REPLICA LOOP
+* The amplifier runs on its own. Its inverting input follows the output through 1 kH,
+* which closes the loop for the operating point, and takes the AC drive through 1 F.
+* The output carries the branches of a second pump whose pulses are both steered into
+* out, through switches that are twins of the dummy switches, and the amplifier brings
+* its own reservoir. The gate lines are that pump's own (inner nets). In preset mode
+* the output also drives the loop filter through copies of the preset switches.
+vdd_lg vdd_lg 0 {vdd}
+xbias_lg en_b p0_b p1_b vmid_lg vpre_lg iref_lg vdd_bias 0 cp_bias
+xcp_lg up_b upn_b dn_b dnn_b upd_b updn_b dnd_b dndn_b pre_b t0_b t1_b iref_lg vpre_lg lg_out vdd_lg 0 chargepump
+vlg_in lg_in 0 {vdd/2}
+xamp_lg lg_in lg_fb lg_out xcp_lg.vbn xcp_lg.vbp xcp_lg.vcn xcp_lg.vcp vdd_lg 0 replica_amp
+lbreak_lg lg_out lg_fb 1e3
+cbreak_lg lg_fb lg_drive 1
+vdrive_lg lg_drive 0 dc 0 ac 1
+
+vdd_lp vdd_lp 0 {vdd}
+xbias_lp en_b p0_b p1_b vmid_lp vpre_lp iref_lp vdd_bias 0 cp_bias
+xcp_lp up_b upn_b dn_b dnn_b upd_b updn_b dnd_b dndn_b pre_b t0_b t1_b iref_lp vpre_lp lp_out vdd_lp 0 chargepump
+xamp_lp vpre_lp lp_fb lp_out xcp_lp.vbn xcp_lp.vbp xcp_lp.vcn xcp_lp.vcp vdd_lp 0 replica_amp
+lbreak_lp lp_out lp_fb 1e3
+cbreak_lp lp_fb lp_drive 1
+vdrive_lp lp_drive 0 dc 0 ac 1
+xpo_n_lp lp_out hi lp_pin 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ as xpo_n in the pump
+xpo_p_lp lp_out 0 lp_pin vdd_lp sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ as xpo_p in the pump
+xlf_lp lp_pin lp_vctrl 0 loopfilter
+xvar_lp vdd lp_vctrl vdd vdd sg13_lv_nmos w=10u l=1u ng=1 rfmode=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u       $ as xvar above
+
+* DUMMY PULSE
+* 10 uA for 1 ns into the idle copy's dummy node, in the transient at the end only
+ipulse 0 xcp_idle.dmy pulse(0 10u 5n 20p 20p 1n 1)
+
 .control
 
 * OPERATING POINT AT VMID
@@ -250,5 +282,123 @@ if abs($pe_hi) > abs(preset_error_mv)
   let preset_error_mv = $pe_hi
 end
 echo "preset_error_mv = $&preset_error_mv"
+* REPLICA LOOP GAIN
+* Crossover and phase margin at the three window points, and in preset mode at the
+* default psel during the first
+let vlo = $vmid - 0.2
+let vhi = $vmid + 0.2
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+alter vlg_in dc = $vlo
+ac dec 40 1e4 2e9
+let loop = -v(lg_out)/v(lg_fb)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac fc_lo when loop_db=0 fall=1
+meas ac ph_lo find loop_deg when loop_db=0 fall=1
+let replica_pm_lo_deg = 180 + ph_lo
+let replica_fc_lo_mhz = fc_lo/1e6
+let loop_p = -v(lp_out)/v(lp_fb)
+let loop_p_db = db(loop_p)
+let loop_p_deg = 180/pi*cph(loop_p)
+meas ac fc_pre when loop_p_db=0 fall=1
+meas ac ph_pre find loop_p_deg when loop_p_db=0 fall=1
+let replica_pm_preset_deg = 180 + ph_pre
+let replica_fc_preset_mhz = fc_pre/1e6
+echo "replica_pm_lo_deg = $&replica_pm_lo_deg"
+echo "replica_fc_lo_mhz = $&replica_fc_lo_mhz"
+echo "replica_pm_preset_deg = $&replica_pm_preset_deg"
+echo "replica_fc_preset_mhz = $&replica_fc_preset_mhz"
+set pm_lo = "$&replica_pm_lo_deg"
+set pm_pre = "$&replica_pm_preset_deg"
+alter vlg_in dc = $vmid
+ac dec 40 1e4 2e9
+let loop = -v(lg_out)/v(lg_fb)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac fc_mid when loop_db=0 fall=1
+meas ac ph_mid find loop_deg when loop_db=0 fall=1
+let replica_pm_mid_deg = 180 + ph_mid
+let replica_fc_mid_mhz = fc_mid/1e6
+echo "replica_pm_mid_deg = $&replica_pm_mid_deg"
+echo "replica_fc_mid_mhz = $&replica_fc_mid_mhz"
+set pm_mid = "$&replica_pm_mid_deg"
+alter vlg_in dc = $vhi
+ac dec 40 1e4 2e9
+let loop = -v(lg_out)/v(lg_fb)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac fc_hi when loop_db=0 fall=1
+meas ac ph_hi find loop_deg when loop_db=0 fall=1
+let replica_pm_hi_deg = 180 + ph_hi
+let replica_fc_hi_mhz = fc_hi/1e6
+echo "replica_pm_hi_deg = $&replica_pm_hi_deg"
+echo "replica_fc_hi_mhz = $&replica_fc_hi_mhz"
+compose margins values $pm_lo $pm_mid $&replica_pm_hi_deg $pm_pre
+let replica_pm_deg = vecmin(margins)
+echo "replica_pm_deg = $&replica_pm_deg"
+
+* DUMMY PULSE RESPONSE
+* The loop breaks are shorted for the transient. The response is dmy less out, from its
+* value before the pulse. The rebound is its largest excursion back towards the pulse
+* after the undershoot has passed half its depth.
+alter lbreak_lg 1e-9
+alter lbreak_lp 1e-9
+alter cbreak_lg 1e-18
+alter cbreak_lp 1e-18
+alter vsweep dc = $vlo
+tran 50p 55n 0 100p
+let dev = 1e3*(v(xcp_idle.dmy) - v(vout))
+meas tran dev_rest find dev at=4.5n
+let dev = dev - dev_rest
+meas tran dev_peak max dev from=5n to=10n
+meas tran dev_under min dev from=5n to=55n
+let deep = dev lt 0.5*dev_under
+let after_under = time gt vecmax(deep*time)
+let pulse_peak_lo_mv = dev_peak
+let pulse_undershoot_lo_pct = -100*dev_under/dev_peak
+let pulse_rebound_lo_pct = 100*vecmax(dev*after_under)/dev_peak
+let outside = abs(dev) gt 0.02*dev_peak
+let pulse_settle_lo_ns = 1e9*vecmax(outside*time) - 5
+echo "pulse_peak_lo_mv = $&pulse_peak_lo_mv"
+echo "pulse_undershoot_lo_pct = $&pulse_undershoot_lo_pct"
+echo "pulse_rebound_lo_pct = $&pulse_rebound_lo_pct"
+echo "pulse_settle_lo_ns = $&pulse_settle_lo_ns"
+alter vsweep dc = $vmid
+tran 50p 55n 0 100p
+let dev = 1e3*(v(xcp_idle.dmy) - v(vout))
+meas tran dev_rest find dev at=4.5n
+let dev = dev - dev_rest
+meas tran dev_peak max dev from=5n to=10n
+meas tran dev_under min dev from=5n to=55n
+let deep = dev lt 0.5*dev_under
+let after_under = time gt vecmax(deep*time)
+let pulse_peak_mid_mv = dev_peak
+let pulse_undershoot_mid_pct = -100*dev_under/dev_peak
+let pulse_rebound_mid_pct = 100*vecmax(dev*after_under)/dev_peak
+let outside = abs(dev) gt 0.02*dev_peak
+let pulse_settle_mid_ns = 1e9*vecmax(outside*time) - 5
+echo "pulse_peak_mid_mv = $&pulse_peak_mid_mv"
+echo "pulse_undershoot_mid_pct = $&pulse_undershoot_mid_pct"
+echo "pulse_rebound_mid_pct = $&pulse_rebound_mid_pct"
+echo "pulse_settle_mid_ns = $&pulse_settle_mid_ns"
+alter vsweep dc = $vhi
+tran 50p 55n 0 100p
+let dev = 1e3*(v(xcp_idle.dmy) - v(vout))
+meas tran dev_rest find dev at=4.5n
+let dev = dev - dev_rest
+meas tran dev_peak max dev from=5n to=10n
+meas tran dev_under min dev from=5n to=55n
+let deep = dev lt 0.5*dev_under
+let after_under = time gt vecmax(deep*time)
+let pulse_peak_hi_mv = dev_peak
+let pulse_undershoot_hi_pct = -100*dev_under/dev_peak
+let pulse_rebound_hi_pct = 100*vecmax(dev*after_under)/dev_peak
+let outside = abs(dev) gt 0.02*dev_peak
+let pulse_settle_hi_ns = 1e9*vecmax(outside*time) - 5
+echo "pulse_peak_hi_mv = $&pulse_peak_hi_mv"
+echo "pulse_undershoot_hi_pct = $&pulse_undershoot_hi_pct"
+echo "pulse_rebound_hi_pct = $&pulse_rebound_hi_pct"
+echo "pulse_settle_hi_ns = $&pulse_settle_hi_ns"
 .endc
 .end

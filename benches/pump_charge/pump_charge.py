@@ -80,7 +80,9 @@ def deck(corner, vctrl, errors, probes=()):
         "xw_ref ref 0 cparasitic c=8f",
         "xw_div div 0 cparasitic c=10f",
         "",
-        f".ic v(cp_out)={vctrl:.4f} v(cp_pin)={vctrl:.4f} v(xlf.n2)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xcp.dmy)={vctrl:.4f}",
+        # The replica amplifier's output is left to its own operating point. Held at vctrl it railed the
+        # amplifier in other decks.
+        f".ic v(cp_out)={vctrl:.4f} v(cp_pin)={vctrl:.4f} v(xlf.n2)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
         # KLU gave the same charges to four digits in seven eighths of the time of the default solver.
         ".option klu",
         ".control",
