@@ -1,4 +1,4 @@
-chargepump at one corner: up and down currents over the output range, matching, dummy tracking, trim and preset
+chargepump at one corner: up and down currents over the output range, matching, dummy tracking, trim, preset and the replica amplifier's loop
 
 .include ../../blocks/bias.spice
 .include ../../blocks/chargepump.spice
