@@ -1,7 +1,11 @@
 .subckt pfd ref div en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd vss
+* INPUT BUFFERS
+xin_ref ref ref_clock vdd vss pfd_input
+xin_div div div_clock vdd vss pfd_input
+
 * PHASE DETECTOR
-xff_up q_up q_up_n ref vdd rst_b vdd vss sg13g2_dfrbp_1
-xff_dn q_dn q_dn_n div vdd rst_b vdd vss sg13g2_dfrbp_1
+xff_up q_up q_up_n ref_clock vdd rst_b vdd vss sg13g2_dfrbp_1
+xff_dn q_dn q_dn_n div_clock vdd rst_b vdd vss sg13g2_dfrbp_1
 
 * RESET
 * The C-element sees buffered copies of Q. Driven from Q itself, its stack switched under
@@ -112,3 +116,12 @@ xc_pulse_b pulse_b vss cparasitic c=2f
 xc_late late vss cparasitic c=2f
 xc_late_b late_b vss cparasitic c=2f
 .ends pfd_phase
+
+.subckt pfd_input in clock vdd vss
+xn_first mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small port load, edge set by the second stage
+xp_first mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS for equal edges
+xn_second clock mid vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fanout of two, drives the flip-flop clock
+xp_second clock mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS for equal edges
+xc_mid mid vss cparasitic c=1f
+xc_clock clock vss cparasitic c=3f
+.ends pfd_input

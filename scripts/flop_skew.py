@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay from each PFD port to its flip-flop output in a loop bench's ten-cycle waveform, and their difference."""
+"""Delay from each PFD port to its flip-flop clock in a loop bench's ten-cycle waveform, and their difference."""
 
 import argparse
 import re
@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = {"ref": "v(ref)", "div": "v(div)", "q_up": "v(xtop.xpfd.q_up)", "q_dn": "v(xtop.xpfd.q_dn)"}
-REACH = 1.5e-9                        # longest port to output delay taken as the same edge
+COLUMNS = {"ref": "v(ref)", "div": "v(xtop.pfd_div)", "ref_clock": "v(xtop.xpfd.ref_clock)",
+           "div_clock": "v(xtop.xpfd.div_clock)"}
+REACH = 0.5e-9                        # longest port to clock delay taken as the same edge
 HALF_PERIOD = 5e-9
 CYCLES = 10
 
@@ -50,27 +51,36 @@ def rises(times, values, level):
     return times[index] + (level - values[index]) / slope
 
 
-def delays(port, output):
-    """Each output rise with the last port rise before it, when that is within REACH."""
+def delays(port, clock):
+    """Each port rise with the first clock rise after it, when that is within REACH."""
     pairs = []
-    for rise in output:
-        before = port[port < rise]
-        if len(before) and rise - before[-1] <= REACH:
-            pairs.append((before[-1], rise - before[-1]))
+    for rise in port:
+        after = clock[clock > rise]
+        if len(after) and after[0] - rise <= REACH:
+            pairs.append((rise, after[0] - rise))
     return pairs
 
 
-def cycles(wave, level):
-    """Port lead, reference delay and divider delay for every cycle in which both flip-flops were set."""
+def cycles(wave, level, after=-np.inf):
+    """Reference edge, port lead, reference delay and divider delay of every reference edge after the given time
+    that has one divider edge within half a period, each delay taken from the port to its flip-flop clock."""
     times = wave["time"]
-    up = delays(rises(times, wave["ref"], level), rises(times, wave["q_up"], level))
-    dn = delays(rises(times, wave["div"], level), rises(times, wave["q_dn"], level))
+    up = delays(rises(times, wave["ref"], level), rises(times, wave["ref_clock"], level))
+    dn = delays(rises(times, wave["div"], level), rises(times, wave["div_clock"], level))
     rows = []
     for ref_edge, ref_delay in up:
         near = [(div_edge, div_delay) for div_edge, div_delay in dn if abs(div_edge - ref_edge) < HALF_PERIOD]
-        if len(near) == 1:
-            rows.append((near[0][0] - ref_edge, ref_delay, near[0][1]))
-    return np.array(rows).reshape(-1, 3)
+        if ref_edge > after and len(near) == 1:
+            rows.append((ref_edge, near[0][0] - ref_edge, ref_delay, near[0][1]))
+    return np.array(rows).reshape(-1, 4)
+
+
+def skew_figures(rows):
+    """Mean, least and largest divider delay less reference delay, in picoseconds."""
+    if not len(rows):
+        raise SkewError("no cycle with both flip-flop clocks")
+    skew = (rows[:, 3] - rows[:, 2]) * 1e12
+    return float(skew.mean()), float(skew.min()), float(skew.max())
 
 
 def main(argv=None):
@@ -81,17 +91,17 @@ def main(argv=None):
     try:
         for run in map(Path, arguments.runs):
             level = supply(run / "header.spice") / 2
-            rows = cycles(read_wave(run / "ten_cycles" / "wave.txt"), level)
+            rows = cycles(read_wave(run / "ten_cycles" / "wave.txt"), level)[-CYCLES:]
             if len(rows) != CYCLES:
-                raise SkewError(f"{run}: {len(rows)} cycles with both flip-flops set, not {CYCLES}")
+                raise SkewError(f"{run}: {len(rows)} cycles with both flip-flop clocks, not {CYCLES}")
             print(f"{run.name}:")
-            for lead, ref_delay, div_delay in rows * 1e12:
-                print(f"  lead {lead:8.1f} ps  ref to q_up {ref_delay:6.1f} ps  div to q_dn {div_delay:6.1f} ps  "
-                      f"skew {div_delay - ref_delay:6.2f} ps")
-            skew = (rows[:, 2] - rows[:, 1]) * 1e12
-            print(f"flop_skew_ps = {skew.mean():.2f}")
-            print(f"flop_skew_min_ps = {skew.min():.2f}")
-            print(f"flop_skew_max_ps = {skew.max():.2f}")
+            for _, lead, ref_delay, div_delay in rows * 1e12:
+                print(f"  lead {lead:8.1f} ps  ref to its clock {ref_delay:6.1f} ps  "
+                      f"div to its clock {div_delay:6.1f} ps  skew {div_delay - ref_delay:6.2f} ps")
+            mean, least, largest = skew_figures(rows)
+            print(f"flop_skew_ps = {mean:.2f}")
+            print(f"flop_skew_min_ps = {least:.2f}")
+            print(f"flop_skew_max_ps = {largest:.2f}")
     except (SkewError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -23,8 +23,14 @@ def test_leads_of_both_signs_are_paired_with_their_own_edges():
     wave = flop_skew.read_wave(CASE / "ten_cycles" / "wave.txt")
     rows = flop_skew.cycles(wave, 0.6)
     assert len(rows) == 10
-    assert np.allclose(rows[:, 0] * 1e12, [100, -200, 0, 500, -400, 300, -100, 50, -50, 200], atol=0.01)
-    assert np.allclose(rows[:, 1:] * 1e12, [200, 220], atol=0.01)
+    assert np.allclose(rows[:, 1] * 1e12, [100, -200, 0, 500, -400, 300, -100, 50, -50, 200], atol=0.01)
+    assert np.allclose(rows[:, 2:] * 1e12, [200, 220], atol=0.01)
+
+
+def test_cycles_before_the_given_time_are_left_out():
+    wave = flop_skew.read_wave(CASE / "ten_cycles" / "wave.txt")
+    rows = flop_skew.cycles(wave, 0.6, after=45e-9)
+    assert np.allclose(rows[:, 0] * 1e9, [50, 60, 70, 80, 90, 100, 110], atol=0.01)
 
 
 def test_missing_cycle_fails(tmp_path, capsys):
@@ -41,7 +47,7 @@ def test_missing_cycle_fails(tmp_path, capsys):
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(ref) v(div)\n 0 0 0\n 1e-9 1 1\n")
-    with pytest.raises(flop_skew.SkewError, match="q_up"):
+    with pytest.raises(flop_skew.SkewError, match="ref_clock"):
         flop_skew.read_wave(path)
 
 

@@ -367,10 +367,13 @@ def responses(sign):
 
 
 def ten_cycle_log(monkeypatch, capsys, pump=1.0, settling=1.0, sign=1):
-    """ten_cycles() on a wave of settling plus pump times the ideal pump, and its printed figures."""
+    """ten_cycles() on a wave of settling plus pump times the ideal pump, with flip-flop clocks 30 ps after ref
+    and 33 ps after div, and its printed figures."""
     times, div, ref, idle, pumped = responses(sign)
     nodes = {node: 0.675 + settling * idle[node] + pump * pumped[node] for node in idle}
-    wave = np.column_stack([times, div, ref, nodes["n2"], nodes["in"], nodes["out"], 0 * times, 0 * times])
+    div_times = div_edges(sign)[0]
+    clocks = [edge_wave(times, REF_EDGES + 30e-12), edge_wave(times, div_times + 33e-12)]
+    wave = np.column_stack([times, div, ref, nodes["n2"], nodes["in"], nodes["out"], div, *clocks])
     monkeypatch.setattr(loop, "filter_network", lambda corner, folder: list(FILTER))
     monkeypatch.setattr(loop, "ten_cycle_run",
                         lambda corner, band, vctrl, folder, saved: (12.77e-9, ENABLE, "isup = -1.37e-2\n", 60.0, wave))
@@ -389,6 +392,9 @@ def test_working_pump_reads_the_right_sign_and_its_gain(monkeypatch, capsys):
     assert figures["ten_cycle_pump_step_mv"] == pytest.approx(
         figures["ten_cycle_c2_step_mv"] - figures["ten_cycle_idle_settling_mv"], abs=6e-4)
     assert figures["ten_cycle_right_sign"] == 1
+    assert figures["ten_cycle_flop_skew_ps"] == pytest.approx(3, abs=0.05)
+    assert figures["ten_cycle_flop_skew_min_ps"] == pytest.approx(3, abs=0.05)
+    assert figures["ten_cycle_flop_skew_max_ps"] == pytest.approx(3, abs=0.05)
 
 
 def test_lagging_reference_with_a_working_pump_reads_the_right_sign(monkeypatch, capsys):

@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "benches" / "behavioural"))
 from window_frequency import rising_crossings, window_error_ppm  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
 from solver import klu_fallback  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+import flop_skew  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF = 100e6
@@ -447,7 +449,8 @@ def settle_circuit(pfd_enable, clock_models, load):
 
 
 def fitted_clocks(clock_models, load):
-    """The fitted oscillator with its varactor load on vctrl, the divide-by-2 and MMD models, and the div buffer."""
+    """The fitted oscillator with its varactor load on vctrl, the divide-by-2 and MMD models, the div buffer, and
+    the top level's wire on both PFD ports."""
     volts, hertz = clock_models
     if load is None or not np.isfinite(load) or not 0 < load < 5e-12:
         raise BenchError(f"no usable varactor load for the fitted oscillator ({load})")
@@ -466,8 +469,9 @@ def fitted_clocks(clock_models, load):
         "xmmd div2_d r4_d r3_d r2_d r1_d r0_d div_d mmd_model",
         f".include {ROOT}/benches/behavioural/mmd_model.spice",
         "adiv_out [div_d] [div_dac] to_analog",
-        "xdiv_buffer div div_dac vdd_bench 0 sg13g2_buf_2",
-        "xw_div div 0 cparasitic c=10f",
+        "xdiv_buffer div div_dac vdd_bench 0 sg13g2_buf_4",
+        "xw_div div 0 cparasitic c=8f",
+        "xw_ref ref 0 cparasitic c=8f",
     ]
 
 
@@ -771,8 +775,8 @@ def ten_cycle_run(corner, band, vctrl, folder, saved):
 def ten_cycles(corner, band, vctrl, folder):
     """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction,
     and the C2 step against the filter's response to Icp x lead."""
-    saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)", "v(xtop.cp_out)", "v(vctrl)", "v(xtop.xpfd.q_up)",
-             "v(xtop.xpfd.q_dn)"]
+    saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)", "v(xtop.cp_out)", "v(vctrl)"]
+    saved += [name for name in flop_skew.COLUMNS.values() if name not in saved]
     network = filter_network(corner, folder)
     delay, enable, text, seconds, wave = ten_cycle_run(corner, band, vctrl, folder, saved)
     times = wave[:, 0]
@@ -781,6 +785,12 @@ def ten_cycles(corner, band, vctrl, folder):
     print(f"ten_cycle_count_error = {found['count_error']}")
     print(f"ten_cycle_lead_ps = {found['lead_ps']:.1f}")
     print(f"ten_cycle_c2_step_mv = {found['step_mv']:.3f}")
+    columns = dict(zip(["time", *saved], wave.T))
+    skew = ten_cycle_skew({key: columns[name] for key, name in flop_skew.COLUMNS.items()} | {"time": times},
+                          corner["vdd"] / 2, enable)
+    print(f"ten_cycle_flop_skew_ps = {skew[0]:.2f}")
+    print(f"ten_cycle_flop_skew_min_ps = {skew[1]:.2f}")
+    print(f"ten_cycle_flop_skew_max_ps = {skew[2]:.2f}")
     print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
     print(f"ten_cycle_cpu_minutes = {seconds / 60:.2f}")
 
@@ -792,6 +802,19 @@ def ten_cycles(corner, band, vctrl, folder):
     print(f"ten_cycle_pump_step_mv = {pumped['pump_mv']:.4f}")
     print(f"ten_cycle_expected_pump_mv = {pumped['expected_pump_mv']:.4f}")
     print(f"ten_cycle_right_sign = {pumped['right_sign']}")
+
+
+def ten_cycle_skew(wave, level, enable):
+    """Mean, least and largest skew at the PFD's flip-flop clocks over the ten reference cycles after the enable:
+    the div port to its clock less the reference port to its own. The wave holds time and the keys of
+    flop_skew.COLUMNS."""
+    rows = flop_skew.cycles(wave, level, after=enable)[:10]
+    if len(rows) < 10:
+        raise BenchError(f"ten cycles: only {len(rows)} cycles with both flip-flop clocks after the PFD is enabled")
+    try:
+        return flop_skew.skew_figures(rows)
+    except flop_skew.SkewError as error:
+        raise BenchError(f"ten cycles: {error}") from None
 
 
 def pump_figures(times, cp_out, vctrl, n2, network, found):

@@ -5,12 +5,12 @@ PFD pulse widths, switch overlap, complement skew and supply current
 vsup vdd 0 {vdd}
 vmeter vdd vdd_pfd 0
 
-* REFERENCE, 100 MHz through a kit buffer
+* REFERENCE, 100 MHz through the kit buffer and wire of the top level
 vref ref_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-xref_buf ref ref_src vdd 0 sg13g2_buf_1
-xc_ref ref 0 cparasitic c=5f
+xref_buf ref ref_src vdd 0 sg13g2_buf_4
+xc_ref ref 0 cparasitic c=8f
 
-* DIVIDER OUTPUT
+* DIVIDER OUTPUT, through the same buffer and wire as ref
 * Edges at 2 to 32 ns are in phase with ref, at 42.3 and 52.3 ns 300 ps late, at 61.7 and 71.7 ns 300 ps early.
 vdiv div_src 0 pwl(0 0
 + 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0
@@ -21,8 +21,8 @@ vdiv div_src 0 pwl(0 0
 + 52.3n 0 52.35n {vdd} 57.3n {vdd} 57.35n 0
 + 61.7n 0 61.75n {vdd} 66.7n {vdd} 66.75n 0
 + 71.7n 0 71.75n {vdd} 76.7n {vdd} 76.75n 0)
-xdiv_buf div div_src vdd 0 sg13g2_buf_1
-xc_div div 0 cparasitic c=5f
+xdiv_buf div div_src vdd 0 sg13g2_buf_4
+xc_div div 0 cparasitic c=8f
 
 * ENABLE, low for the first two clock edges
 ven en_src 0 pwl(0 0 15n 0 15.05n {vdd})

@@ -78,7 +78,7 @@ def deck(corner, vctrl, errors, probes=()):
         "rdiv div_source div_in 100",
         "xdiv_buffer div div_in vdd_bench 0 sg13g2_buf_4",
         "xw_ref ref 0 cparasitic c=8f",
-        "xw_div div 0 cparasitic c=10f",
+        "xw_div div 0 cparasitic c=8f",
         "",
         f".ic v(cp_out)={vctrl:.4f} v(cp_pin)={vctrl:.4f} v(xlf.n2)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xcp.dmy)={vctrl:.4f}",
         # KLU gave the same charges to four digits in seven eighths of the time of the default solver.

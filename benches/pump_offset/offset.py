@@ -8,10 +8,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
 from loop import BenchError  # noqa: E402
 
-# The clock inside each kit flip-flop of the PFD, two inverters after its CLK pin. The CLK pins are the
-# PFD's ports themselves, so only here does a slow port edge show as a later clock.
-REFERENCE_CLOCK = "v(xpfd.xff_up.clkpos)"
-DIV_CLOCK = "v(xpfd.xff_dn.clkpos)"
+# The flip-flop clocks, at the outputs of the PFD's two input buffers
+REFERENCE_CLOCK = "v(xpfd.ref_clock)"
+DIV_CLOCK = "v(xpfd.div_clock)"
 EDGES = {"reference": "v(ref)", "div": "v(div)", "reference_clock": REFERENCE_CLOCK, "div_clock": DIV_CLOCK}
 COLUMNS = ("time", "i(vcharge)", *EDGES.values())
 HELD_SPREAD = 5e-12                   # port offsets of a held segment must agree within this

@@ -55,9 +55,9 @@ INITIAL = ("cp_out", "cp_pin", "xlf.n2", "vctrl")
 
 # DECK
 def divider():
-    """div as the MMD drives it: the mod output of a CMOS 2/3 cell (the second cell of the chain), clocked at
-    200 MHz so that it divides by 2, with its wire and the gates that div drives in the first cell and in the
-    retiming register."""
+    """div as the IP drives it: the mod output of a CMOS 2/3 cell (the second cell of the chain), clocked at
+    200 MHz so that it divides by 2, with its wire and the gates that it drives in the first cell and in the
+    retiming register, and the top level's dedicated buffer and wire from there to the PFD."""
     device = "l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     return [
         "* DIV",
@@ -65,29 +65,31 @@ def divider():
         "rclock clock_source clock_in 100",
         "xclock_buffer clock clock_in vdd_bench 0 sg13g2_buf_2      $ output stage near that of cml2cmos",
         "xw_clock clock 0 cparasitic c=5f",
-        "xcell2 clock vdd_ip 0 cell_out div vdd_ip 0 div23",
+        "xcell2 clock vdd_ip 0 cell_out mmd_div vdd_ip 0 div23",
         "xw_cell_out cell_out 0 cparasitic c=4f",
-        "xw_div div 0 cparasitic c=6f",
+        "xw_mmd_div mmd_div 0 cparasitic c=6f",
+        "xdiv_buffer div mmd_div vdd_ip 0 sg13g2_buf_4",
+        "xw_div div 0 cparasitic c=8f",
         "",
-        "* LOADS ON DIV",
-        # Only the devices whose gates sit on div are placed, with the nets that they drive loaded by gates of
+        "* LOADS ON THE MMD OUTPUT",
+        # Only the devices whose gates sit on the MMD output are placed, with the nets that they drive loaded by gates of
         # the sizes in their cells. Against the whole first cell and register this moved the port offset by
         # under 0.1 ps and the skew by 0.7 ps at ss_hot, for half of the CPU time.
-        f"xfirst_nand_n first_nand div 0 0 sg13_lv_nmos w=1u {device}                 $ xnd_m of div23_cml",
-        f"xfirst_nand_p first_swallow div vdd_ip vdd_ip sg13_lv_pmos w=1u {device}    $ xpd_m of div23_cml",
+        f"xfirst_nand_n first_nand mmd_div 0 0 sg13_lv_nmos w=1u {device}                 $ xnd_m of div23_cml",
+        f"xfirst_nand_p first_swallow mmd_div vdd_ip vdd_ip sg13_lv_pmos w=1u {device}    $ xpd_m of div23_cml",
         f"xfirst_p_n first_swallow vdd_ip first_nand 0 sg13_lv_nmos w=1u {device}     $ xnd_p, with p0 high",
         f"xfirst_p_p first_swallow vdd_ip vdd_ip vdd_ip sg13_lv_pmos w=1u {device}    $ xpd_p, off with p0 high",
-        "xfirst_inv_n first_mod div 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+        "xfirst_inv_n first_mod mmd_div 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
         "  $ xni of div23_cml",
-        f"xfirst_inv_p first_mod div vdd_ip vdd_ip sg13_lv_pmos w=1u {device}         $ xpi of div23_cml",
+        f"xfirst_inv_p first_mod mmd_div vdd_ip vdd_ip sg13_lv_pmos w=1u {device}         $ xpi of div23_cml",
         "xfirst_swallow_gate 0 first_swallow 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u"
         "  $ NOR input that swallow_n drives",
         "xfirst_mod_gate 0 first_mod 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u"
         "  $ NOR input that mod_n drives",
         "xw_first_swallow first_swallow 0 cparasitic c=3f",
         "xw_first_mod first_mod 0 cparasitic c=3f",
-        f"xretime_n retime_clock div 0 0 sg13_lv_nmos w=1u {device}                   $ xck_n of mmd_ext",
-        "xretime_p retime_clock div vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+        f"xretime_n retime_clock mmd_div 0 0 sg13_lv_nmos w=1u {device}                   $ xck_n of mmd_ext",
+        "xretime_p retime_clock mmd_div vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
         "  $ xck_p of mmd_ext",
         f"xretime_gate_n 0 retime_clock 0 0 sg13_lv_nmos w=1u {device} m=10"
         "  $ xn_c and xn_z of the five register flip-flops",
@@ -121,7 +123,7 @@ def deck(corner, vstart, nodes=None):
         *divider(),
         "",
         f".param vstart={vstart:.4f}",
-        ".ic " + " ".join(f"v({node})={{vstart}}" for node in INITIAL) + " v(div)=0 v(cell_out)=0 v(xcell2.q2)=0",
+        ".ic " + " ".join(f"v({node})={{vstart}}" for node in INITIAL) + " v(mmd_div)=0 v(div)=0 v(cell_out)=0 v(xcell2.q2)=0",
         *nodeset,
         ".option klu",
         # Under the default trtol of 7 the charge per cycle read up to 1.2 fC from a 10 ps step run at ss_hot;

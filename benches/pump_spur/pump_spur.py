@@ -180,7 +180,7 @@ def pump_deck(corner, vctrl, load, divs, enable, control=()):
         "rdiv div_source div_in 100",
         "xdiv_buffer div div_in vdd_bench 0 sg13g2_buf_4",
         "xw_ref ref 0 cparasitic c=8f",
-        "xw_div div 0 cparasitic c=10f",
+        "xw_div div 0 cparasitic c=8f",
         "",
         # The replica amplifier finds its own dmy in the operating point. With dmy forced to vctrl as well, the
         # amplifier rang for about ten cycles and moved up to 0.5 fC a cycle into the filter with the pump idle.

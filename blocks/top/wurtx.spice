@@ -5,7 +5,10 @@
 xbias en psel0 psel1 vmid vpreset iref_cp ibias_vco ibias_div ibias_out ibias_mon vdd vss bias
 
 * PFD, PUMP AND FILTER
-xpfd ref div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd vss pfd
+* The PFD takes div through its own kit buffer and wire, the same as every bench puts on ref, so that both
+* ports see equal edges. The port div keeps the MMD output for the logic.
+xdiv_buffer pfd_div div vdd vss sg13g2_buf_4
+xpfd ref pfd_div pfd_en up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n vdd vss pfd
 xcp up up_n dn dn_n up_dmy up_dmy_n dn_dmy dn_dmy_n preset trim0 trim1 iref_cp vpreset cp_out vdd vss chargepump
 xlf cp_out vctrl vss loopfilter
 
@@ -17,6 +20,7 @@ xmmd half_p half_n r0 r1 r2 r3 r4 div ibias_div vdd vss mmd
 * WIRE LOADS
 * The pump-to-filter and control nets are long because the filter's MIM sits apart from the core.
 xw_ref ref vss cparasitic c=8f
+xw_pfd_div pfd_div vss cparasitic c=8f
 xw_up up vss cparasitic c=4f
 xw_up_n up_n vss cparasitic c=4f
 xw_dn dn vss cparasitic c=4f
