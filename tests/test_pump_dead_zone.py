@@ -9,48 +9,60 @@ import pump_dead_zone  # noqa: E402
 from loop import BenchError  # noqa: E402
 
 WIDTHS = np.array(pump_dead_zone.WIDTHS)
+SLOTS = len(pump_dead_zone.schedule())
 
 
-def crossings(times, levels):
-    """Times at which the levels pass 0.5, by linear interpolation."""
-    found = []
-    for index in np.nonzero(np.diff(np.sign(levels - 0.5)))[0]:
-        fraction = (0.5 - levels[index]) / (levels[index + 1] - levels[index])
-        found.append(times[index] + fraction * (times[index + 1] - times[index]))
-    return np.array(found)
+def points(side):
+    text = pump_dead_zone.source(side)[4:-1].split()
+    return np.array([float(moment) for moment in text[0::2]])
 
 
-def test_main_switch_is_on_for_the_width_and_its_dummy_off_for_the_width_less_twice_the_overlap():
-    times, waves = pump_dead_zone.gate_waves(200e-12, 50e-12, "up")
-    on = crossings(times, waves["up"])
-    off = crossings(times, waves["up_dmy"])
-    assert np.diff(on)[0] == pytest.approx(200e-12)
-    assert np.diff(off)[0] == pytest.approx(200e-12 - 2 * pump_dead_zone.OVERLAP)
-    assert off[0] - on[0] == pytest.approx(pump_dead_zone.OVERLAP)
-    assert np.allclose(waves["up"] + waves["up_n"], 1)
-    assert np.allclose(waves["up_dmy"] + waves["up_dmy_n"], 1)
-    assert np.all(waves["dn"] == 0) and np.all(waves["dn_dmy"] == 1)
+def square(times, pulses, edge=30e-12):
+    """1.2 V pulses of (start, width) at mid-rail, with linear edges."""
+    wave = np.zeros_like(times)
+    for start, width in pulses:
+        rising = np.clip((times - start) / edge + 0.5, 0, 1)
+        falling = np.clip((start + width - times) / edge + 0.5, 0, 1)
+        wave = np.maximum(wave, np.minimum(rising, falling))
+    return 1.2 * wave
 
 
-def test_a_pulse_shorter_than_twice_the_overlap_leaves_the_dummy_on():
-    times, waves = pump_dead_zone.gate_waves(70e-12, 50e-12, "dn")
-    assert np.all(waves["dn_dmy"] == 1)
-    assert 0 < waves["dn"].max() <= 1
+def test_every_source_rises_in_time_and_each_side_gets_every_width():
+    for side in ("up", "dn"):
+        moments = points(side)
+        assert np.all(np.diff(moments) > 0)
+    assert sum(1 for slot in pump_dead_zone.schedule() if slot and slot[0] == "up") == len(WIDTHS)
 
 
-def test_every_source_rises_in_time():
-    for edge in pump_dead_zone.EDGES:
-        for points in pump_dead_zone.sources(edge).values():
-            moments = [float(point.split()[0]) for point in points]
-            assert np.all(np.diff(moments) > 0)
+def test_short_input_pulse_keeps_its_mid_rail_width():
+    text = pump_dead_zone.source("up")
+    first = pump_dead_zone.SLOT + pump_dead_zone.SLOT / 2 - WIDTHS[0] / 2
+    assert f"{first - pump_dead_zone.EDGE / 2:.10e} 0" in text
+    assert f"{first + WIDTHS[0] + pump_dead_zone.EDGE / 2:.10e} 0" in text
+
+
+def test_slot_widths_read_each_pulse_and_zero_for_a_swallowed_one():
+    times = np.linspace(0, SLOTS * pump_dead_zone.SLOT, 400001)
+    pulses = [(index * pump_dead_zone.SLOT + 3e-9, 100e-12 + index * 1e-12) for index in range(2, SLOTS)]
+    widths = pump_dead_zone.slot_widths(times, square(times, pulses), 0.6)
+    assert widths[0] == 0
+    assert np.allclose(widths[1:] * 1e12, [100 + index for index in range(2, SLOTS)], atol=0.05)
+
+
+def test_a_gate_that_crosses_four_times_in_a_slot_fails():
+    times = np.linspace(0, SLOTS * pump_dead_zone.SLOT, 400001)
+    pulses = [(pump_dead_zone.SLOT + 2e-9, 100e-12), (pump_dead_zone.SLOT + 4e-9, 100e-12)]
+    with pytest.raises(BenchError, match="4 times"):
+        pump_dead_zone.slot_widths(times, square(times, pulses), 0.6)
 
 
 def test_ideal_pump_reads_its_current_and_the_width_where_it_becomes_linear():
-    charges = 100e-6 * np.maximum(WIDTHS - 40e-12, 0)
-    charges[WIDTHS < 110e-12] -= 1e-15
-    slope, zone = pump_dead_zone.dead_zone(WIDTHS, charges)
+    widths = WIDTHS + 40e-12
+    charges = 100e-6 * (widths - 40e-12)
+    charges[widths < 110e-12] -= 1e-15
+    slope, zone = pump_dead_zone.dead_zone(widths[::-1], charges[::-1])
     assert slope == pytest.approx(100e-6)
-    assert zone == pytest.approx(110e-12)
+    assert zone == pytest.approx(120e-12)
 
 
 def test_curved_widest_pulses_fail():
@@ -60,11 +72,9 @@ def test_curved_widest_pulses_fail():
 
 
 def test_slot_charge_takes_the_quiet_slot_away():
-    slots = len(pump_dead_zone.schedule())
-    times = np.linspace(0, slots * pump_dead_zone.SLOT, 20001)
-    current = np.full_like(times, 2e-9)
-    charges = pump_dead_zone.slot_charges(times, current)
-    assert len(charges) == slots - 1
+    times = np.linspace(0, SLOTS * pump_dead_zone.SLOT, 20001)
+    charges = pump_dead_zone.slot_charges(times, np.full_like(times, 2e-9))
+    assert len(charges) == SLOTS - 1
     assert np.allclose(charges, 0, atol=1e-21)
 
 

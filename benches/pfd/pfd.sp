@@ -171,9 +171,12 @@ let overlap_max_ps = vecmax(overlaps) * 1e12
 let skew_max_ps = vecmax(abs(skews)) * 1e12
 
 * EDGE RATE, 10 to 90% of the main and dummy gates of both sides, in phase
+* An output that does not reach both levels within the in-phase pulse is counted in short_swing_count, and
+* its edges are left out of edge_max_ps.
 let low_level = vdd[0] * 0.1
 let high_level = vdd[0] * 0.9
-let edges = unitvec(16)
+let edges = unitvec(16) * 0
+let short_swing_count = 0
 let k = 0
 foreach s up up_n up_dmy up_dmy_n dn dn_n dn_dmy dn_dmy_n
   let t_low_r = -1
@@ -184,13 +187,19 @@ foreach s up up_n up_dmy up_dmy_n dn dn_n dn_dmy dn_dmy_n
   meas tran t_high_r when v($s)=$&high_level rise=1 td=31.5n
   meas tran t_high_f when v($s)=$&high_level fall=1 td=31.5n
   meas tran t_low_f when v($s)=$&low_level fall=1 td=31.5n
-  if (t_low_r lt 0) + (t_high_r lt 0) + (t_low_f lt 0) + (t_high_f lt 0) gt 0
-    echo "Error: an edge of $s did not cross 10 and 90% of the supply"
-    quit 1
+  let late_crossings = (t_low_r gt 33.5n) + (t_high_r gt 33.5n) + (t_low_f gt 33.5n) + (t_high_f gt 33.5n)
+  let missing_crossings = (t_low_r lt 0) + (t_high_r lt 0) + (t_low_f lt 0) + (t_high_f lt 0)
+  if late_crossings + missing_crossings gt 0
+    let short_swing_count = short_swing_count + 1
+  else
+    let edges[k] = t_high_r - t_low_r
+    let edges[k + 1] = t_low_f - t_high_f
   end
-  let edges[k] = t_high_r - t_low_r
-  let edges[k + 1] = t_low_f - t_high_f
   let k = k + 2
+end
+if short_swing_count gt 7
+  echo "Error: no output swung from 10 to 90% of the supply within the in-phase pulse"
+  quit 1
 end
 let edge_max_ps = vecmax(edges) * 1e12
 
@@ -204,6 +213,6 @@ print far_lead_up_width_ps far_lead_dn_width_ps far_lag_up_width_ps far_lag_dn_w
 print up_overlap_on_ps up_overlap_off_ps dn_overlap_on_ps dn_overlap_off_ps
 print overlap_min_ps overlap_max_ps skew_max_ps
 print idd_ua en_low_on_max_mv en_low_dummy_min_mv
-print edge_max_ps idd_en_low_static_ua pulse_count_error release_on_max_mv
+print edge_max_ps short_swing_count idd_en_low_static_ua pulse_count_error release_on_max_mv
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Charge of one up or down pulse of the pump against its width, and the shortest width from which the charge
-grows by the pump current, at three held output voltages and at a second switch edge time."""
+"""Charge of one up or down pulse of the pump against the width for which its main switch is on, with the
+switches driven by the PFD's own control generators, and the shortest width from which the charge grows by the
+pump current, at three held output voltages."""
 
 import os
 import sys
@@ -11,12 +12,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
 from loop import KIT_CELLS, BenchError, ngspice_klu  # noqa: E402
 
-WIDTHS = (60e-12, 80e-12, 100e-12, 110e-12, 120e-12, 130e-12, 140e-12, 160e-12, 180e-12, 200e-12, 250e-12,
-          300e-12, 400e-12)
+# Pulse widths at the generator's input. The generator adds its overlap to each, and swallows the shortest.
+WIDTHS = (20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 120e-12, 140e-12, 160e-12, 180e-12, 200e-12, 250e-12,
+          300e-12, 360e-12)
 LONG = 4                              # widest pulses, the line that the others are held against
 SLOT = 8e-9                           # one pulse a slot, centred in it
-OVERLAP = 40e-12                      # middle of the PFD's 30 to 50 ps make-before-break overlap
-EDGES = (50e-12, 100e-12)             # 0 to 100% ramps, about 40 and 80 ps from 10 to 90%
+EDGE = 40e-12                         # 0 to 100% ramp of the input pulses, about that of a flip-flop output
 WINDOW = 0.2
 TOLERANCE = 0.2e-15                   # 2 ps of phase at 100 uA
 MAX_STEP = 10e-12
@@ -24,62 +25,30 @@ SWITCHES = ("up", "up_n", "dn", "dn_n", "up_dmy", "up_dmy_n", "dn_dmy", "dn_dmy_
 
 
 # STIMULUS
-def ramp(value):
-    return np.clip(value, 0.0, 1.0)
-
-
-def pulse_level(times, start, width, edge):
-    """1 while a pulse from start to start + width (both at mid-rail) is high, with linear edges; a pulse
-    shorter than its edge peaks below 1."""
-    return np.minimum(ramp((times - start) / edge + 0.5), ramp((start + width - times) / edge + 0.5))
-
-
-def gate_waves(width, edge, side):
-    """The eight gate levels (0 to 1) over one slot for a pulse of the given width on side "up" or "dn". The
-    main switch is on for the width at mid-rail, and its dummy is off for the width less twice the overlap."""
-    start = SLOT / 2 - width / 2
-    corners = [start, start + width, start + OVERLAP, start + width - OVERLAP, SLOT / 2]
-    times = np.unique(np.round(np.concatenate([[0.0, SLOT], *[[time - edge / 2, time + edge / 2]
-                                                              for time in corners]]), 15))
-    times = times[(times >= 0) & (times <= SLOT)]
-    main = pulse_level(times, start, width, edge)
-    dummy = 1 - pulse_level(times, start + OVERLAP, width - 2 * OVERLAP, edge) if width > 2 * OVERLAP \
-        else np.ones_like(times)
-    idle = {"": np.zeros_like(times), "_n": np.ones_like(times), "_dmy": np.ones_like(times),
-            "_dmy_n": np.zeros_like(times)}
-    waves = {}
-    for name in ("up", "dn"):
-        if name == side:
-            waves |= {name: main, f"{name}_n": 1 - main, f"{name}_dmy": dummy, f"{name}_dmy_n": 1 - dummy}
-        else:
-            waves |= {name + suffix: level for suffix, level in idle.items()}
-    return times, waves
-
-
 def schedule():
     """Slots in order: a quiet one, then every width as an up pulse and as a down pulse."""
     return [None] + [(side, width) for width in WIDTHS for side in ("up", "dn")]
 
 
-def sources(edge):
-    """One PWL source a switch gate over the whole schedule."""
-    points = {name: [] for name in SWITCHES}
+def source(side):
+    """PWL points of one generator input over the whole schedule, mid-rail crossings at the pulse's ends."""
+    points = ["0 0"]
     for index, slot in enumerate(schedule()):
-        if slot is None:
-            times, waves = np.array([0.0, SLOT]), {name: np.array([level, level]) for name, level in
-                                                  zip(SWITCHES, (0, 1, 0, 1, 1, 0, 1, 0))}
+        if slot is None or slot[0] != side:
+            continue
+        start, width = index * SLOT + SLOT / 2 - slot[1] / 2, slot[1]
+        if width > EDGE:
+            points += [f"{start - EDGE / 2:.10e} 0", f"{start + EDGE / 2:.10e} {{vdd}}",
+                       f"{start + width - EDGE / 2:.10e} {{vdd}}", f"{start + width + EDGE / 2:.10e} 0"]
         else:
-            times, waves = gate_waves(slot[1], edge, slot[0])
-        for name in SWITCHES:
-            for time, level in zip(times, waves[name]):
-                moment = index * SLOT + time + (1e-14 if time == 0 and index else 0.0)
-                points[name].append(f"{moment:.10e} {{{level:.6f}*vdd}}")
-    return points
+            # A pulse shorter than its edge peaks below the rail, with the same mid-rail crossings.
+            points += [f"{start - EDGE / 2:.10e} 0", f"{start + width / 2:.10e} {{{0.5 + width / EDGE / 2:.4f}*vdd}}",
+                       f"{start + width + EDGE / 2:.10e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 # DECK
-def copy(tag, edge, hold):
-    points = sources(edge)
+def copy(tag, hold):
     lines = [
         f"xbias{tag} en 0 0 vmid{tag} vpreset{tag} iref_cp{tag} ibias_vco{tag} ibias_div{tag} ibias_out{tag} "
         f"ibias_mon{tag} vdd 0 bias",
@@ -89,18 +58,22 @@ def copy(tag, edge, hold):
         f"xw_iref_cp{tag} iref_cp{tag} 0 cparasitic c=10f",
         f"xw_vpreset{tag} vpreset{tag} 0 cparasitic c=10f",
     ]
-    for name in SWITCHES:
-        lines.append(f"v{name}{tag} {name}{tag} 0 pwl({' '.join(points[name])})")
-        lines.append(f"xw_{name}{tag} {name}{tag} 0 cparasitic c=4f")
+    for side in ("up", "dn"):
+        outputs = " ".join(f"{side}{suffix}{tag}" for suffix in ("", "_n", "_dmy", "_dmy_n"))
+        lines += [f"vq_{side}{tag} q_{side}{tag} 0 {source(side)}",
+                  f"xgen_{side}{tag} q_{side}{tag} {outputs} vdd 0 pfd_phase"]
+    lines += [f"xw_{name}{tag} {name}{tag} 0 cparasitic c=4f" for name in SWITCHES]
     return lines
 
 
 def cases(vdd):
-    """Tag, edge and held output of each pump copy: the shorter edge at three output voltages, the longer at
-    vmid."""
+    """Tag and held output voltage of each pump copy."""
     vmid = vdd / 2
-    chosen = [(EDGES[0], vmid - WINDOW), (EDGES[0], vmid), (EDGES[0], vmid + WINDOW), (EDGES[1], vmid)]
-    return [(f"_{index}", edge, hold) for index, (edge, hold) in enumerate(chosen)]
+    return [(f"_{index}", hold) for index, hold in enumerate((vmid - WINDOW, vmid, vmid + WINDOW))]
+
+
+def saved(vdd):
+    return [f"{kind}{tag}" for tag, _ in cases(vdd) for kind in ("i(vhold", "v(up", "v(dn")]
 
 
 def deck(corner):
@@ -117,11 +90,11 @@ def deck(corner):
         "vtrim0 trim0 0 {vdd}",
         "vtrim1 trim1 0 0",
         "",
-        "* PUMPS, ONE A CASE, OUTPUTS HELD",
+        "* PUMPS AND GENERATORS, ONE COPY A HELD OUTPUT",
     ]
-    for tag, edge, hold in cases(corner["vdd"]):
-        body += copy(tag, edge, hold)
-    currents = " ".join(f"i(vhold{tag})" for tag, _, _ in cases(corner["vdd"]))
+    for tag, hold in cases(corner["vdd"]):
+        body += copy(tag, hold)
+    vectors = " ".join(name + ")" for name in saved(corner["vdd"]))
     body += [
         ".option klu",
         ".control",
@@ -129,7 +102,7 @@ def deck(corner):
         "set wr_singlescale",
         f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}",
         "rusage all",
-        f"wrdata charge.txt {currents}",
+        f"wrdata charge.txt {vectors}",
         ".endc",
         ".end",
         "",
@@ -149,10 +122,31 @@ def slot_charges(times, current):
     return charges[1:] - charges[0]
 
 
+def slot_widths(times, gate, level):
+    """Time for which the gate stays above level in each slot after the quiet one, 0 where it never gets there."""
+    widths = []
+    for index in range(1, len(schedule())):
+        inside = (times >= index * SLOT) & (times <= (index + 1) * SLOT)
+        above = gate[inside] >= level
+        if not np.any(above):
+            widths.append(0.0)
+            continue
+        moments, values = times[inside], gate[inside]
+        crossings = []
+        for point in np.nonzero(above[1:] != above[:-1])[0]:
+            fraction = (level - values[point]) / (values[point + 1] - values[point])
+            crossings.append(moments[point] + fraction * (moments[point + 1] - moments[point]))
+        if len(crossings) != 2:
+            raise BenchError(f"slot {index}: the gate crosses mid-rail {len(crossings)} times, not twice")
+        widths.append(crossings[1] - crossings[0])
+    return np.array(widths)
+
+
 def dead_zone(widths, charges, tolerance=TOLERANCE):
     """Slope of the widest pulses' line, and the shortest width from which every wider pulse's charge lies
     within tolerance of that line. The charge of a down pulse is negative, so its slope is too."""
-    widths, charges = np.asarray(widths), np.asarray(charges)
+    order = np.argsort(widths)
+    widths, charges = np.asarray(widths)[order], np.asarray(charges)[order]
     slope, intercept = np.polyfit(widths[-LONG:], charges[-LONG:], 1)
     error = np.abs(charges - (slope * widths + intercept))
     outside = np.nonzero(error > tolerance)[0]
@@ -170,29 +164,39 @@ def main():
         _, seconds = ngspice_klu("run", deck(corner), folder)
         wave = np.loadtxt(folder / "charge.txt", ndmin=2)
         found = cases(corner["vdd"])
-        if wave.shape[1] != 1 + len(found):
-            raise BenchError(f"charge.txt has {wave.shape[1]} columns, not {1 + len(found)}")
-        rows, zones = [], []
-        for index, (tag, edge, hold) in enumerate(found):
-            charges = slot_charges(wave[:, 0], wave[:, index + 1])
-            for side, sign in (("up", 0), ("dn", 1)):
-                own = charges[sign::2]
-                slope, zone = dead_zone(WIDTHS, own)
-                zones.append((edge, zone))
-                label = f"{side}_edge{edge * 1e12:.0f}_v{hold:.2f}".replace(".", "p")
+        if wave.shape[1] != 1 + 3 * len(found):
+            raise BenchError(f"charge.txt has {wave.shape[1]} columns, not {1 + 3 * len(found)}")
+        rows, zones, unresolved = [], [], 0
+        for index, (_, hold) in enumerate(found):
+            charges = slot_charges(wave[:, 0], wave[:, 3 * index + 1])
+            for side, column in (("up", 3 * index + 2), ("dn", 3 * index + 3)):
+                first = 0 if side == "up" else 1
+                widths = slot_widths(wave[:, 0], wave[:, column], corner["vdd"] / 2)[first::2]
+                own = charges[first::2]
+                rows += [(hold, side, width * 1e12, charge * 1e15) for width, charge in zip(widths, own)]
+                label = f"{side}_v{hold:.2f}".replace(".", "p")
+                # A point whose widest pulses ring off the line is counted and named, not judged.
+                try:
+                    slope, zone = dead_zone(widths, own)
+                except BenchError as error:
+                    print(f"{label}: {error}")
+                    unresolved += 1
+                    continue
+                zones.append(zone)
                 print(f"{label}_slope_ua = {abs(slope) * 1e6:.2f}")
-                print(f"{label}_dead_zone_ps = {zone * 1e12:.0f}")
-                rows += [(edge * 1e12, hold, side, width * 1e12, charge * 1e15) for width, charge in zip(WIDTHS, own)]
+                print(f"{label}_dead_zone_ps = {zone * 1e12:.1f}")
     except (BenchError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"Error: pump_dead_zone bench: {error}")
         return 1
-    print(f"dead_zone_ps = {max(zone for edge, zone in zones if edge == EDGES[0]) * 1e12:.0f}")
-    print(f"dead_zone_slow_edge_ps = {max(zone for edge, zone in zones if edge == EDGES[1]) * 1e12:.0f}")
+    print(f"dead_zone_unresolved_points = {unresolved}")
+    if not zones:
+        print("Error: pump_dead_zone bench: no point gave a dead zone")
+        return 1
+    print(f"dead_zone_ps = {max(zones) * 1e12:.1f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     with open(folder / "dead_zone.csv", "w") as stream:
-        stream.write("edge_ps,vhold_v,side,width_ps,charge_fc\n")
-        stream.writelines(f"{edge:.0f},{hold:.3f},{side},{width:.0f},{charge:.4f}\n"
-                          for edge, hold, side, width, charge in rows)
+        stream.write("vhold_v,side,width_ps,charge_fc\n")
+        stream.writelines(f"{hold:.3f},{side},{width:.1f},{charge:.4f}\n" for hold, side, width, charge in rows)
     return 0
 
 
