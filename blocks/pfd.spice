@@ -12,8 +12,8 @@ xff_dn div_clock both_n rst rst_b q_dn out_dn vdd vss pfd_flop
 * make most of it. xn_hold in each flip-flop takes the C-element's output ahead of the RC.
 xen_inv en_n en vdd vss sg13g2_inv_1
 xboth q_up q_dn en_n both_n vdd vss pfd_celem
-xr_delay both_n rst_b vss rppd w=1u l=1.2u $ 1.2 squares, about 0.31 kohm
-xc_delay rst_b vss cap_cmim w=1.5u l=1.5u $ 3.4 fF
+xr_delay both_n rst_b vss rppd w=1u l=1.2u $ 0.31 kohm, with xc_delay puts T just under 300 ps at ss_hot
+xc_delay rst_b vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, see xr_delay
 xn_clear rst rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears arm, off the path to q
 xp_clear rst rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears arm, off the path to q
 
@@ -57,8 +57,8 @@ xp_reset qb rst_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12
 xp_qb qb arm vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds qb high while arm is low
 xn_out out qb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ drives the control generator
 xp_out out qb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ twice the NMOS for equal edges
-* The C-element has a copy of its own. On one copy, its output edge slowed the input of the side that
-* switched last and made a width error with the sign of the phase error.
+* The C-element has a copy of its own, so that its switching does not load the output that drives the
+* control generator.
 xn_q q qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives only the C-element
 xp_q q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for equal edges
 
@@ -118,29 +118,29 @@ xp_late_b late_b pulse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p 
 * MAIN SWITCH DRIVE
 * Each output is an inverter after its NAND or NOR, so that the gate that drives a switch has no stack
 * and its edges stay short, which keeps the pump's dead zone short.
-xn_on_pre_p on_pre pulse vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ NOR fall, at the pulse start
+xn_on_pre_p on_pre pulse vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ NOR fall at the pulse start, sized with the NAND rise for complement skew
 xn_on_pre_l on_pre late vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same as xn_on_pre_p
-xp_on_pre_l on_pre late on_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked NOR rise, one inverter after the pulse end
+xp_on_pre_l on_pre late on_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked NOR rise, its delay over the single fall adds to the overlap
 xp_on_pre_p on_mid pulse vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as the top device
-xn_on on on_pre vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ drives one switch gate
-xp_on on on_pre vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ drives one switch gate
-xp_onb_pre_p onb_pre pulse_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ NAND rise, at the pulse start
+xn_on on on_pre vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 40 ps edges into one switch gate at tt, for a short dead zone
+xp_on on on_pre vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 40 ps edges into one switch gate at tt, for a short dead zone
+xp_onb_pre_p onb_pre pulse_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ NAND rise matched to the NOR fall, for complement skew
 xp_onb_pre_l onb_pre late_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as xp_onb_pre_p
-xn_onb_pre_l onb_pre late_b onb_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked NAND fall, one inverter after the pulse end
+xn_onb_pre_l onb_pre late_b onb_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked NAND fall matched to the stacked NOR rise
 xn_onb_pre_p onb_mid pulse_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as the top device
 xn_onb on_n onb_pre vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ same as xn_on
 xp_onb on_n onb_pre vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as xp_on
 
 * DUMMY SWITCH DRIVE
-xn_dm_pre_p dm_pre pulse_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ NOR fall, at the pulse end
+xn_dm_pre_p dm_pre pulse_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ NOR fall at the pulse end, sized with the NAND rise for complement skew
 xn_dm_pre_l dm_pre late_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same as xn_dm_pre_p
-xp_dm_pre_l dm_pre late_b dm_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked NOR rise, one inverter after the pulse start
+xp_dm_pre_l dm_pre late_b dm_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked NOR rise, its delay over the single fall adds to the overlap
 xp_dm_pre_p dm_mid pulse_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as the top device
 xn_dm dummy dm_pre vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ same as xn_on
 xp_dm dummy dm_pre vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as xp_on
-xp_dmb_pre_p dmb_pre pulse vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ NAND rise, at the pulse end
+xp_dmb_pre_p dmb_pre pulse vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ NAND rise matched to the NOR fall, for complement skew
 xp_dmb_pre_l dmb_pre late vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as xp_dmb_pre_p
-xn_dmb_pre_l dmb_pre late dmb_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked NAND fall, one inverter after the pulse start
+xn_dmb_pre_l dmb_pre late dmb_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked NAND fall matched to the stacked NOR rise
 xn_dmb_pre_p dmb_mid pulse vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as the top device
 xn_dmb dummy_n dmb_pre vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ same as xn_on
 xp_dmb dummy_n dmb_pre vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as xp_on

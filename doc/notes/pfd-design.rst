@@ -1,31 +1,68 @@
 PFD and switch control
 ======================
 
-The detector is the classic pair of flip-flops. Two ``sg13g2_dfrbp_1`` with ``D`` tied to vdd are
-clocked by ``ref`` and ``div``, and a common reset clears both once both are set. The reset is not
-a plain AND. A C-element (``pfd_celem``) pulls ``both_n`` low when both ``Q`` are high and lets it
-go only when both are low again, so a flip-flop that clears late can never be released half reset.
-Each ``Q`` reaches the C-element through an ``sg13g2_buf_1``, so that the C-element's switching
-does not load the ``Q`` that starts a pulse (note "PFD: pulse width error that follows the sign of
-the phase error"). A deliberately weak inverter (0.38 um / 0.52 um, 0.3 um long) and an
-``sg13g2_inv_2`` follow it and drive ``rst_b`` into both flip-flops. ``en`` enters the C-element as a third term, so ``en`` low holds
-``rst_b`` low.
+The detector is a pair of dynamic flip-flops with ``D`` tied high, one clocked by ``ref`` and one
+by ``div``, and a common reset that clears both once both are set. Each side then drives the four
+gates of its pump switch pair (main and dummy, NMOS and PMOS) make-before-break. Every device is a
+sized ``sg13_lv`` transistor except the ``en`` inverter (``sg13g2_inv_1``).
 
-The kit flip-flop needs about 280 ps from ``RESET_B`` to ``Q`` at tt, which would make every pulse
-far longer than the pump needs. We therefore do not use ``Q`` as the pulse. Each side gates its
-``Q`` with ``rst_b`` (``pulse_n = NAND(q, rst_b)``), so the pulse ends one gate after the reset is
-asserted. The pulse width is then set by the buffers, the C-element, the weak inverter and the
-driver, and is 408 ps at tt. It is kept longer than the control chain's latency (about 300 ps at
-tt), so that both edges of a pulse are never inside the chain together.
+Inputs
+------
+
+Both ports enter identical two-inverter buffers (``pfd_input``: NMOS 2 um and PMOS 4 um, then NMOS
+4 um and PMOS 8 um, 0.13 um long) with the same wire. Their outputs ``ref_clock`` and ``div_clock``
+are the flip-flop clocks. In the top level ``div`` comes from a dedicated ``sg13g2_buf_4`` at the MMD
+output through 8 fF (``pfd_div``), the cell and wire that the system and every bench put on ``ref``
+(note "PFD: div reached its flip-flop late").
+
+Flip-flop
+---------
+
+Each side (``pfd_flop``) has two dynamic nodes:
+
+- ``arm`` is precharged high while the clock is low, through two PMOS in series, one gated by the
+  clock and one by the reset ``rst``. ``rst`` also pulls ``arm`` low.
+- ``qb`` is pulled low by a stack of three NMOS (6 um, 6 um and 3 um): the clock on top, ``arm`` and
+  then the C-element's output ``both_n``. A rising clock with ``arm`` high sets the side in two stages
+  (``qb`` falls, ``out`` rises through a 5 um / 10 um inverter). The reset pulls ``qb`` high through a
+  6 um PMOS gated by ``rst_b``, so the side clears in two stages as well (``qb`` rises, ``out``
+  falls).
+
+``both_n`` opens the stack before ``rst_b`` pulls ``qb`` up, and ``rst`` switches the precharge off
+while it pulls ``arm`` down, so the reset never fights the set path or the precharge. With ``en`` low and the
+clocks stopped, the cell draws 0.1 uA.
+
+Once the reset has cleared ``arm`` with the clock still high, ``arm`` stays low and the side cannot
+set again until its clock has been low, which makes the flip-flop edge-triggered. ``arm`` is held by
+``qb`` through weak long devices, high after a set and low after a reset. Its pull-down also needs
+the clock high, so it never fights the precharge. A weak inverter from ``out`` holds ``qb``.
+
+``qb`` drives two inverters, ``out`` for the control generator and ``q`` for the C-element, so that
+the C-element's switching does not load the output that starts and ends the pulse (note "PFD: pulse
+width error that follows the sign of the phase error").
+
+Reset
+-----
+
+A C-element (``pfd_celem``) takes ``q_up`` and ``q_dn`` and pulls ``both_n`` low when both are high. It
+lets go only when both are low again, so a side that clears late is never released half reset. ``en``
+enters it as a third term, and ``en`` low holds the reset. ``both_n`` reaches ``rst_b`` through an
+``rppd`` resistor (0.31 kohm) into a 3.4 fF ``cap_cmim``, and a small inverter makes ``rst``.
+
+The reset time T, the width of both pulses at zero phase error, is the C-element, the RC, the two
+stages back to ``out`` and the overlap of the control generator. The gates make most of it, so the RC
+only trims T to just under 300 ps at ss_hot (note "PFD: reset time and the pump's dead zone").
 
 Switch control
 --------------
 
-Each side (``pfd_phase``, used once for up and once for down) turns the gated pulse into the four
-gate signals of its pump switch pair. An inverter and an always-on pass gate split ``pulse_n`` into
-a pulse and its complement, and two equal two-stage buffers bring them to ``pulse`` and ``pulse_b``,
-aligned to a few picoseconds. One more inverter on each gives the late copies ``late`` (of ``pulse``) and
-``late_b`` (of ``pulse_b``). Every output is then a single NAND or NOR of two of these.
+Each side (``pfd_phase``) turns ``out`` into the four gate signals. An inverter and an always-on pass
+gate (3 um / 6 um) split ``out`` into a complement and a true copy, and two equal inverters (4 um /
+8 um) bring them to ``pulse`` and ``pulse_b``, aligned to a few picoseconds. One more inverter on each
+(1 um / 2 um) gives the late copies ``late`` (of ``pulse``) and ``late_b`` (of ``pulse_b``). Each output
+is an inverter (2.5 um / 5 um) after a NOR (NMOS 0.7 um, stacked PMOS 4 um) or a NAND (PMOS 1.2 um,
+stacked NMOS 2 um) of two of these, so that no stack drives a switch gate. The pulse start takes five
+stages from ``out`` and the delayed edges six. Every device is 0.13 um long.
 
 .. list-table::
    :header-rows: 1
@@ -36,31 +73,27 @@ aligned to a few picoseconds. One more inverter on each gives the late copies ``
      - Rises
      - Falls
    * - ``up``
-     - NAND(``late_b``, ``pulse_b``)
+     - NOT NOR(``pulse``, ``late``)
      - at the pulse start
      - one inverter after the pulse end
    * - ``up_n``
-     - NOR(``late``, ``pulse``)
+     - NOT NAND(``pulse_b``, ``late_b``)
      - one inverter after the pulse end
      - at the pulse start
    * - ``up_dmy``
-     - NAND(``late``, ``pulse``)
+     - NOT NOR(``pulse_b``, ``late_b``)
      - at the pulse end
      - one inverter after the pulse start
    * - ``up_dmy_n``
-     - NOR(``late_b``, ``pulse_b``)
+     - NOT NAND(``pulse``, ``late``)
      - one inverter after the pulse start
      - at the pulse end
 
-The down side is the same with ``dn``. The order of the edges is fixed by logic, so a pair can
-overlap more or less with the corner but never open a gap. The overlap is the late inverter plus
-the difference between the stacked and the single transistor edges of the output gates. The NOR
-pull-down (0.65 um) is sized against the NAND pull-up (1.2 um) and the stacked NOR pull-up
-(2.4 um) against the stacked NAND pull-down (1.2 um), which keeps each complement pair within 6.2 ps
-at tt.
-
-Note that the dummy switch is off for the pulse width less twice the overlap. That is what limits
-how short the reset delay can be (see ``pfd-short-pulse.rst``).
+The down side is the same with ``dn``. The order of the edges is fixed by logic, so a pair can overlap
+more or less with the corner but never open a gap, even for a pulse shorter than the late inverter.
+The overlap is the late inverter plus the difference between the stacked and the single transistor
+edges of the NOR gates. The NAND gates, which make the complements, are sized against them for
+complement skew.
 
 Ports
 -----
@@ -77,7 +110,7 @@ Ports
      - reference clock, rising edge active, CMOS
    * - ``div``
      - in
-     - MMD output, rising edge active, CMOS
+     - MMD output through its own ``sg13g2_buf_4``, rising edge active, CMOS
    * - ``en``
      - in
      - CMOS, high enables. Low holds both flip-flops reset, main switches off, dummies on
@@ -97,27 +130,33 @@ Ports
      - supply
      - 1.2 V nominal
 
-The cell holds 160 transistors: 88 sized ones of its own and 72 in four kit cells (two
-``sg13g2_dfrbp_1``, one ``sg13g2_inv_1`` and one ``sg13g2_inv_2``), plus 24 ``cparasitic`` wire
-loads.
+The cell holds 132 transistors: 130 sized ones of its own and the two of ``sg13g2_inv_1``.
 
 Bench
 -----
 
-``benches/pfd/pfd.sp`` drives ``ref`` and ``div`` at 100 MHz from 50 ps edges through
-``sg13g2_buf_1`` with 5 fF of wire. Each output carries 8 fF of ``cap_cmim`` for the pump switch
-gate and 5 fF of ``cparasitic``. ``en`` is low for the first two clock edges, then high. The
-``div`` edges are in phase with ``ref`` up to 32 ns, 300 ps late at 42 and 52 ns and 300 ps early
-at 62 and 72 ns, and each case is read on its second cycle.
+``benches/pfd/pfd.sp`` drives ``ref`` and ``div`` at 100 MHz from 50 ps edges through ``sg13g2_buf_4``
+with 8 fF of wire each. Each output carries 8 fF of ``cap_cmim`` for the pump switch gate and 5 fF of
+``cparasitic``. ``en`` is low for the first two clock edges and is released at 15 ns, while both
+clocks are high. The ``div`` edges are in phase with ``ref`` up to 32 ns, 300 ps late at 42 and
+52 ns, 300 ps early at 62 and 72 ns, 1.3 ns late at 83 and 93 ns and 1.3 ns early at 101 and
+111 ns. The last two stay high for 1 ns only, so the div side is reset with its clock low. Each case is
+read on its second cycle.
 
 Every time is taken at mid-rail. Overlap is the dummy turning off less the main switch turning on,
 and the main switch turning off less the dummy turning on, so a gap would read negative. Skew is
 the crossing of one signal less that of its complement, for all four pairs and both edges. The
-minimum, maximum and skew figures cover all three offset cases. ``idd_ua`` is the average over one
-in-phase period.
+minimum, maximum and skew figures cover all five offset cases. ``edge_max_ps`` is the slowest 10 to
+90% edge of the eight outputs in phase. ``pulse_count_error`` counts the up and down pulses after
+``en`` is released against one each a reference cycle, and ``release_on_max_mv`` is the highest main
+gate between the release and the next reference edge. ``idd_en_low_static_ua`` is the larger supply
+current with ``en`` low and both clocks low, or both high. ``idd_ua`` is the average over one in-phase
+period.
 
 Results
 -------
+
+From the schematic, ``signoff sim signoff/wurtx.toml pfd --corner CORNER -j 1``:
 
 .. list-table::
    :header-rows: 1
@@ -127,52 +166,80 @@ Results
      - tt
      - ss_hot
      - ff_cold
-   * - ``up_width_ps``, ``dn_width_ps``
-     - 408.4
-     - 576.2
-     - 291.5
-   * - ``width_mismatch_ps``
-     - 0.0
-     - 0.0
-     - 0.0
+   * - ``up_width_ps``, ``dn_width_ps`` (T)
+     - 207.4
+     - 289.3
+     - 154.0
    * - ``lead_up_width_ps``, ``lag_dn_width_ps``
-     - 704.9
-     - 871.3
-     - 588.7
+     - 511.5
+     - 594.2
+     - 457.4
    * - ``lead_dn_width_ps``, ``lag_up_width_ps``
-     - 404.7
-     - 571.0
-     - 288.6
-   * - ``up_overlap_on_ps`` / ``up_overlap_off_ps``
-     - 38.8 / 37.6
-     - 57.5 / 56.4
-     - 28.9 / 27.9
-   * - ``overlap_min_ps``
-     - 37.6
-     - 56.4
-     - 27.9
-   * - ``overlap_max_ps``
-     - 38.8
-     - 57.5
-     - 28.9
+     - 201.8
+     - 280.6
+     - 149.9
+   * - ``far_lead_up_width_ps`` / ``far_lead_dn_width_ps``
+     - 1512.0 / 203.4
+     - 1595.1 / 282.8
+     - 1457.9 / 151.1
+   * - ``far_lag_dn_width_ps`` / ``far_lag_up_width_ps``
+     - 1496.2 / 203.1
+     - 1574.2 / 282.2
+     - 1445.7 / 151.0
+   * - ``up_overlap_on_ps`` / ``up_overlap_off_ps``, in phase
+     - 34.0 / 29.5
+     - 48.1 / 41.2
+     - 25.1 / 21.0
+   * - ``overlap_min_ps`` to ``overlap_max_ps``
+     - 25.0 to 34.0
+     - 34.2 to 48.1
+     - 18.6 to 25.1
    * - ``skew_max_ps``
-     - 5.6
-     - 8.2
-     - 3.8
+     - 17.1
+     - 28.0
+     - 12.8
+   * - ``edge_max_ps``
+     - 40.7
+     - 59.5
+     - 28.8
    * - ``idd_ua``
-     - 81.4
-     - 77.7
-     - 85.8
+     - 154.8
+     - 145.6
+     - 165.2
+   * - ``idd_en_low_static_ua``
+     - 0.15
+     - 0.23
+     - 0.13
 
-With ``en`` low and both clocks running, the main outputs stayed below 2 uV and the dummies at vdd
-at every corner.
+``pulse_count_error`` and ``short_swing_count`` read 0 and ``release_on_max_mv`` under 0.01 mV at
+every corner. With ``en`` low and both clocks running, the main outputs stayed at ground and the
+dummies at vdd.
+
+With 20 mismatch samples at ss_hot (``signoff sim signoff/wurtx.toml pfd --corner ss_hot --samples 20
+-j 2``, 27.2 CPU-minutes), ``width_mismatch_ps`` reads -2.27 ps mean and 8.31 ps sigma, -27.2 to
++22.7 ps at 3 sigma. T ranges from 277 to 301 ps, the overlap from 26.0 to 54.4 ps and the complement
+skew up to 35.4 ps, and ``pulse_count_error`` and ``short_swing_count`` stay 0 in every sample
+(note "PFD: width mismatch of the kit flip-flops and the long control chain").
 
 Open points
 -----------
 
-- The make-before-break overlap is 27.9 ps at ff_cold and 57.5 ps at ss_hot, outside the 30 to
-  50 ps of the plan. Both are positive, so no switch pair opens a gap.
-- The reset is held until both flip-flops have cleared, about 0.7 ns at tt. An edge that arrives in
-  that time is lost, which only matters far from lock.
-- The figures above are from the schematic with the bench's 8 fF gate loads. The spur bench needs
-  the PFD drawn and extracted (design review DR12).
+- The up and down widths differ by 8.31 ps sigma at ss_hot, 25 ps at 3 sigma against 8 ps.
+- The up less down width is not the phase error alone. It exceeds it by 9.7 ps at tt, 13.6 ps at
+  ss_hot and 7.5 ps at ff_cold with 300 ps either way, and by 8.6 ps at tt with ref 1.3 ns ahead. The
+  side that set first resets later than the one that set last, because the nodes of the last side
+  have not settled within T. In a design run of an earlier sizing at tt the two sides' reset edges
+  were 5 ps apart at ``qb`` and 12 ps apart at ``out``. The error takes the sign of the phase error,
+  so it bends the charge against phase across zero, which the first cut's 400 ps reset had avoided
+  (note "PFD: pulse width error that follows the sign of the phase error").
+- The overlap is 18.6 ps at ff_cold and 48.1 ps at ss_hot over all five cases, against 30 to 50 ps.
+  It never opens a gap. The pulse of the side that set last has the shortest overlap at its end.
+- T is shorter than the pump's dead zone at every corner (note "PFD: reset time and the pump's dead
+  zone").
+- The complement skew is 13 to 28 ps, against 4 to 8 ps in the first cut. It is largest on the dummy
+  pair at the pulse start, where the late inverters' rising and falling edges differ.
+- The flip-flops' set and reset devices are 0.13 um long, not 0.26 um. At 0.26 um the reset alone
+  took 330 ps from reset to output at tt in a design run, so T could not stay under 300 ps at ss_hot.
+- The cell draws 0.15 to 0.17 mA, against 0.1 mA in the plan's block table.
+- The figures are from the schematic with the bench's gate loads. The spur bench needs the PFD drawn
+  and extracted (design review DR12).

@@ -16,11 +16,11 @@ The deck
   ``iref_cp`` are added, since ``pump_core`` leaves them out.
 - ``ref`` is driven as in every bench: a source with 50 ps edges, 100 ohm, ``sg13g2_buf_4`` on the
   bench supply, and the top level's 8 fF (``xw_ref``).
-- ``div`` is the mod output of a ``div23`` cell, the second cell of the MMD, whose TSPC output stage
-  drives ``div`` in the IP. A bench source at 200 MHz clocks it through 100 ohm and
-  ``sg13g2_buf_2``, whose output stage is close to the inverter of ``cml2cmos``. The cell then
-  divides by 2 and ``div`` rises once a reference cycle. The net carries the MMD's 6 fF of wire and
-  the gates that it drives in the IP: the mod input of ``div23_cml`` (its NAND and inverter, with
+- ``div`` comes from the mod output of a ``div23`` cell, the second cell of the MMD, through the top
+  level's ``sg13g2_buf_4`` and 8 fF, as in the IP. A bench source at 200 MHz clocks the cell through
+  100 ohm and ``sg13g2_buf_2``, whose output stage is close to the inverter of ``cml2cmos``. The cell
+  then divides by 2 and ``div`` rises once a reference cycle. The cell's output (``mmd_div``) carries
+  the MMD's 6 fF of wire, the buffer and the gates that it drives in the IP: the mod input of ``div23_cml`` (its NAND and inverter, with
   their outputs loaded by the CML inputs that they drive) and the clock inverter of ``mmd_ext``
   (loaded by the clocks of the five retiming flip-flops).
 - Only the rising edge of ``div`` matters, and the output stage and its load set it, so the rest of
@@ -32,11 +32,9 @@ The deck
   In design runs at ss_hot the default trtol of 7 put the charge per cycle up to 1.2 fC away from
   a run with 10 ps steps, and trtol = 1 brought it within 0.02 fC.
 
-The bench also prints ``input_skew_ps``: for the same port timing, the ref edge at the clock inside
-its PFD flip-flop (``clkpos`` of the kit cell, two inverters after ``CLK``) less the div edge at its
-own. The flip-flops' clock pins are the ports themselves, so a slower port edge shows only inside
-the cell. With identical input buffers in the PFD and a dedicated div buffer, it should fall to a
-few picoseconds.
+The bench also prints ``input_skew_ps``: for the same port timing, the ref edge at its flip-flop
+clock (``ref_clock``, the output of the PFD's input buffer) less the div edge at its own
+(``div_clock``), so a late div edge reads negative (note "PFD: div reached its flip-flop late").
 
 Held offsets
 ------------

@@ -63,7 +63,7 @@ schematic), run while the blocks were designed.
 | Block | Function | Supply current at tt | MOS devices |
 |---|---|---|---|
 | `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines | 0.32 mA | 52 |
-| `pfd` | two kit flip-flops, buffered into a C-element reset of about 400 ps, eight make-before-break controls | 0.081 mA | 168 |
+| `pfd` | matched input buffers, two dynamic flip-flops, a C-element and RC reset of about 210 ps, eight make-before-break controls | 0.155 mA | 132 |
 | `chargepump` | 100 uA sources with one shared cascode per polarity, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir, 2-bit trim, preset | 0.36 mA | 62 |
 | `loopfilter` | C1 1.744 pF, R2 19.5 kohm + C2 104.6 pF, R3 6.88 kohm, C3 2.615 pF (rppd, cap_cmim; design review DR33) | none | 0 |
 | `vco` | npn13G2 pair, three PMOS varactor units at offset biases, 5-bit MIM bank | 7.0 to 7.9 mA | 33 |
@@ -90,7 +90,7 @@ at every corner. Benches share no results, so each one first finds its own oscil
 | `settle` | phase runs, 62 ns and 2 us, PFD held off | the fitted oscillator (with its varactor load) and dividers, kit reference and div buffers, vctrl forced | `start_phase_cycles`, `start_drift_ps_per_us`, `start_three_cycle_error_ps`, `start_put_off_cycles`, `reference_delay_ns`, `pfd_enable_ns` |
 | `settle` | lock offset run, 0.4 us | two copies of bias, PFD and pump with the settling run's buffers, outputs held at the preset vctrl, references 50 ps either side of the mean div edge, beside the fitted oscillator and dividers | `lock_offset_estimate_ps`, `lock_offset_slope_fc_per_ps`, `lock_offset_cpu_minutes` |
 | `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `lock_offset_estimate_error_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
-| `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_step_mv`, `ten_cycle_expected_pump_mv`, `ten_cycle_gain_ratio`, `power_mw`, `ten_cycle_cpu_minutes` |
+| `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_step_mv`, `ten_cycle_expected_pump_mv`, `ten_cycle_gain_ratio`, `ten_cycle_flop_skew_ps` (with its least and largest cycle), `power_mw`, `ten_cycle_cpu_minutes` |
 
 The rows `lock_transistors_tt` and `lock_transistors` judge the settling run, and
 `lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. The sign reads 1
@@ -144,7 +144,7 @@ is drawn yet, so both run on the schematic.
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pump_offset` | one ngspice session a run: at vmid, vmid - 0.2 V and vmid + 0.2 V the reference is held at offsets that close in on zero net charge per cycle; `ref` through a kit `sg13g2_buf_4` and the top level's 8 fF, `div` from the mod output of a `div23` cell with the loads it drives in the MMD; 20 mismatch samples a corner | `static_phase_error_ps` (the worst point, signed, positive when the reference edge lags the div edge in lock), each point's crossing, `input_skew_ps` at the flip-flop clocks; on the nominal run also the lead and lag charge per unit phase over +/-1.3 ns |
+| `pump_offset` | one ngspice session a run: at vmid, vmid - 0.2 V and vmid + 0.2 V the reference is held at offsets that close in on zero net charge per cycle; `ref` through a kit `sg13g2_buf_4` and the top level's 8 fF, `div` from the mod output of a `div23` cell with the loads it drives in the MMD, then the top level's `sg13g2_buf_4` and 8 fF; 20 mismatch samples a corner | `static_phase_error_ps` (the worst point, signed, positive when the reference edge lags the div edge in lock), each point's crossing, `input_skew_ps` at the flip-flop clocks; on the nominal run also the lead and lag charge per unit phase over +/-1.3 ns |
 | `pump_spur` | the bench's own oscillator runs for Kvco and the varactor load; at each window point the div edges are moved until the net charge is under 0.02 fC a cycle, then eight whole cycles are read from vctrl and from the pump current; the same run with the PFD held off is the floor; a run with the modulator's phase at N = 31.25 | `ref_spur_dbc` (worst point and harmonic), each point's sideband, `ref_spur_floor_dbc`, `ref_spur_modulated_dbc` |
 
 In the last `.ci/run` on a clean clone (`signoff run`, schematic):
@@ -272,7 +272,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make main` | installs the Python packages, builds the modulator's co-simulation, runs the ten-cycle `loop` bench at tt and prints its results table |
 | `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
 
-One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic, pump_offset, pump_spur; design benches: coil, bias, pfd, chargepump, pump_charge, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
+One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic, pump_offset, pump_spur; design benches: coil, bias, pfd, chargepump, pump_charge, pump_dead_zone, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
 
 ## Layout of the repository
 
