@@ -29,8 +29,8 @@ Each side (``pfd_flop``) has two dynamic nodes:
   falls).
 
 ``both_n`` opens the stack before ``rst_b`` pulls ``qb`` up, and ``rst`` switches the precharge off
-while it pulls ``arm`` down, so the reset never fights the set path or the precharge. With ``en`` low and the
-clocks stopped, the cell draws 0.1 uA.
+while it pulls ``arm`` down, so the reset never fights the set path or the precharge. With ``en`` low
+and the clocks stopped, the cell draws 0.13 to 0.23 uA.
 
 Once the reset has cleared ``arm`` with the clock still high, ``arm`` stays low and the side cannot
 set again until its clock has been low, which makes the flip-flop edge-triggered. ``arm`` is held by
@@ -61,8 +61,8 @@ gate (3 um / 6 um) split ``out`` into a complement and a true copy, and two equa
 8 um) bring them to ``pulse`` and ``pulse_b``, aligned to a few picoseconds. One more inverter on each
 (1 um / 2 um) gives the late copies ``late`` (of ``pulse``) and ``late_b`` (of ``pulse_b``). Each output
 is an inverter (2.5 um / 5 um) after a NOR (NMOS 0.7 um, stacked PMOS 4 um) or a NAND (PMOS 1.2 um,
-stacked NMOS 2 um) of two of these, so that no stack drives a switch gate. The pulse start takes five
-stages from ``out`` and the delayed edges six. Every device is 0.13 um long.
+stacked NMOS 2 um) of two of these, so that no stack drives a switch gate. The pulse start takes four
+stages from ``out`` and the delayed edges five. Every device is 0.13 um long.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,8 @@ Every time is taken at mid-rail. Overlap is the dummy turning off less the main 
 and the main switch turning off less the dummy turning on, so a gap would read negative. Skew is
 the crossing of one signal less that of its complement, for all four pairs and both edges. The
 minimum, maximum and skew figures cover all five offset cases. ``edge_max_ps`` is the slowest 10 to
-90% edge of the eight outputs in phase. ``pulse_count_error`` counts the up and down pulses after
+90% edge of the eight outputs in phase, and ``short_swing_count`` counts the outputs that do not
+reach both levels within that pulse, whose edges are left out. ``pulse_count_error`` counts the up and down pulses after
 ``en`` is released against one each a reference cycle, and ``release_on_max_mv`` is the highest main
 gate between the release and the next reference edge. ``idd_en_low_static_ua`` is the larger supply
 current with ``en`` low and both clocks low, or both high. ``idd_ua`` is the average over one in-phase
@@ -220,6 +221,13 @@ With 20 mismatch samples at ss_hot (``signoff sim signoff/wurtx.toml pfd --corne
 +22.7 ps at 3 sigma. T ranges from 277 to 301 ps, the overlap from 26.0 to 54.4 ps and the complement
 skew up to 35.4 ps, and ``pulse_count_error`` and ``short_swing_count`` stay 0 in every sample
 (note "PFD: width mismatch of the kit flip-flops and the long control chain").
+
+With the pump, bias and filter in the ``pump_offset`` bench at ss_hot (20 samples, ``signoff sim
+signoff/wurtx.toml pump_offset --corner ss_hot --samples 20 -j 3``, 12.5 CPU-minutes, schematic), the
+static phase error of the worst window point reads 10.6 ps mean and 11.5 ps sigma, -23.8 to +45.0 ps
+at 3 sigma, against +14.0 to +81.3 ps in the last clean-clone CI run. By window point it is 13.2 ps
+(sigma 6.9 ps) at vmid, 0.2 ps (6.7 ps) at vmid - 0.2 V and 3.3 ps (6.0 ps) at vmid + 0.2 V, and
+``input_skew_ps`` reads -1.64 ps (1.78 ps). The nominal run reads +11.3, -2.2 and +1.9 ps.
 
 Open points
 -----------

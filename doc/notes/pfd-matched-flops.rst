@@ -15,18 +15,18 @@ baseline", design review DR53).
 Fix
 ---
 
-Each side is now a dynamic flip-flop and a four-stage generator of sized devices (note "PFD and
-switch control" for the circuit):
+Each side is now a dynamic flip-flop and a control generator of sized devices (note "PFD and switch
+control" for the circuit):
 
 - Set in two stages (a stack of three NMOS of 6 um, 6 um and 3 um onto ``qb``, then a 5 um / 10 um
-  inverter) and reset in two (a 6 um PMOS onto ``qb``, then the same inverter). The kit cell set in
-  four stages and cleared in about five.
+  inverter) and reset in two (a 6 um PMOS onto ``qb``, then the same inverter).
 - The C-element reads a copy of ``q`` of its own (1 um / 2 um), so that its switching does not load
   the output that drives the generator.
 - The generator splits the output with an inverter and an always-on pass gate (3 um / 6 um), buffers
   both halves with 4 um / 8 um inverters, makes the late copies with 1 um / 2 um inverters, and ends
-  in a NAND or NOR and a 2.5 um / 5 um inverter for each output. Every device on these paths is
-  0.13 um long. The first cut's generator used 0.4 um to 2.4 um devices.
+  in a NAND or NOR and a 2.5 um / 5 um inverter for each output, five stages from the flip-flop to
+  the switch for the pulse start and six for the delayed edges. Every device on these paths is
+  0.13 um long. The first cut's generator used 0.4 um to 4 um devices.
 
 The review of the changed plan found two faults in the planned flip-flop, and both are taken:
 
@@ -69,15 +69,15 @@ Effect
      - 23.8 ps
      - 35.4 ps
 
-The run took 27.2 CPU-minutes. An earlier sizing of the same circuit, with 1 um / 2 um split devices,
-3 um / 6 um output inverters of the flip-flop and no output inverters in the generator (not kept),
-read 10.38 ps sigma in a run of the same bench. The width difference is still 25 ps at 3 sigma, three times the
-budget's 8 ps. Its sigma holds the random skew of both inputs as well, since at zero phase error the
-side that sets last starts the common reset: in the ``pump_offset`` runs the kit buffer and
-``pfd_input`` paths alone gave 1.68 ps sigma at ss_hot (note "PFD: div reached its flip-flop late").
-The smallest devices left on the timing paths are the late inverters (1 um / 2 um), the NOR pull-downs
-(0.7 um) and the NAND pull-ups (1.2 um), and they are the next to grow, with the generator's loads
-after them.
+The run took 27.2 CPU-minutes. An earlier sizing of the same circuit, with 1 um / 2 um split
+devices, 3 um / 6 um output inverters of the flip-flop and no output inverters in the generator (not
+kept), read 10.38 ps sigma in a run of the same bench. The width difference is still 25 ps at 3
+sigma, three times the budget's 8 ps. Its sigma holds the random skew of both inputs as well, since
+at zero phase error the side that sets last starts the common reset: in the ``pump_offset`` runs the
+kit buffer and ``pfd_input`` paths alone gave 1.68 ps sigma at ss_hot (note "PFD: div reached its
+flip-flop late"). The smallest devices left on the timing paths are the late inverters (1 um / 2
+um), the NOR pull-downs (0.7 um) and the NAND pull-ups (1.2 um), and they are the next to grow, with
+the generator's loads after them.
 
 The check of the review's first finding passes at every corner in the nominal runs:
 ``pulse_count_error`` reads 0 (one up and one down pulse in each of the ten cycles, with phase errors

@@ -44,7 +44,7 @@ that line. A point whose widest pulses are not on a line within that is counted 
    * - ss_hot
      - 231.5, 230.7, 230.5 ps
      - 231.7, 231.0, 230.6 ps
-     - 86.4, 90.8 uA
+     - 84.0, 88.9 uA
      - 289.3 ps
    * - ff_cold
      - not resolved at any point
