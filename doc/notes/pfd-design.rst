@@ -227,7 +227,9 @@ signoff/wurtx.toml pump_offset --corner ss_hot --samples 20 -j 3``, 12.5 CPU-min
 static phase error of the worst window point reads 10.6 ps mean and 11.5 ps sigma, -23.8 to +45.0 ps
 at 3 sigma, against +14.0 to +81.3 ps in the last clean-clone CI run. By window point it is 13.2 ps
 (sigma 6.9 ps) at vmid, 0.2 ps (6.7 ps) at vmid - 0.2 V and 3.3 ps (6.0 ps) at vmid + 0.2 V, and
-``input_skew_ps`` reads -1.64 ps (1.78 ps). The nominal run reads +11.3, -2.2 and +1.9 ps.
+``input_skew_ps`` reads -1.64 ps (1.78 ps). The nominal runs read +11.3, -2.2 and +1.9 ps at
+ss_hot, +5.1, -4.7 and +0.9 ps at tt and +0.4, -7.1 and +1.5 ps at ff_cold (vmid, vmid - 0.2 V and
+vmid + 0.2 V).
 
 Open points
 -----------

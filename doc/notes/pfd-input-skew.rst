@@ -58,9 +58,10 @@ before the new core, 20 mismatch samples a corner::
      - 0.86 ps
      - -2.53 to +1.12 ps
 
-The baseline is the size of the skew of the first cut. tt was not run. With the new flip-flops and
-generator in place the nominal run at ss_hot reads -0.64 ps (``signoff sim signoff/wurtx.toml
-pump_offset --corner ss_hot --samples 0 -j 1``). Every figure is from the schematic. The skew is under 3 ps in the mean at both corners. Its random part (5.0 ps at 3 sigma at
+The baseline is the size of the skew of the first cut. tt was not run with samples. With the new
+flip-flops and generator in place the nominal runs read -0.41 ps at tt, -0.64 ps at ss_hot and
+-0.44 ps at ff_cold (``signoff sim signoff/wurtx.toml pump_offset --corner CORNER --samples 0 -j 1``).
+Every figure is from the schematic. The skew is under 3 ps in the mean at both corners. Its random part (5.0 ps at 3 sigma at
 ss_hot) holds the mismatch of both kit buffers and of the two ``pfd_input`` buffers, and is not in
 the static phase error budget yet.
 
