@@ -78,7 +78,7 @@ def deck(corner, vctrl, errors, probes=()):
         "rdiv div_source div_in 100",
         "xdiv_buffer div div_in vdd_bench 0 sg13g2_buf_4",
         "xw_ref ref 0 cparasitic c=8f",
-        "xw_div div 0 cparasitic c=10f",
+        "xw_div div 0 cparasitic c=8f",
         "",
         # The replica amplifier's output is left to its own operating point. Held at vctrl it railed the
         # amplifier in other decks.

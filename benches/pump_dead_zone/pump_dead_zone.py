@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Charge of one up or down pulse of the pump against the width for which its main switch is on, with the
+switches driven by the PFD's own control generators, and the shortest width from which the charge grows by the
+pump current, at three held output voltages."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+from loop import KIT_CELLS, BenchError, ngspice_klu  # noqa: E402
+
+# Pulse widths at the generator's input. The generator adds its overlap to each, and swallows the shortest.
+WIDTHS = (20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 120e-12, 140e-12, 160e-12, 180e-12, 200e-12, 250e-12,
+          300e-12, 360e-12)
+LONG = 4                              # widest pulses, the line that the others are held against
+SLOT = 8e-9                           # one pulse a slot, centred in it
+EDGE = 40e-12                         # 0 to 100% ramp of the input pulses, about that of a flip-flop output
+WINDOW = 0.2
+TOLERANCE = 0.2e-15                   # 2 ps of phase at 100 uA
+MAX_STEP = 10e-12
+SWITCHES = ("up", "up_n", "dn", "dn_n", "up_dmy", "up_dmy_n", "dn_dmy", "dn_dmy_n")     # in the pump's pin order
+
+
+# STIMULUS
+def schedule():
+    """Slots in order: a quiet one, then every width as an up pulse and as a down pulse."""
+    return [None] + [(side, width) for width in WIDTHS for side in ("up", "dn")]
+
+
+def source(side):
+    """PWL points of one generator input over the whole schedule, mid-rail crossings at the pulse's ends."""
+    points = ["0 0"]
+    for index, slot in enumerate(schedule()):
+        if slot is None or slot[0] != side:
+            continue
+        start, width = index * SLOT + SLOT / 2 - slot[1] / 2, slot[1]
+        if width > EDGE:
+            points += [f"{start - EDGE / 2:.10e} 0", f"{start + EDGE / 2:.10e} {{vdd}}",
+                       f"{start + width - EDGE / 2:.10e} {{vdd}}", f"{start + width + EDGE / 2:.10e} 0"]
+        else:
+            # A pulse shorter than its edge peaks below the rail, with the same mid-rail crossings.
+            points += [f"{start - EDGE / 2:.10e} 0", f"{start + width / 2:.10e} {{{0.5 + width / EDGE / 2:.4f}*vdd}}",
+                       f"{start + width + EDGE / 2:.10e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+# DECK
+def copy(tag, hold):
+    lines = [
+        f"xbias{tag} en 0 0 vmid{tag} vpreset{tag} iref_cp{tag} ibias_vco{tag} ibias_div{tag} ibias_out{tag} "
+        f"ibias_mon{tag} vdd 0 bias",
+        f"xcp{tag} {' '.join(name + tag for name in SWITCHES)} 0 trim0 trim1 iref_cp{tag} vpreset{tag} out{tag} "
+        "vdd 0 chargepump",
+        f"vhold{tag} out{tag} 0 {hold:.4f}",
+        f"xw_iref_cp{tag} iref_cp{tag} 0 cparasitic c=10f",
+        f"xw_vpreset{tag} vpreset{tag} 0 cparasitic c=10f",
+    ]
+    for side in ("up", "dn"):
+        outputs = " ".join(f"{side}{suffix}{tag}" for suffix in ("", "_n", "_dmy", "_dmy_n"))
+        lines += [f"vq_{side}{tag} q_{side}{tag} 0 {source(side)}",
+                  f"xgen_{side}{tag} q_{side}{tag} {outputs} vdd 0 pfd_phase"]
+    lines += [f"xw_{name}{tag} {name}{tag} 0 cparasitic c=4f" for name in SWITCHES]
+    return lines
+
+
+def cases(vdd):
+    """Tag and held output voltage of each pump copy."""
+    vmid = vdd / 2
+    return [(f"_{index}", hold) for index, hold in enumerate((vmid - WINDOW, vmid, vmid + WINDOW))]
+
+
+def saved(vdd):
+    return [f"{kind}{tag}" for tag, _ in cases(vdd) for kind in ("i(vhold", "v(up", "v(dn")]
+
+
+def deck(corner):
+    stop = len(schedule()) * SLOT
+    body = [
+        f"Pump dead zone at {corner['name']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {KIT_CELLS}",
+        "",
+        "* SUPPLY AND CONTROLS",
+        "vsup vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vtrim0 trim0 0 {vdd}",
+        "vtrim1 trim1 0 0",
+        "",
+        "* PUMPS AND GENERATORS, ONE COPY A HELD OUTPUT",
+    ]
+    for tag, hold in cases(corner["vdd"]):
+        body += copy(tag, hold)
+    vectors = " ".join(name + ")" for name in saved(corner["vdd"]))
+    body += [
+        ".option klu",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}",
+        "rusage all",
+        f"wrdata charge.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(body)
+
+
+# FIGURES
+def slot_charges(times, current):
+    """Charge into the held output in each slot, less the quiet slot's. The held source's current flows
+    from the output into the source, so pump charge into the output reads positive."""
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
+    bounds = np.arange(len(schedule()) + 1) * SLOT
+    if times[-1] < bounds[-1] * (1 - 1e-9):
+        raise BenchError(f"the run stopped at {times[-1]:.4e} s, before {bounds[-1]:.4e} s")
+    charges = np.diff(np.interp(bounds, times, cumulative))
+    return charges[1:] - charges[0]
+
+
+def slot_widths(times, gate, level):
+    """Time for which the gate stays above level in each slot after the quiet one, 0 where it never gets there."""
+    widths = []
+    for index in range(1, len(schedule())):
+        inside = (times >= index * SLOT) & (times <= (index + 1) * SLOT)
+        above = gate[inside] >= level
+        if not np.any(above):
+            widths.append(0.0)
+            continue
+        moments, values = times[inside], gate[inside]
+        crossings = []
+        for point in np.nonzero(above[1:] != above[:-1])[0]:
+            fraction = (level - values[point]) / (values[point + 1] - values[point])
+            crossings.append(moments[point] + fraction * (moments[point + 1] - moments[point]))
+        if len(crossings) != 2:
+            raise BenchError(f"slot {index}: the gate crosses mid-rail {len(crossings)} times, not twice")
+        widths.append(crossings[1] - crossings[0])
+    return np.array(widths)
+
+
+def dead_zone(widths, charges, tolerance=TOLERANCE):
+    """Slope of the widest pulses' line, and the shortest width from which every wider pulse's charge lies
+    within tolerance of that line. The charge of a down pulse is negative, so its slope is too."""
+    order = np.argsort(widths)
+    widths, charges = np.asarray(widths)[order], np.asarray(charges)[order]
+    slope, intercept = np.polyfit(widths[-LONG:], charges[-LONG:], 1)
+    error = np.abs(charges - (slope * widths + intercept))
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) and outside[-1] >= len(widths) - LONG:
+        raise BenchError(f"the widest pulses do not lie on a line within {tolerance * 1e15:.2f} fC")
+    first = outside[-1] + 1 if len(outside) else 0
+    return slope, float(widths[first])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    try:
+        _, seconds = ngspice_klu("run", deck(corner), folder)
+        wave = np.loadtxt(folder / "charge.txt", ndmin=2)
+        found = cases(corner["vdd"])
+        if wave.shape[1] != 1 + 3 * len(found):
+            raise BenchError(f"charge.txt has {wave.shape[1]} columns, not {1 + 3 * len(found)}")
+        rows, zones, unresolved = [], [], 0
+        for index, (_, hold) in enumerate(found):
+            charges = slot_charges(wave[:, 0], wave[:, 3 * index + 1])
+            for side, column in (("up", 3 * index + 2), ("dn", 3 * index + 3)):
+                first = 0 if side == "up" else 1
+                widths = slot_widths(wave[:, 0], wave[:, column], corner["vdd"] / 2)[first::2]
+                own = charges[first::2]
+                rows += [(hold, side, width * 1e12, charge * 1e15) for width, charge in zip(widths, own)]
+                label = f"{side}_v{hold:.2f}".replace(".", "p")
+                # A point whose widest pulses ring off the line is counted and named, not judged.
+                try:
+                    slope, zone = dead_zone(widths, own)
+                except BenchError as error:
+                    print(f"{label}: {error}")
+                    unresolved += 1
+                    continue
+                zones.append(zone)
+                print(f"{label}_slope_ua = {abs(slope) * 1e6:.2f}")
+                print(f"{label}_dead_zone_ps = {zone * 1e12:.1f}")
+    except (BenchError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"Error: pump_dead_zone bench: {error}")
+        return 1
+    print(f"dead_zone_unresolved_points = {unresolved}")
+    if not zones:
+        print("Error: pump_dead_zone bench: no point gave a dead zone")
+        return 1
+    print(f"dead_zone_ps = {max(zones) * 1e12:.1f}")
+    print(f"cpu_minutes = {seconds / 60:.2f}")
+    with open(folder / "dead_zone.csv", "w") as stream:
+        stream.write("vhold_v,side,width_ps,charge_fc\n")
+        stream.writelines(f"{hold:.3f},{side},{width:.1f},{charge:.4f}\n" for hold, side, width, charge in rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
