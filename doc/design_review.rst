@@ -519,10 +519,14 @@ and the locked limits, and whose findings are DR51 to DR55.
        source side carries 50 uA while a lead pulls about 100 uA from the dummy node. It may be why
        the pump's charge rings for more than 20 cycles at ff_cold (DR24, DR37).
      - serious
-     - Open. Phase margin of at least 45 degrees at every corner, window point and in preset mode,
-       and a source side that carries a full lead pulse.
-     - Open: AC loop gain of the replica loop in the ``chargepump`` bench, not built yet;
-       ``pump_charge_ff_cold`` in ``signoff/pending``.
+     - Mended. Rz 0.86 kohm and Cc 6.9 pF, and six source units on the output (150 uA at tt, 1.5
+       times the pump current at every corner). The loop gain reads 68.8 to 75.7 degrees of phase
+       margin at every corner, window point and in preset mode (``chargepump`` bench, schematic),
+       and at ff_cold, vmid - 0.2 V, 1.71% of a step's charge arrives after six cycles, against
+       13% before (note "Pump: replica amplifier loop").
+     - ``chargepump`` bench at three corners: AC loop gain of the replica loop broken at its output
+       with 1 kH and 1 F at three output voltages and in preset mode, and a 10 uA, 1 ns pulse into
+       the dummy node; ``pump_charge`` fine list at ff_cold, vmid - 0.2 V (run by hand at that point).
    * - DR45
      - ``lock_ten_cycles_sign`` took the sign of the whole C2 change over the ten cycles, which
        includes the idle settling left by the oscillator's start (+0.024 to +0.045 mV, the sign of the
@@ -671,8 +675,13 @@ Review of the changed plan
      - Matching the two ports' loads does not match their edges: a kit buffer's edge differs about
        two times from a bench source's fixed edge at ff_cold and ss_hot, worth 4 to 8 ps of skew.
      - minor
-     - Open. Both ports are to be driven by the same kit cell with the same wire.
-     - Open: ``pfd_input_skew`` in ``signoff/pending``.
+     - Mended. A dedicated ``sg13g2_buf_4`` and 8 fF at the MMD output drive the PFD's div port as
+       every bench drives ref, and both ports enter the PFD through identical two-inverter buffers.
+       The skew at the flip-flop clocks reads -0.41, -0.64 and -0.44 ps at tt, ss_hot and ff_cold
+       (``pump_offset`` bench, nominal, schematic) against 21.6 to 30.5 ps before.
+     - ``pump_offset`` bench (``input_skew_ps``) and the ``loop`` bench's ten cycles
+       (``ten_cycle_flop_skew_ps``) at three corners; the random part stays in ``pfd_input_skew``
+       in ``signoff/pending``.
    * - DR55
      - A 1.5 times limit on the reset's spread over corners buys nothing, since the offset terms are
        worst at ss_hot anyway.
@@ -680,3 +689,85 @@ Review of the changed plan
      - Open. The reset is to be at least the measured dead zone plus margin at each corner and at most
        300 ps at ss_hot.
      - Open: ``pfd_reset_spread`` in ``signoff/pending``.
+
+Review of the matched PFD
+-------------------------
+
+The PFD built from sized devices leaves the plan's kit-cell PFD, so before it was built the changed
+plan for it went to one more reviewer who read only the specification and that plan. The reviewer
+worked each case by hand and with small runs of single kit devices and gates, and did not simulate a
+whole flip-flop or the PFD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR58
+     - The plan's keeper held ``arm`` high whenever the clock was high without a reset. At zero phase
+       error the reset ends about 400 ps after the edges while both clocks stay high for 5 ns, so
+       the keeper would re-arm both sides, they would set again, and the reset loop would run at
+       about 400 ps, ten extra pulse pairs a cycle.
+     - blocking
+     - The ``arm`` keeper is a weak inverter driven from ``qb``, so it holds ``arm`` low after a reset
+       as well as high after a set.
+     - ``pfd`` bench: exactly one up and one down pulse a cycle at zero, +/-300 ps and +/-1.3 ns at
+       three corners and in 20 samples at ss_hot, and no pulse when ``en`` is released with both
+       clocks high.
+   * - DR59
+     - One inverter into 12 fF delays 26 to 29 ps at ff_cold and 53 to 59 ps at ss_hot, a ratio of 2.0
+       against the 1.67 that a 30 to 50 ps overlap allows at every corner.
+     - serious
+     - The overlap is made by logic, so it never opens a gap, and the window is taken as 15 to 70 ps,
+       the range over which it only bounds the time that the current is split. Measured 18.6 to
+       25.1 ps at ff_cold, 25.0 to 34.0 ps at tt and 34.2 to 48.1 ps at ss_hot (nominal), 26.0
+       to 54.4 ps over 20 samples at ss_hot.
+     - ``pfd`` bench at three corners and with 20 samples at ss_hot. Open against the plan's 30 to 50
+       ps: ``pfd_overlap_corners`` in ``signoff/pending``.
+   * - DR60
+     - In lock the modulator moves the phase error over about +/-1.28 ns, while the plan's PFD checks
+       stop at +/-300 ps. When div leads by more than its own high time, the div side is reset with
+       its clock low through another path, and the charge curve bends.
+     - serious
+     - The ``pfd`` bench runs +/-1.3 ns with a 1 ns div high time, so one reset comes with the div
+       clock low. The width error still follows the sign of the phase error by 7.5 to 13.6 ps at
+       +/-300 ps.
+     - ``pfd`` bench at three corners; the pump curve that the ``model`` bench measures and feeds to
+       the jitter and spur rows. Open: ``pfd_sign_width``; the +/-2 ns sweep in 10 ps steps has
+       not been run.
+   * - DR61
+     - The budget's listed terms take 15.2 ps (random terms as a root sum of squares) to 18.5 ps (all
+       added) of the 25 ps, which leaves 0.65 to 0.98 fC a cycle at 100 uA for charge injection,
+       feedthrough of eight gates that each swing about 9.6 fC, sharing at the dummy node, the
+       split during the overlap and the random skew of the two input paths, none of which has a
+       line. A sigma from 20 samples carries about 16% error of its own.
+     - serious
+     - Open. The ``pump_offset`` bench measures the whole offset with every term in it, so no term is
+       left out of the row, but the terms are not printed apart. The two input paths alone read
+       1.68 to 1.78 ps sigma at ss_hot over 20 samples, over the 1.5 ps at 3 sigma that the
+       reviewer proposed.
+     - ``pump_offset`` row ``static_phase_error`` at three corners; ``pfd_input_skew`` in
+       ``signoff/pending``.
+   * - DR62
+     - With the reset held and a clock low, the reset NMOS fights the clock PMOS on ``arm``: the reset
+       wins at every corner tried (``arm`` at 0.11 to 0.15 V), but each side draws 70 to 150 uA
+       while ``en`` is low, and the reset-to-``q`` delay depends on the clock's state.
+     - minor
+     - A PMOS driven by the reset in series with the clock's precharge PMOS, and the set stack opened
+       during the reset. The supply with ``en`` low reads 0.13 to 0.23 uA.
+     - ``pfd`` bench: static current with ``en`` low and the clocks stopped and toggling, at three
+       corners.
+   * - DR63
+     - With T near 154 ps at ff_cold, the dead zone must stay under about 104 ps, which the
+       ``pump_charge`` bench's 50 ps steps cannot resolve.
+     - minor
+     - A ``pump_dead_zone`` bench drives the pump through the PFD's own control generators with single
+       equal pulses of 20 to 360 ps and resolves the dead zone to 20 to 25 ps. It reads about
+       225 ps at tt, 231 ps at ss_hot and 178 ps at ff_cold (one point), so T (207, 289 and 154
+       ps) falls short of it at tt and ff_cold.
+     - ``pump_dead_zone`` bench at three corners. Open: ``pfd_reset_spread`` and ``pump_dead_zone`` in
+       ``signoff/pending``.
