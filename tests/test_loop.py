@@ -373,7 +373,7 @@ def ten_cycle_log(monkeypatch, capsys, pump=1.0, settling=1.0, sign=1):
     nodes = {node: 0.675 + settling * idle[node] + pump * pumped[node] for node in idle}
     div_times = div_edges(sign)[0]
     clocks = [edge_wave(times, REF_EDGES + 30e-12), edge_wave(times, div_times + 33e-12)]
-    wave = np.column_stack([times, div, ref, nodes["n2"], nodes["in"], nodes["out"], div, *clocks])
+    wave = np.column_stack([times, div, ref, nodes["n2"], nodes["in"], nodes["out"], *clocks])
     monkeypatch.setattr(loop, "filter_network", lambda corner, folder: list(FILTER))
     monkeypatch.setattr(loop, "ten_cycle_run",
                         lambda corner, band, vctrl, folder, saved: (12.77e-9, ENABLE, "isup = -1.37e-2\n", 60.0, wave))

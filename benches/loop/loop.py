@@ -30,6 +30,7 @@ STOP = 3e-6                          # settling run, and the whole deck where WU
 TEN_CYCLES = 101e-9                  # ten reference cycles after the PFD is enabled, and a margin
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
+PFD_DIV = "v(xtop.pfd_div)"          # the PFD's own div input, behind the dedicated buffer as ref is behind its own
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
 WINDOW_OFFSETS = (-0.2, -0.1, 0.1, 0.2)  # lock band points about vmid, beside vmid itself
 PHASE_CYCLES = 200                   # reference cycles of the idle phase run
@@ -519,7 +520,7 @@ def start_phase(corner, band, vctrl, folder, prefix):
     """
     level, delay = corner["vdd"] / 2, 15e-9
     _, _, wave = run_deck(f"{prefix}_phase", closed_deck(corner, band, vctrl, delay, "0", delay + 47e-9,
-                                                         ["v(div)", "v(ref)"]), folder)
+                                                         [PFD_DIV, "v(ref)"]), folder)
     div = edges(wave[:, 0], wave[:, 1], level)
     ref = edges(wave[:, 0], wave[:, 2], level)
     if not len(div):
@@ -745,7 +746,7 @@ def ten_cycle_run(corner, band, vctrl, folder, saved):
     try:
         reached, command = IDLE_DELAY + 40.5e-9, f"tran {step():.4e} 1e-6 0 {step():.4e}"
         for _ in range(20):
-            session.run("delete all", f"stop when time > {reached:.6e}", command, "wrdata idle.txt v(div) v(ref)")
+            session.run("delete all", f"stop when time > {reached:.6e}", command, f"wrdata idle.txt {PFD_DIV} v(ref)")
             idle = np.loadtxt(run / "idle.txt", skiprows=1, ndmin=2)
             offset, needed = idle_estimate(edges(idle[:, 0], idle[:, 1], level), edges(idle[:, 0], idle[:, 2], level),
                                            IDLE_DELAY, float(idle[-1, 0]))
@@ -775,7 +776,7 @@ def ten_cycle_run(corner, band, vctrl, folder, saved):
 def ten_cycles(corner, band, vctrl, folder):
     """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction,
     and the C2 step against the filter's response to Icp x lead."""
-    saved = ["v(div)", "v(ref)", "v(xtop.xlf.n2)", "v(xtop.cp_out)", "v(vctrl)"]
+    saved = [PFD_DIV, "v(ref)", "v(xtop.xlf.n2)", "v(xtop.cp_out)", "v(vctrl)"]
     saved += [name for name in flop_skew.COLUMNS.values() if name not in saved]
     network = filter_network(corner, folder)
     delay, enable, text, seconds, wave = ten_cycle_run(corner, band, vctrl, folder, saved)
