@@ -177,6 +177,34 @@ echo "mismatch_mid_pct = $&mm_mid"
 echo "mismatch_hi_pct = $&mm_hi"
 echo "mismatch_pct = $&mismatch_pct"
 
+* bias lines at vmid, which the replica amplifier shares
+meas dc vbn_v find v(xcp_both.vbn) at=$vmid
+meas dc vcn_v find v(xcp_both.vcn) at=$vmid
+meas dc vbp_v find v(xcp_both.vbp) at=$vmid
+meas dc vcp_v find v(xcp_both.vcp) at=$vmid
+
+* cascode sources against the bias units' drains over the window
+let hold_dn = 1e3*(v(xcp_both.s_n) - v(xcp_both.tn_ref))
+let hold_up = 1e3*(v(xcp_both.s_p) - v(xcp_both.tp_b))
+meas dc m_hold_dn_max max hold_dn from=$&vlo to=$&vhi
+meas dc m_hold_dn_min min hold_dn from=$&vlo to=$&vhi
+meas dc m_hold_up_max max hold_up from=$&vlo to=$&vhi
+meas dc m_hold_up_min min hold_up from=$&vlo to=$&vhi
+let hold_dn_mv = m_hold_dn_max
+if abs(m_hold_dn_min) > abs(m_hold_dn_max)
+  let hold_dn_mv = m_hold_dn_min
+end
+let hold_up_mv = m_hold_up_max
+if abs(m_hold_up_min) > abs(m_hold_up_max)
+  let hold_up_mv = m_hold_up_min
+end
+let hold_dn_span_mv = m_hold_dn_max - m_hold_dn_min
+let hold_up_span_mv = m_hold_up_max - m_hold_up_min
+echo "hold_dn_mv = $&hold_dn_mv"
+echo "hold_up_mv = $&hold_up_mv"
+echo "hold_dn_span_mv = $&hold_dn_span_mv"
+echo "hold_up_span_mv = $&hold_up_span_mv"
+
 * compliance band at the lowest supply
 let clo = 0.30
 let chi = $vddv - 0.29
