@@ -163,7 +163,7 @@ xp_sp s_p vss cparasitic c=5f                                    $ estimated wir
 * bias units' drain voltage (tn_ref for the sinks, tp_b for the sources). A plain cascode let
 * s_n and s_p follow out across the window, and the units' current with them. The bias
 * branch's sink cascode has the same amplifier as the down cascode, so that their offsets
-* (9 to 10 mV) cancel. The 1 pF on each gate puts the loop's unity gain at 3 to 7 MHz, below
+* (9 to 10 mV) cancel. The 1 pF on each gate puts the loop's unity gain at 2.5 to 7 MHz, below
 * the mirror poles.
 xan_t an_tail vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ tail, 6 to 10 uA
 xan_1 an_mir tn_ref an_tail vdd sg13_lv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ input pair, large area for offset
