@@ -77,7 +77,7 @@ Runs
 Each run was one corner on one core, the sampled run on two::
 
     signoff sim signoff/wurtx.toml chargepump --corner CORNER -j 1 --out /tmp/pumpcur-final-CORNER
-    signoff sim signoff/wurtx.toml chargepump --corner ss_hot --samples 20 -j 2 --out /tmp/pumpcur-final-ss_hot-samples
+    signoff sim signoff/wurtx.toml chargepump --corner CORNER --samples 20 -j 2 --out /tmp/pumpcur-final-CORNER-samples
     signoff sim signoff/wurtx.toml chargepump --corner ff_cold --at temp=125 --at vdd=1.14 -j 1 --out /tmp/pumpcur-final-fasthot
 
 The baseline rows are the same bench, with this branch's prints, on the parent commit's pump, run
@@ -111,9 +111,9 @@ note's figures to the digit. The baseline's sampled row is the baseline note's. 
      - -0.13, -0.69, -1.37% (1.13, 1.12, 1.11%)
    * -
      - now
-     - not run
+     - +0.11, +0.09, +0.06% (0.313, 0.313, 0.312%)
      - +0.12, +0.06, -0.08% (0.278, 0.278, 0.276%)
-     - not run
+     - +0.15, +0.14, +0.12% (0.359, 0.359, 0.359%)
    * - Up and down current at vmid (``iup_ua``, ``idn_ua``)
      - baseline
      - 101.20, 100.94 uA
@@ -196,9 +196,10 @@ note's figures to the digit. The baseline's sampled row is the baseline note's. 
      - 0.10, 0.11 mV
 
 Over the 20 samples at ss_hot the split reads 0.83% at 3 sigma against the 1.5% of the budget, and
-the mean and 3 sigma together reach 0.95% (vmid - 0.2 V). Each nominal run took 0.9 to 1.2
-CPU-minutes, the sampled run 17.3 CPU-minutes and the crossing 0.8, on a machine shared with other
-simulations.
+the mean and 3 sigma together reach 0.95% (vmid - 0.2 V). At tt they read 0.94% and 1.04%, and at
+ff_cold 1.08% and 1.23%. Each nominal run took 0.9 to 1.2 CPU-minutes, the sampled runs 17.3
+(ss_hot), 22.5 (tt) and 24.6 (ff_cold) CPU-minutes and the crossing 0.8, on a machine shared with
+other simulations.
 
 Intermediate designs, 20 samples at ss_hot, the same command:
 
@@ -333,6 +334,5 @@ Not done
 - The ``pump_charge`` bench at ff_cold, its fine list, and the ``pump_offset`` bench, which gives the
   static phase error itself.
 - The transient up current at the top of the window at ss_hot (above).
-- Mismatch at tt and ff_cold.
 - A bench figure for the start-up and for the amplifiers' loop margins, which come from the hand
   copy only.
