@@ -64,7 +64,7 @@ schematic), run while the blocks were designed.
 |---|---|---|---|
 | `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines | 0.32 mA | 52 |
 | `pfd` | matched input buffers, two dynamic flip-flops, a C-element and RC reset of about 210 ps, eight make-before-break controls | 0.155 mA | 132 |
-| `chargepump` | 100 uA sources of four-device units, one shared cascode per polarity whose gate an amplifier drives, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir, 2-bit trim, preset | 0.46 mA | 168 |
+| `chargepump` | 100 uA sources of four-device units, one shared cascode per polarity whose gate an amplifier drives, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir, 2-bit trim, preset | 0.56 mA | 168 |
 | `loopfilter` | C1 1.744 pF, R2 19.5 kohm + C2 104.6 pF, R3 6.88 kohm, C3 2.615 pF (rppd, cap_cmim; design review DR33) | none | 0 |
 | `vco` | npn13G2 pair, three PMOS varactor units at offset biases, 5-bit MIM bank | 7.0 to 7.9 mA | 33 |
 | `div2` | CML master-slave divide-by-2, AC-coupled from the tank | 1.09 mA | 14 |
