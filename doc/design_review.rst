@@ -668,9 +668,13 @@ Review of the changed plan
        on their own. With the pump's measured split (+2.68% and -2.10% at the window ends) and the
        576 ps reset the present circuit sits near 48 ps before the input skew.
      - blocking
-     - Open. The flip-flops, the reset path and the pulse chains are to be built from devices sized
-       for matching, with short chains.
-     - Open: ``pump_offset_bench`` and ``pfd_width_mismatch`` in ``signoff/pending``.
+     - Partly mended. Dynamic flip-flops, a C-element reset and four-stage control generators built
+       from sized devices read -2.27 ps mean and 8.31 ps sigma at ss_hot (``pfd`` bench, 20 samples,
+       schematic). A sizing pass on the devices that carry it read 7.05 ps and was not kept (note
+       "PFD: width mismatch of the 0.13 um timing devices"). The pump's split now reads within
+       0.13% and 0.83% at 3 sigma (note "Charge pump: up and down currents").
+     - ``pfd`` bench with 20 samples at ss_hot; ``pump_offset`` row ``static_phase_error``. Open:
+       ``pfd_width_mismatch`` and ``wurtx:spec:static_phase_error`` in ``signoff/pending``.
    * - DR54
      - Matching the two ports' loads does not match their edges: a kit buffer's edge differs about
        two times from a bench source's fixed edge at ff_cold and ss_hot, worth 4 to 8 ps of skew.
@@ -686,9 +690,13 @@ Review of the changed plan
      - A 1.5 times limit on the reset's spread over corners buys nothing, since the offset terms are
        worst at ss_hot anyway.
      - minor
-     - Open. The reset is to be at least the measured dead zone plus margin at each corner and at most
-       300 ps at ss_hot.
-     - Open: ``pfd_reset_spread`` in ``signoff/pending``.
+     - Partly mended. The reset is the matched PFD's C-element and a short rppd and cap_cmim delay:
+       207.4 ps at tt, 289.3 ps at ss_hot and 154.0 ps at ff_cold, and 277 to 301 ps over 20 samples
+       at ss_hot (``pfd`` bench, schematic). The pump's dead zone as the PFD drives it reads about
+       225, 231 and 178 ps (``pump_dead_zone`` bench), so T falls short of it at tt and ff_cold
+       (DR63).
+     - ``pfd`` and ``pump_dead_zone`` benches at three corners. Open: ``pfd_reset_spread`` in
+       ``signoff/pending``.
 
 Review of the matched PFD
 -------------------------
