@@ -189,10 +189,12 @@ ten-cycle waveforms at three corners. The cases below continue the numbering abo
      - Built. The loop bench prints the measured over the expected C2 step, the expected one from the
        exact filter response to each cycle's lead. It reads 1.25, 1.32 and 1.24 at tt, ss_hot and
        ff_cold, and 0.94, 0.89 and 1.05 with the leads taken at the PFD flip-flops, because the div
-       edge reaches its flip-flop 15 to 31 ps later than the reference edge (note "Loop: ten-cycle gain
-       against the filter's response to Icp x lead").
-     - ``loop`` bench figure ``ten_cycle_gain_ratio`` at three corners. The flip-flop skew is
-       listed as an open finding.
+       edge reached its flip-flop 15 to 31 ps later than the reference edge (note "Loop: ten-cycle gain
+       against the filter's response to Icp x lead"). With the dedicated div buffer and the leads
+       taken at the PFD's inputs it reads 0.999, 0.880 and 1.092, which follows the pump's own charge
+       per unit phase at each corner (clean-clone CI run, schematic).
+     - ``loop`` bench figures ``ten_cycle_gain_ratio`` and ``ten_cycle_flop_skew_ps`` at three
+       corners.
    * - DR15
      - The MMD covers ratios 8 to 31, but the ``mmd`` bench runs only random 12 to 20 at 3.125 GHz,
        while the tank reaches 3.016 GHz at ff_cold and 3.256 GHz at ss_hot.
@@ -650,10 +652,13 @@ Review of the changed plan
        ss_hot, because the slopes differ only within about 0.25 ns of zero. The same kink still sets
        the near-integer fractional spur to -37.5 dBc at ff_cold.
      - serious
-     - Open. Lead and lag slopes within 5% at every corner and window point, with a project row on
-       that figure, aimed at the near-integer spur's -50 dBc.
-     - ``model`` rows ``jitter`` (estimate) and ``frac_spur_stretch`` at three corners. Open:
-       ``pump_lead_lag`` and ``frac_spur_corners`` in ``signoff/pending``.
+     - Mended. The kink came from the replica amplifier's ring (DR44). With it repaired the lead less
+       lag slope reads -1.85 to +3.66% at every corner and window point, the jitter 0.886, 1.086 and
+       1.173 ps and the near-integer spur -52.14, -48.03 and -50.19 dBc at tt, ss_hot and ff_cold
+       (``model`` bench, clean-clone CI run, schematic parameters, estimates).
+     - ``model`` rows ``jitter`` (estimate) and ``pump_slope_difference`` (project row, 5%) and the
+       stretch row ``frac_spur_stretch`` at three corners. Open: ``frac_spur_corners`` in
+       ``signoff/pending`` (ss_hot 2 dB short of the stretch row).
    * - DR52
      - Holding lock over temperature was understated. The search's 11.4 MHz residual leaves 0.2 to
        2.9 MHz of reach on one side, and lock needs 17.7 to 20.1 MHz against the 11.6 to 14.3 MHz

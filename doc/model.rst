@@ -352,11 +352,18 @@ figures from schematic runs, then the linear loop and the model with the paramet
 
 The band tables take the measured end points, and every held-out band's end slope is within 2% of
 its measured one at the three corners (note "Model bench: the band fit misses the window-end
-slopes"). The jitter estimate at ff_cold is over the row's 1.5 ps (note "Model bench: the jitter
+slopes"). The jitter estimate at ff_cold was then over the row's 1.5 ps (note "Model bench: the jitter
 estimate at ff_cold is over 1.5 ps"). Of the CPU time, about 8.2 to 8.4 minutes go to the block
 runs (the fitted oscillator points, the end slopes, the passives and the pump curves), 0.8 to 0.9 to
 the scenarios and 0.7 to the noise budget. These runs shared the machine with three to five other
 simulations.
+
+With the replica amplifier repaired, the pump's cascodes held by their amplifiers and the matched
+PFD, the clean-clone CI run (``signoff run``, schematic) read the near-integer spur at -52.14, -48.03
+and -50.19 dBc and the jitter at 0.886, 1.086 and 1.173 ps (estimates; 0.890, 1.089 and 1.176 ps
+with the reference) at tt, ss_hot and ff_cold, inside the 1.5 ps row at every corner. The lead less
+lag slope across the quiet point reads -1.85 to +3.66% over the corners and window points, which the
+project row ``pump_slope_difference`` holds to 5% (design review DR51).
 
 Not modelled
 ------------

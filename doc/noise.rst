@@ -359,8 +359,10 @@ points (note "Model bench: the band fit misses the window-end slopes"). The runs
 read 0.720, 0.843 and 2.126 ps at tt, ss_hot and ff_cold, with the modulator's term at 0.621,
 0.705 and 2.070 ps (estimates).
 
-The estimate at ff_cold is over the specification's 1.5 ps, and the modulator's term through the pump
-curve measured at vmid makes nearly all of it (note "Model bench: the jitter estimate at ff_cold is
+The estimate at ff_cold was over the specification's 1.5 ps, and the modulator's term through the pump
+curve measured at vmid made nearly all of it (note "Model bench: the jitter estimate at ff_cold is
 over 1.5 ps"). The ``noise`` bench's earlier ff_cold run read 0.784 ps for the same term with its own
 curve and the plan's filter, which shows again how strongly the fold depends on the curve's shape.
-The noise budget adds about 1 CPU-minute to the bench at each corner.
+With the replica amplifier repaired the ff_cold curve's slopes agree within 1.4%, and the
+clean-clone CI run read 0.886, 1.086 and 1.173 ps at tt, ss_hot and ff_cold, with the modulator's
+term at 0.836, 1.014 and 1.146 ps (``model`` bench, schematic parameters, estimates). The noise budget adds about 1 CPU-minute to the bench at each corner.

@@ -61,3 +61,12 @@ Fix
 Not made, since it needs the pump's lead and lag slopes matched at ff_cold, a circuit change. The
 estimate leaves out the PFD's timing noise, the dividers' noise, supply noise and the tank's
 common-mode noise, so it is not an upper bound either.
+
+Outcome
+-------
+
+The curve's kink came from the replica amplifier, whose loop rang for more than 20 cycles at ff_cold
+(note "Pump: replica amplifier loop"). With the amplifier repaired, the ff_cold curve's lead and lag
+slopes agree within 1.4% at every window point, and the clean-clone CI run read the jitter at
+1.173 ps at ff_cold (``model`` bench, schematic parameters, estimate), inside the 1.5 ps row.
+

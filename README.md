@@ -107,9 +107,9 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benche
 
 | Corner | Band, preset vctrl | Settling run: last two windows, CPU | Lock offset estimate, start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step, pump part against expected, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6745 V | -0.4 ppm, -2.3 ppm, 9.6 min | -11.5 ps, 88.2 ps, -17.0 ps, 105.3 ps, 8.9 % | 0, 80.9 ps, +0.332 mV, +0.292 against +0.233 mV, 1.21, 23.7 min | 16.4 mW |
-| ss_hot | 7, 0.5447 V | -1.1 ppm, -2.0 ppm, 8.3 min | -26.4 ps, 73.4 ps, -33.6 ps, 107.0 ps, 7.2 % | 0, 78.7 ps, +0.267 mV, +0.240 against +0.181 mV, 1.28, 16.3 min | 11.2 mW |
-| ff_cold | 24, 0.7046 V | +0.8 ppm, -7.7 ppm, 10.3 min | -11.4 ps, 86.8 ps, -6.8 ps, 93.6 ps, 9.0 % | 0, 93.9 ps, +0.486 mV, +0.435 against +0.346 mV, 1.22, 29.8 min | 21.3 mW |
+| tt | 15, 0.6745 V | +3.9 ppm, -7.8 ppm, 7.1 min | -8.4 ps, 88.9 ps, -15.3 ps, 104.3 ps, 8.2 % | 0, 80.8 ps, +0.273 mV, +0.232 against +0.233 mV, 1.00, 14.8 min | 16.8 mW |
+| ss_hot | 7, 0.5447 V | +4.7 ppm, -7.4 ppm, 6.3 min | -10.8 ps, 86.8 ps, -18.3 ps, 105.1 ps, 8.1 % | 0, 78.9 ps, +0.183 mV, +0.156 against +0.181 mV, 0.88, 10.6 min | 11.5 mW |
+| ff_cold | 24, 0.7046 V | +1.3 ppm, -5.3 ppm, 8.1 min | -4.6 ps, 94.2 ps, -10.4 ps, 104.6 ps, 6.9 % | 0, 93.9 ps, +0.433 mV, +0.382 against +0.346 mV, 1.09, 16.4 min | 21.7 mW |
 
 The settling run's start is taken from the mean div edge of 200 idle cycles, read from a weighted
 line through them so that the oscillator's drift and the modulator's wander drop out, and the PFD is
@@ -121,10 +121,11 @@ where two held pumps either side of the mean div edge deliver no net charge, and
 intended lead by more than 15 ps, which would mean a wrong start. The agreement takes the step from the area of the
 run's own frequency error. The model's step is taken less an unstepped twin run with the same modulator sequence, so that the
 agreement does not follow where the step falls in that sequence (note "Loop and settle benches: CPU
-time against time step tolerance"). The gain ratio is over 1 mostly because the div edge reaches its
-PFD flip-flop 15 to 31 ps later than the reference edge. Taken at the flip-flops, the ratio read
-0.89 to 1.05 in the runs with the earlier filter (note "Loop: ten-cycle gain against the filter's
-response to Icp x lead"); it was not taken there with the present one.
+time against time step tolerance"). The ten cycles take the lead at the PFD's own inputs, `ref` and
+the top level's `pfd_div` behind the dedicated div buffer, where the two flip-flop clocks now agree
+within 0.4 to 0.8 ps (`ten_cycle_flop_skew_ps`). The gain ratio then follows the pump's own charge per
+unit phase at the corner, 94, 81 and 111 uA against the programmed 100 uA (note "Loop: the ten cycles
+read div at the PFD's own input").
 
 Before the PFD and pump were mended, the same settling run read +17.8/-14.0 ppm at tt, +20.1/-22.0
 ppm at ss_hot and +21.5/-9.6 ppm at ff_cold. The transistor PFD and pump had folded the modulator's
@@ -151,16 +152,18 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic):
 
 | Corner | Static phase error, mean and sigma of the worst point | Mean +/- 3 sigma | Input skew, mean | Reference spur, worst point | Floor | With the modulator |
 |---|---|---|---|---|---|---|
-| tt | +26.95 ps, 9.27 ps (18 samples) | -0.9 to +54.8 ps | 21.6 ps | -120.42 dBc | -228.8 dBc | -92.27 dBc |
-| ss_hot | +47.64 ps, 11.20 ps | +14.0 to +81.3 ps | 30.5 ps | -124.12 dBc | -208.5 dBc | -94.86 dBc |
-| ff_cold | +16.90 ps, 7.33 ps | -5.1 to +38.9 ps | 14.6 ps | -119.54 dBc | -222.0 dBc | -87.75 dBc |
+| tt | +1.91 ps, 10.43 ps | -29.4 to +33.2 ps | -1.15 ps | -122.87 dBc | -233.5 dBc | -91.82 dBc |
+| ss_hot | +4.69 ps, 14.40 ps | -38.5 to +47.9 ps | -1.49 ps | -122.08 dBc | -212.3 dBc | -95.45 dBc |
+| ff_cold | -3.62 ps, 8.07 ps | -27.8 to +20.6 ps | -0.80 ps | -122.76 dBc | -225.9 dBc | -88.52 dBc |
 
-The spur rows are met with about 70 dB to spare. The static phase error misses its 25 ps at every
-corner, as the baseline's terms predict (note "PFD and pump: static phase error baseline"): the div
-edge reaches its flip-flop 15 to 31 ps after the reference edge, the kit flip-flops' up and down widths
-differ by 5.2 to 10.4 ps sigma, and at ss_hot the split of the currents over the 576 ps reset adds up
-to 17 ps. Two of the 20 samples at tt were stopped from outside the bench while CI ran, and count as
-failed runs. The repair of the PFD and pump to the budget of the plan is the next piece of work.
+The spur rows are met with about 70 dB to spare. The static phase error still misses its 25 ps at
+every corner, though by far less than the first cut's +14.0 to +81.3 ps at ss_hot. The input skew
+(div buffer and matched input buffers), the split of the currents (cascode amplifiers, now within
+0.13%) and the reset (289 ps at ss_hot) meet their lines of the budget. What remains is random: the
+worst point's sign changes from sample to sample, and the matched PFD's up and down widths alone
+differ by 8.31 ps sigma at ss_hot (`pfd` bench, 20 samples), against the 2.7 ps that the budget
+allows (notes "PFD: width mismatch of the kit flip-flops and the long control chain" and "PFD:
+width mismatch of the 0.13 um timing devices").
 
 ## CPU time
 
