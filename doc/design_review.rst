@@ -522,8 +522,9 @@ and the locked limits, and whose findings are DR51 to DR55.
        the pump's charge rings for more than 20 cycles at ff_cold (DR24, DR37).
      - serious
      - Mended. Rz 0.86 kohm and Cc 6.9 pF, and six source units on the output (150 uA at tt, 1.5
-       times the pump current at every corner). The loop gain reads 68.8 to 75.7 degrees of phase
-       margin at every corner, window point and in preset mode (``chargepump`` bench, schematic),
+       times the pump current at every corner). The loop gain reads 67.0 to 74.3 degrees of phase
+       margin at every corner, window point and in preset mode (``chargepump`` bench at tt, ss_hot
+       and ff_cold with the pump's cascode amplifiers merged, schematic),
        and at ff_cold, vmid - 0.2 V, 1.71% of a step's charge arrives after six cycles, against
        13% before (note "Pump: replica amplifier loop").
      - ``chargepump`` bench at three corners: AC loop gain of the replica loop broken at its output

@@ -22,22 +22,22 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | range_low | vco.fmin_ghz | <= 3.05 GHz | 3.016 | met | signoff run, bench vco, worst at ff_cold | schematic (transistors) |
 | range_high | vco.fmax_ghz | >= 3.2 GHz | 3.256 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
 | band_overlap | vco.band_overlap_pct | >= 20 % | 45.46 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
-| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -119.5 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
-| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -119.5 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
-| static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps |  | pending | no value in the last run |  |
-| jitter | model.jitter_rms_ps | <= 1.5 ps | 2.126 | pending | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
-| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.7893 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
-| peaking | model.peaking_db | <= 1.5 dB | 1.279 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -122.1 | met | signoff run, bench pump_spur, worst at ss_hot | schematic (transistors) |
+| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -122.1 | met | signoff run, bench pump_spur, worst at ss_hot | schematic (transistors) |
+| static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps | 47.88 | pending | signoff run, bench pump_offset, worst at ss_hot, 3sigma of 20 samples | schematic (transistors) |
+| jitter | model.jitter_rms_ps | <= 1.5 ps | 1.173 | met | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 1.179 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| peaking | model.peaking_db | <= 1.5 dB | 1.265 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
 | lock_time | model.lock_time_us | <= 30 us | 21.91 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
 | monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
-| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -37.51 | missed | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -2.337 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.659 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -48.03 | missed | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -7.773 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.773 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| power | loop.power_mw | <= 90 mW | 16.43 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % | 8.97 | met | signoff run, bench settle, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| power | loop.power_mw | <= 90 mW | 16.77 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
+| model_agreement | settle.agreement_pct | <= 20 % | 8.18 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
@@ -51,7 +51,8 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -1.737 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
 | chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
 | mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
-| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 107 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 105.1 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| pump_slope_difference | model.pump_slope_difference_pct | -5 to 5 % | 3.66 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
 <!-- results:end -->
 
 ## Blocks
@@ -107,9 +108,9 @@ In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benche
 
 | Corner | Band, preset vctrl | Settling run: last two windows, CPU | Lock offset estimate, start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step, pump part against expected, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6745 V | +3.9 ppm, -7.8 ppm, 7.1 min | -8.4 ps, 88.9 ps, -15.3 ps, 104.3 ps, 8.2 % | 0, 80.8 ps, +0.273 mV, +0.232 against +0.233 mV, 1.00, 14.8 min | 16.8 mW |
-| ss_hot | 7, 0.5447 V | +4.7 ppm, -7.4 ppm, 6.3 min | -10.8 ps, 86.8 ps, -18.3 ps, 105.1 ps, 8.1 % | 0, 78.9 ps, +0.183 mV, +0.156 against +0.181 mV, 0.88, 10.6 min | 11.5 mW |
-| ff_cold | 24, 0.7046 V | +1.3 ppm, -5.3 ppm, 8.1 min | -4.6 ps, 94.2 ps, -10.4 ps, 104.6 ps, 6.9 % | 0, 93.9 ps, +0.433 mV, +0.382 against +0.346 mV, 1.09, 16.4 min | 21.7 mW |
+| tt | 15, 0.6745 V | +3.9 ppm, -7.8 ppm, 7.7 min | -8.4 ps, 88.9 ps, -15.3 ps, 104.3 ps, 8.2 % | 0, 80.8 ps, +0.273 mV, +0.232 against +0.233 mV, 1.00, 15.1 min | 16.8 mW |
+| ss_hot | 7, 0.5447 V | +4.7 ppm, -7.4 ppm, 6.7 min | -10.8 ps, 86.8 ps, -18.3 ps, 105.1 ps, 8.1 % | 0, 78.9 ps, +0.183 mV, +0.156 against +0.181 mV, 0.88, 11.2 min | 11.5 mW |
+| ff_cold | 24, 0.7046 V | +1.3 ppm, -5.3 ppm, 8.0 min | -4.6 ps, 94.2 ps, -10.4 ps, 104.6 ps, 6.9 % | 0, 93.9 ps, +0.433 mV, +0.382 against +0.346 mV, 1.09, 17.7 min | 21.7 mW |
 
 The settling run's start is taken from the mean div edge of 200 idle cycles, read from a weighted
 line through them so that the oscillator's drift and the modulator's wander drop out, and the PFD is
@@ -167,28 +168,25 @@ width mismatch of the 0.13 um timing devices").
 
 ## CPU time
 
-The last `.ci/run` on a clean clone (of d87caf7) took 74 minutes of wall time and 347 CPU-minutes
+The last `.ci/run` on a clean clone (of 59eee48) took 40 minutes of wall time and 231 CPU-minutes
 (user and system time of the whole run, pytest included), with the benches of `signoff run` in
-parallel on 8 cores. That is inside the project's budget of about 420 CPU-minutes and 80 minutes of
-wall time. Other simulations shared the machine during the first 40 minutes of the run (a load
-average of 9 to 11), so the wall time is an upper figure. Sign-off starts the 60 `pump_offset`
-samples before the `loop` bench, whose ff_cold run, the longest at 34 minutes (36% of its 95-minute
-limit), began 40 minutes in. `settle` reached 49% of its limit and `model` 37%; `pump_spur` ran for
-19 minutes at 12 CPU-minutes, 63% of the 30-minute limit it had, which is now 40 minutes. A 2-core
-machine would need about 175 minutes for the same run, so it cannot finish inside CI's 120 minutes;
-no check is dropped for it (open item `ci_time`). The ten-cycle run alone takes 16 to 30 CPU-minutes
-a corner, so CI cannot meet the specification's aim of 30 minutes. The benches printed, in
-CPU-minutes:
+parallel on 8 cores and nothing else on the machine. That is inside the project's budget of about
+420 CPU-minutes and 80 minutes of wall time. Read from the times of the files that each bench wrote,
+the longest was the `loop` bench's ff_cold run at about 20 minutes (21% of its 95-minute limit),
+`settle` took at most 16 minutes (32%), `pump_spur` 10 (24%) and `model` 9 (21%). A 2-core machine
+would need about 120 minutes for the same run, at the edge of CI's 120 minutes; no check is dropped
+for it (open item `ci_time`). The ten-cycle run alone takes 11 to 18 CPU-minutes a corner, so CI
+cannot meet the specification's aim of 30 minutes. The benches printed, in CPU-minutes:
 
 | Bench | tt | ss_hot | ff_cold | What is counted |
 |---|---|---|---|---|
-| `loop` | 23.7 | 16.3 | 29.8 | the one run of idle stretch and ten cycles; the preset adds about 3 to 4 |
-| `settle` | 19.4 | 17.4 | 20.0 | the whole bench: preset, phase runs (1.9), lock offset run (2.4 to 2.7), settling run (8.3 to 10.3) and the model's step (1.9 to 2.2) |
-| `mmd` | 13.3 | 12.7 | 13.3 | the whole bench |
-| `model` | 11.2 | 11.5 | 11.6 | the whole bench, with the window-end slopes and the noise budget at every corner |
-| `pump_spur` | 12.0 | 12.2 | 12.3 | the whole bench |
-| `pump_offset` | 1.29 | 1.39 | 1.35 | mean of a sample run, 20 a corner (18 at tt) |
-| `logic` | 1.6 | | | one run, no corner |
+| `loop` | 15.1 | 11.2 | 17.7 | the one run of idle stretch and ten cycles; the preset adds about 3 to 4 |
+| `settle` | 14.8 | 12.9 | 15.5 | the whole bench: preset, phase runs (1.2 to 1.3), lock offset run (2.0 to 2.9), settling run (6.7 to 8.0) and the model's step (1.2 to 1.3) |
+| `mmd` | 6.6 | 6.2 | 6.4 | the whole bench |
+| `model` | 8.2 | 8.5 | 8.4 | the whole bench, with the window-end slopes and the noise budget at every corner |
+| `pump_spur` | 8.3 | 9.5 | 7.7 | the whole bench |
+| `pump_offset` | 0.96 | 0.81 | 0.98 | mean of a sample run, 20 a corner |
+| `logic` | 1.1 | | | one run, no corner |
 
 The `vco` and `outbuf` benches make up most of the rest. The ten-cycle run keeps ngspice's trtol of
 1, which any XSPICE device sets: `.option xtrtol` at 3 and 7 cut its time points by a quarter and
