@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "measure"))
+from measure import BenchError, crossings  # noqa: E402
+
 COLUMNS = {"ref": "v(ref)", "div": "v(xtop.pfd_div)", "ref_clock": "v(xtop.xpfd.ref_clock)",
            "div_clock": "v(xtop.xpfd.div_clock)"}
 REACH = 0.5e-9                        # longest port to clock delay taken as the same edge
@@ -44,13 +47,6 @@ def supply(header):
     return float(found[0])
 
 
-def rises(times, values, level):
-    above = values >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
-    return times[index] + (level - values[index]) / slope
-
-
 def delays(port, clock):
     """Each port rise with the first clock rise after it, when that is within REACH."""
     pairs = []
@@ -65,8 +61,8 @@ def cycles(wave, level, after=-np.inf):
     """Reference edge, port lead, reference delay and divider delay of every reference edge after the given time
     that has one divider edge within half a period, each delay taken from the port to its flip-flop clock."""
     times = wave["time"]
-    up = delays(rises(times, wave["ref"], level), rises(times, wave["ref_clock"], level))
-    dn = delays(rises(times, wave["div"], level), rises(times, wave["div_clock"], level))
+    up = delays(crossings(times, wave["ref"], level), crossings(times, wave["ref_clock"], level))
+    dn = delays(crossings(times, wave["div"], level), crossings(times, wave["div_clock"], level))
     rows = []
     for ref_edge, ref_delay in up:
         near = [(div_edge, div_delay) for div_edge, div_delay in dn if abs(div_edge - ref_edge) < HALF_PERIOD]
@@ -102,7 +98,7 @@ def main(argv=None):
             print(f"flop_skew_ps = {mean:.2f}")
             print(f"flop_skew_min_ps = {least:.2f}")
             print(f"flop_skew_max_ps = {largest:.2f}")
-    except (SkewError, OSError) as error:
+    except (SkewError, BenchError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches" / "pump_charge"))
 import pump_charge  # noqa: E402
+from measure import read_wave, window_charges  # noqa: E402
 
 STEP = 5e-12
 WIDTH = 1e-9
@@ -36,14 +37,14 @@ def waveform(lead_gain, lag_gain, offset=0.0, tail=0.0, stop_cycles=None, steps=
 
 def figures(*args, **kwargs):
     times, current, errors, starts = waveform(*args, **kwargs)
-    charges = pump_charge.cycle_charges(times, current, len(errors))
+    charges = window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
     offset, curve = pump_charge.charge_curve(charges, errors, starts)
     return offset, curve, pump_charge.curve_figures(curve)
 
 
 def fine_charges(**kwargs):
     times, current, errors, starts = waveform(92e-6, 92e-6, steps=pump_charge.fine_steps(), **kwargs)
-    return pump_charge.cycle_charges(times, current, len(errors)), errors, starts
+    return window_charges(times, current, pump_charge.cycle_bounds(len(errors))), errors, starts
 
 
 def test_linear_pump_reads_its_gain_and_offset():
@@ -62,7 +63,7 @@ def test_kink_follows_the_larger_slope_in_both_orders():
 
 def test_a_bent_curve_reads_as_nonlinear():
     times, current, errors, starts = waveform(92e-6, 92e-6)
-    charges = pump_charge.cycle_charges(times, current, len(errors))
+    charges = window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
     charges = charges + 20e-6 * np.abs(np.asarray(errors)) ** 2 / 1e-9
     _, curve = pump_charge.charge_curve(charges, errors, starts)
     assert pump_charge.curve_figures(curve)["nonlinearity_pct"] > 5
@@ -76,26 +77,26 @@ def test_falling_charge_fails():
 def test_truncated_waveform_fails():
     times, current, errors, _ = waveform(92e-6, 92e-6, stop_cycles=20)
     with pytest.raises(pump_charge.BenchError):
-        pump_charge.cycle_charges(times, current, len(errors))
+        window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
 
 
 def test_backwards_time_fails():
     times, current, errors, _ = waveform(92e-6, 92e-6)
     times[100], times[101] = times[101], times[100]
     with pytest.raises(pump_charge.BenchError):
-        pump_charge.cycle_charges(times, current, len(errors))
+        window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
 
 
 def test_schedule_and_charges_must_match():
     times, current, errors, starts = waveform(92e-6, 92e-6)
-    charges = pump_charge.cycle_charges(times, current, len(errors))
+    charges = window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
     with pytest.raises(pump_charge.BenchError):
         pump_charge.charge_curve(charges[:-3], errors, starts)
 
 
 def test_steps_closer_than_the_spacing_fail():
     times, current, errors, starts = waveform(92e-6, 92e-6)
-    charges = pump_charge.cycle_charges(times, current, len(errors))
+    charges = window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
     with pytest.raises(pump_charge.BenchError):
         pump_charge.charge_curve(charges, errors, [starts[0], starts[0] + 2, *starts[2:]])
 
@@ -153,7 +154,7 @@ def test_tail_share_reads_late_charge_and_picks_the_worse_side_in_both_orders():
 
 def test_tail_share_fails_where_the_schedule_cannot_resolve_it():
     times, current, errors, _ = waveform(92e-6, 92e-6)
-    charges = pump_charge.cycle_charges(times, current, len(errors))
+    charges = window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
     with pytest.raises(pump_charge.BenchError):
         pump_charge.tail_share(charges, errors)
 
@@ -202,7 +203,7 @@ def test_order_split_reads_a_known_leak():
 
 def test_full_curve_and_order_split_fail_on_the_short_list_or_a_missing_step():
     times, current, errors, starts = waveform(92e-6, 92e-6)
-    charges = pump_charge.cycle_charges(times, current, len(errors))
+    charges = window_charges(times, current, pump_charge.cycle_bounds(len(errors)))
     with pytest.raises(pump_charge.BenchError):
         pump_charge.full_curve(charges, errors, starts)
     charges, errors, starts = fine_charges()
@@ -230,11 +231,11 @@ def test_deck_leaves_the_replica_output_free():
 
 def test_wave_with_the_wrong_column_count_fails(tmp_path):
     np.savetxt(tmp_path / "charge.txt", np.column_stack([np.arange(5.0), np.ones(5), np.zeros(5)]))
-    assert pump_charge.read_wave(tmp_path, 3)[:, 1] == pytest.approx(np.ones(5))
+    assert read_wave(tmp_path / "charge.txt", 3)[:, 1] == pytest.approx(np.ones(5))
     with pytest.raises(pump_charge.BenchError):
-        pump_charge.read_wave(tmp_path, 2)
+        read_wave(tmp_path / "charge.txt", 2)
     (tmp_path / "charge.txt").write_text("0 1e-6\n1e-12 garbled\n")
-    with pytest.raises(ValueError):
-        pump_charge.read_wave(tmp_path, 2)
+    with pytest.raises(pump_charge.BenchError):
+        read_wave(tmp_path / "charge.txt", 2)
     with pytest.raises(OSError):
-        pump_charge.read_wave(tmp_path / "missing", 2)
+        read_wave(tmp_path / "missing" / "charge.txt", 2)

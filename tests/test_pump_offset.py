@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches" / "pump_offset"))
 import offset  # noqa: E402
 import pump_offset  # noqa: E402
+from measure import read_wave  # noqa: E402
 from pump_offset import BEFORE, PERIOD, SWITCH, nominal  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -155,7 +156,7 @@ def test_a_rising_charge_fails():
 
 # WAVEFORM FILES
 def case_table(name, cycles=3):
-    wave = offset.read_wave(CASES / name)
+    wave = read_wave(CASES / name, offset.COLUMNS)
     return offset.cycle_table(wave, LEVEL, [nominal(index) - BEFORE for index in range(cycles + 1)])
 
 

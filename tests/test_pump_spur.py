@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches" / "pump_spur"))
 import spur  # noqa: E402
+from measure import BenchError, read_wave  # noqa: E402
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -36,7 +37,7 @@ def write_wave(path, times, vctrl):
 
 
 def read_back(path, stop=START + CYCLES * PERIOD):
-    wave = spur.read_wave(path, 3, stop)
+    wave = read_wave(path, 3, stop)
     return spur.ripple(wave[:, 0], wave[:, 1], START, CYCLES, PERIOD, (1, 2, 3))
 
 
@@ -113,7 +114,7 @@ def test_truncated_file_fails(good_file, cut):
     keep = [line for line in lines if float(line.split()[0]) < START + 5 * PERIOD]
     text = "".join(keep)
     good_file.write_text(text if cut == "line" else text + lines[len(keep)][:17])
-    with pytest.raises(spur.SpurError):
+    with pytest.raises(BenchError):
         read_back(good_file)
 
 
@@ -139,12 +140,12 @@ def test_garbled_file_fails(good_file, garble):
         good_file.write_bytes(b"\x00\x93\xff" * 100)
     else:
         good_file.write_text("\n".join(lines) + "\n")
-    with pytest.raises(spur.SpurError):
+    with pytest.raises(BenchError):
         read_back(good_file)
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(spur.SpurError):
+    with pytest.raises(OSError):
         read_back(tmp_path / "none.txt")
 
 

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches" / "behavioural"))
 import window_frequency  # noqa: E402
+from measure import crossings  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 TARGET = 100e6
@@ -12,8 +13,8 @@ EDGES = [0.0, 1e-6, 2e-6]
 
 
 def errors_of(name):
-    crossings = window_frequency.rising_crossings(*window_frequency.read_wave(CASES / name), 0.5)
-    return [window_frequency.window_error_ppm(crossings, start, stop, TARGET) for start, stop in zip(EDGES, EDGES[1:])]
+    rises = crossings(*window_frequency.read_wave(CASES / name), 0.5)
+    return [window_frequency.window_error_ppm(rises, start, stop, TARGET) for start, stop in zip(EDGES, EDGES[1:])]
 
 
 def run_main(name, capsys):
@@ -59,11 +60,11 @@ def test_bad_input_fails(name, capsys):
 
 
 def test_window_without_crossings_fails():
-    crossings = window_frequency.rising_crossings(*window_frequency.read_wave(CASES / "window_frequency_high_low.txt"), 0.5)
+    rises = crossings(*window_frequency.read_wave(CASES / "window_frequency_high_low.txt"), 0.5)
     with pytest.raises(ValueError):
-        window_frequency.window_error_ppm(crossings, 2e-6, 3e-6, TARGET)
+        window_frequency.window_error_ppm(rises, 2e-6, 3e-6, TARGET)
     with pytest.raises(ValueError):
-        window_frequency.window_error_ppm(crossings, 1e-6, 1e-6, TARGET)
+        window_frequency.window_error_ppm(rises, 1e-6, 1e-6, TARGET)
 
 
 def test_missing_cpu_owner_fails(capsys):

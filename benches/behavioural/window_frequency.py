@@ -5,6 +5,9 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+from measure import BenchError, crossings  # noqa: E402
+
 
 def read_wave(path):
     """Two columns (time, value) as ngspice wrdata writes them."""
@@ -28,22 +31,11 @@ def read_wave(path):
     return times, values
 
 
-def rising_crossings(times, values, level):
-    """Times at which the waveform rises through level, by linear interpolation."""
-    crossings = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < level <= after:
-            fraction = (level - before) / (after - before)
-            crossings.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-    return crossings
-
-
-def window_error_ppm(crossings, start, stop, target_hz):
+def window_error_ppm(rises, start, stop, target_hz):
     """Mean frequency over whole periods between the first and last crossing inside [start, stop], in ppm of target."""
     if not stop > start:
         raise ValueError(f"window {start:g} to {stop:g} s is empty")
-    inside = [time for time in crossings if start <= time <= stop]
+    inside = [time for time in rises if start <= time <= stop]
     if len(inside) < 2:
         raise ValueError(f"fewer than two crossings between {start:g} and {stop:g} s")
     if inside[-1] - inside[0] < 0.5 * (stop - start):
@@ -86,11 +78,11 @@ def main(arguments=None):
     try:
         if len(options.names) != len(options.edges) - 1:
             raise ValueError("give one name for each window")
-        crossings = rising_crossings(*read_wave(options.wave), options.level)
-        errors = [window_error_ppm(crossings, start, stop, options.target)
+        rises = crossings(*read_wave(options.wave), options.level)
+        errors = [window_error_ppm(rises, start, stop, options.target)
                   for start, stop in zip(options.edges, options.edges[1:])]
         cpu = cpu_seconds_of(options.cpu_of) if options.cpu_of else None
-    except (OSError, ValueError) as problem:
+    except (BenchError, OSError, ValueError) as problem:
         print(f"Error: window_frequency: {problem}")
         return 1
 

@@ -13,7 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "behavioural"))
-from window_frequency import rising_crossings, window_error_ppm  # noqa: E402
+from window_frequency import window_error_ppm  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+from measure import BenchError, corner_setup, crossings  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
 from solver import klu_fallback  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -30,7 +32,7 @@ STOP = 3e-6                          # settling run, and the whole deck where WU
 TEN_CYCLES = 101e-9                  # ten reference cycles after the PFD is enabled, and a margin
 WINDOWS = (2.0e-6, 2.5e-6, 3.0e-6)
 PHASE_ERROR = 100e-12                # the reference leads the mean div edge by this much
-PFD_DIV = "v(xtop.pfd_div)"          # the PFD's own div input, behind the dedicated buffer as ref is behind its own
+PFD_DIV = flop_skew.COLUMNS["div"]   # the PFD's own div input, behind the dedicated buffer as ref is behind its own
 PRESET_TOLERANCE = 1e-3              # volts, for the preset search
 WINDOW_OFFSETS = (-0.2, -0.1, 0.1, 0.2)  # lock band points about vmid, beside vmid itself
 PHASE_CYCLES = 200                   # reference cycles of the idle phase run
@@ -61,10 +63,6 @@ SERIALIZER = [
 # The TSPC clocks and outputs of the MMD have no unique DC solution, so the operating point holds
 # them low. The divide-by-2 outputs start apart, as noise would start the symmetric latches.
 MMD_HELD = ["clk2", "out2", "out3", "out4", "clk4", "mod3", "mod4"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # NGSPICE
@@ -508,10 +506,6 @@ def run_deck(name, body, folder):
     return text, seconds, np.loadtxt(run / "wave.txt", skiprows=1, ndmin=2)
 
 
-def edges(times, values, level):
-    return np.array(rising_crossings(list(times), list(values), level))
-
-
 def start_phase(corner, band, vctrl, folder, prefix):
     """First div edge and mean div phase against the reference, with the pump idle, for the whole transistor deck.
 
@@ -521,8 +515,8 @@ def start_phase(corner, band, vctrl, folder, prefix):
     level, delay = corner["vdd"] / 2, 15e-9
     _, _, wave = run_deck(f"{prefix}_phase", closed_deck(corner, band, vctrl, delay, "0", delay + 47e-9,
                                                          [PFD_DIV, "v(ref)"]), folder)
-    div = edges(wave[:, 0], wave[:, 1], level)
-    ref = edges(wave[:, 0], wave[:, 2], level)
+    div = crossings(wave[:, 0], wave[:, 1], level)
+    ref = crossings(wave[:, 0], wave[:, 2], level)
     if not len(div):
         raise BenchError(f"{prefix}: no div edge in the phase run")
     # The first modulator word takes effect one cycle after the first falling reference edge.
@@ -548,7 +542,7 @@ def fitted_start(corner, vctrl, folder, prefix, clock_models, load):
 
     def idle(name, delay, stop):
         _, seconds, wave = run_deck(name, phase_deck(corner, vctrl, delay, stop, clock_models, load), folder)
-        return edges(wave[:, 0], wave[:, 1], level), edges(wave[:, 0], wave[:, 2], level), seconds
+        return crossings(wave[:, 0], wave[:, 1], level), crossings(wave[:, 0], wave[:, 2], level), seconds
 
     div, ref, seconds = idle(f"{prefix}_phase_short", IDLE_DELAY, IDLE_DELAY + 47e-9)
     ref = ref[ref > IDLE_DELAY + 15e-9]
@@ -653,11 +647,11 @@ def enable_after(time):
 def ten_cycle_figures(times, div, ref, charge, level, enable):
     """Count of div edges over the first ten compared reference cycles, the mean phase by which the
     reference leads, and the change of the charge on C2 over those cycles."""
-    ref_edges = edges(times, ref, level)
+    ref_edges = crossings(times, ref, level)
     ref_edges = ref_edges[ref_edges > enable][:10]
     if len(ref_edges) < 10:
         raise BenchError(f"ten cycles: only {len(ref_edges)} reference edges after the PFD is enabled")
-    div_edges = edges(times, div, level)
+    div_edges = crossings(times, div, level)
     window = (div_edges > ref_edges[0] - 5e-9) & (div_edges <= ref_edges[-1] + 5e-9)
     lead = np.array([div_edges[np.argmin(abs(div_edges - edge))] - edge for edge in ref_edges])
     start = float(np.interp(ref_edges[0] - 5e-9, times, charge))
@@ -748,8 +742,8 @@ def ten_cycle_run(corner, band, vctrl, folder, saved):
         for _ in range(20):
             session.run("delete all", f"stop when time > {reached:.6e}", command, f"wrdata idle.txt {PFD_DIV} v(ref)")
             idle = np.loadtxt(run / "idle.txt", skiprows=1, ndmin=2)
-            offset, needed = idle_estimate(edges(idle[:, 0], idle[:, 1], level), edges(idle[:, 0], idle[:, 2], level),
-                                           IDLE_DELAY, float(idle[-1, 0]))
+            offset, needed = idle_estimate(crossings(idle[:, 0], idle[:, 1], level),
+                                           crossings(idle[:, 0], idle[:, 2], level), IDLE_DELAY, float(idle[-1, 0]))
             if offset is not None:
                 break
             reached, command = needed, "resume"
@@ -1043,24 +1037,24 @@ def full(corner, band, vctrl, folder):
     text, seconds, wave = run_deck("full", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
                                                         saved), folder)
     times = wave[:, 0]
-    crossings = rising_crossings(list(times), list(wave[:, 1] - wave[:, 2]), 0.0)
+    rises = crossings(times, wave[:, 1] - wave[:, 2], 0.0)
     for start, stop in zip(WINDOWS, WINDOWS[1:]):
-        print(f"freq_error_ppm = {window_error_ppm(crossings, start, stop, TARGET):.3f}")
+        print(f"freq_error_ppm = {window_error_ppm(rises, start, stop, TARGET):.3f}")
     final = float(np.mean(wave[times >= WINDOWS[-2], 3]))
     print(f"vctrl_final_v = {final:.5f}")
     print(f"preset_error_mv = {(vctrl - final) * 1e3:.2f}")
     print(f"power_mw = {-measured(text, 'isup') * corner['vdd'] * 1e3:.3f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
-    trace(times, wave[:, 3], np.array(crossings), folder / "lock_trace.csv")
+    trace(times, wave[:, 3], rises, folder / "lock_trace.csv")
 
 
-def trace(times, vctrl, crossings, path):
+def trace(times, vctrl, rises, path):
     """vctrl and the frequency error of each 10 ns interval, for the lock transient plot."""
     grid = np.arange(0, times[-1], 1 / FREF)
-    counts = np.searchsorted(crossings, grid)
+    counts = np.searchsorted(rises, grid)
     rows = []
     for index in range(1, len(grid) - 1):
-        inside = crossings[counts[index]:counts[index + 1]]
+        inside = rises[counts[index]:counts[index + 1]]
         if len(inside) > 2:
             frequency = (len(inside) - 1) / (inside[-1] - inside[0])
             rows.append((grid[index], float(np.interp(grid[index], times, vctrl)), (frequency / TARGET - 1) * 1e6))
@@ -1070,10 +1064,8 @@ def trace(times, vctrl, crossings, path):
 # BENCH
 def run_bench(bench, measure, find_preset=preset):
     """Builds the modulator, finds the oscillator preset at the corner and runs measure from it."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
+        folder, corner = corner_setup()
         subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh"), str(folder / "cosim")], check=True,
                        stdout=subprocess.DEVNULL)
         band, vctrl, kvco, points = find_preset(corner, folder)

@@ -14,9 +14,11 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = str(Path(__file__).resolve().parent)
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import pump_charge  # noqa: E402
 from loop import (FREF, SERIALIZER, BenchError, header, measured, ngspice, ngspice_klu, point_runs,  # noqa: E402
                   pump_core)
+from measure import corner_setup, read_wave  # noqa: E402
 
 # This folder holds model.py, which hides the package model from any later import while the folder is on
 # the path, so it is there only while its own modules load.
@@ -315,7 +317,7 @@ def reset_time(corner, vctrl, folder):
     """Time per cycle that both pump switch controls are high over the quiet cycles of the curve's run
     at vctrl, after the first, where the divider edges trail the reference edges by the 1 ps skew."""
     noise_budget = noise_module()
-    wave = pump_charge.read_wave(folder / f"vctrl_{vctrl:.3f}", 2 + len(RESET_PROBES))
+    wave = read_wave(folder / f"vctrl_{vctrl:.3f}" / "charge.txt", 2 + len(RESET_PROBES), repeats=True)
     start = pump_charge.START + pump_charge.PERIOD - 2e-9
     stop = pump_charge.START + pump_charge.QUIET * pump_charge.PERIOD - 2e-9
     try:
@@ -493,10 +495,8 @@ def cpu_minutes():
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
+        folder, corner = corner_setup()
         parameter_file, loop, failures = measure(corner, folder)
     except (BenchError, ParameterError, LoopError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"Error: model bench: {error}")

@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import pump_charge  # noqa: E402
 from loop import FREF, TARGET, BenchError, preset  # noqa: E402
+from measure import corner_setup  # noqa: E402
 from model.noise_budget import NoiseError, estimate  # noqa: E402
 
 # The loop filter's values at nominal passives, and the kit's corner factors for rppd (260 ohm/sq
@@ -87,11 +89,9 @@ def saved(result, extra):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     plot = os.environ.get("WURTX_NOISE") == "plot"
     try:
+        folder, corner = corner_setup()
         band, vctrl, kvco, _ = preset(corner, folder)
         print(f"lock_band = {band}")
         print(f"vctrl_preset_v = {vctrl:.5f}")

@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from loop import KIT_CELLS, BenchError, ngspice_klu, pump_core  # noqa: E402
+from measure import corner_setup, read_wave, window_charges  # noqa: E402
 
 PERIOD = 10e-9
 START = 20e-9                         # first reference edge with the PFD enabled
@@ -97,16 +99,10 @@ def deck(corner, vctrl, errors, probes=()):
 
 
 # MEASUREMENT
-def cycle_charges(times, current, cycles):
-    """Charge of each reference cycle, from 6 ns before its edge to 4 ns after it, so that a lagging step's
-    pulse falls in its own cycle."""
-    if len(times) < 2 or np.any(np.diff(times) < 0):
-        raise BenchError("the current waveform is empty or its time runs backwards")
-    bounds = START + PERIOD * np.arange(cycles + 1) - PERIOD + 4e-9
-    if times[0] > bounds[0] or times[-1] < bounds[-1]:
-        raise BenchError(f"the waveform covers {times[0]:g} to {times[-1]:g} s, not {bounds[0]:g} to {bounds[-1]:g} s")
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
-    return np.diff(np.interp(bounds, times, cumulative))
+def cycle_bounds(cycles):
+    """Charge windows of the reference cycles, each from 6 ns before its edge to 4 ns after it, so that a
+    lagging step's pulse falls in its own cycle."""
+    return START + PERIOD * np.arange(cycles + 1) - PERIOD + 4e-9
 
 
 def response_fit(charges, errors, length):
@@ -222,14 +218,6 @@ def zero_intercept(errors, charges):
 
 
 # RUN
-def read_wave(run_folder, columns):
-    """The time and the saved vectors of a run's charge.txt, which must hold exactly that many columns."""
-    wave = np.loadtxt(Path(run_folder) / "charge.txt", ndmin=2)
-    if wave.shape[1] != columns:
-        raise BenchError(f"charge.txt has {wave.shape[1]} columns, not {columns}")
-    return wave
-
-
 def run(corner, vctrl, folder, steps, probes=()):
     """Charge of each reference cycle at one vctrl point for a step list, its schedule, and the CPU
     seconds of its run. The probes are saved after the current in vctrl_*/charge.txt."""
@@ -237,20 +225,20 @@ def run(corner, vctrl, folder, steps, probes=()):
     run_folder = folder / f"vctrl_{vctrl:.3f}"
     run_folder.mkdir(exist_ok=True)
     _, seconds = ngspice_klu("run", deck(corner, vctrl, errors, probes), run_folder)
-    wave = read_wave(run_folder, 2 + len(probes))
+    # The time step falls below the file's 1e-17 s resolution at some pump edges, so a time may repeat. The
+    # nominal list at tt (schematic) repeated 19 times at each of the three vctrl points.
+    wave = read_wave(run_folder / "charge.txt", 2 + len(probes), repeats=True)
     # The probe current flows from the pump into the filter.
-    return cycle_charges(wave[:, 0], wave[:, 1], len(errors)), errors, starts, seconds
+    return window_charges(wave[:, 0], wave[:, 1], cycle_bounds(len(errors))), errors, starts, seconds
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
-    vmid = corner["vdd"] / 2
     # The fine list takes about 30 CPU-minutes a vctrl point at tt, past the bench's time limit.
     fine = os.environ.get("WURTX_PUMP_CHARGE") == "fine"
     rows, full_rows, seconds = [], [], 0.0
     try:
+        folder, corner = corner_setup()
+        vmid = corner["vdd"] / 2
         for vctrl in (vmid - WINDOW, vmid, vmid + WINDOW):
             charges, errors, starts, used = run(corner, vctrl, folder, fine_steps() if fine else STEPS)
             seconds += used

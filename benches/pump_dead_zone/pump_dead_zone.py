@@ -3,14 +3,15 @@
 switches driven by the PFD's own control generators, and the shortest width from which the charge grows by the
 pump current, at three held output voltages."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from loop import KIT_CELLS, BenchError, ngspice_klu  # noqa: E402
+from measure import corner_setup, crossings, read_wave, window_charges  # noqa: E402
 
 # Pulse widths at the generator's input. The generator adds its overlap to each, and swallows the shortest.
 WIDTHS = (20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 120e-12, 140e-12, 160e-12, 180e-12, 200e-12, 250e-12,
@@ -114,11 +115,7 @@ def deck(corner):
 def slot_charges(times, current):
     """Charge into the held output in each slot, less the quiet slot's. The held source's current flows
     from the output into the source, so pump charge into the output reads positive."""
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
-    bounds = np.arange(len(schedule()) + 1) * SLOT
-    if times[-1] < bounds[-1] * (1 - 1e-9):
-        raise BenchError(f"the run stopped at {times[-1]:.4e} s, before {bounds[-1]:.4e} s")
-    charges = np.diff(np.interp(bounds, times, cumulative))
+    charges = window_charges(times, current, np.arange(len(schedule()) + 1) * SLOT)
     return charges[1:] - charges[0]
 
 
@@ -127,18 +124,13 @@ def slot_widths(times, gate, level):
     widths = []
     for index in range(1, len(schedule())):
         inside = (times >= index * SLOT) & (times <= (index + 1) * SLOT)
-        above = gate[inside] >= level
-        if not np.any(above):
+        if not np.any(gate[inside] >= level):
             widths.append(0.0)
             continue
-        moments, values = times[inside], gate[inside]
-        crossings = []
-        for point in np.nonzero(above[1:] != above[:-1])[0]:
-            fraction = (level - values[point]) / (values[point + 1] - values[point])
-            crossings.append(moments[point] + fraction * (moments[point + 1] - moments[point]))
-        if len(crossings) != 2:
-            raise BenchError(f"slot {index}: the gate crosses mid-rail {len(crossings)} times, not twice")
-        widths.append(crossings[1] - crossings[0])
+        found = crossings(times[inside], gate[inside], level, "both")
+        if len(found) != 2:
+            raise BenchError(f"slot {index}: the gate crosses mid-rail {len(found)} times, not twice")
+        widths.append(found[1] - found[0])
     return np.array(widths)
 
 
@@ -157,15 +149,11 @@ def dead_zone(widths, charges, tolerance=TOLERANCE):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
+        folder, corner = corner_setup()
         _, seconds = ngspice_klu("run", deck(corner), folder)
-        wave = np.loadtxt(folder / "charge.txt", ndmin=2)
         found = cases(corner["vdd"])
-        if wave.shape[1] != 1 + 3 * len(found):
-            raise BenchError(f"charge.txt has {wave.shape[1]} columns, not {1 + 3 * len(found)}")
+        wave = read_wave(folder / "charge.txt", 1 + 3 * len(found))
         rows, zones, unresolved = [], [], 0
         for index, (_, hold) in enumerate(found):
             charges = slot_charges(wave[:, 0], wave[:, 3 * index + 1])

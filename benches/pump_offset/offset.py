@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
-from loop import BenchError  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+from measure import BenchError, crossings, window_charges  # noqa: E402
 
 # The flip-flop clocks, at the outputs of the PFD's two input buffers
 REFERENCE_CLOCK = "v(xpfd.ref_clock)"
@@ -16,61 +16,15 @@ COLUMNS = ("time", "i(vcharge)", *EDGES.values())
 HELD_SPREAD = 5e-12                   # port offsets of a held segment must agree within this
 
 
-# WAVEFORM FILE
-def read_wave(path, columns=COLUMNS):
-    """The vectors of a wrdata file written with wr_vecnames and wr_singlescale, by name.
-
-    The header must name exactly the given columns, and every row must hold one finite number for each,
-    with time rising from row to row.
-    """
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = lines[0].split()
-    if tuple(header) != tuple(columns):
-        raise BenchError(f"{path} has the columns {header}, not {list(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(columns):
-            raise BenchError(f"{path}:{number}: {len(words)} numbers where {len(columns)} are expected")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds fewer than two time points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not rise from row to row")
-    return {name: data[:, index] for index, name in enumerate(columns)}
-
-
 # CYCLES
-def rising_edges(times, values, level):
-    """Times at which values rise through level, by linear interpolation."""
-    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
-
-
 def cycle_table(wave, level, bounds):
     """Charge into the filter in each window between consecutive bounds, and the one rising edge that each
     window must hold of ref, div and the two flip-flop clocks. The charge is the trapezoidal integral of the
     probe current over the simulator's own time points."""
-    times, current = wave["time"], wave["i(vcharge)"]
     bounds = np.asarray(bounds, dtype=float)
-    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
-        raise BenchError("the cycle bounds must rise and number two at least")
-    if times[0] > bounds[0] or times[-1] < bounds[-1]:
-        raise BenchError(f"the waveform covers {times[0]:.4e} to {times[-1]:.4e} s, "
-                         f"not {bounds[0]:.4e} to {bounds[-1]:.4e} s")
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
-    table = {"charge": np.diff(np.interp(bounds, times, cumulative))}
+    table = {"charge": window_charges(wave["time"], wave["i(vcharge)"], bounds)}
     for key, name in EDGES.items():
-        found = rising_edges(times, wave[name], level)
+        found = crossings(wave["time"], wave[name], level)
         window = np.searchsorted(bounds, found, side="right") - 1
         inside = (window >= 0) & (window < len(bounds) - 1)
         counts = np.bincount(window[inside], minlength=len(bounds) - 1)

@@ -16,9 +16,11 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "loop"))
 sys.path.insert(0, str(HERE.parent / "pump_charge"))
+sys.path.insert(0, str(HERE.parent / "measure"))
 sys.path.insert(0, str(HERE))
 import offset  # noqa: E402
 from loop import ICP, KIT_CELLS, BenchError, Session, klu_fallback, ngspice, pump_core, reference  # noqa: E402
+from measure import corner_setup, read_wave  # noqa: E402
 from pump_charge import charge_curve, schedule  # noqa: E402
 
 PERIOD = 10e-9
@@ -190,7 +192,7 @@ class Point:
         if self.reached is None or cycle > self.reached:
             self.run_to(cycle)
             self.reached = cycle
-        wave = offset.read_wave(self.folder / self.wave)
+        wave = read_wave(self.folder / self.wave, offset.COLUMNS)
         return offset.cycle_table(wave, self.level, [nominal(index) - BEFORE for index in range(cycle + 2)])
 
     def run_to(self, cycle):
@@ -310,13 +312,11 @@ def run_points(corner, nominal_run, settle):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     # A mismatch sample has its seed set; the nominal run alone also sweeps the phase.
     nominal_run = os.environ.get("SIGNOFF_SEED", "") == ""
     mode = os.environ.get("WURTX_PUMP_OFFSET", "")
     try:
+        folder, corner = corner_setup()
         if mode not in ("", "settle"):
             raise BenchError(f"WURTX_PUMP_OFFSET={mode} is neither empty nor settle")
         body = deck(corner, corner["vdd"] / 2)

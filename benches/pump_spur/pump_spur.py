@@ -2,7 +2,6 @@
 """Reference spur of the WURTX PFD, pump, bias and loop filter held in lock, at one corner."""
 
 import importlib.util
-import os
 import resource
 import sys
 from pathlib import Path
@@ -13,15 +12,17 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump_charge  # noqa: E402
 from loop import (FREF, KIT_CELLS, TARGET, BenchError, Session, band_bits, header, measured, ngspice,  # noqa: E402
                   ngspice_klu, pump_core, search_band)
+from measure import corner_setup, read_wave, window_charges  # noqa: E402
 from model import noise_budget  # noqa: E402
 from model.noise_spice import NoiseError  # noqa: E402
 from model.solver import klu_fallback  # noqa: E402
-from spur import (SpurError, current_ripple, cycle_phasors, hann_weights, next_offset, read_wave, ripple,  # noqa: E402
-                  spurs, worst)
+from spur import (SpurError, current_ripple, cycle_phasors, hann_weights, next_offset, ripple, spurs,  # noqa: E402
+                  worst)
 
 # The model bench is loaded from its file under another name, because the package model has the same name.
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "model.py")
@@ -251,7 +252,7 @@ class Run:
 
 
 def charges(wave, cycles):
-    return pump_charge.cycle_charges(wave[:, 0], wave[:, 2], cycles)
+    return window_charges(wave[:, 0], wave[:, 2], pump_charge.cycle_bounds(cycles))
 
 
 def window_figures(wave, first, cycles, transfers):
@@ -493,10 +494,8 @@ def measure(corner, folder):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
+        folder, corner = corner_setup()
         failures = measure(corner, folder)
     except (BenchError, SpurError, NoiseError, OSError, ValueError, IndexError) as error:
         print(f"Error: pump_spur bench: {error}")

@@ -1,46 +1,16 @@
 """Ripple of vctrl at the reference harmonics over whole cycles, and the reference spur it sets."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+from measure import window_charges  # noqa: E402
+
 
 class SpurError(Exception):
     pass
-
-
-# WAVEFORM FILE
-def read_wave(path, columns, stop):
-    """Time and saved vectors of a wrdata file written with wr_singlescale.
-
-    Every line must hold exactly columns finite numbers, the time must rise on every line, and the last
-    line must reach stop, so that a file cut short or garbled raises rather than reads as a quiet ripple.
-    """
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SpurError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != columns:
-            raise SpurError(f"{path} line {number} has {len(words)} fields, not {columns}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SpurError(f"{path} line {number} is not a row of numbers: {line[:80]!r}") from None
-    if len(rows) < 2:
-        raise SpurError(f"{path} holds {len(rows)} rows")
-    wave = np.array(rows)
-    if not np.all(np.isfinite(wave)):
-        raise SpurError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(wave[:, 0]) <= 0):
-        raise SpurError(f"the time in {path} does not rise on every line")
-    if wave[-1, 0] < stop * (1 - 1e-9):
-        raise SpurError(f"{path} ends at {wave[-1, 0]:.6e} s, before {stop:.6e} s")
-    return wave
 
 
 # WHOLE CYCLES
@@ -54,13 +24,6 @@ def window_points(times, values, start, cycles, period):
     inside = (times > start) & (times < stop)
     grid = np.concatenate([[start], times[inside], [stop]])
     return grid, np.interp(grid, times, values)
-
-
-def cycle_means(grid, values, start, cycles, period):
-    """Mean of each cycle, exact for a waveform that is linear between its samples."""
-    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
-    bounds = start + period * np.arange(cycles + 1)
-    return np.diff(np.interp(bounds, grid, area)) / period
 
 
 def phasor_integral(grid, values, omega, reference):
@@ -89,7 +52,7 @@ def ripple(times, values, start, cycles, period, harmonics):
     grid, wave = window_points(times, values, start, cycles, period)
     if np.any(np.diff(grid) <= 0):
         raise SpurError("the waveform's time does not rise")
-    means = cycle_means(grid, wave, start, cycles, period)
+    means = window_charges(grid, wave, start + period * np.arange(cycles + 1)) / period
     centres = period * (np.arange(cycles) + 0.5)
     slope, intercept = np.polyfit(centres, means, 1)
     flat = wave - intercept - slope * (grid - start)
@@ -124,7 +87,7 @@ def cycle_phasors(times, current, start, cycles, period, harmonics, edge):
         inside = (grid > bounds[cycle]) & (grid < bounds[cycle + 1])
         points = np.concatenate([[bounds[cycle]], grid[inside], [bounds[cycle + 1]]])
         values = np.interp(points, grid, wave)
-        charge = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2)
+        charge = window_charges(points, values, bounds[cycle:cycle + 2])[0]
         rows.append([phasor_integral(points, values, 2 * np.pi * harmonic / period, bounds[cycle] + edge) - charge
                      for harmonic in harmonics])
     return np.array(rows)

@@ -10,12 +10,14 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(BENCHES / "loop"))
+sys.path.insert(0, str(BENCHES / "measure"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from agreement import AgreementError, agreement_pct, phase_step_s, read_response  # noqa: E402
 from loop import (EDGE_MATCH, FRAC, INT_PART, PHASE_ERROR, STOP, TARGET, WINDOWS, BenchError,  # noqa: E402
-                  band_bits, closed_deck, edges, enable_after, fitted_clocks, fitted_start, header, measured, ngspice,
+                  band_bits, closed_deck, enable_after, fitted_clocks, fitted_start, header, measured, ngspice,
                   phase_estimate, preset, pump_cells, pump_controls, reference, modulator, run_bench, run_deck)
 from loop import step as tran_step  # noqa: E402
+from measure import crossings, window_charges  # noqa: E402
 
 # The model bench is loaded from its file under another name, because the package model has the same
 # name. Loading it also loads its module parameters.
@@ -70,7 +72,7 @@ def settle(corner, band, vctrl, points, folder, ends):
     _, seconds, wave = run_deck("settle", closed_deck(corner, band, vctrl, delay, enable_after(enable), STOP,
                                                        ["v(vctrl)", "v(div)", "v(ref)"], models, load), folder)
     times, control = wave[:, 0], wave[:, 1]
-    div, ref = (edges(times, wave[:, column], corner["vdd"] / 2) for column in (2, 3))
+    div, ref = (crossings(times, wave[:, column], corner["vdd"] / 2) for column in (2, 3))
     idle_edges_match(div, start["div"], enable)
     held = control[times >= enable]
     if held.min() < models[0][0] or held.max() > models[0][-1]:
@@ -176,7 +178,7 @@ def lock_point(wave, level, enable):
         raise BenchError(f"the lock offset run's waveform has shape {wave.shape}, not 7 finite columns")
     points = []
     for column in (1, 4):
-        ref, div = (edges(wave[:, 0], wave[:, column + shift], level) for shift in (0, 1))
+        ref, div = (crossings(wave[:, 0], wave[:, column + shift], level) for shift in (0, 1))
         points.append(pump_balance(wave[:, 0], wave[:, column + 2], ref, div, enable))
     (phase_a, charge_a), (phase_b, charge_b) = points
     slope = (charge_b - charge_a) / (phase_b - phase_a)
@@ -194,7 +196,7 @@ def pump_balance(times, current, ref, div, enable):
     """Mean reference-to-div phase and mean charge per cycle over OFFSET_CYCLES cycles, each from 5 ns before
     its reference edge to 5 ns after it, once OFFSET_SKIP cycles have passed since the PFD was enabled."""
     ref = ref[ref > enable][OFFSET_SKIP:OFFSET_SKIP + OFFSET_CYCLES]
-    if len(ref) < OFFSET_CYCLES or len(times) < 2 or np.any(np.diff(times) < 0):
+    if len(ref) < OFFSET_CYCLES:
         raise BenchError(f"the lock offset run holds {len(ref)} of {OFFSET_CYCLES} reference cycles")
     phases = []
     for edge in ref:
@@ -202,11 +204,7 @@ def pump_balance(times, current, ref, div, enable):
         if len(near) != 1:
             raise BenchError(f"{len(near)} div edges within half a period of the reference edge at {edge:g} s")
         phases.append(edge - near[0])
-    bounds = np.concatenate([ref - 5e-9, [ref[-1] + 5e-9]])
-    if times[-1] < bounds[-1]:
-        raise BenchError(f"the lock offset run stops at {times[-1]:g} s, before {bounds[-1]:g} s")
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)])
-    charges = np.diff(np.interp(bounds, times, cumulative))
+    charges = window_charges(times, current, np.concatenate([ref - 5e-9, [ref[-1] + 5e-9]]))
     return float(np.mean(phases)), float(np.mean(charges))
 
 
