@@ -82,3 +82,22 @@ def test_short_run_fails():
     times = np.linspace(0, pump_dead_zone.SLOT, 11)
     with pytest.raises(BenchError, match="stopped"):
         pump_dead_zone.slot_charges(times, np.zeros_like(times))
+
+
+def test_qb_source_is_the_input_pulse_turned_over():
+    plain, turned = (pump_dead_zone.source("dn", inverted) for inverted in (False, True))
+    plain_words, turned_words = plain[4:-1].split(), turned[4:-1].split()
+    assert plain_words[0::2] == turned_words[0::2]
+    assert turned_words[1] == "{vdd}" and plain_words[1] == "0"
+    assert "{0.2500*vdd}" in turned and "{0.7500*vdd}" in plain
+
+
+def test_every_generator_input_is_driven_by_the_flop_output_inverter():
+    lines = pump_dead_zone.deck({"name": "tt", "vdd": 1.2, "header": "h.spice", "netlist": "n.spice"}).splitlines()
+    for tag, _ in pump_dead_zone.cases(1.2):
+        for side in ("up", "dn"):
+            net = f"q_{side}{tag}"
+            drivers = [line.split()[0] for line in lines if line.split()[1:2] == [net]]
+            assert sorted(drivers) == sorted([f"xn_out_{side}{tag}", f"xp_out_{side}{tag}", f"xw_q_{side}{tag}",
+                                              f"xgen_{side}{tag}"])
+            assert not any(line.startswith("v") and f" {net} " in line for line in lines)

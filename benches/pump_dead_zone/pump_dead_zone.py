@@ -13,12 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from loop import KIT_CELLS, BenchError, ngspice_klu  # noqa: E402
 from measure import corner_setup, crossings, read_wave, window_charges  # noqa: E402
 
-# Pulse widths at the generator's input. The generator adds its overlap to each, and swallows the shortest.
+# Pulse widths of qb at the flop's output inverter. The generator adds its overlap to each, and swallows the
+# shortest.
 WIDTHS = (20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 120e-12, 140e-12, 160e-12, 180e-12, 200e-12, 250e-12,
           300e-12, 360e-12)
 LONG = 4                              # widest pulses, the line that the others are held against
 SLOT = 8e-9                           # one pulse a slot, centred in it
-EDGE = 40e-12                         # 0 to 100% ramp of the input pulses, about that of a flip-flop output
+EDGE = 40e-12                         # 0 to 100% ramp of the source that stands for qb
 WINDOW = 0.2
 TOLERANCE = 0.2e-15                   # 2 ps of phase at 100 uA
 MAX_STEP = 10e-12
@@ -31,21 +32,43 @@ def schedule():
     return [None] + [(side, width) for width in WIDTHS for side in ("up", "dn")]
 
 
-def source(side):
-    """PWL points of one generator input over the whole schedule, mid-rail crossings at the pulse's ends."""
-    points = ["0 0"]
+def source(side, inverted=False):
+    """PWL points of one side's pulses over the whole schedule, mid-rail crossings at the pulse's ends. Inverted,
+    the waveform rests at the rail and each pulse goes low, as qb does."""
+    rest, pulse = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = [f"0 {rest}"]
     for index, slot in enumerate(schedule()):
         if slot is None or slot[0] != side:
             continue
         start, width = index * SLOT + SLOT / 2 - slot[1] / 2, slot[1]
         if width > EDGE:
-            points += [f"{start - EDGE / 2:.10e} 0", f"{start + EDGE / 2:.10e} {{vdd}}",
-                       f"{start + width - EDGE / 2:.10e} {{vdd}}", f"{start + width + EDGE / 2:.10e} 0"]
+            points += [f"{start - EDGE / 2:.10e} {rest}", f"{start + EDGE / 2:.10e} {pulse}",
+                       f"{start + width - EDGE / 2:.10e} {pulse}", f"{start + width + EDGE / 2:.10e} {rest}"]
         else:
-            # A pulse shorter than its edge peaks below the rail, with the same mid-rail crossings.
-            points += [f"{start - EDGE / 2:.10e} 0", f"{start + width / 2:.10e} {{{0.5 + width / EDGE / 2:.4f}*vdd}}",
-                       f"{start + width + EDGE / 2:.10e} 0"]
+            # A pulse shorter than its edge stops short of the rail, with the same mid-rail crossings.
+            peak = 0.5 - width / EDGE / 2 if inverted else 0.5 + width / EDGE / 2
+            points += [f"{start - EDGE / 2:.10e} {rest}", f"{start + width / 2:.10e} {{{peak:.4f}*vdd}}",
+                       f"{start + width + EDGE / 2:.10e} {rest}"]
     return "pwl(" + " ".join(points) + ")"
+
+
+def driver(side, tag):
+    """The generator input as the PFD drives it: the flop's output inverter with the wire of its net, fed
+    through 100 ohm from a source that stands for qb.
+
+    Inside the PFD, out_up and out_dn are driven by xn_out and xp_out of pfd_flop and carry 3 fF of wire,
+    so the generator sees that inverter's output resistance and edges rather than an ideal source's.
+    """
+    device = "l=0.13u ng=1"
+    return [
+        f"vqb_{side}{tag} qb_source_{side}{tag} 0 {source(side, inverted=True)}",
+        f"rqb_{side}{tag} qb_source_{side}{tag} qb_{side}{tag} 100",
+        f"xn_out_{side}{tag} q_{side}{tag} qb_{side}{tag} 0 0 sg13_lv_nmos w=5u {device} as=1.7p ad=1.7p "
+        "ps=10.68u pd=10.68u  $ xn_out of pfd_flop",
+        f"xp_out_{side}{tag} q_{side}{tag} qb_{side}{tag} vdd vdd sg13_lv_pmos w=10u {device} as=3.4p ad=3.4p "
+        "ps=20.68u pd=20.68u  $ xp_out of pfd_flop",
+        f"xw_q_{side}{tag} q_{side}{tag} 0 cparasitic c=3f  $ xc_out_up and xc_out_dn of pfd",
+    ]
 
 
 # DECK
@@ -61,8 +84,7 @@ def copy(tag, hold):
     ]
     for side in ("up", "dn"):
         outputs = " ".join(f"{side}{suffix}{tag}" for suffix in ("", "_n", "_dmy", "_dmy_n"))
-        lines += [f"vq_{side}{tag} q_{side}{tag} 0 {source(side)}",
-                  f"xgen_{side}{tag} q_{side}{tag} {outputs} vdd 0 pfd_phase"]
+        lines += [*driver(side, tag), f"xgen_{side}{tag} q_{side}{tag} {outputs} vdd 0 pfd_phase"]
     lines += [f"xw_{name}{tag} {name}{tag} 0 cparasitic c=4f" for name in SWITCHES]
     return lines
 
