@@ -29,7 +29,7 @@ xp_vlo2 vlo2 vss cparasitic c=3f                                 $ estimated wir
 * PRESET SELECT
 xtn_lo vlo sel_lo vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ small, 53 kohm source
 xtp_lo vlo sel_lo_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pairs with xtn_lo
-xtn_mid vmid sel_mid vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, 40 kohm source
+xtn_mid vmid sel_mid vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, the tap's 60 kohm source
 xtp_mid vmid sel_mid_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pairs with xtn_mid
 xtn_hi vhi sel_hi vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ small, 53 kohm source
 xtp_hi vhi sel_hi_n vpreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pairs with xtn_hi
@@ -63,6 +63,18 @@ xm_off pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xc_pgate pgate vdd cap_cmim w=20u l=20u                          $ 600 fF, dominant pole, holds Vgs against supply steps
 xp_vx vx vss cparasitic c=5f                                     $ estimated wire load
 
+* START-UP
+* After en rises the amplifier's 7 uA tail alone slews pgate and the 5 pF of the mirror gates
+* for about 300 ns before iref flows. kick pulls pgate down until vx passes about 0.4 V, and
+* the few nanoseconds the inverter takes leave iref about twice its value for 100 to 200 ns,
+* which charges the pump's vbn line. kick is low in operation, and the pull-down is in series
+* with en, so it is off while en is low.
+xk_p kick vx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ weak, so kick falls well below vmid
+xk_n kick vx vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ pairs with xk_p
+xk_pull pgate kick kick_s vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ pulls 5 pF down in a few ns
+xk_en kick_s en vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ same as xk_pull
+xp_kick kick vss cparasitic c=2f                                 $ estimated wire load
+
 * MIRROR OUTPUTS
 xm_cp iref_cp pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=1 as=10.9p ad=10.9p ps=64.7u pd=64.7u      $ 25 uA to the pump
 xm_vco ibias_vco pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=1 m=4 as=10.9p ad=10.9p ps=64.7u pd=64.7u   $ 100 uA to the oscillator replica
@@ -78,6 +90,7 @@ xm_dout ibias_out ibias_out vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.
 xm_dmon ibias_mon ibias_mon vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ unit device
 xm_odiv ibias_div en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ off clamp
 xm_oout ibias_out en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ off clamp
+xm_ocp iref_cp en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ off clamp, empties the pump's vbn line
 xm_omon ibias_mon en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ off clamp
 xc_div ibias_div vss cap_cmim w=20u l=20u                        $ 600 fF line decoupling
 xc_out ibias_out vss cap_cmim w=20u l=20u                        $ 600 fF line decoupling

@@ -27,9 +27,9 @@ xp_vbn vbn vss cparasitic c=5f                                   $ estimated wir
 * PMOS BIAS BRANCH
 * Four sink units and four source units carry the output current, so that the up current
 * follows as many devices as the down current does. The sink cascode's gate is driven like
-* the down cascode's (CASCODE AMPLIFIERS), so tn_b sits where s_n does. The NMOS amplifiers'
-* tails hang on vbp, so with gb low at power-up nothing would turn the branch on (it stayed
-* off in a supply ramp at ff_cold). xst_b lifts gb until vcp comes down.
+* the down cascode's (CASCODE AMPLIFIERS), so tn_b sits where s_n does. The series switches
+* follow running (START-UP), because with en low the sink units still leak about 10 uA at
+* ff and 125 C, which would flow through the clamp on vbp.
 xm_nb0a d_b0 vbn m_nb0 vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u        $ sink unit
 xm_nb0b d_b0 vbn m_nb0 vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u        $ upper half
 xm_nb0c m_nb0 vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ lower half
@@ -46,12 +46,11 @@ xm_nb3a d_b3 vbn m_nb3 vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.
 xm_nb3b d_b3 vbn m_nb3 vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u        $ upper half
 xm_nb3c m_nb3 vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ lower half
 xm_nb3d m_nb3 vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ lower half
-xs_nb0 tn_b vdd d_b0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
-xs_nb1 tn_b vdd d_b1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
-xs_nb2 tn_b vdd d_b2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
-xs_nb3 tn_b vdd d_b3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
+xs_nb0 tn_b running d_b0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch, off with en low
+xs_nb1 tn_b running d_b1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
+xs_nb2 tn_b running d_b2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
+xs_nb3 tn_b running d_b3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ series switch
 xm_ncb vcp gb tn_b vss sg13_lv_nmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u           $ same as the down cascode
-xst_b vdd vcp gb vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ long, gate on vcp so it is off in operation
 xr_p vbp vcp vss rppd w=4u l=26u                                 $ 1.7 kohm, the drop of xr_n at four times its current
 xm_pcb vbp vcp tp_b vdd sg13_lv_pmos w=160u l=1u ng=2 as=54.4p ad=27.2p ps=321.36u pd=160.68u m=4    $ cascode units
 xm_pb0a tp_b vbp m_pb0 vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ source unit, 25 uA
@@ -73,6 +72,34 @@ xm_pb3d m_pb3 vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.
 xp_vcp vcp vss cparasitic c=5f                                   $ estimated wire load
 xp_vbp vbp vss cparasitic c=5f                                   $ estimated wire load
 xp_tn_b tn_b vss cparasitic c=5f                                 $ estimated wire load
+
+* START-UP
+* The amplifier tails and folding sources take vtail, a mirror of iref, so they run as soon as
+* iref does and no loop of the pump can rest off. running is high while iref flows. With en
+* low xsu_t takes vtail to vdd, and running clamps vbp to vdd, opens the branch's series
+* switches and holds gb high and gp low, so that the pump draws leakage only and starts with
+* both cascodes on. While vbp is still high after en, loaded is low and xsv_b pulls vbp down,
+* because the branch's 100 uA alone takes about 150 ns to bring the 50 pF of source gates to
+* vbp. Only iref can raise running or lower loaded, so no start-up device can turn the pump
+* on while en is low.
+xsu_n vtail vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u            $ 11 uA at tt, less xsu_t leaves the tails' old current
+xsu_d vtail vtail vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ diode, same as the tails
+xsu_t vtail vss vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ 2.5 to 5 uA, above xsu_n's 0.7 uA leak at ff and 125 C
+xsu_m running vtail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        $ four tails' worth, so running trips early
+xsu_l running vtail vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ long, 0.5 to 2.8 uA, strong only as vtail rises
+xsu_c vbp running vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ clamps vbp with en low
+xsu_g gb running vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ gb high with en low, weak
+xsu_h hold running loaded vdd vss sg13g2_nand2_1                 $ smallest cell
+xsu_p gp hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ gp low with en low and while vbp comes down
+xsv_u loaded running vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ holds loaded high with en low
+xsv_p loaded vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ sensor, 6.1 to 11.5 uA at vbp over corners
+xsv_n loaded vbn vss vss sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u           $ 1.7 to 3.6 uA, under 0.4 of the sensor at every corner
+xsv_s boost loaded vbp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ boost switch, off once loaded rises
+xsv_b boost vcn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u           $ about 0.5 mA, gate on vcn, which iref alone lifts
+xp_vtail vtail vss cparasitic c=5f                               $ estimated wire load
+xp_running running vss cparasitic c=5f                           $ estimated wire load
+xp_loaded loaded vss cparasitic c=2f                             $ estimated wire load
+xp_boost boost vss cparasitic c=2f                               $ estimated wire load
 
 * TRIM GATES
 * An unused trim group has its unit gates pulled to the rail. The units share one
@@ -165,13 +192,13 @@ xp_sp s_p vss cparasitic c=5f                                    $ estimated wir
 * branch's sink cascode has the same amplifier as the down cascode, so that their offsets
 * (9 to 10 mV) cancel. The 1 pF on each gate puts the loop's unity gain at 2.5 to 7 MHz, below
 * the mirror poles.
-xan_t an_tail vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ tail, 6 to 10 uA
+xan_t an_tail vtail vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ tail, 5.5 to 11 uA from vtail
 xan_1 an_mir tn_ref an_tail vdd sg13_lv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ input pair, large area for offset
 xan_2 gn s_n an_tail vdd sg13_lv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u            $ pairs with xan_1
 xan_3 an_mir an_mir vss vss sg13_lv_nmos w=20u l=8u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u         $ mirror load, large area for offset
 xan_4 gn an_mir vss vss sg13_lv_nmos w=20u l=8u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u             $ pairs with xan_3
 xc_gn gn vss cap_cmim w=25.8u l=25.8u                            $ 1.0 pF
-xab_t ab_tail vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ tail, 6 to 10 uA
+xab_t ab_tail vtail vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ tail, 5.5 to 11 uA from vtail
 xab_1 ab_mir tn_ref ab_tail vdd sg13_lv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ input pair, large area for offset
 xab_2 gb tn_b ab_tail vdd sg13_lv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u           $ pairs with xab_1
 xab_3 ab_mir ab_mir vss vss sg13_lv_nmos w=20u l=8u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u         $ mirror load, large area for offset
@@ -180,8 +207,8 @@ xc_gb gb vss cap_cmim w=25.8u l=25.8u                            $ 1.0 pF
 xap_t ap_tail vbn vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u           $ tail, 4 to 5 uA
 xap_1 ap_f1 tp_b ap_tail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u       $ input pair, large area for offset
 xap_2 ap_f2 s_p ap_tail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        $ pairs with xap_1
-xap_s1 ap_f1 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ folding source, 6 to 10 uA
-xap_s2 ap_f2 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ pairs with xap_s1
+xap_s1 ap_f1 vtail vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ folding source, about the tails' current
+xap_s2 ap_f2 vtail vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ pairs with xap_s1
 xap_c1 ap_mir vcp ap_f1 vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u          $ narrow, so ap_f1 sits clear of the pair's knee
 xap_c2 gp vcp ap_f2 vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u              $ pairs with xap_c1
 xap_3 ap_mir ap_mir vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ mirror load, Vgs near gp for a low offset
@@ -199,7 +226,7 @@ xp_ap_mir ap_mir vss cparasitic c=2f                             $ estimated wir
 * OUTPUT SWITCHES
 * Main and dummy switches are identical, so each branch injects the same charge.
 * Every switch is 4 um wide, 7.1 to 9.0 fF of gate over corners.
-xsn_up np up out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ largest gate under 8 fF
+xsn_up np up out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ largest gate 9.0 fF, at ff_cold
 xsp_up np up_n out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ carries the top of the window
 xsn_ud np up_dmy dmy vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ matches xsn_up
 xsp_ud np up_dmy_n dmy vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ matches xsp_up

@@ -56,7 +56,9 @@ xl_hi cp_hi vco_hi div_hi out_hi mon_hi tail 0 bias_loads
 xl_off cp_off vco_off div_off out_off mon_off tail 0 bias_loads
 
 * START-UP COPY
-* en rises at 100 ns with a 50 ps edge through 1 kohm.
+* en rises at 100 ns with a 50 ps edge through 1 kohm. Trap rang on the kit's stiff internal nodes
+* after the kick, by 3% of the reference current from one step to the next, and xmu damps it.
+.option xmu=0.49
 ven en_up_s 0 pwl(0 0 100n 0 100.05n {vdd})
 ren en_up_s en_up 1k
 rl0_up p0_up 0 1k
@@ -97,10 +99,12 @@ echo "iref_psel_pct = $&iref_psel_pct"
 echo "idd_ma = $&idd_ma"
 echo "idd_off_ua = $&idd_off_ua"
 
+* The start-up kick overshoots, so the start is the last time the pump's reference lies more than
+* 1% from its mean over the last 100 ns, from either side.
 tran 1n 3u
-meas tran m_icp_end find i(v.xl_up.vacp) at=3u
-let level = 0.99*m_icp_end
-meas tran m_settle when i(v.xl_up.vacp)=level rise=last
+meas tran m_icp_end avg i(v.xl_up.vacp) from=2.9u to=3u
+let late = abs(i(v.xl_up.vacp)/m_icp_end - 1) gt 0.01
+let m_settle = vecmax(late*time)
 let startup_ns = 1e9*(m_settle - 100n)
 
 if startup_ns < 0
