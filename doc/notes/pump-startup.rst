@@ -13,8 +13,8 @@ drive makes, so after the ramp the branch rested near 0.3 uA and climbed on sub-
 (design review DR73). The bench showed three more causes.
 
 - With en low only iref went away. vbn and vbp then decayed as slowly as the diodes' sub-threshold
-  current could empty their lines, so after 2 us the replica amplifier, on vbp, still drew 13 to
-  73 uA.
+  current could empty their lines, so after 2 us the pump still drew 13 to 73 uA through its
+  devices on vbp, which sat 0.47 V below vdd at tt (node voltages of the bench's run).
 - After en the bias cell's 7 uA amplifier tail slewed pgate and the mirror gates for about 300 ns
   before iref flowed (bench waveforms at tt, old netlists).
 - iref alone charges the sink gates on vbn, and the branch's 100 uA alone discharges the source
