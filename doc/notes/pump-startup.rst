@@ -36,6 +36,12 @@ Fix
 - The bias cell pulls pgate down after en until vx passes about 0.4 V, and clamps iref_cp to vss
   with en low, as the other gate lines already were.
 
+Two cuts failed on the way, both at ff_cold and 125 C. With the vtail pull-up switched by running,
+the detector's mirror leaked enough to hold running high with iref gone, and the pump drew 5.09% of
+its on current with en low (``startup`` bench). With a 12 um sink against the vbp sensor the two
+differed by 4% at the operating point, and the boost stayed on there (the bench's deck run by
+hand). The pull-up is now always on, and the sink is 6 um.
+
 The kick overshoots. The reference current (vx) peaks at 1.8 to 1.9 times its value and stays
 above 1.1 times it for 275 to 355 ns after en (the ``startup`` deck run by hand with vx saved, same
 netlists, at the six points below), and the pump's supply current peaks at 1.9 to 2.5 times its on
