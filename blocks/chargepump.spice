@@ -217,7 +217,7 @@ xpr_p vpreset preset_n amp_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 xp_amp_in amp_in vss cparasitic c=5f                             $ estimated wire load
 
 * REPLICA AMPLIFIER
-xamp amp_in dmy dmy vbn vbp vcn vcp vdd vss replica_amp          $ brings the 2 pF reservoir of dmy
+xamp amp_in dmy dmy vbn vbp bp_t0 bp_t1 trim0 trim1 vcn vcp vdd vss replica_amp  $ brings the 2 pF reservoir of dmy
 
 * PRESET OUTPUT
 xpo_n dmy preset out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ under 1 kohm, small against R2
@@ -225,16 +225,21 @@ xpo_p dmy preset_n out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=1
 
 .ends chargepump
 
-.subckt replica_amp inp inn out vbn vbp vcn vcp vdd vss
+.subckt replica_amp inp inn out vbn vbp bp_t0 bp_t1 trim0 trim1 vcn vcp vdd vss
 * Rail-to-rail folded cascode and an NMOS common-source stage, Miller compensated.
-* The NMOS pair covers the top of the window and the PMOS pair the bottom, because
-* neither alone reaches 0.37 to 0.77 V at 1.14 V. The second stage is needed for gain:
-* the pump mismatch current flows into dmy, and every millivolt between dmy and out
-* is shared onto out at each switch change.
-* The output stage idles at six source units, because a lead pulse pulls the whole
-* down current (up to 120 uA at ff_cold) out of dmy. Rz is kept just above 1/gm of
-* xa_out. With 3.2 kohm the zero fell below crossover, and the stage1 pole took the
-* phase margin down to 9 degrees at tt and 3 degrees at ff_cold.
+* The NMOS pair carries the loop across the window. The PMOS pair takes its whole
+* tail only below about 0.35 to 0.45 V and is off above about 0.7 V (note "Pump:
+* replica amplifier at every trim code"), so it helps only at the bottom of the window
+* and below it. The second stage is needed for gain: the pump mismatch current
+* flows into dmy, and every millivolt between dmy and out is shared onto out at each
+* switch change.
+* During a lead the down sink pulls the whole pump current out of dmy, and during a
+* lag the up source pushes it in. The output source therefore carries the pump's units
+* plus two, and its units and the output sink's are switched with the trim groups, so
+* that the sink keeps two units of current through a full lead at every code and
+* rests at the mirror's density. Rz is kept just above 1/gm of the output sink. With
+* 3.2 kohm the zero fell below crossover, and the stage1 pole took the phase margin
+* down to 9 degrees at tt and 3 degrees at ff_cold.
 xa_tn tail_n vbn vss vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u      $ 2 sink units
 xa_n1 fp1 inn tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ weak inversion, large area for offset
 xa_n2 fp2 inp tail_n vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u          $ pairs with xa_n1
@@ -249,8 +254,15 @@ xa_nc1 o1 vcn fn1 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36
 xa_nc2 stage1 vcn fn2 vss sg13_lv_nmos w=40u l=1u ng=2 m=3 as=13.6p ad=6.8p ps=81.36u pd=40.68u      $ pairs with xa_nc1
 xa_nb1 fn1 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ wide-swing mirror load
 xa_nb2 fn2 o1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u         $ pairs with xa_nb1
-xa_out out stage1 vss vss sg13_lv_nmos w=40u l=2u ng=1 m=6 as=13.6p ad=13.6p ps=80.68u pd=80.68u     $ same density as xa_nb1, so stage1 rests at o1
-xa_src out vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=6 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 6 source units, 150 uA against a 100 uA lead
+xa_out out stage1 s_out vss sg13_lv_nmos w=40u l=2u ng=1 m=5 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ base sink, the density of xa_nb1, so stage1 rests at o1
+xa_out0 out stage1 s_out0 vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u      $ trim0 sink unit, as xa_out
+xa_out1 out stage1 s_out1 vss sg13_lv_nmos w=40u l=2u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ trim1 sink units, as xa_out
+xs_out s_out vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u      $ held on, so every sink unit sees the same drop; 10 um a unit keeps it small
+xs_out0 s_out0 trim0 vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u      $ 10 um a unit, as xs_out
+xs_out1 s_out1 trim1 vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 10 um a unit, as xs_out
+xa_src out vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=5 as=27.2p ad=27.2p ps=160.68u pd=160.68u      $ 3 base units and 2 of margin, 125 uA at tt
+xa_src0 out bp_t0 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u        $ trim0 source unit, as xa_src
+xa_src1 out bp_t1 vdd vdd sg13_lv_pmos w=80u l=1u ng=1 m=2 as=27.2p ad=27.2p ps=160.68u pd=160.68u    $ trim1 source units, as xa_src
 xa_rz stage1 comp vss rppd w=1u l=3u                             $ 0.86 kohm, zero above crossover and in the left half-plane
 xa_cc comp out cap_cmim w=68u l=68u                              $ 6.9 pF Miller capacitor, 5.4 pF left ff_cold near 62 degrees
 xc_dmy out vss cap_cmim w=36.5u l=36.5u                          $ 2.0 pF reservoir on dmy, the output pole
@@ -264,4 +276,7 @@ xp_tail_n tail_n vss cparasitic c=5f                             $ estimated wir
 xp_tail_p tail_p vss cparasitic c=5f                             $ estimated wire load
 xp_stage1 stage1 vss cparasitic c=5f                             $ estimated wire load
 xp_comp comp vss cparasitic c=5f                                 $ estimated wire load
+xp_s_out s_out vss cparasitic c=5f                               $ estimated wire load
+xp_s_out0 s_out0 vss cparasitic c=2f                             $ estimated wire load
+xp_s_out1 s_out1 vss cparasitic c=2f                             $ estimated wire load
 .ends replica_amp

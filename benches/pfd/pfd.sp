@@ -69,8 +69,15 @@ if en_dn_dmy_min lt en_up_dmy_min
 end
 
 * STATIC CURRENT WITH EN LOW, clocks low and then high
+* Both are preset to 1 A because a failed meas leaves the old value in place.
+let idd_clocks_low = 1
+let idd_clocks_high = 1
 meas tran idd_clocks_low avg i(vmeter) from=0.5n to=1.9n
 meas tran idd_clocks_high avg i(vmeter) from=4n to=6.9n
+if (abs(idd_clocks_low) ge 1) or (abs(idd_clocks_high) ge 1)
+  echo "Error: the supply current with en low was not measured"
+  quit 1
+end
 let idd_en_low_static_ua = abs(idd_clocks_low) * 1e6
 if abs(idd_clocks_high) gt abs(idd_clocks_low)
   let idd_en_low_static_ua = abs(idd_clocks_high) * 1e6
