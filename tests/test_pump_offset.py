@@ -16,6 +16,7 @@ RESET = 400e-12
 REFERENCE_DELAY = 30e-12              # source to ref port
 PORTS = -40e-12                       # port offset at the nominal source timing
 CLOCKS = (25e-12, 40e-12)             # ref and div port to their flip-flop clocks, so the skew reads -15 ps
+SWING = 370e-12                       # about the modulator's mean phase at N = 31.25
 
 
 # SYNTHETIC PFD
@@ -23,21 +24,25 @@ def pulse(times, start, stop, height, ramp):
     return np.interp(times, [start, start + ramp, stop, stop + ramp], [0, height, height, 0], left=0, right=0)
 
 
-def pfd_wave(shifts, up, down, stop, grid=200e-12):
+def pfd_wave(shifts, up, down, stop, grid=200e-12, reset=RESET, leak=0.0, tail=()):
     """Probe current and edges of an ideal PFD and pump, the ref source of cycle k shifted by shifts[k].
 
-    Each current stays on from its own edge to RESET after the later edge, with 1 ps ramps at both ends, and
+    Each current stays on from its own edge to reset after the later edge, with 1 ps ramps at both ends, and
     every corner is a time point, so the charge of a cycle is exactly up x (end - ref edge) less
-    down x (end - div edge).
+    down x (end - div edge), plus leak x PERIOD. Cycle k + j also carries tail[j - 1] times that charge of
+    cycle k, as a pulse from 2 to 4 ns after its nominal ref edge.
     """
     cycles = []
     for cycle, shift in enumerate(shifts):
         reference = nominal(cycle) + shift + REFERENCE_DELAY
         div = reference - (shift + PORTS)
-        cycles.append((reference, div, max(reference, div) + RESET))
+        cycles.append((reference, div, max(reference, div) + reset))
     ports = {"v(ref)": (0, 0.0), "v(div)": (1, 0.0), offset.REFERENCE_CLOCK: (0, CLOCKS[0]),
              offset.DIV_CLOCK: (1, CLOCKS[1])}
     corners = [np.arange(0, stop, grid), [stop]]
+    for cycle in range(len(shifts) + len(tail)):
+        corners.append([nominal(cycle) + 2e-9, nominal(cycle) + 2e-9 + 1e-12, nominal(cycle) + 4e-9,
+                        nominal(cycle) + 4e-9 + 1e-12])
     for reference, div, end in cycles:
         corners.append([reference, reference + 1e-12, div, div + 1e-12, end, end + 1e-12])
         for index, delay in ports.values():
@@ -46,9 +51,13 @@ def pfd_wave(shifts, up, down, stop, grid=200e-12):
     times = np.unique(np.round(np.concatenate(corners), 16))
     times = times[times <= stop]
 
-    wave = {"time": times, "i(vcharge)": np.zeros_like(times)}
-    for reference, div, end in cycles:
+    wave = {"time": times, "i(vcharge)": np.full_like(times, leak)}
+    for cycle, (reference, div, end) in enumerate(cycles):
         wave["i(vcharge)"] += pulse(times, reference, end, up, 1e-12) - pulse(times, div, end, down, 1e-12)
+        charge = up * (end - reference) - down * (end - div)
+        for later, share in enumerate(tail, cycle + 1):
+            start = nominal(later) + 2e-9
+            wave["i(vcharge)"] += pulse(times, start, start + 2e-9, share * charge / 2e-9, 1e-12)
     for name, (index, delay) in ports.items():
         wave[name] = sum(pulse(times, edge[index] + delay - 20e-12, edge[index] + delay + 5e-9 - 20e-12, 2 * LEVEL,
                                40e-12) for edge in cycles)
@@ -61,18 +70,26 @@ def write_wave(path, wave):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def expected_crossing(up, down):
-    """Offset (ref edge less div edge) of zero net charge. With the div edge first by x, up flows for RESET and
-    down for RESET + x, so x = RESET (up - down) / down; with the ref edge first, x = RESET (up - down) / up."""
-    return RESET * (up - down) / (down if up > down else up)
+def expected_crossing(up, down, reset=RESET):
+    """Offset (ref edge less div edge) of zero net charge. With the div edge first by x, up flows for reset and
+    down for reset + x, so x = reset (up - down) / down; with the ref edge first, x = reset (up - down) / up."""
+    return reset * (up - down) / (down if up > down else up)
+
+
+def expected_modulated_zero(up, down, swing, reset=RESET):
+    """Offset of zero mean charge when the phase sits swing either side of it in turn: the ref edge first by
+    swing - x gives up (reset + swing - x) less down reset, the div edge first by swing + x gives up reset less
+    down (reset + swing + x), and the two sum to zero."""
+    return (up - down) * (2 * reset + swing) / (up + down)
 
 
 class FakePoint(pump_offset.Point):
     """A Point whose session is the ideal PFD above: each move of the ref source holds from the next cycle."""
 
-    def __init__(self, folder, up, down, shift):
+    def __init__(self, folder, up, down, shift, reset=RESET, leak=0.0, tail=()):
         self.name, self.folder, self.wave, self.level = "fake", folder, "fake.txt", LEVEL
-        self.up, self.down, self.moves, self.reached = up, down, {}, None
+        self.up, self.down, self.reset, self.leak, self.tail = up, down, reset, leak, tail
+        self.moves, self.reached = {}, None
         self.hold(shift)
 
     def move(self, shift):
@@ -83,12 +100,13 @@ class FakePoint(pump_offset.Point):
         for index in range(cycle + 2):
             shift = self.moves.get(index, shift)
             shifts.append(shift)
-        write_wave(self.folder / self.wave, pfd_wave(shifts, self.up, self.down, nominal(cycle) + SWITCH))
+        write_wave(self.folder / self.wave, pfd_wave(shifts, self.up, self.down, nominal(cycle) + SWITCH,
+                                                     reset=self.reset, leak=self.leak, tail=self.tail))
 
 
-def measured(tmp_path, up, down, gain=None):
-    point = FakePoint(tmp_path, up, down, pump_offset.GUESS - PORTS)
-    return point, pump_offset.measure(point, gain)
+def measured(tmp_path, up, down, gain=None, **pump):
+    point = FakePoint(tmp_path, up, down, pump_offset.GUESS - PORTS, **pump)
+    return point, pump_offset.measure(point, SWING, gain)
 
 
 # ZERO CROSSING
@@ -131,6 +149,62 @@ def test_the_sweep_reads_the_lag_slope_as_the_down_current(tmp_path):
     assert swept["lag"] == pytest.approx(down, rel=1e-3)
     assert swept["lead"] == pytest.approx(up, rel=3e-3)
     assert abs(swept["quiet"]) < 0.02e-15
+
+
+# FLANK SLOPES
+@pytest.mark.parametrize("leak", [0.0, 10e-9, -10e-9])
+def test_a_dead_pump_fails_even_where_its_crossing_looks_right(tmp_path, leak):
+    with pytest.raises(pump_offset.BenchError, match="lead slope"):
+        measured(tmp_path, 0.0, 0.0, leak=leak)
+
+
+@pytest.mark.parametrize("up", [40e-6, 160e-6])
+def test_a_pump_far_from_its_programmed_current_on_one_side_fails(tmp_path, up):
+    # A short reset keeps the crossing near the kink, so that each flank sees one current alone.
+    with pytest.raises(pump_offset.BenchError, match="lead slope"):
+        measured(tmp_path, up, 100e-6, reset=20e-12)
+
+
+def test_a_pump_at_its_limits_on_one_side_passes(tmp_path):
+    found = measured(tmp_path, 55e-6, 100e-6, reset=20e-12)[1]
+    assert found["flank_lead"] == pytest.approx(55e-6, rel=0.01)
+    assert found["flank_lag"] == pytest.approx(100e-6, rel=0.03)   # the chord passes the kink at zero
+
+
+@pytest.mark.parametrize("up, down", [(105e-6, 100e-6), (100e-6, 104e-6)])
+def test_unequal_flanks_move_the_modulated_zero_by_the_analytic_shift(tmp_path, up, down):
+    found = measured(tmp_path, up, down)[1]
+    modulated = found["crossing"] + offset.modulation_shift(found["flank_lead"], found["flank_lag"], SWING)
+    expected = expected_modulated_zero(up, down, SWING)
+    assert modulated == pytest.approx(expected, abs=0.05e-12)
+    # The larger up current steepens the lead flank, and the zero moves to a later ref edge.
+    assert (modulated - found["crossing"] > 1e-12) == (up > down)
+    assert (modulated - found["crossing"] < -1e-12) == (up < down)
+
+
+def test_a_pump_with_a_slow_tail_never_reads_a_smaller_shift(tmp_path):
+    # Each cycle's charge goes on arriving over the next ten, 12% of it in all, as in the pump's held flanks.
+    tail = (0.05, 0.02, 0.01, 0.01, 0.008, 0.007, 0.006, 0.005, 0.004, 0.003)
+    up, down = 103e-6, 100e-6
+    found = measured(tmp_path, up, down, reset=20e-12, tail=tail)[1]
+    modulated = found["crossing"] + offset.modulation_shift(found["flank_lead"], found["flank_lag"], SWING)
+    # A tail in proportion to the charge leaves the zero where it was, and the swing reads the slope difference
+    # with the whole tail and their sum with its alternating sum, so it overstates the shift by their ratio.
+    expected = expected_modulated_zero(up, down, SWING, reset=20e-12)
+    whole, alternating = 1 + sum(tail), 1 + sum(share * (-1) ** (index + 1) for index, share in enumerate(tail))
+    crossing = expected_crossing(up, down, reset=20e-12)
+    assert expected - crossing > 5e-12
+    assert expected - 0.05e-12 < modulated < crossing + (expected - crossing) * 1.02 * whole / alternating
+
+
+def test_the_shift_follows_the_slope_split():
+    assert offset.modulation_shift(103e-6, 97e-6, 360e-12) == pytest.approx(10.8e-12)
+    assert offset.modulation_shift(97e-6, 103e-6, 360e-12) == pytest.approx(-10.8e-12)
+    assert offset.mean_absolute_phase([-300e-12, 100e-12, 200e-12]) == pytest.approx(200e-12)
+    with pytest.raises(pump_offset.BenchError):
+        offset.mean_absolute_phase([1e-12, np.nan])
+    with pytest.raises(pump_offset.BenchError):
+        offset.flank_slopes((0.0, 0.0), (10e-12, 1e-15), (300e-12, -30e-15))
 
 
 def test_worst_point_keeps_its_sign_in_both_orders():

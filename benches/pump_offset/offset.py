@@ -81,6 +81,47 @@ def falling(segments, span):
                          f"{offsets.max() * 1e12:.2f} ps ({slope * 1e6:.2f} uA)")
 
 
+def flank_slopes(centre, lead, lag):
+    """Charge per unit phase from the held result near the crossing to a held result on each side of it, lead
+    (ref edge earlier) and lag. Each is (offset, charge, ...) and each slope is positive for a working pump."""
+    (offset_centre, charge_centre, *_), (offset_lead, charge_lead, *_), (offset_lag, charge_lag, *_) = \
+        centre, lead, lag
+    if not offset_lead < offset_centre < offset_lag:
+        raise BenchError(f"the flank offsets {offset_lead * 1e12:.2f} and {offset_lag * 1e12:.2f} ps do not lie "
+                         f"either side of {offset_centre * 1e12:.2f} ps")
+    return ((charge_lead - charge_centre) / (offset_centre - offset_lead),
+            (charge_centre - charge_lag) / (offset_lag - offset_centre))
+
+
+def check_slopes(name, lead, lag, current, limits):
+    """Fails unless both flank slopes lie within limits of the programmed current, so that a dead or leaking
+    pump, whose steered crossing can look right, cannot pass."""
+    low, high = limits
+    if not (low <= lead / current <= high and low <= lag / current <= high):
+        raise BenchError(f"{name}: the lead slope {lead * 1e6:.2f} uA and the lag slope {lag * 1e6:.2f} uA must "
+                         f"both lie within {low:g} to {high:g} of the programmed {current * 1e6:g} uA")
+
+
+def mean_absolute_phase(phases):
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) == 0 or not np.all(np.isfinite(phases)):
+        raise BenchError("the modulator's phase sequence is empty or not finite")
+    return float(np.mean(np.abs(phases)))
+
+
+def modulation_shift(lead, lag, mean_phase):
+    """Move of the zero crossing when the phase swings about it with the given mean magnitude.
+
+    Over a swing much wider than the shift, the mean charge is lead x (M - d) / 2 less lag x (M + d) / 2 for
+    a move d of the mean offset, so d = (lead - lag) / (lead + lag) x M. The offset is the ref edge less the
+    div edge, so a lead slope above the lag slope moves the zero to a later ref edge, the div edge further
+    ahead, and the shift is positive.
+    """
+    if not lead + lag > 0:
+        raise BenchError(f"the flank slopes {lead} and {lag} A do not sum to a positive current")
+    return (lead - lag) / (lead + lag) * mean_phase
+
+
 def settling(charges, held, tolerance, tail):
     """First cycle from which the mean of every held consecutive cycles lies within tolerance of the mean of the
     last tail cycles, and the rms of those last cycles about their mean. A run that never settles returns the

@@ -3,7 +3,8 @@
 at which the net pump charge per reference cycle is zero, at vmid and at both ends of the vctrl window.
 
 The offset is the ref edge less the div edge, so it is positive when the loop locks with the reference edge
-after the div edge.
+after the div edge. The modulator's phase swing moves the zero where the lead and lag slopes differ, and the
+figure is the worse of the two zeros.
 """
 
 import os
@@ -14,13 +15,18 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE.parent / "loop"))
 sys.path.insert(0, str(HERE.parent / "pump_charge"))
 sys.path.insert(0, str(HERE.parent / "measure"))
 sys.path.insert(0, str(HERE))
 import offset  # noqa: E402
-from loop import ICP, KIT_CELLS, BenchError, Session, klu_fallback, ngspice, pump_core, reference  # noqa: E402
+from loop import (FREF, ICP, KIT_CELLS, TARGET, BenchError, Session, klu_fallback, ngspice,  # noqa: E402
+                  pump_core, reference)
 from measure import corner_setup, read_wave  # noqa: E402
+from model import noise_budget  # noqa: E402
+from model.noise_spice import NoiseError  # noqa: E402
 from pump_charge import charge_curve, schedule  # noqa: E402
 
 PERIOD = 10e-9
@@ -39,7 +45,16 @@ FIRST = (2, 3)                        # cycles measured at the first held offset
 SETTLE = 1                            # cycles after each move before the next held cycles
 HELD = 3                              # cycles measured at each later held offset
 MIN_SPAN = 5e-12                      # held offsets closer than this keep the slope they had
-GAIN_RANGE = (0.5, 1.5)               # of the programmed pump current, for a slope to steer
+# Of the programmed pump current: a secant slope outside it does not steer, and a flank slope outside it
+# fails the run.
+GAIN_RANGE = (0.5, 1.5)
+# After the crossing the offset alternates cycle by cycle between the modulator's mean phase before and after
+# the last held offset, and the cycles from SWING_SETTLE on give the lead and lag slopes. Flanks held one after
+# the other read short by the pump's slow tail, the second by about twice as much. In a design run at ff_cold
+# (schematic, one mismatch sample) the split from the fourth and fifth held cycles fell by 1.6 to 1.8 points by
+# the ninth and tenth, and was still falling. Alternating drives that tail with the sum of the two charges.
+SWING_SETTLE = 4
+SWING_CYCLES = 6
 CHECKED_SPAN = 10e-12                 # held offsets spread this far must show a falling charge
 REFINE_AT = 3e-12                     # a larger correction is held again
 REFINE_LIMIT = 1
@@ -49,6 +64,7 @@ SWEEP = (0.325e-9, -0.325e-9, 0.65e-9, -0.65e-9, 1.3e-9, -1.3e-9)
 SETTLING_RUN = 24
 SETTLED = 0.1e-15
 SETTLED_TAIL = 12
+DSM_CYCLES = 2**16                    # modulator sequence for the mean phase swing, as in pump_spur
 SAVED = " ".join(offset.COLUMNS[1:])
 # The replica amplifier's output is left free at the operating point. Held at the filter's voltage, it railed
 # the amplifier in mismatch samples, and dmy fell by 0.54 V in the first cycle and took eight to recover.
@@ -223,7 +239,7 @@ class Point:
         self.hold(self.shift + target - held_offset)
 
 
-def measure(point, gain=None):
+def measure(point, flank, gain=None):
     """Held offsets stepped towards the zero crossing, and the crossing from the last of them.
 
     The first offset is held from the start, the next at the crossing that its charge gives with gain (the
@@ -231,6 +247,10 @@ def measure(point, gain=None):
     the enable closely, so they only steer. A correction over REFINE_AT is held and measured once more,
     and the slope between the last two offsets then takes over where they lie MIN_SPAN apart and it lies
     within GAIN_RANGE of the programmed current.
+
+    The offset then swings by flank either side of the last held offset, and the slopes from that offset to
+    each side must lie within GAIN_RANGE of the programmed current. With flank the modulator's mean phase, the
+    held offset's charge drops out of the modulated zero (the crossing plus the shift of the two slopes).
     """
     gain = ICP if gain is None else gain
     table = point.advance(FIRST[-1])
@@ -250,8 +270,22 @@ def measure(point, gain=None):
         segments.append(offset.held(table, cycles))
         cycle = cycles[-1]
     offset.falling(segments, CHECKED_SPAN)
+    shift = point.shift + crossing - held
+
+    # Flank swing. It opens with half a lead, which leaves the sum of a lead and a lag cycle short by the
+    # change of the slow tail from one cycle to the next rather than by the tail itself.
+    centre = point.shift
+    for index in range(SWING_CYCLES):
+        point.advance(cycle + index)
+        point.hold(centre + flank * (-0.5 if index == 0 else -1 if index % 2 == 0 else 1))
+    table = point.advance(cycle + SWING_CYCLES)
+    measured = range(cycle + 1 + SWING_SETTLE, cycle + 1 + SWING_CYCLES)
+    flanks = [offset.held(table, [index for index in measured if (index - cycle) % 2 == side]) for side in (1, 0)]
+    lead, lag = offset.flank_slopes(segments[-1], *flanks)
+    offset.check_slopes(point.name, lead, lag, ICP, GAIN_RANGE)
+    cycle += SWING_CYCLES
     return {"held": held, "charge": charge, "crossing": crossing, "skew": skew, "gain": gain, "cycle": cycle,
-            "segments": len(segments), "shift": point.shift + crossing - held}
+            "segments": len(segments), "shift": shift, "flank_lead": lead, "flank_lag": lag}
 
 
 def sweep(point, found):
@@ -283,8 +317,15 @@ def settle_run(session, corner, name, vstart, found):
     return {"settle_cycles": cycles, "ring": ring}
 
 
+# MODULATED ZERO
+def modulator_phase(folder):
+    """Mean magnitude of the div edge's phase at the PFD over the modulator's own sequence at N."""
+    ratios, mean_ratio = noise_budget.dsm_ratios(TARGET / FREF, folder, cycles=noise_budget.DSM_SKIP + DSM_CYCLES)
+    return offset.mean_absolute_phase(noise_budget.divider_phase_errors(ratios, mean_ratio, TARGET))
+
+
 # RUN
-def run_points(corner, nominal_run, settle):
+def run_points(corner, nominal_run, settle, mean_phase):
     """A function of (name, body, folder) that runs every point in one session, for klu_fallback."""
     def run(name, body, folder):
         vmid = corner["vdd"] / 2
@@ -297,7 +338,7 @@ def run_points(corner, nominal_run, settle):
         try:
             for index, (point_name, step) in enumerate(POINTS):
                 point = Point(session, corner, point_name, vmid + step, start - aligned, index == 0)
-                found = measure(point, gain)
+                found = measure(point, mean_phase, gain)
                 if nominal_run:
                     found |= sweep(point, found)
                 if settle:
@@ -319,13 +360,23 @@ def main():
         folder, corner = corner_setup()
         if mode not in ("", "settle"):
             raise BenchError(f"WURTX_PUMP_OFFSET={mode} is neither empty nor settle")
+        mean_phase = modulator_phase(folder)
+        print(f"modulator_mean_phase_ps = {mean_phase * 1e12:.1f}")
         body = deck(corner, corner["vdd"] / 2)
-        results = klu_fallback(run_points(corner, nominal_run, mode == "settle"), "offset", body, folder,
-                               BenchError)
+        run = run_points(corner, nominal_run, mode == "settle", mean_phase)
+        results = klu_fallback(run, "offset", body, folder, BenchError)
+        zeros = []
         for name, found in results.items():
+            lead, lag = found["flank_lead"], found["flank_lag"]
+            modulated = found["crossing"] + offset.modulation_shift(lead, lag, mean_phase)
+            zeros += [found["crossing"], modulated]
             print(f"held_offset_{name}_ps = {found['held'] * 1e12:.3f}")
             print(f"held_charge_{name}_fc = {found['charge'] * 1e15:.4f}")
             print(f"static_phase_error_{name}_ps = {found['crossing'] * 1e12:.3f}")
+            print(f"static_phase_error_modulated_{name}_ps = {modulated * 1e12:.3f}")
+            print(f"flank_lead_slope_{name}_ua = {lead * 1e6:.2f}")
+            print(f"flank_lag_slope_{name}_ua = {lag * 1e6:.2f}")
+            print(f"flank_slope_split_{name}_pct = {200 * (lead - lag) / (lead + lag):.2f}")
             print(f"held_segments_{name} = {found['segments']}")
             print(f"offset_gain_{name}_ua = {found['gain'] * 1e6:.2f}")
             if nominal_run:
@@ -338,8 +389,8 @@ def main():
                 print(f"settle_cycles_{name} = {found['settle_cycles']}")
                 print(f"ring_{name}_fc = {found['ring'] * 1e15:.4f}")
         print(f"input_skew_ps = {np.mean([found['skew'] for found in results.values()]) * 1e12:.3f}")
-        print(f"static_phase_error_ps = {offset.worst([found['crossing'] for found in results.values()]) * 1e12:.3f}")
-    except (BenchError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"static_phase_error_ps = {offset.worst(zeros) * 1e12:.3f}")
+    except (BenchError, NoiseError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"Error: pump_offset bench: {error}")
         return 1
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,9 +4,13 @@ Pump offset bench: the static phase error on the schematic
 The ``pump_offset`` bench finds the phase offset at which the PFD and pump put zero net charge into
 the loop filter over a reference cycle, at vmid and at vmid - 0.2 V and vmid + 0.2 V. The offset is
 the ref edge less the div edge at the PFD's ports, each taken where it crosses vdd/2, so it is
-positive when the loop locks with the reference edge after the div edge. The row
-``static_phase_error`` judges ``static_phase_error_ps``, the point of largest magnitude with its
-sign, as mean minus and plus 3 sigma of 20 mismatch samples at tt, ss_hot and ff_cold.
+positive when the loop locks with the reference edge after the div edge. Each point gives two
+zeros: the crossing at a constant phase, and the modulated zero, where the charge averaged over
+the modulator's phase swing vanishes (design review DR72, DR76). The row ``static_phase_error``
+judges ``static_phase_error_ps``, the largest magnitude of the six with its sign, as mean minus
+and plus 3 sigma of 20 mismatch samples at tt, ss_hot and ff_cold. Every run, seeded or not,
+also fails unless the pump's lead and lag slopes lie within 0.5 to 1.5 of the programmed current,
+so that a dead pump cannot pass (design review DR69).
 
 The deck
 --------
@@ -57,6 +61,8 @@ holds from the next edge on. At each point:
    where they lie 5 ps apart and it lies within 0.5 to 1.5 times 100 uA.
 4. The crossing is the last offset plus its charge over that slope. The bench fails when the held
    offsets span 10 ps or more and the charge does not fall across them.
+5. The offset then swings about the last held offset by the modulator's mean phase, a lead and a
+   lag cycle in turn, for six cycles. The last two give the lead and lag slopes (below).
 
 A correction taken at a slope other than the pump's misses by its own size times the ratio of the
 two slopes less one. At ss_hot the pump delivers 69 to 78 uA per unit phase (the sweep below), so
@@ -68,6 +74,169 @@ cycle a step with five quiet cycles after it, with the schedule and least-square
 ``pump_charge``. It prints the charge per unit phase of the leading and the lagging steps
 (``lead_slope_*_ua``, ``lag_slope_*_ua``) and their difference in percent of their mean
 (``slope_split_*_pct``, design review DR51).
+
+Lead and lag slopes, and the modulated zero
+-------------------------------------------
+
+Before this step, a pump that delivers no charge passed. Every CI run is a seeded sample, which
+does not sweep. The steering starts from 100 uA and stops once a correction is under 3 ps, and the
+falling check needs 10 ps of spread. With up and down dead, each correction is the leakage over
+100 uA. On the unit tests' ideal PFD, the old procedure returned the 25 ps first guess for a dead
+pump, and 27.0 and 23.0 ps with 10 nA of leakage into and out of the filter.
+
+Each point now ends with the swing of step 5. The lead slope is the charge of the lead cycles less
+the held offset's charge, over their offset from it, and the lag slope likewise. The run fails
+through the bench's error path unless both lie within 0.5 to 1.5 times 100 uA. Every run prints
+them (``flank_lead_slope_*_ua``, ``flank_lag_slope_*_ua``) with their difference in percent of
+their mean (``flank_slope_split_*_pct``).
+
+The loop locks where the charge averaged over the modulator's swing is zero. Over a swing much
+wider than the shift, a move d of the mean offset changes that average by lead x (M - d) / 2 less
+lag x (M + d) / 2, where M is the mean magnitude of the div edge's phase. The zero therefore moves
+by (lead - lag) / (lead + lag) x M. With the offset defined as the ref edge less the div edge, a
+lead slope above the lag slope moves the zero to a later ref edge, the div edge further ahead, and
+the shift is positive. Each run computes M from ``rtl/dsm.sv`` in Icarus at N = 31.25 with dither
+(65,536 cycles after 256 left out, as in ``pump_spur``) and prints it
+(``modulator_mean_phase_ps``, 371.4 ps). The modulated zero of each point is its crossing plus
+the shift (``static_phase_error_modulated_*_ps``). On that same sequence, with two slopes 3%, 5%
+and 5.4% apart, the formula came within 0.012 ps of the zero solved cycle by cycle (a scratch
+script, model).
+
+Two choices in the swing come from design runs:
+
+- Flanks held one after the other read short by the pump's slow tail, and the second flank,
+  entered from the first, by about twice as much. In the first form of the step (one cycle left
+  out, three measured, at crossing - 300 ps and then + 300 ps), the nominal run at tt read 93.36
+  and 88.36 uA at vmid (5.5%), and a modulated zero of 15.48 ps. In a run at ff_cold with ten
+  cycles at each flank (one mismatch sample), the split from the fourth and fifth cycles of each
+  hold fell by 1.6 to 1.8 points by the ninth and tenth, and was still falling. Alternating lead
+  and lag cycles drives the slow tail with the sum of their charges alone, so the sum of a lead
+  and a lag cycle reads the whole charge of both.
+- The swing opens with half a lead. The sum of a lead and a lag cycle then misses the change of
+  the slow tail from one cycle to the next instead of the tail itself.
+
+The difference of a lead and a lag cycle reads the tail with alternating signs, so the swing's
+slopes lie under the held ones (77.97 and 76.64 uA at vmid in the nominal run at tt, where the
+held flanks of the first form read 93.36 and 88.36 uA). The shift is thus overstated by that
+ratio, never understated, and an overstated shift never lowers the row's figure. Since the swing
+equals M, the held offset's own charge drops out of the modulated zero.
+
+The unit tests run these cases on the ideal PFD. A dead pump and one leaking 10 nA either way
+fail, and so does a pump at 0.4 or 1.6 times 100 uA on one side. Unequal currents give the
+analytic zero of a two-point swing in both signs, and a pump whose charge trails over ten cycles
+reads a zero no nearer than the analytic one.
+
+A copy of the tree with the PFD's enable held low (a patch to the deck of that copy alone), so that
+both currents flow into the dummy, was run for two seeded samples at tt (``signoff sim
+signoff/wurtx.toml pump_offset --corner tt --samples 2``, schematic). Both held the crossing at vmid
+near 24.8 ps with 0.0004 fC a cycle, and both failed with "the lead slope 0.00 uA and the lag slope
+-0.00 uA must both lie within 0.5 to 1.5 of the programmed 100 uA". The default solver's second
+run, which follows any failure under KLU, failed in the same way.
+
+Figures of the slopes and the zeros
+-----------------------------------
+
+All from ``signoff sim signoff/wurtx.toml pump_offset`` on the schematic, with the modulator's mean
+phase at 371.4 ps. The constant-phase crossings of the three ss_hot samples are those that the
+bench gave before this step (16.212, -12.851 ps at the worst points of samples 1 and 2, run on the
+same machine).
+
+.. list-table:: Nominal run at tt (``--corner tt --samples 0``), ps and uA
+   :header-rows: 1
+
+   * - Point
+     - Crossing
+     - Modulated zero
+     - Swing: lead, lag slope (split)
+     - Sweep: lead, lag slope (split)
+   * - vmid - 0.2 V
+     - -5.334
+     - -7.747
+     - 72.38, 73.33 (-1.30%)
+     - 94.83, 88.68 (6.70%)
+   * - vmid
+     - 5.268
+     - 8.461
+     - 77.97, 76.64 (1.72%)
+     - 94.30, 88.96 (5.82%)
+   * - vmid + 0.2 V
+     - 1.743
+     - 1.623
+     - 76.61, 76.66 (-0.06%)
+     - 87.97, 87.67 (0.35%)
+
+- ``static_phase_error_ps`` reads 8.461 ps, the modulated zero at vmid, against 5.334 ps from the
+  crossings alone.
+- At vmid the shift is +3.19 ps, the div edge further ahead. ``pump_spur``'s modulated and
+  constant-phase lock searches at vmid read 3.2 ps at tt, with the div edge further ahead, in the
+  review's clean-clone run (design review DR72), so sign and size agree.
+- The sweep's single steps read splits of 5.8 and 6.7% where the swing reads 1.7 and -1.3%. We
+  have not traced the difference. The sweep's fit leaves -0.14 to -0.38 fC of quiet charge, which
+  points to tails beyond its six-cycle windows. Folded through 371.4 ps its 5.82% at vmid would
+  give about 10.8 ps, against the 3.2 ps of ``pump_spur``, so the swing, not the sweep, feeds the
+  modulated zero.
+
+.. list-table:: Three mismatch samples at ss_hot (``--corner ss_hot --samples 3``), ps and uA
+   :header-rows: 1
+
+   * - Sample
+     - Point
+     - Crossing
+     - Modulated zero
+     - Lead, lag slope (split)
+   * - 1
+     - vmid - 0.2 V
+     - -5.055
+     - -9.027
+     - 62.09, 63.43 (-2.14%)
+   * -
+     - vmid
+     - 16.212
+     - 21.205
+     - 70.72, 68.84 (2.69%)
+   * -
+     - vmid + 0.2 V
+     - 2.070
+     - 0.520
+     - 66.59, 67.15 (-0.83%)
+   * - 2
+     - vmid - 0.2 V
+     - -12.851
+     - -16.596
+     - 63.37, 64.66 (-2.02%)
+   * -
+     - vmid
+     - 1.494
+     - 2.482
+     - 72.38, 72.00 (0.53%)
+   * -
+     - vmid + 0.2 V
+     - -1.063
+     - -5.679
+     - 66.43, 68.10 (-2.49%)
+   * - 3
+     - vmid - 0.2 V
+     - -11.767
+     - -17.632
+     - 62.26, 64.26 (-3.16%)
+   * -
+     - vmid
+     - 1.514
+     - -0.191
+     - 72.39, 73.05 (-0.92%)
+   * -
+     - vmid + 0.2 V
+     - -1.738
+     - -10.725
+     - 65.23, 68.47 (-4.84%)
+
+- ``static_phase_error_ps`` reads 21.205, -16.596 and -17.632 ps for the three samples, where the
+  constant-phase crossing alone gave 16.212, -12.851 and -11.767 ps. The modulated zero is the
+  worse one in every sample, by 3.7 to 5.9 ps, and it follows each sample's own split (the shift
+  at vmid + 0.2 V runs from -1.6 to -9.0 ps over the three).
+- Three samples give no statistic. The row's 20 samples a corner are left to the CI run.
+- A form of the swing with eight cycles (four measured) read sample 1 within 0.25 ps at every
+  point.
 
 The replica amplifier's preset
 ------------------------------
@@ -130,6 +299,12 @@ held offset.
 The nominal run adds the sweep, 40 cycles a point. It took 7.4 CPU-minutes at ss_hot (``signoff sim
 signoff/wurtx.toml pump_offset --corner ss_hot --samples 0``) against the bench's limit of 25
 minutes, and 9.1 to 9.3 with the settling runs as well. ``signoff run`` runs the samples only.
+
+The flank swing adds six cycles a point and the modulator's sequence about 1.5 s. On a machine with
+a load average of 5 to 6, samples 1 and 2 at ss_hot took 1.50 and 1.56 CPU-minutes before the swing
+and 2.33 and 2.62 with it (``--samples 2`` and ``--samples 3``), 1.55 to 1.68 times as much. Applied
+to the 0.81 to 0.98 CPU-minutes a sample of the last clean-clone CI run, that is about 1.3 to 1.6.
+The nominal run at tt, with the sweep, took 9.19 CPU-minutes on the same machine.
 
 Baseline figures
 ----------------
