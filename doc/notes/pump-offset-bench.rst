@@ -165,16 +165,73 @@ same machine).
      - 76.61, 76.66 (-0.06%)
      - 87.97, 87.67 (0.35%)
 
-- ``static_phase_error_ps`` reads 8.461 ps, the modulated zero at vmid, against 5.334 ps from the
+- ``static_phase_error_ps`` reads 8.461 ps, the modulated zero at vmid, against -5.334 ps from the
   crossings alone.
 - At vmid the shift is +3.19 ps, the div edge further ahead. ``pump_spur``'s modulated and
   constant-phase lock searches at vmid read 3.2 ps at tt, with the div edge further ahead, in the
-  review's clean-clone run (design review DR72), so sign and size agree.
+  review's clean-clone run (design review DR72). The nominal runs at the other corners below
+  compare in the same way.
 - The sweep's single steps read splits of 5.8 and 6.7% where the swing reads 1.7 and -1.3%. We
   have not traced the difference. The sweep's fit leaves -0.14 to -0.38 fC of quiet charge, which
   points to tails beyond its six-cycle windows. Folded through 371.4 ps its 5.82% at vmid would
   give about 10.8 ps, against the 3.2 ps of ``pump_spur``, so the swing, not the sweep, feeds the
   modulated zero.
+
+.. list-table:: Nominal runs at ss_hot and ff_cold (``--samples 0``), ps and uA
+   :header-rows: 1
+
+   * - Corner
+     - Point
+     - Crossing
+     - Modulated zero
+     - Swing: lead, lag slope (split)
+     - Sweep: lead, lag slope (split)
+   * - ss_hot
+     - vmid - 0.2 V
+     - -7.936
+     - -10.428
+     - 63.23, 64.08 (-1.34%)
+     - 78.68, 73.49 (6.82%)
+   * -
+     - vmid
+     - 8.916
+     - 12.902
+     - 72.75, 71.20 (2.15%)
+     - 78.96, 75.89 (3.98%)
+   * -
+     - vmid + 0.2 V
+     - 4.889
+     - 2.801
+     - 67.22, 67.98 (-1.12%)
+     - 71.10, 72.88 (-2.46%)
+   * - ff_cold
+     - vmid - 0.2 V
+     - -7.004
+     - -8.407
+     - 89.11, 89.79 (-0.76%)
+     - 110.70, 105.12 (5.17%)
+   * -
+     - vmid
+     - 1.445
+     - 4.263
+     - 83.68, 82.42 (1.52%)
+     - 111.82, 103.74 (7.49%)
+   * -
+     - vmid + 0.2 V
+     - 2.895
+     - 1.045
+     - 86.13, 86.99 (-1.00%)
+     - 106.10, 103.83 (2.16%)
+
+- ``static_phase_error_ps`` reads 12.902 ps at ss_hot and -8.407 ps at ff_cold, both modulated
+  zeros, against 8.916 and -7.004 ps from the crossings alone. Each nominal run took 9.0 to 9.2
+  CPU-minutes.
+- At vmid the shift is +3.99 ps at ss_hot and +2.82 ps at ff_cold, the div edge further ahead,
+  where ``pump_spur`` read 1.4 and 4.9 ps in the review's clean-clone run, also with the div edge
+  further ahead. The sign agrees at all three corners, and the sizes differ by up to 2.6 ps.
+  ``pump_spur`` takes its modulated zero from one 32-cycle stretch of the sequence at its lock
+  vctrl, which lies near but not at vmid. We have not checked how much of the difference that
+  accounts for.
 
 .. list-table:: Three mismatch samples at ss_hot (``--corner ss_hot --samples 3``), ps and uA
    :header-rows: 1
