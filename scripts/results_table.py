@@ -13,6 +13,8 @@ import tomllib
 from pathlib import Path
 
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+POINTS_BEGIN, POINTS_END = "<!-- offset points:begin -->", "<!-- offset points:end -->"
+OFFSET_POINTS = (("low", "vmid - 0.2 V"), ("mid", "vmid"), ("high", "vmid + 0.2 V"))
 
 # Where each bench's figures come from
 SOURCES = {
@@ -124,13 +126,55 @@ def table(rows, values, pending, name="wurtx"):
     return "\n".join(lines)
 
 
-def splice(readme, text):
+# STATIC PHASE ERROR BY WINDOW POINT
+def sample_figures(folder):
+    """{corner: [{name: value}]} from the command.log of every mismatch sample of a bench's runs."""
+    found = {}
+    for log in sorted(Path(folder).glob("*_sample_*/command.log")):
+        corner = log.parent.name.partition("_sample_")[0]
+        figures = {}
+        for line in log.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name.startswith("static_phase_error"):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    raise TableError(f"{log}: {line!r} is not a figure") from None
+        found.setdefault(corner, []).append(figures)
+    if not found:
+        raise TableError(f"{folder} holds no sampled runs")
+    return found
+
+
+def offset_points(samples):
+    """Mean and 3 sigma of each window point's static phase error over the samples of each corner: in each
+    sample the worse of the point's constant-phase crossing and its modulated zero, sign kept, as the row takes
+    its worst point."""
+    lines = ["| Corner | Samples | " + " | ".join(label for _, label in OFFSET_POINTS) + " |",
+             "|---|---|" + "---|" * len(OFFSET_POINTS)]
+    for corner, runs in samples.items():
+        cells = []
+        for point, _ in OFFSET_POINTS:
+            worse = []
+            for figures in runs:
+                names = (f"static_phase_error_{point}_ps", f"static_phase_error_modulated_{point}_ps")
+                if not all(name in figures and math.isfinite(figures[name]) for name in names):
+                    raise TableError(f"a {corner} sample has no {point} zeros")
+                worse.append(max((figures[name] for name in names), key=abs))
+            mean = sum(worse) / len(worse)
+            sigma = math.sqrt(sum((value - mean) ** 2 for value in worse) / (len(worse) - 1)) if len(worse) > 1 else 0.0
+            cells.append(f"{mean:+.2f} ps, {3 * sigma:.2f} ps")
+        lines.append(f"| {corner} | {len(runs)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def splice(readme, text, begin=BEGIN, end=END):
     old = Path(readme).read_text()
-    if BEGIN not in old or END not in old:
-        raise TableError(f"{readme} has no results markers")
-    head, rest = old.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(readme).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    if begin not in old or end not in old:
+        raise TableError(f"{readme} has no {begin} and {end} markers")
+    head, rest = old.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(readme).write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main(argv=None):
@@ -139,6 +183,8 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/wurtx/spec/values.csv")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--offset-runs", default="build/signoff/wurtx/spec/pump_offset",
+                        help="the sampled pump_offset runs of the same signoff run")
     parser.add_argument("--print", action="store_true", help="print the table instead of writing the README")
     args = parser.parse_args(argv)
     try:
@@ -146,7 +192,9 @@ def main(argv=None):
         if args.print:
             print(text)
         else:
+            points = offset_points(sample_figures(args.offset_runs))
             splice(args.readme, text)
+            splice(args.readme, points, POINTS_BEGIN, POINTS_END)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -71,3 +71,51 @@ def test_jitter_is_named_an_estimate():
     assert "estimate" in results_table.source_of(row, "schematic")
     other = {"name": "lock_time", "figure": "model.lock_time_us", "max": 30}
     assert "estimate" not in results_table.source_of(other, "schematic")
+
+
+# STATIC PHASE ERROR BY WINDOW POINT
+def write_sample(folder, name, figures):
+    run = folder / name
+    run.mkdir()
+    (run / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()) + "cpu_minutes = 1.2\n")
+
+
+def point_figures(low, mid, high, modulated=0.0):
+    figures = {}
+    for point, value in (("low", low), ("mid", mid), ("high", high)):
+        figures[f"static_phase_error_{point}_ps"] = value
+        figures[f"static_phase_error_modulated_{point}_ps"] = value + modulated
+    return figures
+
+
+def test_each_point_takes_the_worse_zero_of_every_sample(tmp_path):
+    write_sample(tmp_path, "tt_sample_1", point_figures(-2.0, 4.0, 1.0, modulated=3.0))
+    write_sample(tmp_path, "tt_sample_2", point_figures(-6.0, 8.0, 1.0, modulated=3.0))
+    lines = results_table.offset_points(results_table.sample_figures(tmp_path)).splitlines()
+    cells = [cell.strip() for cell in lines[2].split("|")[1:-1]]
+    # low: -2 and -6 read against +1 and -3, so the worse zeros are -2 and -6
+    assert cells[:2] == ["tt", "2"]
+    assert cells[2] == f"-4.00 ps, {3 * 2 ** 1.5:.2f} ps"
+    assert cells[3] == f"+9.00 ps, {3 * 2 ** 1.5:.2f} ps"
+    assert cells[4] == "+4.00 ps, 0.00 ps"
+
+
+def test_a_sample_without_a_modulated_zero_is_an_error(tmp_path):
+    figures = point_figures(1.0, 2.0, 3.0)
+    del figures["static_phase_error_modulated_mid_ps"]
+    write_sample(tmp_path, "ss_hot_sample_1", figures)
+    with pytest.raises(results_table.TableError):
+        results_table.offset_points(results_table.sample_figures(tmp_path))
+
+
+def test_a_garbled_figure_is_an_error(tmp_path):
+    run = tmp_path / "tt_sample_1"
+    run.mkdir()
+    (run / "command.log").write_text("static_phase_error_mid_ps = abc\n")
+    with pytest.raises(results_table.TableError):
+        results_table.sample_figures(tmp_path)
+
+
+def test_no_sampled_runs_is_an_error(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.sample_figures(tmp_path)
