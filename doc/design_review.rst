@@ -521,15 +521,15 @@ and the locked limits, and whose findings are DR51 to DR55.
        source side carries 50 uA while a lead pulls about 100 uA from the dummy node. It may be why
        the pump's charge rings for more than 20 cycles at ff_cold (DR24, DR37).
      - serious
-     - Mended. Rz 0.86 kohm and Cc 6.9 pF, and six source units on the output (150 uA at tt, 1.5
-       times the pump current at every corner). The loop gain reads 67.0 to 74.3 degrees of phase
+     - Mended. Rz 0.86 kohm and Cc 6.9 pF, and on the output the pump's source units plus two,
+       switched with the trim code (150 uA at tt at the default code, DR74). The loop gain reads 67.0 to 74.3 degrees of phase
        margin at every corner, window point and in preset mode (``chargepump`` bench at tt, ss_hot
        and ff_cold with the pump's cascode amplifiers merged, schematic),
        and at ff_cold, vmid - 0.2 V, 1.71% of a step's charge arrives after six cycles, against
        13% before (note "Pump: replica amplifier loop").
-     - ``chargepump`` bench at three corners: AC loop gain of the replica loop broken at its output
-       with 1 kH and 1 F at three output voltages and in preset mode, and a 10 uA, 1 ns pulse into
-       the dummy node; ``pump_charge`` fine list at ff_cold, vmid - 0.2 V (run by hand at that point).
+     - ``chargepump`` bench at three corners, row ``replica_phase_margin`` (at least 45 degrees at
+       every trim code, three output voltages and in preset mode): AC loop gain of the replica loop
+       broken at its output with 1 kH and 1 F, and a 10 uA, 1 ns pulse into the dummy node; ``pump_charge`` fine list at ff_cold, vmid - 0.2 V (run by hand at that point).
    * - DR45
      - ``lock_ten_cycles_sign`` took the sign of the whole C2 change over the ten cycles, which
        includes the idle settling left by the oscillator's start (+0.024 to +0.045 mV, the sign of the
@@ -731,7 +731,7 @@ whole flip-flop or the PFD.
        as well as high after a set.
      - ``pfd`` bench: exactly one up and one down pulse a cycle at zero, +/-300 ps and +/-1.3 ns at
        three corners and in 20 samples at ss_hot, and no pulse when ``en`` is released with both
-       clocks high.
+       clocks high. Row ``pfd_pulse_count`` at three corners in ``signoff run``.
    * - DR59
      - One inverter into 12 fF delays 26 to 29 ps at ff_cold and 53 to 59 ps at ss_hot, a ratio of 2.0
        against the 1.67 that a 30 to 50 ps overlap allows at every corner.
@@ -740,8 +740,9 @@ whole flip-flop or the PFD.
        the range over which it only bounds the time that the current is split. Measured 18.6 to
        25.1 ps at ff_cold, 25.0 to 34.0 ps at tt and 34.2 to 48.1 ps at ss_hot (nominal), 26.0
        to 54.4 ps over 20 samples at ss_hot.
-     - ``pfd`` bench at three corners and with 20 samples at ss_hot. Open against the plan's 30 to 50
-       ps: ``pfd_overlap_corners`` in ``signoff/pending``.
+     - ``pfd`` bench at three corners and with 20 samples at ss_hot, row ``pfd_overlap`` (at least
+       2 ps, one time step of the bench) at three corners. Open against the plan's 30 to 50 ps:
+       ``pfd_overlap_corners`` in ``signoff/pending``.
    * - DR60
      - In lock the modulator moves the phase error over about +/-1.28 ns, while the plan's PFD checks
        stop at +/-300 ps. When div leads by more than its own high time, the div side is reset with
@@ -774,7 +775,7 @@ whole flip-flop or the PFD.
      - A PMOS driven by the reset in series with the clock's precharge PMOS, and the set stack opened
        during the reset. The supply with ``en`` low reads 0.13 to 0.23 uA.
      - ``pfd`` bench: static current with ``en`` low and the clocks stopped and toggling, at three
-       corners.
+       corners, row ``pfd_current_en_low`` (at most 1 uA).
    * - DR63
      - With T near 154 ps at ff_cold, the dead zone must stay under about 104 ps, which the
        ``pump_charge`` bench's 50 ps steps cannot resolve.
@@ -785,3 +786,129 @@ whole flip-flop or the PFD.
        ps) falls short of it at tt and ff_cold.
      - ``pump_dead_zone`` bench at three corners. Open: ``pfd_reset_spread`` and ``pump_dead_zone`` in
        ``signoff/pending``.
+
+Review of the repaired PFD and pump and their benches
+-----------------------------------------------------
+
+After the PFD and pump repair, the pump benches and the PFD, pump, filter and bias netlists were read
+again, with runs on scratch copies of the tree (schematic), and a further reading took the fixes
+against the specification and the changed plan. The oscillator tuning plan's findings of that review
+enter this table as DR64 to DR68 when the tuning work takes them up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR69
+     - A pump that delivers no charge passed the static phase error row. Every CI run is a seeded
+       sample, which steered with the programmed 100 uA and stopped after two held offsets, so a dead
+       pump read the 25 ps first guess (24.28 and 24.83 ps in two seeded samples at tt with the PFD
+       held off).
+     - serious
+     - Mended. After the crossing every run, seeded or not, swings the reference by the modulator's
+       mean phase either side of it, alternating lead and lag cycles, and fails unless both slopes lie
+       within 0.5 to 1.5 of Icp. Flanks held one after the other read short by the pump's slow tail
+       (note "Pump offset: flanks held one after the other").
+     - Unit tests of a dead pump and of 10 nA of leak either way (both raise), and of a pump at 0.4 and
+       1.6 times Icp on one side. A copy of the tree with the PFD held off failed both seeded samples
+       at tt.
+   * - DR70
+     - The ten-cycle sign read 1 for a pump stuck on, since the pump's part of the C2 step had only a
+       floor.
+     - serious
+     - Mended. Each cycle's pump charge, from the filter's charge at the quiet points, is regressed on
+       that cycle's lead at the PFD. The row reads 1 only when the slope lies within 0.5 to 1.5 of Icp,
+       and the static offset goes into the intercept.
+     - Unit tests of a dead pump, a pump stuck on and one at twice its gain (all read 0), one whose
+       zero sits 10 ps off (reads 1), and regressions that cannot be decided (raise). ``loop`` row
+       ``lock_ten_cycles_sign`` at three corners.
+   * - DR71
+     - The reference spur row read integer lock, a state that the IP never runs in, about 30 dB under
+       the modulated figure.
+     - serious
+     - Mended. The modulated run is made at vmid and both window ends from each point's own lock
+       offset, and ``ref_spur_dbc`` is the worst of the integer and modulated figures over the points.
+     - ``pump_spur`` rows ``ref_spur`` and ``ref_spur_stretch`` at three corners.
+   * - DR72
+     - The static phase error was found at a constant phase, while the loop locks where the modulated
+       charge is zero, several picoseconds away where the lead and lag slopes differ.
+     - serious
+     - Mended. Each ``pump_offset`` run folds its own lead and lag slopes through the modulator's mean
+       absolute phase (371.4 ps at N = 31.25, from the modulator's own sequence), and the row takes the
+       worse of the constant-phase and the modulated zero. ``pump_spur`` prints its modulated and
+       constant-phase lock offsets at every window point, which checks the fold.
+     - Unit test of a two-point swing against the exact zero of unequal currents, both signs.
+       ``pump_offset`` row ``static_phase_error`` at three corners; ``pump_spur``'s lock searches.
+   * - DR73
+     - The pump's bias branch started from a weak device: its amplifier tails and folding sources hung
+       on vbp, which only that branch makes, so the pump reached 90% of its current 626 ns (tt) to
+       772 ns (ss, 1.14 V, -40 C) after en, against the sequencer's 1 us BIAS state.
+     - serious
+     - Mended. The tails and folding sources hang on a diode fed from vbn, a detector clamps the pump
+       off while iref is absent, a sink pulls vbp down after en until the branch carries its current,
+       and a kick in the bias cell brings iref up after en (note "Pump: start-up").
+     - ``startup`` rows ``startup_enable`` and ``startup_supply`` at three corners, each at -40 and
+       125 C.
+   * - DR74
+     - The replica amplifier's output source was six units at every trim code while the highest code
+       sinks six, so in a full lead at that code its output sink cut off and the dummy node kept
+       falling.
+     - serious
+     - Partly mended. The output source is the pump's units plus two and the output sink is split the
+       same way, both switched with the trim groups, so the dummy node turns back within a 10 ns lead
+       at every code (note "Pump: replica amplifier at every trim code"). Through a 1.3 ns pulse the
+       departure is the pulse's charge on about 3.9 pF of reservoir and Miller capacitor, which no
+       amplifier of this kind can answer, so the departure row stays open.
+     - ``chargepump`` bench at three corners: 1.3 ns and 10 ns full leads and lags at every code,
+       rows ``replica_dummy_departure`` and ``replica_phase_margin``. Open:
+       ``wurtx:spec:replica_dummy_departure`` in ``signoff/pending``.
+   * - DR75
+     - The block checks that this table names for DR44, DR58, DR59 and DR62 lived in benches without
+       rows, so ``signoff run`` never judged them.
+     - serious
+     - Mended. Rows ``replica_phase_margin``, ``pfd_pulse_count``, ``pfd_overlap``,
+       ``pfd_current_en_low`` and ``pump_current_en_low`` at three corners.
+     - Those rows in ``signoff run``.
+   * - DR76
+     - A nominal-only modulated row misses the shift that each mismatch sample's own split makes.
+     - serious
+     - Mended with DR72: every sample folds its own slopes.
+     - ``pump_offset`` row ``static_phase_error``.
+   * - DR77
+     - Full-lead pulses printed with no row would let the top code's dip pass ``signoff run``.
+     - serious
+     - Rows on the dummy's departure and on the phase margin at every allowed code.
+     - ``chargepump`` rows ``replica_dummy_departure`` and ``replica_phase_margin``.
+   * - DR78
+     - Redrawing the PFD after the layout, the crossings and the whole-deck run would leave them
+       describing a cell that no longer exists.
+     - serious
+     - Open. The last step of the build order redraws and re-extracts the PFD, repeats the crossings
+       of ``pfd``, ``chargepump`` and ``startup`` and the whole-deck run, and updates the datasheet.
+     - ``pfd_layout``, ``crossings``, ``whole_deck_run`` and ``datasheet`` in ``signoff/pending``.
+   * - DR79
+     - Over ten cycles the modulator's phase sums to up to +/-1.28 ns-cycles, so a bound on the
+       ten-cycle sum fails a perfect pump on some sequences or passes a pump 10 ps off on others.
+     - serious
+     - Mended with DR70: the per-cycle regression.
+     - ``loop`` row ``lock_ten_cycles_sign``.
+   * - DR80
+     - A start-up keyed on its own bias keeps the pump on with en low, and 90% of a run's own final
+       current passes a pump still off at the end.
+     - minor
+     - Mended. The detector's only input is iref, the 90% point is taken from the pump's operating
+       point in the same bench, and time runs from the supply at 95%, with ss at 1.14 V and -40 C in
+       CI.
+     - ``startup`` row ``startup_off_current`` and the unit test of the operating-point reference.
+
+The same reading found the static phase error row's sign flipping between samples, since each sample
+keeps its worst point with its sign. That statistic is stricter than a point-by-point one, so the row
+stays, and the README prints each point's mean and 3 sigma beside it. Three comments that contradicted
+their netlists (the vmid source in ``bias``, the largest switch gate in ``chargepump`` and the
+replica's PMOS input pair) now say what the netlists do, and the ``pump_dead_zone`` bench drives the
+PFD's control generators through a copy of the flip-flop's output inverter.
