@@ -813,7 +813,7 @@ enter this table as DR64 to DR68 when the tuning work takes them up.
      - Mended. After the crossing every run, seeded or not, swings the reference by the modulator's
        mean phase either side of it, alternating lead and lag cycles, and fails unless both slopes lie
        within 0.5 to 1.5 of Icp. Flanks held one after the other read short by the pump's slow tail
-       (note "Pump offset: flanks held one after the other read short").
+       (note "Pump offset: held flanks and the pump's slow tail").
      - Unit tests of a dead pump and of 10 nA of leak either way (both raise), and of a pump at 0.4 and
        1.6 times Icp on one side. A copy of the tree with the PFD held off failed both seeded samples
        at tt.
@@ -851,7 +851,7 @@ enter this table as DR64 to DR68 when the tuning work takes them up.
      - serious
      - Mended. The tails and folding sources hang on a diode fed from vbn, a detector clamps the pump
        off while iref is absent, a sink pulls vbp down after en until the branch carries its current,
-       and a kick in the bias cell brings iref up after en (note "Charge pump: start-up from the bias branch").
+       and a kick in the bias cell brings iref up after en (note "Charge pump: start-up after the supply ramp and after en").
      - ``startup`` rows ``startup_enable`` and ``startup_supply`` at three corners, each at -40 and
        125 C.
    * - DR74
