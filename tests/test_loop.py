@@ -280,40 +280,121 @@ def test_idle_state_is_taken_against_n2_before_the_window():
 
 
 # TEN-CYCLE SIGN
-@pytest.mark.parametrize("step, settling, expected, wanted", [
-    (0.036 + 0.194, 0.036, 0.230, 1),         # the expected step, settling included
-    (0.036 + 0.3 * 0.194, 0.036, 0.230, 1),   # a weak pump still reads
-    (0.036 + 0.2 * 0.194, 0.036, 0.230, 0),
-    (0.036 + 0.1 * 0.194, 0.036, 0.230, 0),   # a tenth of the pump current
-    (0.036, 0.036, 0.230, 0),                 # idle settling alone
-    (0.036 - 0.194, 0.036, 0.230, 0),         # the wrong sign
-    (0.036 + 2 * 0.194, 0.036, 0.230, 1),
-    (0.100 + 0.3 * 0.200, 0.100, 0.300, 1),   # the quarter is of the pump part, not of the whole step
-    (0.100 + 0.2 * 0.200, 0.100, 0.300, 0),
-    (0.100, 0.100, 0.300, 0),
+# modulator-like leads with a mean of 100 ps
+LEADS = 1e-12 * np.array([100, 900, -800, 400, -300, 700, -600, 200, -100, 500])
+# a fixed scatter of about 0.3 fC rms on each cycle's charge, against 10 to 90 fC of pump charge
+SCATTER = 1e-15 * np.array([0.3, -0.4, 0.1, 0.5, -0.2, -0.3, 0.4, -0.1, 0.2, -0.5])
+
+
+def regression(charges, leads=LEADS):
+    return loop.pump_regression(leads, np.asarray(charges) + SCATTER[:len(leads)])
+
+
+def test_perfect_pump_reads_its_gain_and_the_right_sign():
+    found = regression(loop.ICP * LEADS)
+    assert found["slope_ua"] == pytest.approx(100, abs=0.5)
+    assert found["slope_ratio"] == pytest.approx(1, abs=0.005)
+    assert found["intercept_ps"] == pytest.approx(0, abs=0.5)
+    assert found["cycles"] == 10
+    assert found["right_sign"] == 1
+
+
+def test_lagging_reference_with_a_perfect_pump_reads_the_right_sign():
+    found = regression(loop.ICP * (LEADS - 200e-12), LEADS - 200e-12)
+    assert found["slope_ratio"] == pytest.approx(1, abs=0.005)
+    assert found["right_sign"] == 1
+
+
+@pytest.mark.parametrize("charges", [
+    np.zeros(10),                                 # dead pump
+    np.full(10, loop.ICP * 10e-9),                # up stuck on: a whole period of charge each cycle
+    np.full(10, -loop.ICP * 10e-9),               # down stuck on
+    2 * loop.ICP * LEADS,                         # twice the gain
+    0.3 * loop.ICP * LEADS,
+    -loop.ICP * LEADS,                            # the wrong sign
 ])
-def test_sign_takes_the_pump_part_against_the_expected_one(step, settling, expected, wanted):
-    assert loop.right_sign(80.0, step, settling, expected) == wanted
+def test_pump_that_does_not_follow_the_lead_at_its_gain_reads_0(charges):
+    assert regression(charges)["right_sign"] == 0
 
 
-def test_sign_of_a_lagging_reference():
-    assert loop.right_sign(-80.0, 0.036 - 0.194, 0.036, 0.036 - 0.194) == 1
-    assert loop.right_sign(-80.0, 0.036 - 0.3 * 0.194, 0.036, 0.036 - 0.194) == 1
-    assert loop.right_sign(-80.0, 0.036 - 0.2 * 0.194, 0.036, 0.036 - 0.194) == 0
-    assert loop.right_sign(-80.0, 0.036, 0.036, 0.036 - 0.194) == 0
-    assert loop.right_sign(-80.0, 0.036 + 0.194, 0.036, 0.036 - 0.194) == 0
+@pytest.mark.parametrize("ratio", [0.6, 0.85, 1.2, 1.4])
+def test_pump_within_half_and_one_and_a_half_of_its_gain_reads_1(ratio):
+    found = regression(ratio * loop.ICP * LEADS)
+    assert found["slope_ratio"] == pytest.approx(ratio, abs=0.005)
+    assert found["right_sign"] == 1
 
 
-@pytest.mark.parametrize("figures", [
-    (80.0, 0.23, 0.036, 0.036),           # no expected pump part
-    (80.0, 0.23, 0.036, 0.036 - 0.194),   # expected part against the lead
-    (0.0, 0.23, 0.036, 0.23),
-    (80.0, np.nan, 0.036, 0.23),
-    (80.0, 0.23, np.inf, 0.23),
+@pytest.mark.parametrize("zero", [10e-12, -10e-12])
+def test_zero_off_by_10_ps_goes_into_the_intercept(zero):
+    found = regression(loop.ICP * (LEADS + zero))
+    assert found["right_sign"] == 1
+    assert found["intercept_ps"] == pytest.approx(zero * 1e12, abs=0.5)
+    assert found["slope_ratio"] == pytest.approx(1, abs=0.005)
+
+
+def test_a_sum_bound_is_not_what_decides():
+    """Leads whose sum is a third of the 100 ps error's, and leads that sum to twice it, read the same."""
+    for leads in (LEADS - 67e-12, LEADS + 100e-12):
+        assert regression(loop.ICP * leads, leads)["right_sign"] == 1
+        assert regression(np.zeros(10), leads)["right_sign"] == 0
+
+
+@pytest.mark.parametrize("leads, charges", [
+    (LEADS, np.where(np.arange(10) == 3, np.nan, loop.ICP * LEADS)),
+    (np.where(np.arange(10) == 3, np.inf, LEADS), loop.ICP * LEADS),
+    (LEADS[:7], loop.ICP * LEADS[:7]),            # too few cycles
+    (LEADS[:9], loop.ICP * LEADS),                # cycles that do not pair up
+    (np.full(10, 100e-12), np.full(10, loop.ICP * 100e-12)),  # leads that do not spread
+    (100e-12 + 0.05 * LEADS, loop.ICP * (100e-12 + 0.05 * LEADS)),
 ])
-def test_sign_that_cannot_be_decided_fails(figures):
+def test_regression_that_cannot_run_fails(leads, charges):
     with pytest.raises(loop.BenchError):
-        loop.right_sign(*figures)
+        loop.pump_regression(leads, charges)
+
+
+@pytest.mark.parametrize("charges", [
+    loop.ICP * 10e-9 - loop.ICP * np.maximum(-LEADS, 0),   # up stuck on, down still pulsing on lags
+    loop.ICP * np.maximum(LEADS, 0),                       # down dead
+])
+def test_pump_with_one_side_only_fails(charges):
+    """Half the leads at the gain and half at none give a slope near half the gain, with a scatter that keeps
+    it from being decided either way."""
+    with pytest.raises(loop.BenchError):
+        regression(charges)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 1.5, 1.52])
+def test_slope_on_a_bound_within_its_scatter_fails(ratio):
+    scatter = 20 * SCATTER
+    with pytest.raises(loop.BenchError):
+        loop.pump_regression(LEADS, ratio * loop.ICP * LEADS + scatter)
+    # the same scatter away from the bounds decides
+    assert loop.pump_regression(LEADS, loop.ICP * LEADS + scatter)["right_sign"] == 1
+
+
+def test_charge_held_by_the_network_counts_grounded_capacitors_only():
+    times = np.arange(0, 50e-9, 1e-12)
+    ripple = 8e-3 * np.sin(2 * np.pi * 3.125e9 * times)
+    network = [("c", "in", "0", 2e-12), ("r", "in", "n2", 17e3), ("c", "n2", "0", 120e-12), ("c", "in", "n2", 1e-12),
+               ("c", "0", "out", 3e-12)]
+    voltages = {"in": 0.6 + 1e-3 * times / 50e-9 + ripple, "n2": np.full_like(times, 0.6), "out": 0.7 - ripple}
+    held = loop.network_charge(times, voltages, network, [10e-9, 40e-9])
+    assert held[0] == pytest.approx(2e-12 * 0.6002 + 120e-12 * 0.6 + 3e-12 * 0.7, rel=1e-5)
+    assert held[1] - held[0] == pytest.approx(2e-12 * 0.6e-3, rel=0.02)
+    with pytest.raises(loop.BenchError):
+        loop.network_charge(times, {"in": voltages["in"], "n2": voltages["n2"]}, network, [10e-9])
+    with pytest.raises(loop.BenchError):
+        loop.network_charge(times, voltages, network, [10e-9, 49.8e-9])
+    with pytest.raises(loop.BenchError):
+        loop.network_charge(times, voltages, network + [("c", "n2", "0", np.nan)], [10e-9])
+
+
+def test_quiet_points_lie_between_the_reference_edges():
+    ref = 12.05e-9 + 10e-9 * np.arange(10)
+    points = loop.quiet_points(ref)
+    assert len(points) == 11
+    assert points[0] == pytest.approx(7.05e-9) and points[-1] == pytest.approx(107.05e-9)
+    assert np.diff(points) == pytest.approx(np.full(10, 10e-9))
 
 
 # TEN CYCLES FROM SYNTHETIC WAVEFORMS
@@ -322,8 +403,6 @@ FILTER = [("c", "in", "0", C1), ("r", "in", "n2", R2), ("c", "n2", "0", C2), ("r
 VARACTOR = 0.5e-12
 ENABLE = 8e-9
 REF_EDGES = 2e-9 + 10e-9 * np.arange(12)
-# modulator-like leads with a mean of 100 ps
-LEADS = 1e-12 * np.array([100, 900, -800, 400, -300, 700, -600, 200, -100, 500])
 
 
 def edge_wave(times, edges):
@@ -356,21 +435,23 @@ def node_voltages(times, pulses, initial=None, start=0.0):
 
 
 @functools.lru_cache
-def responses(sign):
+def responses(sign, zero=0.0):
     """Times, div and ref, the filter's idle settling from cp_out and vctrl 1.2 mV above C2 40 ns before the
-    waveform begins, and its response to an ideal pump, all from network_step."""
+    waveform begins, its response to an ideal pump that takes each lead as longer by zero, and its response to the up
+    current held on from the first quiet point, all from network_step."""
     div, compared = div_edges(sign)
     times = wave_times(div)
     settling = node_voltages(times, [], {"in": 1.2e-3, "out": 1.2e-3, "n2": 0.0}, -40e-9)
-    pump = node_voltages(times, loop.cycle_pulses(REF_EDGES[compared], div[compared], loop.ICP))
-    return times, edge_wave(times, div), edge_wave(times, REF_EDGES), settling, pump
+    pump = node_voltages(times, loop.cycle_pulses(REF_EDGES[compared], div[compared] + zero, loop.ICP))
+    stuck = node_voltages(times, [(REF_EDGES[compared][0] - 5e-9, times[-1], loop.ICP)])
+    return times, edge_wave(times, div), edge_wave(times, REF_EDGES), settling, pump, stuck
 
 
-def ten_cycle_log(monkeypatch, capsys, pump=1.0, settling=1.0, sign=1):
-    """ten_cycles() on a wave of settling plus pump times the ideal pump, with flip-flop clocks 30 ps after ref
-    and 33 ps after div, and its printed figures."""
-    times, div, ref, idle, pumped = responses(sign)
-    nodes = {node: 0.675 + settling * idle[node] + pump * pumped[node] for node in idle}
+def ten_cycle_log(monkeypatch, capsys, pump=1.0, settling=1.0, sign=1, zero=0.0, stuck=0.0):
+    """ten_cycles() on a wave of settling, pump times the ideal pump and stuck times the up current held on, with
+    flip-flop clocks 30 ps after ref and 33 ps after div, and its printed figures."""
+    times, div, ref, idle, pumped, held = responses(sign, zero)
+    nodes = {node: 0.675 + settling * idle[node] + pump * pumped[node] + stuck * held[node] for node in idle}
     div_times = div_edges(sign)[0]
     clocks = [edge_wave(times, REF_EDGES + 30e-12), edge_wave(times, div_times + 33e-12)]
     wave = np.column_stack([times, div, ref, nodes["n2"], nodes["in"], nodes["out"], *clocks])
@@ -386,11 +467,11 @@ def test_working_pump_reads_the_right_sign_and_its_gain(monkeypatch, capsys):
     assert figures["ten_cycle_count_error"] == 0
     assert figures["ten_cycle_lead_ps"] == pytest.approx(100, abs=0.5)
     assert figures["ten_cycle_vctrl_load_pf"] == pytest.approx(VARACTOR * 1e12, rel=0.02)
-    assert figures["ten_cycle_idle_settling_mv"] > 0
     assert figures["ten_cycle_gain_ratio"] == pytest.approx(1, abs=0.02)
-    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(figures["ten_cycle_expected_pump_mv"], rel=0.03)
-    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(
-        figures["ten_cycle_c2_step_mv"] - figures["ten_cycle_idle_settling_mv"], abs=6e-4)
+    assert figures["ten_cycle_pump_slope_ua"] == pytest.approx(100, rel=0.01)
+    assert figures["ten_cycle_pump_slope_ratio"] == pytest.approx(1, abs=0.01)
+    assert figures["ten_cycle_pump_intercept_ps"] == pytest.approx(0, abs=1)
+    assert figures["ten_cycle_pump_cycles"] == 10
     assert figures["ten_cycle_right_sign"] == 1
     assert figures["ten_cycle_flop_skew_ps"] == pytest.approx(3, abs=0.05)
     assert figures["ten_cycle_flop_skew_min_ps"] == pytest.approx(3, abs=0.05)
@@ -400,26 +481,49 @@ def test_working_pump_reads_the_right_sign_and_its_gain(monkeypatch, capsys):
 def test_lagging_reference_with_a_working_pump_reads_the_right_sign(monkeypatch, capsys):
     figures = ten_cycle_log(monkeypatch, capsys, sign=-1)
     assert figures["ten_cycle_lead_ps"] == pytest.approx(-100, abs=0.5)
-    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(figures["ten_cycle_expected_pump_mv"], rel=0.03)
-    assert figures["ten_cycle_pump_step_mv"] < 0
+    assert figures["ten_cycle_c2_step_mv"] < 0
+    assert figures["ten_cycle_pump_slope_ratio"] == pytest.approx(1, abs=0.01)
     assert figures["ten_cycle_right_sign"] == 1
 
 
-@pytest.mark.parametrize("pump, settling", [(0.0, 1.0), (0.0, 5.0), (0.1, 1.0), (0.1, 5.0), (-1.0, 1.0)])
-def test_idle_settling_a_weak_pump_or_the_wrong_sign_reads_0(monkeypatch, capsys, pump, settling):
-    figures = ten_cycle_log(monkeypatch, capsys, pump=pump, settling=settling)
-    assert figures["ten_cycle_pump_step_mv"] == pytest.approx(pump * figures["ten_cycle_expected_pump_mv"], abs=0.01)
+def test_idle_settling_alone_is_no_pump_charge(monkeypatch, capsys):
+    figures = ten_cycle_log(monkeypatch, capsys, settling=5.0)
+    assert figures["ten_cycle_pump_slope_ratio"] == pytest.approx(1, abs=0.01)
+    assert figures["ten_cycle_pump_intercept_ps"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("pump, settling, stuck", [
+    (0.0, 1.0, 0.0),     # dead pump: settling alone, which still moves C2 with the lead's sign
+    (0.0, 5.0, 0.0),
+    (0.1, 1.0, 0.0),     # a tenth of the pump current
+    (0.0, 1.0, 1.0),     # up stuck on
+    (0.0, 5.0, 1.0),
+    (2.0, 1.0, 0.0),     # twice the gain
+    (-1.0, 1.0, 0.0),    # the wrong sign
+])
+def test_dead_stuck_or_wrong_pump_reads_0(monkeypatch, capsys, pump, settling, stuck):
+    figures = ten_cycle_log(monkeypatch, capsys, pump=pump, settling=settling, stuck=stuck)
     assert figures["ten_cycle_right_sign"] == 0
     if pump >= 0:
-        # the whole step still follows the lead, which is the case the sign must not take for a pump
+        # the whole C2 step still follows the lead, which is what the earlier sign took for a pump
         assert figures["ten_cycle_c2_step_mv"] > 0
+    if not stuck:
+        assert figures["ten_cycle_pump_slope_ratio"] == pytest.approx(pump, abs=0.01)
+
+
+@pytest.mark.parametrize("zero", [10e-12, -10e-12])
+def test_pump_whose_zero_sits_10_ps_off_reads_1(monkeypatch, capsys, zero):
+    figures = ten_cycle_log(monkeypatch, capsys, zero=zero)
+    assert figures["ten_cycle_right_sign"] == 1
+    assert figures["ten_cycle_pump_intercept_ps"] == pytest.approx(zero * 1e12, abs=1)
+    assert figures["ten_cycle_pump_slope_ratio"] == pytest.approx(1, abs=0.01)
 
 
 def test_failed_filter_response_prints_no_sign(monkeypatch, capsys):
     with pytest.raises(loop.BenchError):
         ten_cycle_log(monkeypatch, capsys, pump=0.0, settling=0.0)
     out = capsys.readouterr().out
-    assert "ten_cycle_right_sign" not in out and "ten_cycle_pump_step_mv" not in out
+    assert "ten_cycle_right_sign" not in out and "ten_cycle_pump_slope_ua" not in out
 
 
 # SETTLING DECK

@@ -47,7 +47,11 @@ IDLE_DELAY = 15e-9                   # reference delay while the pump idles, bef
 SWITCH_MARGIN = 0.2e-9               # from any corner of either reference waveform when it is switched
 MAX_SHIFT = 4.7e-9                   # larger moves of the reference are made in two halves
 ICP = 100e-6                         # programmed pump current at trim 1
-SIGN_FRACTION = 0.25                 # least size of the pump's C2 step for the sign row, of the expected one
+QUIET_SPAN = 1e-9                    # each quiet point's mean, against the oscillator's ripple on vctrl
+GAIN_BOUNDS = (0.5, 1.5)             # slope of each cycle's pump charge on its lead, of ICP, for the sign row
+LEAST_CYCLES = 8                     # cycles that the regression takes at least
+LEAD_SPREAD = 100e-12                # least standard deviation of the leads that the regression takes
+DECIDED = 3                          # standard errors of the slope that keep its ratio clear of either bound
 
 
 # 60 fF of gate and 40 fF of wire a side, and a flip-flop clock pin on the monitor output
@@ -768,8 +772,8 @@ def ten_cycle_run(corner, band, vctrl, folder, saved):
 
 
 def ten_cycles(corner, band, vctrl, folder):
-    """Ten reference cycles of the whole transistor deck from the phase error: count and sign of the correction,
-    and the C2 step against the filter's response to Icp x lead."""
+    """Ten reference cycles of the whole transistor deck from the phase error: the count, the C2 step against the
+    filter's response to Icp x lead, and each cycle's pump charge against its lead for the sign."""
     saved = [PFD_DIV, "v(ref)", "v(xtop.xlf.n2)", "v(xtop.cp_out)", "v(vctrl)"]
     saved += [name for name in flop_skew.COLUMNS.values() if name not in saved]
     network = filter_network(corner, folder)
@@ -791,11 +795,13 @@ def ten_cycles(corner, band, vctrl, folder):
 
     pumped = pump_figures(times, wave[:, 4], wave[:, 5], wave[:, 3], network, found)
     print(f"ten_cycle_vctrl_load_pf = {pumped['load_pf']:.3f}")
-    print(f"ten_cycle_idle_settling_mv = {pumped['settling_mv']:.4f}")
     print(f"ten_cycle_expected_mv = {pumped['expected_mv']:.3f}")
     print(f"ten_cycle_gain_ratio = {pumped['gain_ratio']:.4f}")
-    print(f"ten_cycle_pump_step_mv = {pumped['pump_mv']:.4f}")
-    print(f"ten_cycle_expected_pump_mv = {pumped['expected_pump_mv']:.4f}")
+    print(f"ten_cycle_pump_slope_ua = {pumped['slope_ua']:.2f}")
+    print(f"ten_cycle_pump_slope_error_ua = {pumped['slope_error_ua']:.2f}")
+    print(f"ten_cycle_pump_slope_ratio = {pumped['slope_ratio']:.4f}")
+    print(f"ten_cycle_pump_intercept_ps = {pumped['intercept_ps']:.1f}")
+    print(f"ten_cycle_pump_cycles = {pumped['cycles']}")
     print(f"ten_cycle_right_sign = {pumped['right_sign']}")
 
 
@@ -813,38 +819,82 @@ def ten_cycle_skew(wave, level, enable):
 
 
 def pump_figures(times, cp_out, vctrl, n2, network, found):
-    """The filter's side of the ten cycles from the waveforms and ten_cycle_figures(): the load on vctrl, the idle
-    settling and the expected C2 step from the state that the idle stretch left, the gain ratio, and the part of
-    the measured step that the pump drove, with its sign."""
+    """The filter's side of the ten cycles from the waveforms and ten_cycle_figures(): the load on vctrl, the
+    expected C2 step from the state that the idle stretch left and the gain ratio, and each cycle's pump charge
+    regressed on its lead, with the sign."""
     start, stop = found["window"]
     load = vctrl_load(times, cp_out, vctrl, network, start, stop)
     pulses = cycle_pulses(found["ref_edges"], found["div_edges"], ICP)
     initial = idle_state(times, {"in": cp_out, "out": vctrl, "n2": n2}, start)
     loaded = network + [("c", "out", "0", load)]
-    settling = network_step(loaded, [], start, stop, "n2", initial) * 1e3
     expected = network_step(loaded, pulses, start, stop, "n2", initial) * 1e3
-    sign = right_sign(found["lead_ps"], found["step_mv"], settling, expected)
     if expected == 0:
         raise BenchError("the expected C2 step is zero")
-    return {"load_pf": load * 1e12, "settling_mv": settling, "expected_mv": expected,
-            "gain_ratio": found["step_mv"] / expected, "pump_mv": found["step_mv"] - settling,
-            "expected_pump_mv": expected - settling, "right_sign": sign}
+    held = network_charge(times, {"in": cp_out, "out": vctrl, "n2": n2}, loaded, quiet_points(found["ref_edges"]))
+    leads = np.asarray(found["div_edges"]) - np.asarray(found["ref_edges"])
+    return {"load_pf": load * 1e12, "expected_mv": expected, "gain_ratio": found["step_mv"] / expected,
+            **pump_regression(leads, np.diff(held))}
 
 
-def right_sign(lead_ps, step_mv, settling_mv, expected_mv):
-    """1 when the pump's part of the C2 step, the step less the idle settling, has the sign of the lead and at
-    least SIGN_FRACTION of the size of the expected pump part, else 0.
+def quiet_points(ref_edges, period=1 / FREF):
+    """Instants half a period before the first reference edge and after each, where no pump pulse runs."""
+    ref_edges = np.asarray(ref_edges, float)
+    return np.concatenate([ref_edges[:1] - period / 2, ref_edges + period / 2])
 
-    A leading reference must charge C2 up, and a lagging one down. The idle settling is left out because it
-    has the sign of the bench's lead at every corner and would read 1 with the pump cut off.
+
+def network_charge(times, voltages, network, moments, span=QUIET_SPAN):
+    """Charge on the network's capacitors to ground at each moment, from the node voltages averaged over span about
+    it. A capacitor between two nodes holds its charge inside the network, so the change between two moments is the
+    charge that entered from outside."""
+    grounded = {}
+    for kind, a, b, value in network:
+        if kind == "c" and "0" in (a, b):
+            if a == b or not np.isfinite(value) or value <= 0:
+                raise BenchError(f"bad capacitor {a} {b} {value}")
+            node = b if a == "0" else a
+            grounded[node] = grounded.get(node, 0.0) + value
+    missing = sorted(set(grounded) - set(voltages))
+    if missing:
+        raise BenchError(f"no voltage of node {', '.join(missing)}")
+    if times[0] > min(moments) - span / 2 or times[-1] < max(moments) + span / 2:
+        raise BenchError("the waveform does not cover the quiet points")
+    held = np.array([sum(capacitance * smoothed(times, voltages[node], moment, span)
+                         for node, capacitance in grounded.items()) for moment in moments])
+    if not np.all(np.isfinite(held)):
+        raise BenchError("the charge held by the filter is not finite")
+    return held
+
+
+def pump_regression(leads, charges, gain=ICP):
+    """Straight line through each cycle's charge into the filter against that cycle's lead at the PFD: its slope,
+    the slope over the pump's gain, the intercept as a lead (intercept over slope), the slope's standard error
+    and the number of cycles, and the sign, 1 when the slope lies within GAIN_BOUNDS of the gain.
+
+    A pump stuck on or off gives a charge that does not follow the lead, so its slope reads near zero whatever
+    its intercept. A regression that the cycles cannot decide raises: too few cycles, leads that barely spread,
+    or a slope within DECIDED standard errors of either bound.
     """
-    values = (lead_ps, step_mv, settling_mv, expected_mv)
-    if not all(np.isfinite(value) for value in values):
-        raise BenchError(f"ten-cycle sign from non-finite figures {values}")
-    pumped, expected = step_mv - settling_mv, expected_mv - settling_mv
-    if expected * lead_ps <= 0:
-        raise BenchError(f"the expected pump part of {expected:+.4f} mV does not follow the lead of {lead_ps:.1f} ps")
-    return int(pumped * lead_ps > 0 and abs(pumped) >= SIGN_FRACTION * abs(expected))
+    leads, charges = np.asarray(leads, float), np.asarray(charges, float)
+    if leads.ndim != 1 or leads.shape != charges.shape:
+        raise BenchError(f"{leads.size} leads against {charges.size} cycle charges")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges)) and np.isfinite(gain) and gain > 0):
+        raise BenchError("the regression of charge on lead takes a figure that is not finite")
+    if len(leads) < LEAST_CYCLES:
+        raise BenchError(f"only {len(leads)} cycles for the regression of charge on lead")
+    spread = float(np.std(leads))
+    if spread < LEAD_SPREAD:
+        raise BenchError(f"the leads spread by only {spread * 1e12:.1f} ps, so the slope is not decided")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    residual = charges - slope * leads - intercept
+    error = float(np.sqrt(np.sum(residual**2) / (len(leads) - 2)) / (spread * np.sqrt(len(leads))))
+    ratio = slope / gain
+    clearance = min(abs(ratio - bound) for bound in GAIN_BOUNDS) * gain
+    if clearance < DECIDED * error:
+        raise BenchError(f"the slope of {slope * 1e6:.1f} +/- {error * 1e6:.1f} uA is not decided against "
+                         f"{GAIN_BOUNDS[0]:g} to {GAIN_BOUNDS[1]:g} of {gain * 1e6:g} uA")
+    return {"slope_ua": slope * 1e6, "slope_error_ua": error * 1e6, "slope_ratio": ratio,
+            "intercept_ps": intercept / slope * 1e12 if slope else float("nan"), "cycles": len(leads),
+            "right_sign": int(GAIN_BOUNDS[0] <= ratio <= GAIN_BOUNDS[1])}
 
 
 # FILTER RESPONSE
