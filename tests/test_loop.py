@@ -372,6 +372,21 @@ def test_slope_on_a_bound_within_its_scatter_fails(ratio):
     assert loop.pump_regression(LEADS, loop.ICP * LEADS + scatter)["right_sign"] == 1
 
 
+def test_charges_of_the_ten_cycles_at_tt():
+    """Each cycle's lead and pump charge from the loop bench's ten cycles at tt (schematic), and the same cycles
+    with the pump's part of each charge taken out, doubled, or replaced by up held on."""
+    leads, charges = np.loadtxt(CASES / "loop_ten_cycle_charges_tt.csv", delimiter=",", skiprows=1, unpack=True)
+    found = loop.pump_regression(leads, charges)
+    assert found["slope_ua"] == pytest.approx(78.12, abs=0.01)
+    assert found["slope_error_ua"] == pytest.approx(0.63, abs=0.01)
+    assert found["intercept_ps"] == pytest.approx(17.2, abs=0.05)
+    assert found["right_sign"] == 1
+    rest = charges - found["slope_ua"] * 1e-6 * leads
+    assert loop.pump_regression(leads, rest)["right_sign"] == 0
+    assert loop.pump_regression(leads, rest + loop.ICP * 10e-9)["right_sign"] == 0
+    assert loop.pump_regression(leads, charges + found["slope_ua"] * 1e-6 * leads)["right_sign"] == 0
+
+
 def test_charge_held_by_the_network_counts_grounded_capacitors_only():
     times = np.arange(0, 50e-9, 1e-12)
     ripple = 8e-3 * np.sin(2 * np.pi * 3.125e9 * times)

@@ -163,3 +163,30 @@ ff_cold. The gain that the model must take is therefore the pump's charge per un
 flip-flops, and the skew between the two inputs of the phase detector is a separate offset. The
 ratio at the ports depends on how far the modulator's leads cancel within the ten cycles, so it is a
 check on the pump and the filter, not a measure of the bandwidth by itself.
+
+Gain and offset apart
+---------------------
+
+The gain ratio takes the whole C2 step, so it holds the pump's gain and its static offset together.
+The sign row now regresses each cycle's pump charge on that cycle's lead (note "Loop: ten-cycle sign
+from each cycle's pump charge against its lead"), which gives the two apart. In the ``loop`` bench's
+run at tt with the present filter and pump (``signoff sim``, schematic), the gain ratio read 0.999
+while the slope read 78.1 uA, 0.78 of Icp, and the intercept +1.35 fC a cycle, +17.2 ps as a lead.
+The offset adds charge with the bench's mean lead of +81 ps, and so makes up most of the gap between
+the two.
+
+The checks below were read outside the bench from the ten-cycle waveforms of the tt run made just
+before the change, whose printed figures this run repeats to their last digit apart from the CPU
+time (schematic):
+
+- Driven with 78.1 uA over each cycle's lead and the intercept as a steady current, the filter's
+  exact response gives a C2 step of +0.277 mV against the measured +0.273 mV.
+- With the quiet points 4.5 to 8.5 ns after each reference edge in place of 5 ns, the slope reads
+  77.4 to 78.7 uA (over nine cycles beyond 5 ns, since the run ends 5.9 ns after the last edge).
+  Nearer the pulses it reads higher (85.1 uA at 2.5 ns), because about 5% of a pulse's charge
+  leaves the filter again between 2.5 and 4.5 ns after the reference edge.
+- A second term in the previous cycle's lead reads 1.1 uA and leaves the slope at 78.8 uA, so
+  little of a cycle's charge arrives in the next cycle.
+
+The ``pump_charge`` bench read a charge gain of 86.8 to 91.5 uA over its three vctrl points at tt
+(``signoff sim`` on the tree before the change, schematic), 11 to 17% above the ten cycles' slope. We have not found the cause.

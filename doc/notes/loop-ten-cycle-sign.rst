@@ -1,158 +1,158 @@
-Loop: ten-cycle sign from the pump's part of the C2 step
-========================================================
+Loop: ten-cycle sign from each cycle's pump charge against its lead
+===================================================================
 
 The row ``lock_ten_cycles_sign`` judges the ten transistor reference cycles of the ``loop`` bench. It
-reads 1 when the pump moves the charge on C2 in the direction that cancels the phase error: up for a
-leading reference and down for a lagging one.
-
-The fault
----------
-
-The bench used to take the sign of the whole change of the C2 voltage over the ten cycles times the
-mean lead. That change holds the idle settling as well as the pump's work. When the PFD is enabled,
-``cp_out`` and ``vctrl`` sit about 1 mV above C2 from the oscillator's start, and that charge keeps
-moving onto C2 during the ten cycles. In the runs of the note "Loop: ten-cycle gain against the
-filter's response to Icp x lead" it made +0.024 to +0.045 mV of the step (schematic), with the sign of
-the bench's +100 ps lead at every corner. A pump that never reached the filter, a PFD that was never
-enabled or a pump at a tenth of its current would therefore still have read 1 (design review DR45).
+reads 1 when the charge that the pump puts into the loop filter follows each cycle's phase error with
+the right sign and at about the pump's gain: up for a leading reference, down for a lagging one.
 
 The check
 ---------
 
-The bench already computes two responses of the filter from the state that the idle stretch leaves:
-the idle settling alone, and the expected step with an ideal pump of Icp over each cycle's lead. Both
-are taken less the same settling:
+We take each cycle's pump charge from the filter's state at the quiet points, midway between
+reference edges, where no pump pulse runs. The first lies 5 ns before the first compared reference
+edge and the last 5 ns after the tenth, so ten cycles give eleven points.
 
-- The pump part of the measured step is the C2 step less the idle settling
-  (``ten_cycle_pump_step_mv``).
-- The expected pump part is the expected step less the idle settling
-  (``ten_cycle_expected_pump_mv``).
+- At each quiet point the bench sums the charge on the filter's capacitors to ground: C1, C2, C3,
+  their wire loads and the varactor load that it already measures on ``vctrl``. Each node voltage is
+  averaged over 1 ns with a raised cosine, against the oscillator's ripple on ``vctrl``.
+- Charge that moves between C1, C2 and C3 through R2 and R3 does not change that sum. The difference
+  between one quiet point and the next is therefore the charge that entered the filter in that cycle,
+  and the idle settling from the oscillator's start drops out without being modelled.
+- A straight line is fitted through the ten charges against the ten leads at the PFD's inputs (the
+  div edge at ``pfd_div`` less the reference edge). The modulator spreads the leads over several
+  hundred picoseconds of both signs, so the slope is the pump's gain and the intercept holds its
+  static offset.
 
-The row reads 1 when the pump part has the sign of the mean lead and at least a quarter of the size of
-the expected pump part, and 0 otherwise. A pump at a tenth of its current gives about a tenth of the
-expected part, while in the gain note's runs with the earlier filter the pump part read 1.28 to 1.37
-times the expected one (schematic). A quarter leaves a wide margin on both sides.
+The row reads 1 when the slope lies within 0.5 to 1.5 of the programmed Icp of 100 uA, and 0
+otherwise, so the sign is the slope's. We take the programmed Icp because the loop bench measures no
+pump current of its own and benches share no results. The pump's charge per unit phase at vmid,
+94, 81 and 111 uA at tt, ss_hot and ff_cold in the model bench of the last clean-clone CI run
+(schematic), lies well inside the window.
 
-The decision is ``right_sign()`` in the bench, and ``pump_figures()`` computes the filter's figures
-that it takes. The bench now prints the sign last, after the load on ``vctrl``, the idle settling, the
-expected step and the gain ratio. If any of these cannot be computed, or if the expected pump part is
-not finite or does not itself follow the lead, the bench prints an error line, exits non-zero and
-prints no sign, so the row fails instead of reading 0 or 1.
+The bench prints the slope (``ten_cycle_pump_slope_ua``) with its standard error, its ratio to Icp
+(``ten_cycle_pump_slope_ratio``), the intercept as a lead, the intercept over the slope
+(``ten_cycle_pump_intercept_ps``), and the number of cycles (``ten_cycle_pump_cycles``). A
+regression that the cycles cannot decide raises, and the bench then prints an error line, exits
+non-zero and prints no sign:
+
+- a lead or a charge that is not finite, or fewer than eight cycles,
+- leads whose standard deviation is below 100 ps,
+- a slope within three standard errors of either end of the window.
+
+Why the C2 step no longer decides
+---------------------------------
+
+Before this change the row took the C2 step over the ten cycles less the idle settling, and read 1
+when that pump part had the lead's sign and at least a quarter of the expected pump part (design
+review DR45). The quarter was only a floor. An open clock of the div flip-flop leaves up on, and
+drives about 20 mV onto C2 against the 0.23 mV expected, which read 1 (design review DR70).
+
+A bound on the ten-cycle sum alone does not mend this (design review DR79). Over ten cycles the
+modulator's phase sums to 640 ps x (q10 - q9 - q0 + q-1), up to +/-1.28 ns-cycles, against the 1.0
+ns-cycles of the 100 ps error. Any bound on the sum would fail a perfect pump on some modulator
+sequences or pass a pump whose zero sits 10 ps off on others. The regression takes each cycle's lead
+as it came, so the sequence moves neither the slope nor the intercept.
+
+The faults read as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump
+     - Charge per cycle
+     - Row
+   * - dead
+     - none, whatever the lead
+     - 0 (slope near zero)
+   * - up or down stuck on
+     - a whole period of Icp every cycle
+     - 0 (slope near zero, the charge in the intercept)
+   * - twice its gain, or the wrong sign
+     - 2 or -1 times Icp x lead
+     - 0
+   * - one side only (up stuck on while down still pulses, or down dead)
+     - Icp x lead on half the cycles
+     - error (a slope near half of Icp with a scatter that does not decide it)
+   * - zero 10 ps off
+     - Icp x (lead +/- 10 ps)
+     - 1, intercept +/-10 ps
 
 Unit cases
 ----------
 
-The bench's unit tests hold two groups of cases. The first drives ``right_sign()`` with the
-figures of the tt run of the gain note (+0.036 mV of settling, +0.194 mV of expected pump part) and with
-a case where the settling is half the expected pump part:
+The bench's unit tests drive ``pump_regression()`` with ten modulator-like leads (-800 to +900 ps,
+mean 100 ps) and a fixed scatter of about 0.3 fC rms on each charge. They cover a perfect pump, a
+lagging reference, the faults of the table, slopes of 0.3, 0.6, 0.85, 1.2, 1.4 and 2 times Icp, leads
+shifted so that their sum is a third of the 100 ps error's or twice it, and the failures: a NaN or
+infinite lead or charge, seven cycles, leads and charges that do not pair up, leads that do not
+spread, and slopes of 0.5, 1.5 and 1.52 times Icp with twenty times the scatter.
 
-.. list-table::
-   :header-rows: 1
+A second group builds the waveforms of ``div``, ``ref``, C2, ``cp_out`` and ``vctrl`` from the exact
+filter response (``network_step``) with a 0.5 pF varactor load, and runs them through
+``ten_cycles()`` itself with only the ngspice runs replaced. A working pump reads 1 with a slope
+within 1% of Icp whether the reference leads or lags, and with five times the idle settling the
+slope stays within 1% and the intercept within 1 ps. Settling alone, a tenth of Icp, up held on from the first quiet
+point, twice Icp and the wrong sign read 0, although the whole C2 step follows the lead in every
+case but the last. A pump whose zero sits 10 ps either way reads 1 with an intercept within 1 ps of
+it. A ``vctrl`` that does not move raises and prints no sign.
 
-   * - Pump part, of the expected one
-     - Lead
-     - Sign
-   * - 1, 2 and 0.3
-     - leading or lagging
-     - 1
-   * - 0.2, 0.1 and 0 (settling alone)
-     - leading or lagging
-     - 0
-   * - -1 (wrong sign)
-     - leading or lagging
-     - 0
-   * - expected part zero, against the lead, or a figure not finite
-     - leading
-     - error
+A third case takes the leads and charges of the ten cycles of the tt run below. They read 1 with
+the run's slope, and read 0 with the pump's part of each charge taken out, with a whole period of
+Icp in its place, and with it doubled.
 
-The second builds the waveforms of ``div``, ``ref``, C2, ``cp_out`` and ``vctrl`` from ``network_step``:
-a filter with a 0.5 pF varactor load, settling from 1.2 mV on ``cp_out`` and ``vctrl``, and an ideal
-pump over ten modulator-like leads with a mean of 100 ps. They run through ``ten_cycles()`` itself,
-with only the ngspice runs replaced, and the printed figures are read back:
+Runs
+----
 
-.. list-table::
-   :header-rows: 1
-
-   * - Waveform
-     - Sign
-     - Also checked
-   * - working pump, reference leading
-     - 1
-     - lead within 0.5 ps, load within 2%, gain ratio within 0.02 of 1, pump part within 3% of the
-       expected one
-   * - working pump, reference lagging
-     - 1
-     - pump part negative and within 3% of the expected one
-   * - settling alone, once and five times over
-     - 0
-     - the whole C2 step still has the lead's sign
-   * - a tenth of the pump current, with either settling
-     - 0
-     - the whole C2 step still has the lead's sign
-   * - pump of the wrong sign
-     - 0
-     -
-   * - ``vctrl`` that does not move
-     - error
-     - no sign printed
-
-The bench before the change read 1 on the settling and tenth-current waveforms. Each case was also run
-against altered forms of ``right_sign()``: a half or an eighth in place of the quarter, the sign
-swapped, the settling left in the pump part or taken twice, the quarter taken of the whole expected
-step, and no size test. Each alteration failed at least one case.
-
-Run at tt
----------
-
-``signoff sim signoff/wurtx.toml loop --corner tt`` after the change (schematic), against the last
-clean-clone ``signoff run`` at tt:
+``signoff sim signoff/wurtx.toml loop`` after the change (schematic), against the tt run of the bench
+before it:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - CI run
-     - This run
+     - tt, before
+     - tt, this change
    * - Band, preset vctrl
-     - 15, 0.6748 V
+     - 15, 0.67451 V
      - 15, 0.67451 V
    * - Count error
      - 0
      - 0
    * - Mean lead
-     - 80.4 ps
-     - 80.9 ps
-   * - C2 step
-     - +0.33 mV
-     - +0.332 mV
-   * - Idle settling
-     - not recorded
-     - +0.0406 mV
-   * - Expected step
-     - not recorded
-     - +0.273 mV
-   * - Gain ratio
-     - 1.22
-     - 1.214
+     - 80.8 ps
+     - 80.8 ps
+   * - C2 step, gain ratio
+     - +0.273 mV, 0.9988
+     - +0.273 mV, 0.9988
    * - Pump part, expected pump part
+     - +0.2323 mV, +0.2326 mV
      - not printed
-     - +0.2915 mV, +0.2329 mV
+   * - Slope of charge on lead
+     - not printed
+     - 78.12 +/- 0.63 uA
+   * - Slope over Icp
+     - not printed
+     - 0.781
+   * - Intercept as a lead
+     - not printed
+     - +17.2 ps
+   * - Cycles
+     - 10
+     - 10
    * - Sign
-     - 1 (whole step)
      - 1 (pump part)
+     - 1 (slope)
    * - Power
-     - 16.43 mW
-     - 16.429 mW
+     - 16.765 mW
+     - 16.765 mW
    * - Ten-cycle CPU
-     - 32.5 min
-     - 21.7 min
+     - 18.2 min
+     - 20.7 min
 
-The pump part is 1.25 times the expected pump part, so the row reads 1 with a wide margin, and the
-idle settling is an eighth of the step. The figures that the CI run also printed moved by 0.5 ps of
-lead and by less than 0.01 in the gain ratio. The ten-cycle run took 65,950 time points and 202,578
-iterations, against 66,175 and 202,872 in the run with the earlier filter in the note "Loop and settle
-benches: CPU time against time step tolerance", so its lower CPU time comes mostly from a less loaded
-machine. The preset moved by -0.29 mV (note "Loop: oscillator preset under KLU").
-
-The run was made at tt only. The ss_hot and ff_cold ten-cycle runs of the present filter have not
-been run with the new sign.
+Every figure that both runs print is the same, since the deck did not change. The slope lies 0.28
+of Icp above the lower end of the window, 45 of its standard errors. Read outside the bench from the
+waveforms of the run before the change, no cycle's charge departs from the line by more than 1.6 fC,
+against charges of -60 to +70 fC. The intercept puts the pump's zero at a lead of -17.2 ps, the div
+edge ahead, and the ``settle`` bench's loop locks with its div edge 15.3 ps ahead at tt (last
+clean-clone CI run, schematic). The gain and the offset are taken further in the note "Loop: ten-cycle
+gain against the filter's response to Icp x lead".
