@@ -170,23 +170,50 @@ Gain and offset apart
 The gain ratio takes the whole C2 step, so it holds the pump's gain and its static offset together.
 The sign row now regresses each cycle's pump charge on that cycle's lead (note "Loop: ten-cycle sign
 from each cycle's pump charge against its lead"), which gives the two apart. In the ``loop`` bench's
-run at tt with the present filter and pump (``signoff sim``, schematic), the gain ratio read 0.999
-while the slope read 78.1 uA, 0.78 of Icp, and the intercept +1.35 fC a cycle, +17.2 ps as a lead.
-The offset adds charge with the bench's mean lead of +81 ps, and so makes up most of the gap between
-the two.
+runs with the present filter and pump (``signoff sim`` at each corner, schematic), the gain ratio
+read 0.999, 0.880 and 1.092 at tt, ss_hot and ff_cold, while the slope read 78.1, 70.4 and 81.5 uA,
+0.70 to 0.82 of Icp. The intercepts, +17.2, +13.7 and +28.0 ps as a lead, add charge with the
+bench's mean lead of +79 to +94 ps, and so make up most of the gap between the two.
 
-The checks below were read outside the bench from the ten-cycle waveforms of the tt run made just
-before the change, whose printed figures this run repeats to their last digit apart from the CPU
-time (schematic):
+The figures below were read outside the bench from the ten-cycle waveforms of the same runs. At tt
+they come from the run made just before the change, whose printed figures this run repeats to their
+last digit apart from the CPU time.
 
-- Driven with 78.1 uA over each cycle's lead and the intercept as a steady current, the filter's
-  exact response gives a C2 step of +0.277 mV against the measured +0.273 mV.
-- With the quiet points 4.5 to 8.5 ns after each reference edge in place of 5 ns, the slope reads
-  77.4 to 78.7 uA (over nine cycles beyond 5 ns, since the run ends 5.9 ns after the last edge).
-  Nearer the pulses it reads higher (85.1 uA at 2.5 ns), because about 5% of a pulse's charge
-  leaves the filter again between 2.5 and 4.5 ns after the reference edge.
-- A second term in the previous cycle's lead reads 1.1 uA and leaves the slope at 78.8 uA, so
-  little of a cycle's charge arrives in the next cycle.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Slope, quiet points 5 ns after each reference edge (the bench's)
+     - 78.1 uA
+     - 70.4 uA
+     - 81.5 uA
+   * - Slope, quiet points at 2.5, 4.5 and 8.5 ns
+     - 85.1, 78.7, 78.1 uA
+     - 76.9, 71.2, 68.2 uA
+     - 84.6, 80.9, 88.9 uA
+   * - Slope and previous-lead term, fitted together
+     - 78.8, +1.1 uA
+     - 69.3, -1.6 uA
+     - 88.7, +10.8 uA
+   * - C2 step of the fitted line, measured step
+     - +0.277, +0.273 mV
+     - +0.186, +0.183 mV
+     - +0.446, +0.433 mV
+
+- The line's C2 step comes from the filter's exact response to the slope over each cycle's lead and
+  the intercept as a steady current, from the state that the idle stretch left. It lies within 1.4
+  to 2.9% of the measured step, so the charge taken at the quiet points accounts for the C2 step.
+- Quiet points beyond 5 ns take nine cycles, since the runs end 5.9 ns after the last edge. Nearer
+  the pulses the slope reads higher at every corner, because 4 to 7% of a pulse's charge leaves the
+  filter again between 2.5 and 4.5 ns after the reference edge. At tt the slope then holds within
+  1 uA from 4.5 to 8.5 ns, while at ss_hot it keeps falling and at ff_cold it rises by 8 uA.
+- At ff_cold part of each cycle's charge arrives in the next cycle, so the slope there depends on
+  where the cycle is cut and on the lead before it. The sign row has about 12 standard errors to spare
+  there all the same.
 
 The ``pump_charge`` bench read a charge gain of 86.8 to 91.5 uA over its three vctrl points at tt
-(``signoff sim`` on the tree before the change, schematic), 11 to 17% above the ten cycles' slope. We have not found the cause.
+(``signoff sim`` on the tree before the change, schematic), 11 to 17% above the ten cycles' slope at
+tt. We have not found the cause.

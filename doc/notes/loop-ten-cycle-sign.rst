@@ -27,7 +27,8 @@ The row reads 1 when the slope lies within 0.5 to 1.5 of the programmed Icp of 1
 otherwise, so the sign is the slope's. We take the programmed Icp because the loop bench measures no
 pump current of its own and benches share no results. The pump's charge per unit phase at vmid,
 94, 81 and 111 uA at tt, ss_hot and ff_cold in the model bench of the last clean-clone CI run
-(schematic), lies well inside the window.
+(schematic), lies well inside the window, and so do the ten cycles' own slopes, 0.70 to 0.82 of
+Icp (Runs, below).
 
 The bench prints the slope (``ten_cycle_pump_slope_ua``) with its standard error, its ratio to Icp
 (``ten_cycle_pump_slope_ratio``), the intercept as a lead, the intercept over the slope
@@ -38,6 +39,9 @@ non-zero and prints no sign:
 - a lead or a charge that is not finite, or fewer than eight cycles,
 - leads whose standard deviation is below 100 ps,
 - a slope within three standard errors of either end of the window.
+
+The figures of the earlier check, the idle settling and the pump part of the C2 step with its
+expected value, are no longer printed. The expected C2 step and the gain ratio stay.
 
 Why the C2 step no longer decides
 ---------------------------------
@@ -51,7 +55,8 @@ A bound on the ten-cycle sum alone does not mend this (design review DR79). Over
 modulator's phase sums to 640 ps x (q10 - q9 - q0 + q-1), up to +/-1.28 ns-cycles, against the 1.0
 ns-cycles of the 100 ps error. Any bound on the sum would fail a perfect pump on some modulator
 sequences or pass a pump whose zero sits 10 ps off on others. The regression takes each cycle's lead
-as it came, so the sequence moves neither the slope nor the intercept.
+as it came, so the sum of the modulator's phase over the ten cycles enters neither the slope nor the
+intercept.
 
 The faults read as follows:
 
@@ -103,56 +108,89 @@ Icp in its place, and with it doubled.
 Runs
 ----
 
-``signoff sim signoff/wurtx.toml loop`` after the change (schematic), against the tt run of the bench
-before it:
+``signoff sim signoff/wurtx.toml loop`` at each corner after the change (schematic), beside the tt
+run of the bench before it:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt, before
-     - tt, this change
+     - tt
+     - ss_hot
+     - ff_cold
    * - Band, preset vctrl
      - 15, 0.67451 V
      - 15, 0.67451 V
+     - 7, 0.54473 V
+     - 24, 0.70462 V
    * - Count error
+     - 0
+     - 0
      - 0
      - 0
    * - Mean lead
      - 80.8 ps
      - 80.8 ps
+     - 78.9 ps
+     - 93.9 ps
    * - C2 step, gain ratio
      - +0.273 mV, 0.9988
      - +0.273 mV, 0.9988
+     - +0.183 mV, 0.8796
+     - +0.433 mV, 1.092
    * - Pump part, expected pump part
      - +0.2323 mV, +0.2326 mV
+     - not printed
+     - not printed
      - not printed
    * - Slope of charge on lead
      - not printed
      - 78.12 +/- 0.63 uA
+     - 70.41 +/- 0.58 uA
+     - 81.46 +/- 2.72 uA
    * - Slope over Icp
      - not printed
      - 0.781
+     - 0.704
+     - 0.815
    * - Intercept as a lead
      - not printed
      - +17.2 ps
+     - +13.7 ps
+     - +28.0 ps
    * - Cycles
+     - 10
+     - 10
      - 10
      - 10
    * - Sign
      - 1 (pump part)
      - 1 (slope)
+     - 1 (slope)
+     - 1 (slope)
    * - Power
      - 16.765 mW
      - 16.765 mW
+     - 11.516 mW
+     - 21.69 mW
    * - Ten-cycle CPU
      - 18.2 min
      - 20.7 min
+     - 16.5 min
+     - 25.9 min
 
-Every figure that both runs print is the same, since the deck did not change. The slope lies 0.28
-of Icp above the lower end of the window, 45 of its standard errors. Read outside the bench from the
-waveforms of the run before the change, no cycle's charge departs from the line by more than 1.6 fC,
-against charges of -60 to +70 fC. The intercept puts the pump's zero at a lead of -17.2 ps, the div
-edge ahead, and the ``settle`` bench's loop locks with its div edge 15.3 ps ahead at tt (last
-clean-clone CI run, schematic). The gain and the offset are taken further in the note "Loop: ten-cycle
-gain against the filter's response to Icp x lead".
+The deck did not change, so every figure that the runs before the change print is the same to its
+printed digits: at tt in the run beside it, and at ss_hot and ff_cold in the last clean-clone CI run. The slope lies 0.20 to
+0.32 of Icp above the lower end of the window, 45, 35 and 12 of its standard errors at tt, ss_hot and
+ff_cold.
+
+Read outside the bench from the same waveforms (at tt those of the run before the change), no
+cycle's charge departs from the line by more than 1.6 fC at tt and 1.4 fC at ss_hot, against charges
+of -60 to +70 fC. At ff_cold the departures reach 5.4 fC, because part of a cycle's charge arrives
+in the next cycle there (a fit with a second term in the previous cycle's lead reads 88.7 and
+10.8 uA), which also sets the larger standard error. The intercept puts the
+pump's zero at a lead of -17.2, -13.7 and -28.0 ps, the div edge ahead. In the last clean-clone CI
+run (schematic) the ``settle`` bench's loop locked with its div edge 15.3, 18.3 and 10.4 ps ahead.
+The gain and the offset are taken further in the note "Loop: ten-cycle gain against the filter's
+response to Icp x lead".
