@@ -536,13 +536,13 @@ and the locked limits, and whose findings are DR51 to DR55.
        100 ps lead at every corner). A pump that never reaches the filter, or one at a tenth of its
        current, still read 1.
      - blocking
-     - Mended. The sign is taken from the C2 step less the idle settling, and reads 1 only when that
-       part has the lead's sign and at least a quarter of the expected pump part (the filter's exact
-       response to Icp over each cycle's lead, less the same settling). No sign is printed when the
-       filter response cannot be computed.
-     - Unit cases of the decision and synthetic waveforms through the bench's own figures (settling
-       alone and a tenth of the current read 0). ``loop`` bench, row ``lock_ten_cycles_sign``, at
-       three corners.
+     - Mended, and later replaced by the per-cycle regression of DR70: each cycle's pump charge,
+       from the charge on the filter's capacitors at the quiet points, regressed on that cycle's lead,
+       with the slope within 0.5 to 1.5 of Icp. The charge on the capacitors does not move when
+       charge only passes between them, so the idle settling drops out.
+     - Unit cases of the regression and synthetic waveforms through the bench's own figures
+       (settling alone and a tenth of the current read 0). ``loop`` bench, row
+       ``lock_ten_cycles_sign``, at three corners.
    * - DR46
      - The noise budget ran at tt only, while the specification draws it on the oscillator and pump at
        the worst corner. The ff_cold pump curve's lead and lag slopes differ by 17%, and the
