@@ -167,6 +167,73 @@ def test_worst_is_the_highest_sideband_in_either_order(order):
     assert spur.worst({label: values[label] for label in order}) == ("low", 1, -101.0)
 
 
+def test_worst_refuses_a_figure_that_is_not_finite():
+    with pytest.raises(spur.SpurError):
+        spur.worst({"low": [-120.0, float("nan")], "high": [-125.0, -110.0]})
+    with pytest.raises(spur.SpurError):
+        spur.worst({"low": [-120.0], "high": [float("inf")]})
+
+
+# WORST OF INTEGER AND MODULATED
+LABELS = ("mid", "low", "high")
+INTEGER = {"mid": [-126.7, -140.2], "low": [-120.4, -133.0], "high": [-130.4, -128.1]}
+MODULATED = {"mid": [-92.3, -101.5], "low": [-95.0, -88.6], "high": [-93.1, -99.0]}
+
+
+def test_each_point_reads_its_worse_run_and_the_worst_point_wins():
+    table, overall = spur.worst_of_points(INTEGER, MODULATED, LABELS)
+    assert overall == ("low", "modulated", 2, -88.6)
+    assert table["mid"] == {"integer": (1, -126.7), "modulated": (1, -92.3), "worse": "modulated"}
+    assert table["high"]["integer"] == (2, -128.1)
+
+
+def test_an_integer_figure_above_the_modulated_one_is_taken():
+    integer = dict(INTEGER, high=[-80.0, -128.1])
+    table, overall = spur.worst_of_points(integer, MODULATED, LABELS)
+    assert table["high"]["worse"] == "integer"
+    assert table["mid"]["worse"] == "modulated"
+    assert overall == ("high", "integer", 1, -80.0)
+
+
+@pytest.mark.parametrize("order", [LABELS, tuple(reversed(LABELS))])
+def test_the_order_of_the_points_does_not_change_the_worst(order):
+    assert spur.worst_of_points(INTEGER, MODULATED, order)[1] == ("low", "modulated", 2, -88.6)
+
+
+@pytest.mark.parametrize("run", ["integer", "modulated"])
+def test_a_missing_point_raises(run):
+    figures = {"integer": dict(INTEGER), "modulated": dict(MODULATED)}
+    del figures[run]["high"]
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(figures["integer"], figures["modulated"], LABELS)
+    figures[run]["high"] = []
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(figures["integer"], figures["modulated"], LABELS)
+
+
+@pytest.mark.parametrize("run", ["integer", "modulated"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_a_figure_that_is_not_finite_raises(run, value):
+    figures = {"integer": dict(INTEGER), "modulated": dict(MODULATED)}
+    figures[run]["mid"] = [value, -140.0]
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(figures["integer"], figures["modulated"], LABELS)
+
+
+def test_no_points_raise():
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(INTEGER, MODULATED, ())
+
+
+def test_a_floor_too_close_to_either_figure_fails_at_its_point():
+    import pump_spur
+    table, _ = spur.worst_of_points(INTEGER, MODULATED, LABELS)
+    assert pump_spur.floor_failures("mid", -200.0, -150.0, table) == []
+    assert len(pump_spur.floor_failures("mid", -120.0, -150.0, table)) == 1
+    assert len(pump_spur.floor_failures("mid", -200.0, -85.0, table)) == 1
+    assert len(pump_spur.floor_failures("low", -129.0, -97.0, table)) == 2
+
+
 def kinked(offset, zero=-6e-12, lead=92e-6, lag=86e-6):
     error = offset - zero
     return (lead if error > 0 else lag) * error

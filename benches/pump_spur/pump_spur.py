@@ -22,7 +22,7 @@ from model import noise_budget  # noqa: E402
 from model.noise_spice import NoiseError  # noqa: E402
 from model.solver import klu_fallback  # noqa: E402
 from spur import (SpurError, current_ripple, cycle_phasors, hann_weights, next_offset, ripple, spurs,  # noqa: E402
-                  worst)
+                  worst, worst_of_points)
 
 # The model bench is loaded from its file under another name, because the package model has the same name.
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "model.py")
@@ -31,6 +31,7 @@ _spec.loader.exec_module(model)
 
 PERIOD, START, MAX_STEP = pump_charge.PERIOD, pump_charge.START, pump_charge.MAX_STEP
 WINDOW = 0.2                          # vctrl window ends about vmid
+LABELS = ("mid", "low", "high")
 KVCO_SPAN = 0.03                      # oscillator points either side of each vctrl point
 AC_FREQUENCY = 1e6
 HARMONICS = (1, 2, 3, 4, 5)
@@ -347,7 +348,7 @@ def segment(phases, mean_square, first=MODULATED_FIRST, window=MODULATED_WINDOW,
     raise BenchError(f"no window of {window} cycles in the first {SEGMENT_SEARCH} has the long-run mean square phase")
 
 
-def modulated(corner, vctrl, load, folder, offset, phases, transfers):
+def modulated(corner, vctrl, load, folder, name, offset, phases, transfers):
     """The div edges of the modulator's sequence about the integer lock offset, read over the window.
 
     The figure is read from the pump current, each cycle's net charge taken out. Over 32 cycles the modulator
@@ -355,13 +356,13 @@ def modulated(corner, vctrl, load, folder, offset, phases, transfers):
     would read as a ripple at fref that the loop, which sees the long-run mean, never makes.
     """
     refs = reference_edges(MODULATED_CYCLES)
-    wave, seconds = batch(corner, vctrl, load, folder, "modulated", refs + offset + phases, enable_pfd(),
+    wave, seconds = batch(corner, vctrl, load, folder, name, refs + offset + phases, enable_pfd(),
                           cycle_start(MODULATED_CYCLES))
     found = window_figures(wave, MODULATED_FIRST, MODULATED_WINDOW, transfers)
     window = slice(MODULATED_FIRST, MODULATED_CYCLES)
     gain, intercept = np.polyfit(phases[window], charges(wave, MODULATED_CYCLES)[window], 1)
     if not gain > 0:
-        raise SpurError(f"the modulated run's net charge does not rise with the div phase ({gain:.4g} C/s)")
+        raise SpurError(f"{name}: the net charge does not rise with the div phase ({gain:.4g} C/s)")
     return dict(found, seconds=seconds, gain=gain, lock_offset=offset - intercept / gain)
 
 
@@ -379,18 +380,16 @@ def print_window(label, found, kvco):
 
 
 def oscillator_figures(corner, folder):
-    """The lock band, the vctrl points with the lock vctrl, and Kvco, varactor load and filter transfer at each."""
+    """The lock band, the vctrl points, and Kvco, varactor load and filter transfer at each."""
     vmid = corner["vdd"] / 2
     band = lock_band(corner, folder)
     points = {"low": vmid - WINDOW, "mid": vmid, "high": vmid + WINDOW}
     gains, tuning = kvco_at(corner, band, list(points.values()), folder, "kvco")
-    points["lock"] = lock_vctrl(band, tuning)
-    gains += kvco_at(corner, band, [points["lock"]], folder, "kvco_lock")[0]
     kvco = dict(zip(points, gains))
     loads = dict(zip(points, varactor_loads(corner, band, list(points.values()), folder)))
     transfers = dict(zip(points, filter_transfers(corner, list(points.values()), list(loads.values()), folder)))
     print(f"lock_band = {band}")
-    print(f"vctrl_lock_v = {points['lock']:.4f}")
+    print(f"vctrl_lock_v = {lock_vctrl(band, tuning):.4f}")
     for label in points:
         print(f"kvco_{label}_mhz_per_v = {kvco[label] / 1e6:.2f}")
         print(f"varactor_load_{label}_pf = {loads[label] * 1e12:.4f}")
@@ -402,7 +401,7 @@ def integer_figures(corner, folder, points, kvco, loads, transfers, parts):
     """Each window point locked and read, with its floor. Returns the sidebands, floors, locks and failures."""
     figures, floors, current_floors, locked, failures = {}, {}, {}, {}, []
     offset, slope = pump_charge.DIV_SKEW, 100e-6
-    for label in ("mid", "low", "high"):
+    for label in LABELS:
         used = cpu_minutes()
         found = integer_lock(corner, points[label], loads[label], folder, f"lock_{label}", offset, slope,
                              transfers[label])
@@ -411,8 +410,8 @@ def integer_figures(corner, folder, points, kvco, loads, transfers, parts):
                                                         for moved, reading in zip(found["offsets"], found["readings"])))
         print(f"lock_slope_{label}_ua = {found['slope'] * 1e6:.2f}")
         figures[label], from_current = print_window(label, found, kvco[label])
-        print(f"ref_spur_{label}_dbc = {max(figures[label]):.2f}")
-        print(f"ref_spur_{label}_from_current_dbc = {max(from_current):.2f}")
+        print(f"ref_spur_integer_{label}_dbc = {max(figures[label]):.2f}")
+        print(f"ref_spur_integer_{label}_from_current_dbc = {max(from_current):.2f}")
         failures += agreement(label, found, figures[label], transfers[label])
         parts[f"lock {label}"] = cpu_minutes() - used
 
@@ -443,23 +442,41 @@ def agreement(label, found, values, transfers):
             f"window's staircase of {staircase * 1e6:.3g} uV"]
 
 
-def modulated_figure(corner, folder, points, kvco, loads, transfers, locked):
-    """The modulated run at the lock vctrl from the integer lock offset of the nearest window point."""
+def modulated_figures(corner, folder, points, kvco, loads, transfers, locked, parts):
+    """The modulated run at each window point from that point's integer lock offset, and its sidebands read from
+    the pump current."""
     phases, mean_square = modulator_phases(folder)
     start, share = segment(phases, mean_square)
-    nearest = min(("low", "mid", "high"), key=lambda label: abs(points[label] - points["lock"]))
-    found = modulated(corner, points["lock"], loads["lock"], folder, locked[nearest]["offset"],
-                      phases[start:start + MODULATED_CYCLES], transfers["lock"])
     print(f"modulated_segment_start = {start}")
     print(f"modulated_mean_square_share = {share:.4f}")
     print(f"modulated_phase_rms_ps = {np.sqrt(mean_square) * 1e12:.1f}")
-    print(f"modulated_offset_ps = {locked[nearest]['offset'] * 1e12:.3f}")
-    print(f"modulated_lock_offset_ps = {found['lock_offset'] * 1e12:.2f}")
-    print(f"modulated_pump_gain_ua = {found['gain'] * 1e6:.2f}")
-    _, from_current = print_window("modulated", found, kvco["lock"])
-    value = max(from_current)
-    print(f"ref_spur_modulated_dbc = {value:.2f}")
-    return value
+    print(f"modulated_phase_mean_abs_ps = {np.mean(np.abs(phases - np.mean(phases))) * 1e12:.1f}")
+    figures = {}
+    for label in LABELS:
+        used = cpu_minutes()
+        offset = locked[label]["offset"]
+        found = modulated(corner, points[label], loads[label], folder, f"modulated_{label}", offset,
+                          phases[start:start + MODULATED_CYCLES], transfers[label])
+        print(f"modulated_lock_offset_{label}_ps = {found['lock_offset'] * 1e12:.2f}")
+        print(f"modulated_shift_{label}_ps = {(found['lock_offset'] - offset) * 1e12:.2f}")
+        print(f"modulated_pump_gain_{label}_ua = {found['gain'] * 1e6:.2f}")
+        _, figures[label] = print_window(f"modulated_{label}", found, kvco[label])
+        print(f"ref_spur_modulated_{label}_dbc = {max(figures[label]):.2f}")
+        parts[f"modulated {label}"] = cpu_minutes() - used
+    return figures
+
+
+def floor_failures(label, floor, current_floor, table):
+    """A failure where a point's floor is not FLOOR_MARGIN under the figure that it guards: the vctrl read's floor
+    under the integer figure, and the current read's under the modulated one."""
+    failures = []
+    for run, read, value in (("integer", "read from vctrl", floor), ("modulated", "read from the pump current",
+                                                                        current_floor)):
+        figure = table[label][run][1]
+        if value > figure - FLOOR_MARGIN:
+            failures.append(f"at vctrl {label} the bench's floor {read}, {value:.2f} dBc, is not {FLOOR_MARGIN:g} dB "
+                            f"under the {run} figure of {figure:.2f} dBc, so the figure says nothing")
+    return failures
 
 
 def measure(corner, folder):
@@ -467,26 +484,25 @@ def measure(corner, folder):
     points, kvco, loads, transfers = oscillator_figures(corner, folder)
     parts = {"oscillator and filter": cpu_minutes() - used}
 
-    figures, floors, current_floors, locked, failures = integer_figures(corner, folder, points, kvco, loads,
-                                                                         transfers, parts)
-    where, harmonic, value = worst(figures)
-    print(f"Worst reference sideband: vctrl {where} ({points[where]:.4f} V), harmonic {harmonic}, "
-          f"schematic PFD, pump, bias and filter in integer lock")
-    print(f"ref_spur_dbc = {value:.2f}")
-    floor_where, floor_harmonic, floor_value = worst(floors)
-    print(f"ref_spur_floor_dbc = {floor_value:.2f}")
-    current_floor = worst(current_floors)[2]
-    print(f"ref_spur_floor_from_current_dbc = {current_floor:.2f}")
-    if floor_value > value - FLOOR_MARGIN:
-        failures.append(f"the bench's floor of {floor_value:.2f} dBc (vctrl {floor_where}, harmonic {floor_harmonic}) "
-                        f"is not {FLOOR_MARGIN:g} dB under the figure of {value:.2f} dBc, so the figure says nothing")
+    integer, floors, current_floors, locked, failures = integer_figures(corner, folder, points, kvco, loads,
+                                                                        transfers, parts)
+    modulated_values = modulated_figures(corner, folder, points, kvco, loads, transfers, locked, parts)
 
-    used = cpu_minutes()
-    modulated_value = modulated_figure(corner, folder, points, kvco, loads, transfers, locked)
-    parts["modulated"] = cpu_minutes() - used
-    if current_floor > modulated_value - FLOOR_MARGIN:
-        failures.append(f"the bench's floor read from the pump current, {current_floor:.2f} dBc, is not "
-                        f"{FLOOR_MARGIN:g} dB under the modulated figure of {modulated_value:.2f} dBc")
+    table, (where, run, harmonic, value) = worst_of_points(integer, modulated_values, LABELS)
+    for label in LABELS:
+        row = table[label]
+        print(f"Reference sideband at vctrl {label} ({points[label]:.4f} V): integer lock {row['integer'][1]:.2f} dBc "
+              f"(harmonic {row['integer'][0]}), modulated {row['modulated'][1]:.2f} dBc (harmonic "
+              f"{row['modulated'][0]}), worse {row['worse']}")
+        print(f"ref_spur_{label}_dbc = {row[row['worse']][1]:.2f}")
+        failures += floor_failures(label, max(floors[label]), max(current_floors[label]), table)
+    print(f"Worst reference sideband: vctrl {where} ({points[where]:.4f} V), {run}, harmonic {harmonic}, "
+          f"schematic PFD, pump, bias and filter")
+    print(f"ref_spur_integer_dbc = {worst(integer)[2]:.2f}")
+    print(f"ref_spur_modulated_dbc = {worst(modulated_values)[2]:.2f}")
+    print(f"ref_spur_dbc = {value:.2f}")
+    print(f"ref_spur_floor_dbc = {worst(floors)[2]:.2f}")
+    print(f"ref_spur_floor_from_current_dbc = {worst(current_floors)[2]:.2f}")
 
     print("CPU by part: " + ", ".join(f"{part} {minutes:.2f} min" for part, minutes in parts.items()))
     return failures

@@ -130,7 +130,32 @@ def worst(figures):
     rows = [(label, index + 1, value) for label, values in figures.items() for index, value in enumerate(values)]
     if not rows:
         raise SpurError("no sidebands to compare")
+    for label, harmonic, value in rows:
+        if not np.isfinite(value):
+            raise SpurError(f"the sideband at {label}, harmonic {harmonic}, is {value!r} dBc")
     return max(rows, key=lambda row: row[2])
+
+
+def worst_of_points(integer, modulated, labels):
+    """Each point's worst integer and worst modulated sideband and the worse of the two, and the highest of all as
+    (label, run, harmonic, dBc).
+
+    integer and modulated map each point's label to its sidebands in dBc, one a harmonic from the first. Every
+    point of labels must be in both, so that a point whose run is missing never reads as a quiet one.
+    """
+    if not labels:
+        raise SpurError("no vctrl points to compare")
+    table, rows = {}, []
+    for label in labels:
+        table[label] = {}
+        for run, figures in (("integer", integer), ("modulated", modulated)):
+            if label not in figures:
+                raise SpurError(f"no {run} sidebands at vctrl {label}")
+            _, harmonic, value = worst({label: figures[label]})
+            table[label][run] = (harmonic, value)
+            rows.append((label, run, harmonic, value))
+        table[label]["worse"] = max(("integer", "modulated"), key=lambda run: table[label][run][1])
+    return table, max(rows, key=lambda row: row[3])
 
 
 # LOCK
