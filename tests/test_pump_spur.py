@@ -234,6 +234,72 @@ def test_a_floor_too_close_to_either_figure_fails_at_its_point():
     assert len(pump_spur.floor_failures("low", -129.0, -97.0, table)) == 2
 
 
+# MODULATED LOCK
+def modulator_like(cycles, seed=11):
+    phases = 450e-12 * np.random.default_rng(seed).standard_normal(cycles)
+    return phases - np.mean(phases)
+
+
+def late_pump(phases, zero, lead, lag, shares=(0.6, 0.3, 0.1)):
+    """Net charge of each cycle of a kinked pump about zero whose charge arrives over len(shares) cycles."""
+    errors = phases - zero
+    own = np.where(errors > 0, lead, lag) * errors
+    return sum(share * np.concatenate([np.zeros(back), own[:len(own) - back]]) for back, share in enumerate(shares))
+
+
+def zero_of_mean_charge(phases, zero, lead, lag):
+    low, high = zero - 50e-12, zero + 50e-12
+    for _ in range(80):
+        middle = (low + high) / 2
+        errors = middle + phases - zero
+        low, high = (low, middle) if np.mean(np.where(errors > 0, lead, lag) * errors) > 0 else (middle, high)
+    return low
+
+
+@pytest.mark.parametrize("lead, lag", [(108e-6, 106e-6), (72e-6, 75e-6), (90e-6, 90e-6)])
+def test_modulated_lock_finds_the_zero_of_the_long_run_mean_charge(lead, lag):
+    sequence = modulator_like(65536)
+    spread = float(np.mean(np.abs(sequence)))
+    phases = sequence[100:135]
+    gain, shift, error = spur.modulated_lock(phases, late_pump(phases, -3e-12, lead, lag), 3, 4, spread)
+    assert gain == pytest.approx((lead + lag) / 2, rel=1e-3)
+    assert shift == pytest.approx(zero_of_mean_charge(sequence, -3e-12, lead, lag), abs=0.05e-12)
+    assert error < 0.01e-12
+
+
+def test_modulated_lock_takes_in_the_late_charge_and_reports_the_spread():
+    sequence = modulator_like(65536)
+    spread = float(np.mean(np.abs(sequence)))
+    phases = sequence[100:135]
+    charges = late_pump(phases, 0.0, 100e-6, 100e-6) + 0.3e-15 * np.random.default_rng(4).standard_normal(35)
+    gain, shift, error = spur.modulated_lock(phases, charges, 3, 4, spread)
+    alone = spur.modulated_lock(phases, charges, 3, 1, spread)
+    assert gain == pytest.approx(100e-6, rel=0.03)
+    assert alone[0] < 0.9 * 100e-6
+    assert abs(shift) < 4 * error
+    assert 0.3e-12 < error < 3e-12
+    assert alone[2] > error
+
+
+def test_modulated_lock_refuses_a_dead_pump_bad_values_and_too_few_cycles():
+    phases = modulator_like(35)
+    charges = late_pump(phases, 0.0, 100e-6, 100e-6)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, 1e-18 * np.sin(np.arange(35)), 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, late_pump(phases, 0.0, 100e-6, -5e-6), 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, np.where(np.arange(35) == 20, np.nan, charges), 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, charges, 3, 4, float("nan"))
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, charges[:34], 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, charges, 2, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases[:12], charges[:12], 3, 4, 371e-12)
+
+
 def kinked(offset, zero=-6e-12, lead=92e-6, lag=86e-6):
     error = offset - zero
     return (lead if error > 0 else lag) * error

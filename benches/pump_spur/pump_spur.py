@@ -21,8 +21,8 @@ from measure import corner_setup, read_wave, window_charges  # noqa: E402
 from model import noise_budget  # noqa: E402
 from model.noise_spice import NoiseError  # noqa: E402
 from model.solver import klu_fallback  # noqa: E402
-from spur import (SpurError, current_ripple, cycle_phasors, hann_weights, next_offset, ripple, spurs,  # noqa: E402
-                  worst, worst_of_points)
+from spur import (SpurError, current_ripple, cycle_phasors, hann_weights, modulated_lock,  # noqa: E402
+                  next_offset, ripple, spurs, worst, worst_of_points)
 
 # The model bench is loaded from its file under another name, because the package model has the same name.
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "model.py")
@@ -67,6 +67,10 @@ MODULATED_CYCLES = MODULATED_FIRST + MODULATED_WINDOW
 # and the modulated figure follows it, so the segment is picked where it is within 1% of the long-run value.
 MEAN_SQUARE_MATCH = 0.01
 SEGMENT_SEARCH = 8192
+# The modulated lock fit takes each cycle's charge against the phases of that cycle and the three before it.
+# Against its own phase alone, at ff_cold, the fit left 4 to 6 fC a cycle and read a gain of 77 uA for about
+# 108 uA, because a share of each cycle's charge arrives in the next ones.
+MEMORY = 4
 
 
 def cpu_minutes():
@@ -348,7 +352,7 @@ def segment(phases, mean_square, first=MODULATED_FIRST, window=MODULATED_WINDOW,
     raise BenchError(f"no window of {window} cycles in the first {SEGMENT_SEARCH} has the long-run mean square phase")
 
 
-def modulated(corner, vctrl, load, folder, name, offset, phases, transfers):
+def modulated(corner, vctrl, load, folder, name, offset, phases, spread, transfers):
     """The div edges of the modulator's sequence about the integer lock offset, read over the window.
 
     The figure is read from the pump current, each cycle's net charge taken out. Over 32 cycles the modulator
@@ -359,11 +363,11 @@ def modulated(corner, vctrl, load, folder, name, offset, phases, transfers):
     wave, seconds = batch(corner, vctrl, load, folder, name, refs + offset + phases, enable_pfd(),
                           cycle_start(MODULATED_CYCLES))
     found = window_figures(wave, MODULATED_FIRST, MODULATED_WINDOW, transfers)
-    window = slice(MODULATED_FIRST, MODULATED_CYCLES)
-    gain, intercept = np.polyfit(phases[window], charges(wave, MODULATED_CYCLES)[window], 1)
-    if not gain > 0:
-        raise SpurError(f"{name}: the net charge does not rise with the div phase ({gain:.4g} C/s)")
-    return dict(found, seconds=seconds, gain=gain, lock_offset=offset - intercept / gain)
+    try:
+        gain, shift, error = modulated_lock(phases, charges(wave, MODULATED_CYCLES), MODULATED_FIRST, MEMORY, spread)
+    except SpurError as failure:
+        raise SpurError(f"{name}: {failure}") from None
+    return dict(found, seconds=seconds, gain=gain, shift=shift, shift_error=error, lock_offset=offset + shift)
 
 
 # BENCH
@@ -450,15 +454,17 @@ def modulated_figures(corner, folder, points, kvco, loads, transfers, locked, pa
     print(f"modulated_segment_start = {start}")
     print(f"modulated_mean_square_share = {share:.4f}")
     print(f"modulated_phase_rms_ps = {np.sqrt(mean_square) * 1e12:.1f}")
-    print(f"modulated_phase_mean_abs_ps = {np.mean(np.abs(phases - np.mean(phases))) * 1e12:.1f}")
+    spread = float(np.mean(np.abs(phases - np.mean(phases))))
+    print(f"modulated_phase_mean_abs_ps = {spread * 1e12:.1f}")
     figures = {}
     for label in LABELS:
         used = cpu_minutes()
         offset = locked[label]["offset"]
         found = modulated(corner, points[label], loads[label], folder, f"modulated_{label}", offset,
-                          phases[start:start + MODULATED_CYCLES], transfers[label])
+                          phases[start:start + MODULATED_CYCLES], spread, transfers[label])
         print(f"modulated_lock_offset_{label}_ps = {found['lock_offset'] * 1e12:.2f}")
-        print(f"modulated_shift_{label}_ps = {(found['lock_offset'] - offset) * 1e12:.2f}")
+        print(f"modulated_shift_{label}_ps = {found['shift'] * 1e12:.2f}")
+        print(f"modulated_shift_error_{label}_ps = {found['shift_error'] * 1e12:.2f}")
         print(f"modulated_pump_gain_{label}_ua = {found['gain'] * 1e6:.2f}")
         _, figures[label] = print_window(f"modulated_{label}", found, kvco[label])
         print(f"ref_spur_modulated_{label}_dbc = {max(figures[label]):.2f}")

@@ -191,3 +191,42 @@ def next_offset(offsets, charges, slope, span):
     if not (np.isfinite(slope) and slope > 0):
         raise SpurError(f"the net charge does not rise with the div offset (slope {slope:.4g} C/s)")
     return offsets[-1] - charges[-1] / slope, slope
+
+
+# MODULATED LOCK
+def modulated_lock(phases, charges, first, memory, spread):
+    """Charge per unit phase, lock shift and the shift's standard error of a run whose div edges follow phases
+    about a fixed offset, from the net charge of each cycle from first on.
+
+    Each cycle's charge is fitted to a constant and to the lead and lag parts of the div phase of that cycle and
+    of the memory - 1 cycles before it, since the pump's late charge falls partly in the next cycles. The sums of
+    the lead and of the lag terms are the pump's slopes, and their mean is the gain. Over a long sequence of mean
+    absolute phase spread about zero the mean charge is the constant plus (lead - lag) x spread / 2, and the shift
+    is the move of the offset that brings it to zero.
+    """
+    phases, charges = (np.asarray(values, dtype=float) for values in (phases, charges))
+    if phases.ndim != 1 or phases.shape != charges.shape:
+        raise SpurError(f"{phases.shape} phases for {charges.shape} charges")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges)) and np.isfinite(spread) and spread > 0):
+        raise SpurError("a phase, charge or the mean absolute phase is not finite")
+    if memory < 1 or first < memory - 1:
+        raise SpurError(f"cycle {first} has fewer than {memory - 1} cycles before it")
+    cycles = np.arange(first, len(phases))
+    columns = [np.ones(len(cycles))]
+    for back in range(memory):
+        columns += [np.maximum(phases[cycles - back], 0), np.minimum(phases[cycles - back], 0)]
+    design = np.column_stack(columns)
+    freedom = len(cycles) - design.shape[1]
+    if freedom < 2 or np.linalg.matrix_rank(design) < design.shape[1]:
+        raise SpurError(f"{len(cycles)} cycles do not fix {design.shape[1]} terms")
+    terms, *_ = np.linalg.lstsq(design, charges[cycles], rcond=None)
+    lead, lag = float(np.sum(terms[1::2])), float(np.sum(terms[2::2]))
+    if not (lead > 0 and lag > 0):
+        raise SpurError(f"the net charge does not rise with the div phase on both sides (lead {lead:.4g} A, "
+                        f"lag {lag:.4g} A)")
+    gain = (lead + lag) / 2
+    shift = -(terms[0] + (lead - lag) * spread / 2) / gain
+    residual = charges[cycles] - design @ terms
+    covariance = np.linalg.inv(design.T @ design) * (residual @ residual) / freedom
+    gradient = np.concatenate([[1.0], np.tile([spread / 2, -spread / 2], memory)]) / -gain
+    return gain, float(shift), float(np.sqrt(gradient @ covariance @ gradient))
