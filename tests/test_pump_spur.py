@@ -167,6 +167,139 @@ def test_worst_is_the_highest_sideband_in_either_order(order):
     assert spur.worst({label: values[label] for label in order}) == ("low", 1, -101.0)
 
 
+def test_worst_refuses_a_figure_that_is_not_finite():
+    with pytest.raises(spur.SpurError):
+        spur.worst({"low": [-120.0, float("nan")], "high": [-125.0, -110.0]})
+    with pytest.raises(spur.SpurError):
+        spur.worst({"low": [-120.0], "high": [float("inf")]})
+
+
+# WORST OF INTEGER AND MODULATED
+LABELS = ("mid", "low", "high")
+INTEGER = {"mid": [-126.7, -140.2], "low": [-120.4, -133.0], "high": [-130.4, -128.1]}
+MODULATED = {"mid": [-92.3, -101.5], "low": [-95.0, -88.6], "high": [-93.1, -99.0]}
+
+
+def test_each_point_reads_its_worse_run_and_the_worst_point_wins():
+    table, overall = spur.worst_of_points(INTEGER, MODULATED, LABELS)
+    assert overall == ("low", "modulated", 2, -88.6)
+    assert table["mid"] == {"integer": (1, -126.7), "modulated": (1, -92.3), "worse": "modulated"}
+    assert table["high"]["integer"] == (2, -128.1)
+
+
+def test_an_integer_figure_above_the_modulated_one_is_taken():
+    integer = dict(INTEGER, high=[-80.0, -128.1])
+    table, overall = spur.worst_of_points(integer, MODULATED, LABELS)
+    assert table["high"]["worse"] == "integer"
+    assert table["mid"]["worse"] == "modulated"
+    assert overall == ("high", "integer", 1, -80.0)
+
+
+@pytest.mark.parametrize("order", [LABELS, tuple(reversed(LABELS))])
+def test_the_order_of_the_points_does_not_change_the_worst(order):
+    assert spur.worst_of_points(INTEGER, MODULATED, order)[1] == ("low", "modulated", 2, -88.6)
+
+
+@pytest.mark.parametrize("run", ["integer", "modulated"])
+def test_a_missing_point_raises(run):
+    figures = {"integer": dict(INTEGER), "modulated": dict(MODULATED)}
+    del figures[run]["high"]
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(figures["integer"], figures["modulated"], LABELS)
+    figures[run]["high"] = []
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(figures["integer"], figures["modulated"], LABELS)
+
+
+@pytest.mark.parametrize("run", ["integer", "modulated"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_a_figure_that_is_not_finite_raises(run, value):
+    figures = {"integer": dict(INTEGER), "modulated": dict(MODULATED)}
+    figures[run]["mid"] = [value, -140.0]
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(figures["integer"], figures["modulated"], LABELS)
+
+
+def test_no_points_raise():
+    with pytest.raises(spur.SpurError):
+        spur.worst_of_points(INTEGER, MODULATED, ())
+
+
+def test_a_floor_too_close_to_either_figure_fails_at_its_point():
+    import pump_spur
+    table, _ = spur.worst_of_points(INTEGER, MODULATED, LABELS)
+    assert pump_spur.floor_failures("mid", -200.0, -150.0, table) == []
+    assert len(pump_spur.floor_failures("mid", -120.0, -150.0, table)) == 1
+    assert len(pump_spur.floor_failures("mid", -200.0, -85.0, table)) == 1
+    assert len(pump_spur.floor_failures("low", -129.0, -97.0, table)) == 2
+
+
+# MODULATED LOCK
+def modulator_like(cycles, seed=11):
+    phases = 450e-12 * np.random.default_rng(seed).standard_normal(cycles)
+    return phases - np.mean(phases)
+
+
+def late_pump(phases, zero, lead, lag, shares=(0.6, 0.3, 0.1)):
+    """Net charge of each cycle of a kinked pump about zero whose charge arrives over len(shares) cycles."""
+    errors = phases - zero
+    own = np.where(errors > 0, lead, lag) * errors
+    return sum(share * np.concatenate([np.zeros(back), own[:len(own) - back]]) for back, share in enumerate(shares))
+
+
+def zero_of_mean_charge(phases, zero, lead, lag):
+    low, high = zero - 50e-12, zero + 50e-12
+    for _ in range(80):
+        middle = (low + high) / 2
+        errors = middle + phases - zero
+        low, high = (low, middle) if np.mean(np.where(errors > 0, lead, lag) * errors) > 0 else (middle, high)
+    return low
+
+
+@pytest.mark.parametrize("lead, lag", [(108e-6, 106e-6), (72e-6, 75e-6), (90e-6, 90e-6)])
+def test_modulated_lock_finds_the_zero_of_the_long_run_mean_charge(lead, lag):
+    sequence = modulator_like(65536)
+    spread = float(np.mean(np.abs(sequence)))
+    phases = sequence[100:135]
+    gain, shift, error = spur.modulated_lock(phases, late_pump(phases, -3e-12, lead, lag), 3, 4, spread)
+    assert gain == pytest.approx((lead + lag) / 2, rel=1e-3)
+    assert shift == pytest.approx(zero_of_mean_charge(sequence, -3e-12, lead, lag), abs=0.05e-12)
+    assert error < 0.01e-12
+
+
+def test_modulated_lock_takes_in_the_late_charge_and_reports_the_spread():
+    sequence = modulator_like(65536)
+    spread = float(np.mean(np.abs(sequence)))
+    phases = sequence[100:135]
+    charges = late_pump(phases, 0.0, 100e-6, 100e-6) + 0.3e-15 * np.random.default_rng(4).standard_normal(35)
+    gain, shift, error = spur.modulated_lock(phases, charges, 3, 4, spread)
+    alone = spur.modulated_lock(phases, charges, 3, 1, spread)
+    assert gain == pytest.approx(100e-6, rel=0.03)
+    assert alone[0] < 0.9 * 100e-6
+    assert abs(shift) < 4 * error
+    assert 0.3e-12 < error < 3e-12
+    assert alone[2] > error
+
+
+def test_modulated_lock_refuses_a_dead_pump_bad_values_and_too_few_cycles():
+    phases = modulator_like(35)
+    charges = late_pump(phases, 0.0, 100e-6, 100e-6)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, 1e-18 * np.sin(np.arange(35)), 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, late_pump(phases, 0.0, 100e-6, -5e-6), 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, np.where(np.arange(35) == 20, np.nan, charges), 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, charges, 3, 4, float("nan"))
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, charges[:34], 3, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases, charges, 2, 4, 371e-12)
+    with pytest.raises(spur.SpurError):
+        spur.modulated_lock(phases[:12], charges[:12], 3, 4, 371e-12)
+
+
 def kinked(offset, zero=-6e-12, lead=92e-6, lag=86e-6):
     error = offset - zero
     return (lead if error > 0 else lag) * error
