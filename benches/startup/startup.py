@@ -2,14 +2,15 @@
 """Start-up of the pump's bias with the bias cell and the loop filter: a supply ramp with en high, then en low
 and high again, against the pump's own operating point."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from loop import KIT_CELLS, BenchError, measured, ngspice  # noqa: E402
+from measure import corner_setup  # noqa: E402
 
 RAMP = 1e-6                           # supply from 0 to vdd, en high throughout
 EN_FALL = 3.5e-6
@@ -170,10 +171,8 @@ def figures(wave, on, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
+        folder, corner = corner_setup()
         text, seconds = ngspice("run", deck(corner), folder)
         on = measured(text, "on_current")
         found = figures(load_wave(folder / "startup.txt"), on, corner["vdd"])
