@@ -65,14 +65,19 @@ xp_vx vx vss cparasitic c=5f                                     $ estimated wir
 
 * START-UP
 * After en rises the amplifier's 7 uA tail alone slews pgate and the 5 pF of the mirror gates
-* for about 300 ns before iref flows. kick pulls pgate down until vx passes about 0.4 V, and
-* the few nanoseconds the inverter takes leave iref about twice its value for 100 to 200 ns,
-* which charges the pump's vbn line. kick is low in operation, and the pull-down is in series
-* with en, so it is off while en is low.
+* for about 300 ns before iref flows. kick pulls pgate down until vx passes about 0.4 V, which
+* leaves iref about twice its value for 100 to 200 ns and charges the pump's vbn line. The
+* pull-down is enabled by kick_en, which en's edge (or its ramp with the supply) lifts through
+* xk_c and xk_r returns to vss in about 0.5 us, so the path carries nothing at DC. Enabled by en
+* itself, it took part in every operating point, and the oscillator's varactor run at ss_hot
+* failed to find one. When en falls kick_en goes about 1.2 V below vss, which meets only a gate,
+* a MIM plate and a poly resistor.
 xk_p kick vx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ weak, so kick falls well below vmid
 xk_n kick vx vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ pairs with xk_p
-xk_pull pgate kick kick_s vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ pulls 5 pF down in a few ns
-xk_en kick_s en vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ same as xk_pull
+xk_pull pgate kick kick_s vss sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ pulls 5 pF down in a few ns
+xk_en kick_s kick_en vss vss sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ wide, conducts with kick_en under its threshold late in a ramp
+xk_c en kick_en cap_cmim w=57.7u l=57.7u                         $ 5.0 pF, couples en's edge or ramp
+xk_r kick_en vss vss rppd w=0.5u l=192u                          $ 100 kohm, 0.5 us window
 xp_kick kick vss cparasitic c=2f                                 $ estimated wire load
 
 * MIRROR OUTPUTS

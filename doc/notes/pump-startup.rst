@@ -34,7 +34,10 @@ Fix
   on vbn carries under 0.4 of the source at every corner, so the boost is off at the operating
   point.
 - The bias cell pulls pgate down after en until vx passes about 0.4 V, and clamps iref_cp to vss
-  with en low, as the other gate lines already were.
+  with en low, as the other gate lines already were. The pull-down is now enabled only for about
+  0.5 us after en rises, because enabled by en itself it broke the operating point of the
+  oscillator decks (note "Bias: the start-up kick and the operating point", which gives the rows'
+  figures with that cell). The figures below are from the first cut.
 
 Two cuts failed on the way, both at ff_cold and 125 C. With the vtail pull-up switched by running,
 the detector's mirror leaked enough to hold running high with iref gone, and the pump drew 5.09% of
