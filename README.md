@@ -22,22 +22,22 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | range_low | vco.fmin_ghz | <= 3.05 GHz | 3.016 | met | signoff run, bench vco, worst at ff_cold | schematic (transistors) |
 | range_high | vco.fmax_ghz | >= 3.2 GHz | 3.256 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
 | band_overlap | vco.band_overlap_pct | >= 20 % | 45.46 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
-| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -122.1 | met | signoff run, bench pump_spur, worst at ss_hot | schematic (transistors) |
-| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -122.1 | met | signoff run, bench pump_spur, worst at ss_hot | schematic (transistors) |
-| static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps | 47.88 | pending | signoff run, bench pump_offset, worst at ss_hot, 3sigma of 20 samples | schematic (transistors) |
-| jitter | model.jitter_rms_ps | <= 1.5 ps | 1.173 | met | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
-| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 1.179 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| peaking | model.peaking_db | <= 1.5 dB | 1.265 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -89.35 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
+| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -89.35 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
+| static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps | 61.53 | pending | signoff run, bench pump_offset, worst at ss_hot, 3sigma of 20 samples | schematic (transistors) |
+| jitter | model.jitter_rms_ps | <= 1.5 ps | 1.152 | met | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.8185 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| peaking | model.peaking_db | <= 1.5 dB | 1.261 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
 | lock_time | model.lock_time_us | <= 30 us | 21.91 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
 | monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
-| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -48.03 | missed | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
-| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -7.773 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.773 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -48.04 | missed | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -7.712 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.712 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| power | loop.power_mw | <= 90 mW | 16.77 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % | 8.18 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| power | loop.power_mw | <= 90 mW | 16.78 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
+| model_agreement | settle.agreement_pct | <= 20 % | 8.49 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
@@ -46,13 +46,22 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns |  | pending | no value in the last run |  |
 | flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns |  | pending | no value in the last run |  |
 | flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns |  | pending | no value in the last run |  |
-| out_swing | outbuf.swing_mvppd | >= 400 mV | 670.6 | met | signoff run, bench outbuf, worst at ss_hot | schematic (transistors) |
+| out_swing | outbuf.swing_mvppd | >= 400 mV | 670.7 | met | signoff run, bench outbuf, worst at ss_hot | schematic (transistors) |
 | out_duty | outbuf.duty_error_pct | -2 to 2 % | 0 | met | signoff run, bench outbuf, worst at tt | schematic (transistors) |
-| out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -1.737 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
+| out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -0.8734 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
 | chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
 | mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
-| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 105.1 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| pump_slope_difference | model.pump_slope_difference_pct | -5 to 5 % | 3.66 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 104.8 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| pump_slope_difference | model.pump_slope_difference_pct | -5 to 5 % | 3.79 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| startup_off_current | startup.startup_off_current_pct | <= 1 % | 0.5058 | met | signoff run, bench startup, worst at ff_cold temp=125 | schematic (transistors) |
+| startup_enable | startup.startup_enable_ns | <= 200 ns | 113.3 | met | signoff run, bench startup, worst at ss_hot temp=-40 | schematic (transistors) |
+| startup_supply | startup.startup_supply_ns | <= 200 ns | 157.6 | met | signoff run, bench startup, worst at ss_hot temp=125 | schematic (transistors) |
+| pfd_pulse_count | pfd.pulse_count_error | <= 0 | 0 | met | signoff run, bench pfd, worst at tt | schematic (transistors) |
+| pfd_overlap | pfd.overlap_min_ps | >= 2 ps | 18.6 | met | signoff run, bench pfd, worst at ff_cold | schematic (transistors) |
+| pfd_current_en_low | pfd.idd_en_low_static_ua | <= 1 uA | 0.2309 | met | signoff run, bench pfd, worst at ss_hot | schematic (transistors) |
+| replica_phase_margin | chargepump.replica_pm_deg | >= 45 degrees | 62.88 | met | signoff run, bench chargepump, worst at ss_hot | schematic (transistors) |
+| replica_dummy_departure | chargepump.dummy_departure_mv | <= 1.2 mV | 99.48 | pending | signoff run, bench chargepump, worst at ff_cold | schematic (transistors) |
+| pump_current_en_low | chargepump.pump_en_low_pct | <= 1 % | 0.1806 | met | signoff run, bench chargepump, worst at ss_hot | schematic (transistors) |
 <!-- results:end -->
 
 ## Blocks
@@ -63,9 +72,9 @@ schematic), run while the blocks were designed.
 
 | Block | Function | Supply current at tt | MOS devices |
 |---|---|---|---|
-| `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines | 0.32 mA | 52 |
+| `bias` | vmid, vpreset, pump reference (vmid over rppd), oscillator and CML bias lines, a start-up kick on the mirror gates after en, every output line clamped off with en low | 0.32 mA | 57 |
 | `pfd` | matched input buffers, two dynamic flip-flops, a C-element and RC reset of about 210 ps, eight make-before-break controls | 0.155 mA | 132 |
-| `chargepump` | 100 uA sources of four-device units, one shared cascode per polarity whose gate an amplifier drives, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir, 2-bit trim, preset | 0.56 mA | 168 |
+| `chargepump` | 100 uA sources of four-device units, one shared cascode per polarity whose gate an amplifier drives, transmission-gate switches, dummy branch held by a replica amplifier on a 2 pF reservoir whose output units follow the 2-bit trim, preset; amplifier tails from an iref mirror, a detector that holds the pump off while iref is absent and a sink that pulls vbp down after en | 0.58 mA | 191 |
 | `loopfilter` | C1 1.744 pF, R2 19.5 kohm + C2 104.6 pF, R3 6.88 kohm, C3 2.615 pF (rppd, cap_cmim; design review DR33) | none | 0 |
 | `vco` | npn13G2 pair, three PMOS varactor units at offset biases, 5-bit MIM bank | 7.0 to 7.9 mA | 33 |
 | `div2` | CML master-slave divide-by-2, AC-coupled from the tank | 1.09 mA | 14 |
@@ -91,14 +100,16 @@ at every corner. Benches share no results, so each one first finds its own oscil
 | `settle` | phase runs, 62 ns and 2 us, PFD held off | the fitted oscillator (with its varactor load) and dividers, kit reference and div buffers, vctrl forced | `start_phase_cycles`, `start_drift_ps_per_us`, `start_three_cycle_error_ps`, `start_put_off_cycles`, `reference_delay_ns`, `pfd_enable_ns` |
 | `settle` | lock offset run, 0.4 us | two copies of bias, PFD and pump with the settling run's buffers, outputs held at the preset vctrl, references 50 ps either side of the mean div edge, beside the fitted oscillator and dividers | `lock_offset_estimate_ps`, `lock_offset_slope_fc_per_ps`, `lock_offset_cpu_minutes` |
 | `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `lock_offset_estimate_error_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
-| `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_step_mv`, `ten_cycle_expected_pump_mv`, `ten_cycle_gain_ratio`, `ten_cycle_flop_skew_ps` (with its least and largest cycle), `power_mw`, `ten_cycle_cpu_minutes` |
+| `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_slope_ua` (with its standard error), `ten_cycle_pump_slope_ratio`, `ten_cycle_pump_intercept_ps`, `ten_cycle_pump_cycles`, `ten_cycle_gain_ratio`, `ten_cycle_flop_skew_ps` (with its least and largest cycle), `power_mw`, `ten_cycle_cpu_minutes` |
 
 The rows `lock_transistors_tt` and `lock_transistors` judge the settling run, and
-`lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. The sign reads 1
-only when the C2 step less the filter's idle settling has the sign of the reference lead and at least
-a quarter of the expected pump part, the filter's exact response to Icp over each cycle's lead less
-the same settling, so a pump that never reaches the filter reads 0 (design review DR45, note "Loop:
-ten-cycle sign from the pump's part of the C2 step"). The row `model_agreement` compares the
+`lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. Each cycle's pump
+charge is taken from the charge on the filter's capacitors at the quiet points midway between
+reference edges and regressed on that cycle's lead at the PFD, which the modulator spreads over
+hundreds of picoseconds of both signs. The sign reads 1 only when the slope lies within 0.5 to 1.5 of
+the programmed Icp, so a dead pump, a pump stuck on and one at twice its gain read 0, while a static
+offset goes into the intercept (design review DR45, DR70, DR79, note "Loop: ten-cycle sign from each
+cycle's pump charge against its lead"). In the clean-clone CI run of dc7ed78 the slope read 78.2, 70.5 and 81.2 uA (0.782, 0.705 and 0.812 of Icp) with intercepts of +17.0, +13.6 and +28.3 ps at tt, ss_hot and ff_cold (schematic). The row `model_agreement` compares the
 real-number model with the settling run on the step that the settling run answers (`agreement_pct`),
 and the project's row `settle_answered_step` holds that step to 100 +/- 15 ps. With `WURTX_LOOP=full` the loop
 bench runs the whole transistor deck for 3 us in place of the ten cycles. That run is recorded
@@ -141,34 +152,38 @@ which read -1.8 and -2.4 ppm in the last two windows.
 
 ## Pump benches
 
-Two benches judge the PFD and pump on their own, each with the bias and the loop filter. Neither cell
-is drawn yet, so both run on the schematic.
+Five benches judge the PFD and pump on their own, each with the bias cell. Neither cell is drawn yet,
+so all of them run on the schematic.
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pump_offset` | one ngspice session a run: at vmid, vmid - 0.2 V and vmid + 0.2 V the reference is held at offsets that close in on zero net charge per cycle; `ref` through a kit `sg13g2_buf_4` and the top level's 8 fF, `div` from the mod output of a `div23` cell with the loads it drives in the MMD, then the top level's `sg13g2_buf_4` and 8 fF; 20 mismatch samples a corner | `static_phase_error_ps` (the worst point, signed, positive when the reference edge lags the div edge in lock), each point's crossing, `input_skew_ps` at the flip-flop clocks; on the nominal run also the lead and lag charge per unit phase over +/-1.3 ns |
-| `pump_spur` | the bench's own oscillator runs for Kvco and the varactor load; at each window point the div edges are moved until the net charge is under 0.02 fC a cycle, then eight whole cycles are read from vctrl and from the pump current; the same run with the PFD held off is the floor; a run with the modulator's phase at N = 31.25 | `ref_spur_dbc` (worst point and harmonic), each point's sideband, `ref_spur_floor_dbc`, `ref_spur_modulated_dbc` |
+| `pump_offset` | one ngspice session a run: at vmid, vmid - 0.2 V and vmid + 0.2 V the reference is held at offsets that close in on zero net charge per cycle; then the reference swings by the modulator's mean phase either side of the crossing, alternating lead and lag cycles, and the run fails unless both slopes lie within 0.5 to 1.5 of Icp; their split, folded through that mean phase, gives the modulated zero; `ref` through a kit `sg13g2_buf_4` and the top level's 8 fF, `div` from the mod output of a `div23` cell with the loads it drives in the MMD, then the top level's `sg13g2_buf_4` and 8 fF; 20 mismatch samples a corner | `static_phase_error_ps` (the worse of the crossing and the modulated zero at the worst point, signed, positive when the reference edge lags the div edge in lock), each point's crossing and `static_phase_error_modulated_*_ps`, `flank_lead_slope_*_ua`, `flank_lag_slope_*_ua`, `modulator_mean_phase_ps`, `input_skew_ps` at the flip-flop clocks; on the nominal run also the lead and lag charge per unit phase over +/-1.3 ns |
+| `pump_spur` | the bench's own oscillator runs for Kvco and the varactor load; at each window point the div edges are moved until the net charge is under 0.02 fC a cycle, then eight whole cycles are read from vctrl and from the pump current; the same run with the PFD held off is the floor; at each window point a run with the modulator's phase at N = 31.25 about that point's integer lock offset, read from the pump current, and the modulated lock offset fitted from its cycle charges | `ref_spur_dbc` (the worse of integer lock and the modulator running, worst point and harmonic), each point's integer and modulated sideband, `ref_spur_floor_dbc`, `modulated_shift_*_ps` |
+| `startup` | bias, pump and filter in the BIAS state (preset, PFD held off) through a 1 us supply ramp with en high, then 2 us with en low and en high again; the on value from the pump's own operating point in the same bench; at every corner at -40 and 125 C | `startup_off_current_pct`, `startup_enable_ns`, `startup_supply_ns`, the on current and both peaks |
+| `chargepump` | up and down currents over the output range and trim codes, dummy tracking, preset; the replica amplifier's AC loop gain at every trim code at three output voltages and in preset mode; 1.3 ns and 10 ns full leads and lags at every trim code with out held at vmid; the pump's current with en low | `replica_pm_deg`, `dummy_departure_mv`, `pump_en_low_pct`, the split and each code's currents |
+| `pfd` | five phase cases from zero to +/-1.3 ns, the release of en with both clocks high, the current with en low | `pulse_count_error`, `overlap_min_ps`, `idd_en_low_static_ua`, the widths and the reset time |
 
-In the last `.ci/run` on a clean clone (`signoff run`, schematic):
+In the last `.ci/run` on a clean clone (of dc7ed78, `signoff run`, schematic) the static phase error
+row read +61.5 ps at ss_hot as the mean plus 3 sigma of the worst point, each sample taking the worse
+of its crossing and its modulated zero, and stays open. Each window point's mean and 3 sigma over the
+20 samples of that run, written by `make readme`:
 
-| Corner | Static phase error, mean and sigma of the worst point | Mean +/- 3 sigma | Input skew, mean | Reference spur, worst point | Floor | With the modulator |
-|---|---|---|---|---|---|---|
-| tt | +1.91 ps, 10.43 ps | -29.4 to +33.2 ps | -1.15 ps | -122.87 dBc | -233.5 dBc | -91.82 dBc |
-| ss_hot | +4.69 ps, 14.40 ps | -38.5 to +47.9 ps | -1.49 ps | -122.08 dBc | -212.3 dBc | -95.45 dBc |
-| ff_cold | -3.62 ps, 8.07 ps | -27.8 to +20.6 ps | -0.80 ps | -122.76 dBc | -225.9 dBc | -88.52 dBc |
+<!-- offset points:begin -->
+| Corner | Samples | vmid - 0.2 V | vmid | vmid + 0.2 V |
+|---|---|---|---|---|
+| ff_cold | 20 | -8.94 ps, 21.84 ps | +4.14 ps, 21.08 ps | +0.72 ps, 20.95 ps |
+| ss_hot | 20 | -10.91 ps, 30.67 ps | +12.79 ps, 27.48 ps | +2.78 ps, 31.36 ps |
+| tt | 20 | -8.94 ps, 26.05 ps | +8.55 ps, 23.85 ps | +0.98 ps, 26.95 ps |
+<!-- offset points:end -->
 
-The spur rows are met with about 70 dB to spare. The static phase error still misses its 25 ps at
-every corner, though by far less than the first cut's +14.0 to +81.3 ps at ss_hot. The input skew
-(div buffer and matched input buffers), the split of the currents (cascode amplifiers, now within
-0.13%) and the reset (289 ps at ss_hot) meet their lines of the budget. What remains is random: the
-worst point's sign changes from sample to sample, and the matched PFD's up and down widths alone
-differ by 8.31 ps sigma at ss_hot (`pfd` bench, 20 samples), against the 2.7 ps that the budget
-allows (notes "PFD: width mismatch of the kit flip-flops and the long control chain" and "PFD:
-width mismatch of the 0.13 um timing devices").
+The reference spur, the worse of integer lock and the modulator running, read -89.35 dBc at worst
+(ff_cold), met with about 39 dB to spare against the stretch row. The replica's dummy departure row
+reads 82.8 to 99.5 mV against 1.2 mV and stays open (`signoff/pending`). The start-up, PFD and pump
+block rows are met at every corner and temperature.
 
 ## CPU time
 
-The last `.ci/run` on a clean clone (of 59eee48) took 40 minutes of wall time and 231 CPU-minutes
+The last `.ci/run` on a clean clone (of dc7ed78) took 54 minutes of wall time and 372 CPU-minutes
 (user and system time of the whole run, pytest included), with the benches of `signoff run` in
 parallel on 8 cores and nothing else on the machine. That is inside the project's budget of about
 420 CPU-minutes and 80 minutes of wall time. Read from the times of the files that each bench wrote,
@@ -273,7 +288,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make main` | installs the Python packages, builds the modulator's co-simulation, runs the ten-cycle `loop` bench at tt and prints its results table |
 | `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
 
-One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic, pump_offset, pump_spur; design benches: coil, bias, pfd, chargepump, pump_charge, pump_dead_zone, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
+One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic, pump_offset, pump_spur, startup, pfd, chargepump; design benches: coil, bias, pump_charge, pump_dead_zone, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
 
 ## Layout of the repository
 
@@ -282,7 +297,7 @@ One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco
 | `blocks/` | one leaf subcircuit a file, and in `blocks/top/` the coil model, the MMD chain and the top level |
 | `rtl/` | the logic: modulator, sequencer, band search, lock detector, frequency monitor, registers, and the modulator's co-simulation wrapper |
 | `model/` | the real-number model, its scenario runner and the noise budget |
-| `benches/` | ngspice decks and their measurement scripts, one folder a bench |
+| `benches/` | ngspice decks and their measurement scripts, one folder a bench; the measurements that several benches share (the wrdata reader, crossings, charge per window and the corner set-up) in `benches/measure/` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the measurement scripts and the logic, with inputs in `tests/cases/` |
 | `doc/` | design review, notes on design failures, plots |
