@@ -1,7 +1,7 @@
 CONFIG  ?= signoff/wurtx.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco mmd outbuf settle loop model logic pump_offset pump_spur startup coil bias pfd chargepump pump_charge pump_dead_zone div2 monitor_div behavioural noise
+BENCHES := vco mmd outbuf settle loop transfer model logic pump_offset pump_spur startup coil bias pfd chargepump pump_charge pump_dead_zone div2 monitor_div behavioural noise
 
 .PHONY: all deps cosim test main readme plots model_params $(BENCHES) clean
 

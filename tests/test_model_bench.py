@@ -310,15 +310,47 @@ def test_loop_cases_take_the_lock_point_with_the_gain_between_the_curves():
     tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
     gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
     fitted = {band: parameters.end_slopes(table) for band, table in tables.items()}
-    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 0.0, "mid": 0.0, "high": 0.0}, fitted)
+    lock_kvco = {n: 85e6 + 1e6 * index for index, n in enumerate(model.N_CASES)}
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 0.0, "mid": 0.0, "high": 0.0}, fitted, lock_kvco)
     assert len(cases) == 21
     lock = [case for case in cases if case["end"] == "lock"]
     assert len(lock) == 7
     for case in lock:
         vctrl = 0.6 + (case["n"] * model.FREF - 3.04e9 - 20e6 * case["band"]) / 80e6
-        assert case["kvco"] == pytest.approx(80e6)
+        assert case["kvco"] == pytest.approx(lock_kvco[case["n"]])
         assert case["gain"] == pytest.approx(np.interp(vctrl, [0.4, 0.6, 0.8], [80e-6, 90e-6, 110e-6]))
     assert {case["gain"] for case in cases if case["end"] == "high"} == {110e-6}
+
+
+def test_lock_plan_and_slopes_take_each_case_band_about_its_lock_point(monkeypatch, tmp_path):
+    volts = np.linspace(0.4, 0.8, 9)
+    tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
+    plan = model.lock_plan(tables, 0.6)
+    assert [n for n, _, _ in plan] == list(model.N_CASES)
+    for n, band, vctrl in plan:
+        assert 3.04e9 + 20e6 * band + 80e6 * (vctrl - 0.6) == pytest.approx(n * model.FREF)
+
+    # The band's slope is 90 MHz/V below the lock point and 70 above it, so the measured Kvco is their mean.
+    def fake_oscillator(corner, points, folder, name):
+        lock = {band: vctrl for _, band, vctrl in plan}
+        hertz = [3e9 + (90e6 if vctrl < lock[band] else 70e6) * (vctrl - lock[band]) for band, vctrl in points]
+        return hertz, 1.0
+
+    monkeypatch.setattr(model, "oscillator", fake_oscillator)
+    slopes, _ = model.lock_slopes({"vdd": 1.2}, tables, tmp_path)
+    assert slopes == pytest.approx(dict.fromkeys(model.N_CASES, 80e6))
+
+
+def test_lock_slopes_of_a_falling_band_or_no_case_fail(monkeypatch, tmp_path):
+    volts = np.linspace(0.4, 0.8, 9)
+    tables = {band: list(zip(volts, 3.04e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
+    monkeypatch.setattr(model, "oscillator", lambda corner, points, folder, name:
+                        ([3e9 - 1e8 * vctrl for _, vctrl in points], 1.0))
+    with pytest.raises(model.BenchError):
+        model.lock_slopes({"vdd": 1.2}, tables, tmp_path)
+    far = {band: list(zip(volts, 5e9 + 1e6 * band + 80e6 * (volts - 0.6))) for band in range(10)}
+    with pytest.raises(model.BenchError):
+        model.lock_slopes({"vdd": 1.2}, far, tmp_path)
 
 
 # END SLOPES
@@ -602,11 +634,12 @@ def test_loop_cases_take_measured_end_slopes_and_each_end_load():
     gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
     loads = {"low": 1.2e-12, "mid": 0.7e-12, "high": 0.3e-12}
     end_kvco = {band: (70e6, 90e6) for band in range(12)} | {2: (40e6, 60e6)}
-    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, end_kvco)
+    lock_kvco = dict.fromkeys(model.N_CASES, 86e6)
+    cases = model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, end_kvco, lock_kvco)
     first = {case["end"]: case for case in cases if case["n"] == 30.5}
-    assert first["low"]["band"] == 2 and first["low"]["measured"] and first["high"]["measured"]
+    assert first["low"]["band"] == 2
     assert first["low"]["kvco"] == pytest.approx(40e6) and first["high"]["kvco"] == pytest.approx(60e6)
-    assert not first["lock"]["measured"] and first["lock"]["kvco"] == pytest.approx(80e6)
+    assert first["lock"]["kvco"] == pytest.approx(86e6)
     assert first["low"]["cvar"] == pytest.approx(1.2e-12) and first["high"]["cvar"] == pytest.approx(0.3e-12)
     expected = loop_response.response_figures(80e-6, 40e6, 30.5, dict(PLAN_FILTER, cvar=1.2e-12), model.SAMPLING_DELAY)
     assert (first["low"]["bandwidth_hz"], first["low"]["peaking_db"]) == pytest.approx(expected)
@@ -614,7 +647,7 @@ def test_loop_cases_take_measured_end_slopes_and_each_end_load():
     assert first["lock"]["cvar"] == pytest.approx(np.interp(vctrl, [0.4, 0.6, 0.8], [1.2e-12, 0.7e-12, 0.3e-12]))
     last = {case["end"]: case for case in cases if case["n"] == 32.0}
     assert last["low"]["band"] == 10 and last["low"]["kvco"] == pytest.approx(70e6)
-    assert last["high"]["kvco"] == pytest.approx(90e6) and last["lock"]["kvco"] == pytest.approx(80e6)
+    assert last["high"]["kvco"] == pytest.approx(90e6) and last["lock"]["kvco"] == pytest.approx(86e6)
 
 
 def test_loop_cases_without_a_load_or_a_measured_band_fail():
@@ -622,19 +655,24 @@ def test_loop_cases_without_a_load_or_a_measured_band_fail():
     tables = {band: list(zip(volts, 3.001e9 + 20e6 * band + 80e6 * (volts - 0.6))) for band in range(12)}
     gains = {"low": 80e-6, "mid": 90e-6, "high": 110e-6}
     end_kvco = {band: (70e6, 90e6) for band in range(12)}
+    lock_kvco = dict.fromkeys(model.N_CASES, 86e6)
+    loads = {"low": 1e-12, "mid": 1e-12, "high": 1e-12}
     with pytest.raises(loop_response.LoopError):
-        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 1e-12, "high": 1e-12}, end_kvco)
+        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 1e-12, "high": 1e-12}, end_kvco, lock_kvco)
+    del lock_kvco[31.25]
+    with pytest.raises(loop_response.LoopError):
+        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, end_kvco, lock_kvco)
     del end_kvco[10]
     with pytest.raises(loop_response.LoopError):
-        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, {"low": 1e-12, "mid": 1e-12, "high": 1e-12}, end_kvco)
+        model.loop_cases(tables, gains, PLAN_FILTER, 0.6, loads, end_kvco, dict.fromkeys(model.N_CASES, 86e6))
 
 
-def test_describe_names_the_slope_source_and_the_load():
-    case = {"n": 30.5, "band": 2, "end": "low", "kvco": 61.5e6, "gain": 80e-6, "cvar": 0.9e-12, "measured": True,
+def test_describe_names_the_point_and_the_load():
+    case = {"n": 30.5, "band": 2, "end": "low", "kvco": 61.5e6, "gain": 80e-6, "cvar": 0.9e-12,
             "bandwidth_hz": 0.8e6, "peaking_db": 1.1}
     text = model.describe(case)
-    assert "window low end" in text and "61.50 MHz/V (measured)" in text and "Cvar 0.900 pF" in text
-    assert "(table)" in model.describe(dict(case, measured=False))
+    assert "window low end" in text and "61.50 MHz/V" in text and "Cvar 0.900 pF" in text
+    assert "lock point" in model.describe(dict(case, end="lock"))
 
 
 # JITTER AT EVERY CORNER

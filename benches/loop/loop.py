@@ -64,6 +64,13 @@ SERIALIZER = [
 ]
 
 
+# The tank starts from its operating point with 0.8 pC put between its two sides, so that the varactors' gate nodes
+# keep their DC through the coupling capacitors. Kicked by .ic on the tank alone, the gates took the step and lost it
+# through their 42 kohm bias resistors in about 100 ns, and 14 ns runs read band 18 about 1.2 MHz high and its Kvco
+# 11% low at ff_cold.
+KICK = "ikick tank_n tank_p pulse(0 8m 20p 20p 20p 100p 1)"
+
+
 # The TSPC clocks and outputs of the MMD have no unique DC solution, so the operating point holds
 # them low. The divide-by-2 outputs start apart, as noise would start the symmetric latches.
 MMD_HELD = ["clk2", "out2", "out3", "out4", "clk4", "mod3", "mod4"]
@@ -195,6 +202,7 @@ def top(bits, pfd_enable):
         "+ out_p out_n div mon_out vctrl tank_p tank_n vdd_ip 0 wurtx",
         "",
         *SERIALIZER,
+        KICK,
     ]
     return "\n".join(lines)
 
@@ -238,15 +246,17 @@ def step():
 
 
 # OSCILLATOR AT THE CORNER
-def point_runs(corner, points, stop, first_rise, periods):
+def point_runs(corner, points, stop, first_rise, periods, time_step=None):
     """Control lines that set each (band, vctrl) point, run it for stop and print its frequency as f<index>,
-    from the tank's rising zero crossings first_rise and first_rise + periods."""
+    from the tank's rising zero crossings first_rise and first_rise + periods, at time_step (step() unless
+    given)."""
+    time_step = step() if time_step is None else time_step
     control = []
     for index, (band, vctrl) in enumerate(points):
         # Sources are altered in place, since alterparam needs a reset that parses the deck again.
         control += [f"alter vforce dc={vctrl:.6f}"]
         control += [f"alter vb{bit} dc={value * corner['vdd']:.4f}" for bit, value in enumerate(band_bits(band))]
-        control += [f"tran {step():.4e} {stop} 0 {step():.4e}",
+        control += [f"tran {time_step:.4e} {stop} 0 {time_step:.4e}",
                     f"meas tran first{index} when v(tank_p)=v(tank_n) rise={first_rise}",
                     f"meas tran last{index} when v(tank_p)=v(tank_n) rise={first_rise + periods}",
                     f"let f{index} = {periods}/(last{index} - first{index})", f"print f{index}"]
@@ -271,7 +281,7 @@ def oscillator(corner, points, folder, name):
         "xcell1 half_p half_n 0 vdd cell1_p cell1_n mod1 ibias_div vdd 0 div23_cml",
         "xconvert cell1_p cell1_n cell1 ibias_div vdd 0 cml2cmos",
         *SERIALIZER,
-        f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
+        KICK,
         ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
@@ -398,7 +408,6 @@ def initial_voltages(corner, vctrl, clock_models=None):
     if clock_models is not None:
         return {"vctrl": vctrl, "cp_out": vctrl, "xlf.n2": vctrl}
     presets = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlf.n2": vctrl,
-               "tank_p": corner["vdd"] + 0.15, "tank_n": corner["vdd"] - 0.15,
                "xtop.half_p": corner["vdd"] - 0.05, "xtop.half_n": corner["vdd"] - 0.3}
     return presets | dict.fromkeys(["div", *(f"xtop.xmmd.{node}" for node in MMD_HELD)], 0.0)
 

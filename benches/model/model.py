@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "pump_charge"))
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import pump_charge  # noqa: E402
-from loop import (FREF, SERIALIZER, BenchError, header, measured, ngspice, ngspice_klu, point_runs,  # noqa: E402
-                  pump_core)
+from loop import (FREF, KICK, SERIALIZER, BenchError, header, measured, ngspice, ngspice_klu,  # noqa: E402
+                  point_runs, pump_core)
 from measure import corner_setup, read_wave  # noqa: E402
 
 # This folder holds model.py, which hides the package model from any later import while the folder is on
@@ -33,8 +33,12 @@ WINDOW = 0.2                          # vctrl window about vmid
 OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 MIDDLE_BAND, END_BANDS, CHECK_BANDS = 16, (0, 31), (8, 24)
 # Counting starts at the sixth rise, about 1.7 ns after the kick, once the swing has settled. The frequency
-# then drifts by under 20 ppm over 30 ns. At 2.7 GHz the last rise comes by 5.1 ns.
+# then drifts by under 100 ppm over 100 ns. At 2.7 GHz the last rise comes by 5.1 ns.
 FIRST_RISE, PERIODS, OSCILLATOR_STOP = 6, 8, 5.4e-9
+# Time steps a cycle of the oscillator's frequency runs. At 50, Kvco over 50 mV at the window's low end read 2 to 3%
+# high and scattered by 2% with the window read; at 100 it held within 0.3% from 2 ns to 37 ns after the kick (band
+# 18 and 20 at ff_cold).
+OSCILLATOR_STEPS = 100
 NOMINAL_N, N_RANGE = 31.25, (30.5, 32.0)
 N_CASES = tuple(np.linspace(*N_RANGE, 7).tolist())
 # The model interpolates a band table linearly, so its Kvco at a window end is the slope of the table's
@@ -47,6 +51,9 @@ END_ROUNDS = 3                        # end-slope decks before every case band h
 # The leading step comes first at the window ends, and its late charge falls in the lagging step's
 # cycles as it does in the vmid curve's order.
 END_STEPS = (0.25e-9, -0.25e-9)
+# Kvco at each case's lock point, over +/- this about it on the transistor oscillator. The tables' 50 mV segments
+# and their interpolation miss the slope's peak near vmid.
+LOCK_SPAN = 0.025
 # The pump acts once a reference period, which the linear loop takes as half a period of delay.
 SAMPLING_DELAY = 0.5 / FREF
 AC_FREQUENCY = 1e6
@@ -79,10 +86,10 @@ def clock_circuit(vforce):
 
 def oscillator(corner, points, folder, name="oscillator"):
     """Frequency of each (band, vctrl) point from a short kicked run."""
-    control = ["set noaskquit", *point_runs(corner, points, f"{OSCILLATOR_STOP:.4e}", FIRST_RISE, PERIODS)]
+    time_step = 1 / (NOMINAL_N * FREF * OSCILLATOR_STEPS)
+    control = ["set noaskquit", *point_runs(corner, points, f"{OSCILLATOR_STOP:.4e}", FIRST_RISE, PERIODS, time_step)]
     body = "\n".join([
-        header(corner), *clock_circuit(corner["vdd"] / 2),
-        f".ic v(tank_p)={corner['vdd'] + 0.15:.4f} v(tank_n)={corner['vdd'] - 0.15:.4f}",
+        header(corner), *clock_circuit(corner["vdd"] / 2), KICK,
         ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
@@ -176,6 +183,34 @@ def measure_case_bands(corner, coefficients, tables, folder):
         except ParameterError as error:
             raise BenchError(f"band tables: {error}") from None
     raise BenchError(f"the loop's cases still take unmeasured bands {wanted} after {END_ROUNDS} end-slope decks")
+
+
+def lock_plan(tables, vmid):
+    """(N, band, vctrl) of each case whose band, the one nearest its target at vmid, reaches the target."""
+    plan = []
+    for n in N_CASES:
+        band = nearest_band(tables, n * FREF, vmid)
+        try:
+            vctrl, _ = lock_point(tables[band], n * FREF)
+        except ParameterError:
+            continue
+        plan.append((n, band, vctrl))
+    return plan
+
+
+def lock_slopes(corner, tables, folder):
+    """Kvco at each case's lock point from oscillator points LOCK_SPAN either side of it. Returns {N: Kvco} and the
+    CPU seconds."""
+    plan = lock_plan(tables, corner["vdd"] / 2)
+    if not plan:
+        raise BenchError("no case's band reaches its target")
+    points = [(band, vctrl + side * LOCK_SPAN) for _, band, vctrl in plan for side in (-1, 1)]
+    hertz, seconds = oscillator(corner, points, folder, "lock_slopes")
+    slopes = {n: (hertz[2 * index + 1] - hertz[2 * index]) / (2 * LOCK_SPAN) for index, (n, _, _) in enumerate(plan)}
+    for n, slope in slopes.items():
+        if slope <= 0:
+            raise BenchError(f"the oscillator does not rise with vctrl at the lock point of N {n:g}")
+    return slopes, seconds
 
 
 def held_out_tables(coefficients, vmid, measured):
@@ -328,13 +363,13 @@ def reset_time(corner, vctrl, folder):
 
 
 # LINEAR LOOP
-def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
+def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco, lock_kvco):
     """Bandwidth and peaking over N across the range, at the lock point and at both window ends.
 
     Each N takes the band nearest its target at vmid. The window ends take their own pump gain and
     varactor load, and the Kvco measured at that end (end_kvco, low and high by band). The lock point
-    takes the Kvco of the band's table where it reaches the target, and the pump gain and varactor load
-    interpolated in vctrl between the three points.
+    takes the Kvco measured there (lock_kvco by N), and the pump gain and varactor load interpolated in
+    vctrl between the three points.
     """
     missing = [where for where in ("low", "mid", "high") if where not in gains or where not in loads]
     if missing:
@@ -348,10 +383,13 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
         low_kvco, high_kvco = end_kvco[band]
         points = [("low", low_kvco, gains["low"], loads["low"]), ("high", high_kvco, gains["high"], loads["high"])]
         try:
-            vctrl, kvco = lock_point(tables[band], n * FREF)
+            vctrl, _ = lock_point(tables[band], n * FREF)
         except ParameterError:
             vctrl = None
         if vctrl is not None:
+            if n not in lock_kvco:
+                raise LoopError(f"the lock point of N {n:.2f} has no measured Kvco")
+            kvco = lock_kvco[n]
             gain = float(np.interp(vctrl, volts, [gains["low"], gains["mid"], gains["high"]]))
             load = float(np.interp(vctrl, volts, [loads["low"], loads["mid"], loads["high"]]))
             points.append(("lock", kvco, gain, load))
@@ -359,15 +397,13 @@ def loop_cases(tables, gains, filter_found, vmid, loads, end_kvco):
             bandwidth, peaking = response_figures(gain, kvco, float(n), dict(filter_found, cvar=load),
                                                   SAMPLING_DELAY)
             cases.append({"n": float(n), "band": band, "end": where, "kvco": kvco, "gain": gain, "cvar": load,
-                          "measured": where != "lock",
                           "bandwidth_hz": bandwidth, "peaking_db": peaking})
     return cases
 
 
 def describe(case):
     where = "lock point" if case["end"] == "lock" else f"window {case['end']} end"
-    source = "measured" if case["measured"] else "table"
-    return (f"N {case['n']:.2f}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.2f} MHz/V ({source}), "
+    return (f"N {case['n']:.2f}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.2f} MHz/V, "
             f"pump {case['gain'] * 1e6:.2f} uA, Cvar {case['cvar'] * 1e12:.3f} pF: "
             f"{case['bandwidth_hz'] / 1e6:.4f} MHz, {case['peaking_db']:.3f} dB")
 
@@ -435,6 +471,10 @@ def measure(corner, folder):
     print(f"end_slope_fit_error_pct = {difference * 100:.2f}")
     failures = end_failures(checked)
 
+    lock_kvco, lock_seconds = lock_slopes(corner, tables, folder)
+    for n, value in lock_kvco.items():
+        print(f"kvco_lock_{label(n)}_mhz_per_v = {value / 1e6:.2f}")
+
     filter_found, passive_seconds = passives(corner, folder)
     for key in ("c1", "c2", "c3", "cvar", "cvar_low", "cvar_high"):
         print(f"{key}_pf = {filter_found[key] * 1e12:.4f}")
@@ -447,7 +487,8 @@ def measure(corner, folder):
     curves = {where: curve for where, (curve, _) in runs.items()}
     pump_seconds = sum(seconds for _, seconds in runs.values())
     print(f"Simulation CPU: oscillator {oscillator_seconds / 60:.2f} min, end slopes {end_seconds / 60:.2f} min, "
-          f"passives {passive_seconds / 60:.2f} min, pump {pump_seconds / 60:.2f} min")
+          f"lock slopes {lock_seconds / 60:.2f} min, passives {passive_seconds / 60:.2f} min, "
+          f"pump {pump_seconds / 60:.2f} min")
     slopes = {where: pump_slopes(curve, pump_charge.DIV_SKEW) for where, curve in curves.items()}
     gains = {where: slope["across"] for where, slope in slopes.items()}
     for where in ("low", "mid", "high"):
@@ -459,7 +500,10 @@ def measure(corner, folder):
     print(f"pfd_reset_ps = {reset * 1e12:.1f}")
 
     lock_band = nearest_band(tables, NOMINAL_N * FREF, vmid)
-    vctrl, kvco = lock_point(tables[lock_band], NOMINAL_N * FREF)
+    vctrl, _ = lock_point(tables[lock_band], NOMINAL_N * FREF)
+    if NOMINAL_N not in lock_kvco:
+        raise BenchError(f"the lock point of N {NOMINAL_N:g} has no measured Kvco")
+    kvco = lock_kvco[NOMINAL_N]
     low_kvco, high_kvco = end_slopes(tables[lock_band])
     print(f"lock_band = {lock_band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
@@ -472,7 +516,7 @@ def measure(corner, folder):
 
     loads = {where: filter_found[key] for where, key in (("low", "cvar_low"), ("mid", "cvar"), ("high", "cvar_high"))}
     end_kvco = {band: item["measured"] for band, item in checked.items()}
-    worst = worst_cases(loop_cases(tables, gains, filter_found, vmid, loads, end_kvco))
+    worst = worst_cases(loop_cases(tables, gains, filter_found, vmid, loads, end_kvco, lock_kvco))
     print(f"Lowest bandwidth (linear loop from the measured parameters): {describe(worst['lowest'])}")
     print(f"Highest bandwidth (linear loop from the measured parameters): {describe(worst['highest'])}")
     print(f"Highest peaking (linear loop from the measured parameters): {describe(worst['peaking'])}")
