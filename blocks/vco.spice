@@ -28,9 +28,11 @@ xd_np tank_p tank_p tank_n tank_n sg13_lv_pmos w=80u l=0.13u ng=40 as=15.8p ad=1
 xc_fix tank_p tank_n cap_cmim w=25.35u l=25.35u                $ 0.97 pF, places band 0 near 3.37 GHz
 
 * VARACTOR GATE BIAS
-xr_t2 vdd tap2 vss rppd w=0.5u l=18.8u                         $ 9.9 kohm, tap2 at 0.835 vdd
-xr_t1 tap2 tap1 vss rppd w=0.5u l=18.2u                        $ 9.6 kohm, tap1 at 0.675 vdd
-xr_t0 tap1 vss vss rppd w=0.5u l=77.6u                         $ 40.5 kohm, 20 uA in the ladder
+* tap1 sits low enough that the lowest unit's slope falls away across the window as the top unit's
+* rises, so Kvco stays within about 10% over vmid +/- 0.2 V at tt and ss_hot and 20% at ff_cold.
+xr_t2 vdd tap2 vss rppd w=0.5u l=19.04u                        $ 9.9 kohm, tap2 at 0.835 vdd
+xr_t1 tap2 tap1 vss rppd w=0.5u l=29.42u                       $ 15.3 kohm, tap1 at 0.58 vdd
+xr_t0 tap1 vss vss rppd w=0.5u l=66.92u                        $ 34.8 kohm, 20 uA in the ladder
 xc_t2 tap2 vss cap_cmim w=10u l=10u                            $ 150 fF, filters the second harmonic
 xc_t1 tap1 vss cap_cmim w=10u l=10u                            $ 150 fF, filters the second harmonic
 
