@@ -912,3 +912,21 @@ stays, and the README prints each point's mean and 3 sigma beside it. Three comm
 their netlists (the vmid source in ``bias``, the largest switch gate in ``chargepump`` and the
 replica's PMOS input pair) now say what the netlists do, and the ``pump_dead_zone`` bench drives the
 PFD's control generators through a copy of the flip-flop's output inverter.
+
+Loop bandwidth at ff_cold
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR81
+     - At ff_cold and N = 32 the transistor loop's bandwidth read 1.38 MHz, the model 1.18 MHz.
+     - serious
+     - Oscillator runs kicked and stepped to read settled Kvco; varactor tap1 lowered to flatten Kvco.
+     - ``transfer`` row ``transfer_bandwidth``; ``model`` row ``bandwidth``.

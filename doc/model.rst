@@ -193,13 +193,15 @@ The ``model`` bench (``benches/model/model.py``) measures the blocks on the sche
 writes the parameter file, judges the linear loop built from the same figures, runs the three
 scenarios of the rows and calls the noise budget. At each corner it takes:
 
-- the oscillator, loaded as in the top, in short kicked runs: band 16 at five vctrl points across the
-  window, bands 0 and 31 at both window ends, and bands 8 and 24 at vmid;
+- the oscillator, loaded as in the top, in short runs kicked by 0.8 pC between the tank's sides and
+  read at 100 time steps a cycle: band 16 at five vctrl points across the window, bands 0 and 31 at
+  both window ends, and bands 8 and 24 at vmid;
 - a fit of 1/f^2, quadratic in the band code and cubic in vctrl with one cross term, to those eleven
   points, checked against bands 8 and 24, which are held out of it (``band_fit_error_mhz``);
 - in a second oscillator deck, every band that the loop's cases take at vmid - 0.2 V, vmid - 0.15 V,
   vmid + 0.15 V and vmid + 0.2 V, and in a further deck any band that a case moves to once the tables
   are corrected by these points;
+- in a third deck, each case's band at its lock point +/- 25 mV, for the Kvco there;
 - each loop filter element alone, and the varactor load on vctrl at vmid and at both window ends,
   from an AC analysis at 1 MHz with the tank at rest;
 - the PFD and pump's charge against phase error (``pump_charge`` deck) at vmid and at both window ends.
@@ -208,7 +210,15 @@ The linear loop is worked for N from 30.5 to 32 in steps of 0.25, each in the ba
 at vmid, at the lock point and at both window ends, with half a reference period of sampling delay.
 A window end takes the pump gain and the varactor load measured at that end, and the Kvco measured
 over the last 50 mV there. That is the table's end segment, which the model interpolates. The lock
-point takes the table's Kvco and the pump gain and varactor load interpolated in vctrl.
+point takes the Kvco measured over +/- 25 mV about it, and the pump gain and varactor load
+interpolated in vctrl.
+
+The kick and the time step matter. A kick by ``.ic`` on the tank alone displaces the varactors' gate
+nodes through their coupling capacitors, and their 42 kohm bias resistors take about 100 ns to
+restore them, so a 5 ns run reads Kvco as if smoothed over about +/- 0.13 V: 80 MHz/V against 90
+MHz/V settled in band 18 near vmid at ff_cold, with the first varactor taps. At 50 steps a cycle, Kvco over 50 mV still read 2 to 3% high and
+moved by 2% with the stretch of the run that was read (note "Loop: bandwidth above 1.25 MHz at
+ff_cold").
 
 The fit alone misses the measured end slopes by up to 5%, because its cubic does not follow the
 varactor's bend in the last 50 mV of the window. Every band table therefore takes the measured bands'
@@ -295,7 +305,8 @@ With a linear pump the near-integer spur comes only from the modulator's own pat
 asymmetry sets this figure and the model bench's measured curves decide the stretch row.
 
 The ``model`` bench at each corner (``signoff sim signoff/wurtx.toml model --corner CORNER``, block
-figures from schematic runs, then the linear loop and the model with the parameters from them) read:
+figures from schematic runs, then the linear loop and the model with the parameters from them, varactor
+tap1 at 0.58 vdd) read:
 
 .. list-table::
    :header-rows: 1
@@ -306,64 +317,59 @@ figures from schematic runs, then the linear loop and the model with the paramet
      - ss_hot
      - ff_cold
    * - Bandwidth, lowest and highest
-     - 0.842 and 1.044 MHz
-     - 0.789 and 0.988 MHz
-     - 0.867 and 1.157 MHz
+     - 0.863 and 0.986 MHz
+     - 0.829 and 0.953 MHz
+     - 0.862 and 1.066 MHz
    * - Lowest bandwidth case
-     - N 30.5, band 20, low end, 60.74 MHz/V, 90.8 uA
-     - N 30.5, band 12, high end, 63.14 MHz/V, 73.3 uA
-     - N 30.5, band 29, low end, 58.58 MHz/V, 108.6 uA
+     - N 30.5, band 20, low end, 60.00 MHz/V, 94.2 uA
+     - N 30.5, band 12, high end, 63.47 MHz/V, 76.7 uA
+     - N 30.5, band 30, low end, 57.02 MHz/V, 110.9 uA
    * - Highest bandwidth case
-     - N 32, band 10, lock point, 80.91 MHz/V (table)
-     - N 31.75, band 4, lock point, 80.17 MHz/V (table)
-     - N 32, band 18, high end, 80.64 MHz/V
+     - N 32, band 10, high end, 73.29 MHz/V, 92.6 uA
+     - N 31.75, band 4, lock point, 73.19 MHz/V, 80.7 uA
+     - N 32, band 18, high end, 76.51 MHz/V, 107.0 uA
    * - Peaking, highest
-     - 1.136 dB, the lowest case
-     - 1.055 dB, the highest case
-     - 1.279 dB, the lowest case
+     - 1.119 dB, the lowest case
+     - 1.034 dB, the highest case
+     - 1.277 dB, the lowest case
    * - Held-out table end slope against measured, largest
-     - +0.86%
-     - -1.16%
-     - +1.51%
+     - +0.58%
+     - -1.55%
+     - +0.54%
    * - Varactor load, low end, vmid, high end
-     - 0.780, 0.671, 0.571 pF
-     - 0.732, 0.628, 0.536 pF
-     - 0.842, 0.732, 0.625 pF
+     - 0.740, 0.668, 0.569 pF
+     - 0.698, 0.625, 0.535 pF
+     - 0.788, 0.729, 0.623 pF
    * - ``lock_time_us``
-     - 21.77
-     - 21.91
-     - 21.61
+     - 21.86
+     - 21.82
+     - 21.66
    * - ``monitor_missed``, ``monitor_false_flags``
      - 0, 0
      - 0, 0
      - 0, 0
    * - ``frac_spur_dbc``
-     - -52.6
-     - -48.5
-     - -37.5
+     - -52.1
+     - -48.0
+     - -50.1
    * - Jitter without and with the reference (estimate)
-     - 0.720 and 0.724 ps
-     - 0.843 and 0.846 ps
-     - 2.126 and 2.127 ps
+     - 0.796 and 0.800 ps
+     - 1.017 and 1.019 ps
+     - 1.013 and 1.016 ps
    * - CPU of the whole bench
-     - 9.7 min
-     - 9.8 min
-     - 10.0 min
+     - 25.5 min
+     - 32.7 min
+     - 24.1 min
 
-The band tables take the measured end points, and every held-out band's end slope is within 2% of
-its measured one at the three corners (note "Model bench: the band fit misses the window-end
-slopes"). The jitter estimate at ff_cold was then over the row's 1.5 ps (note "Model bench: the jitter
-estimate at ff_cold is over 1.5 ps"). Of the CPU time, about 8.2 to 8.4 minutes go to the block
-runs (the fitted oscillator points, the end slopes, the passives and the pump curves), 0.8 to 0.9 to
-the scenarios and 0.7 to the noise budget. These runs shared the machine with three to five other
-simulations.
+These runs shared the machine with five to seven other simulations. The lead less lag slope across the
+quiet point is held to 5% by the project row ``pump_slope_difference`` (design review DR51).
 
-With the replica amplifier repaired, the pump's cascodes held by their amplifiers and the matched
-PFD, the clean-clone CI run (``signoff run``, schematic) read the near-integer spur at -52.14, -48.03
-and -50.19 dBc and the jitter at 0.886, 1.086 and 1.173 ps (estimates; 0.890, 1.089 and 1.176 ps
-with the reference) at tt, ss_hot and ff_cold, inside the 1.5 ps row at every corner. The lead less
-lag slope across the quiet point reads -1.85 to +3.66% over the corners and window points, which the
-project row ``pump_slope_difference`` holds to 5% (design review DR51).
+At ff_cold the ``transfer`` bench reads the transistor loop's bandwidth at 1.119 MHz at N = 32 and
+0.971 MHz at N = 31.25 (``signoff sim signoff/wurtx.toml transfer --corner ff_cold``, schematic). The
+model bench's linear loop, with its own pump gain and lock Kvco there, reads 1.054 and 0.957 MHz. The
+Kvco agrees within 0.4%. At integer N the pump's gain in the loop exceeds the gain across the quiet point by
+about 6%, because half the modulator's phase errors then lie within 25 ps of zero, where the PFD's
+pulse width steps with the sign of the phase error (open item ``model_integer_n_gain``).
 
 Not modelled
 ------------

@@ -100,7 +100,13 @@ at every corner. Benches share no results, so each one first finds its own oscil
 | `settle` | phase runs, 62 ns and 2 us, PFD held off | the fitted oscillator (with its varactor load) and dividers, kit reference and div buffers, vctrl forced | `start_phase_cycles`, `start_drift_ps_per_us`, `start_three_cycle_error_ps`, `start_put_off_cycles`, `reference_delay_ns`, `pfd_enable_ns` |
 | `settle` | lock offset run, 0.4 us | two copies of bias, PFD and pump with the settling run's buffers, outputs held at the preset vctrl, references 50 ps either side of the mean div edge, beside the fitted oscillator and dividers | `lock_offset_estimate_ps`, `lock_offset_slope_fc_per_ps`, `lock_offset_cpu_minutes` |
 | `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `lock_offset_estimate_error_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
+| `transfer` | at N = 32 and N = 31.25 side by side: the preset, the lock band at vmid +/- 0.1 V about it at 100 steps a cycle, phase runs, then 3.6 us with the reference's edges moved by 70 ps tones at 0.9375 and 1.25 MHz | bias, PFD, pump and filter, with the oscillator and dividers fitted at the lock point and the modulator in Icarus | `transfer_*mhz_db` and `_degrees` at each tone, `loop_gain_ua` and `loop_fit_error_pct` of the linear loop fitted to both tones, `bandwidth_mhz`, `peaking_db` |
 | `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_slope_ua` (with its standard error), `ten_cycle_pump_slope_ratio`, `ten_cycle_pump_intercept_ps`, `ten_cycle_pump_cycles`, `ten_cycle_gain_ratio`, `ten_cycle_flop_skew_ps` (with its least and largest cycle), `power_mw`, `ten_cycle_cpu_minutes` |
+
+The project row `transfer_bandwidth` holds the `transfer` bench's bandwidth at ff_cold, where the pump
+current and Kvco both peak (design review DR81, note "Loop: bandwidth above 1.25 MHz at ff_cold").
+Every oscillator run starts from the operating point with 0.8 pC put between the tank's sides, so that
+the varactors' gate nodes keep their DC.
 
 The rows `lock_transistors_tt` and `lock_transistors` judge the settling run, and
 `lock_ten_cycles_count` and `lock_ten_cycles_sign` judge the ten transistor cycles. Each cycle's pump
@@ -258,13 +264,14 @@ The real-number model (`model/`, design note `doc/model.rst`) places the real lo
 event-driven models of the bias, PFD and pump, the third-order filter (updated exactly between
 events), the oscillator (32 band tables), the divide-by-2, the MMD with its retiming register and the
 monitor divider, with assertions on vctrl, the ratio word, lost reference edges and false lock. The
-`model` bench measures the blocks at its corner: oscillator bands and a fit of them, every band that
-the loop's cases take at vmid +/- 0.15 V and +/- 0.2 V, the filter's elements, the varactor load at
+`model` bench measures the blocks at its corner, reading the oscillator at 100 steps a cycle: bands and
+a fit of them, every band that the loop's cases take at vmid +/- 0.15 V and +/- 0.2 V, each case's
+Kvco over +/- 25 mV about its lock point, the filter's elements, the varactor load at
 vmid and both window ends, and the pump's charge against phase at vmid and both window ends. The band
 tables take the measured bands' points, and each measured band held out of them must come within 2%
 of its measured end slopes, or the bench fails (design review DR47). The bench writes the model's
 parameter file and computes bandwidth and peaking of the linear loop over N 30.5 to 32 at the lock
-point and both window ends, each end with its measured Kvco, pump gain and varactor load, the pump
+point and both window ends, each with its measured Kvco, pump gain and varactor load, the pump
 gain taken across the quiet point, and half a reference period of sampling delay (design review DR32,
 DR33, DR35). It runs the model for lock time, the monitor and the near-integer spur, and at every
 corner calls the noise budget (`model/noise_budget.py`, note `doc/noise.rst`, design review DR46),
@@ -288,7 +295,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make main` | installs the Python packages, builds the modulator's co-simulation, runs the ten-cycle `loop` bench at tt and prints its results table |
 | `bash .ci/run` | installs what the tests use, then runs the tests exactly as CI does (`make test`: the project's pytest tests, then `signoff run signoff/wurtx.toml` whole, then the open items) |
 
-One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, model, logic, pump_offset, pump_spur, startup, pfd, chargepump; design benches: coil, bias, pump_charge, pump_dead_zone, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
+One bench at one corner runs with `make BENCH CORNER=tt` (benches with rows: vco, mmd, outbuf, settle, loop, transfer, model, logic, pump_offset, pump_spur, startup, pfd, chargepump; design benches: coil, bias, pump_charge, pump_dead_zone, div2, monitor_div, behavioural, noise). `WURTX_PUMP_CHARGE=fine make pump_charge` runs the pump's charge against phase error in 50 ps steps from -1.5 to +1.5 ns (about 30 CPU-minutes a vctrl point), and `WURTX_NOISE=plot make noise CORNER=ff_cold` runs the noise budget at its worst corner with 40 kicks and 32 bias points and redraws the phase-noise plot. `make readme` rewrites the results table from the last `signoff run`, and `make plots` redraws the other PNGs in `doc/plots/` from the last bench runs.
 
 ## Layout of the repository
 
