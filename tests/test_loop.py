@@ -1,6 +1,8 @@
 import functools
 import re
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -564,3 +566,35 @@ def test_transistor_mmd_still_takes_the_word_through_kit_buffers():
     assert sum(line.startswith("xword") and line.endswith("sg13g2_buf_1") for line in lines) == 5
     assert sum(line.startswith("aword ") for line in lines) == 1
     assert sum(line.startswith("xword") for line in loop.stepped_deck(CORNER, 15, 0.675, ["v(div)"]).splitlines()) == 5
+
+
+# NGSPICE RUNS
+def fake_ngspice(folder, script):
+    """An ngspice on PATH that runs the given Python instead of the deck."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!{sys.executable}\n{script}\n")
+    tool.chmod(0o755)
+    return tool.parent
+
+
+def test_a_run_counts_its_own_cpu_and_not_a_run_that_ends_beside_it(monkeypatch, tmp_path):
+    tools = fake_ngspice(tmp_path, "import time\ntime.sleep(1.0)\nprint('done')")
+    monkeypatch.setenv("PATH", f"{tools}:{loop.os.environ['PATH']}")
+    busy = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"
+    beside = threading.Thread(target=subprocess.run, args=([sys.executable, "-c", busy],))
+    beside.start()
+    text, seconds = loop.ngspice("idle", "* deck\n", tmp_path)
+    beside.join()
+    assert "done" in text
+    assert seconds < 0.2
+
+
+def test_a_run_that_prints_an_error_or_exits_non_zero_fails(monkeypatch, tmp_path):
+    tools = fake_ngspice(tmp_path, "import sys\nprint('Error: no such vector')\nsys.exit(0)")
+    monkeypatch.setenv("PATH", f"{tools}:{loop.os.environ['PATH']}")
+    with pytest.raises(loop.BenchError):
+        loop.ngspice("broken", "* deck\n", tmp_path)
+    (tools / "ngspice").write_text(f"#!{sys.executable}\nimport sys\nsys.exit(3)\n")
+    with pytest.raises(loop.BenchError, match="exit 3"):
+        loop.ngspice("broken", "* deck\n", tmp_path)

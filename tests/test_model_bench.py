@@ -627,6 +627,23 @@ def test_end_slope_deck_runs_under_its_own_name(monkeypatch, tmp_path):
     assert names == ["end_slopes"]
 
 
+def test_after_a_klu_failure_the_later_oscillator_decks_take_the_default_solver(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_ngspice(name, body, folder):
+        runs.append((name, ".option klu" in body))
+        return "f0 = 3.0e9\n", 1.0
+
+    def klu_refused(name, body, folder):
+        raise AssertionError("the deck went to KLU after a KLU failure")
+
+    monkeypatch.setattr(model, "ngspice", fake_ngspice)
+    monkeypatch.setattr(model, "ngspice_klu", klu_refused)
+    (tmp_path / "oscillator_sparse.sp").write_text("* the band fit's deck, run again without KLU\n")
+    model.oscillator({"name": "ss_hot", "vdd": 1.2, "header": "h", "netlist": "n"}, [(3, 0.4)], tmp_path, "lock_slopes")
+    assert runs == [("lock_slopes_sparse", False)]
+
+
 # LINEAR LOOP AT THE WINDOW ENDS
 def test_loop_cases_take_measured_end_slopes_and_each_end_load():
     volts = np.linspace(0.4, 0.8, 9)

@@ -78,20 +78,21 @@ MMD_HELD = ["clk2", "out2", "out3", "out4", "clk4", "mod3", "mod4"]
 
 # NGSPICE
 def ngspice(name, body, folder):
-    """Runs one deck in the bench's folder and returns its log text and CPU seconds."""
+    """Runs one deck in the bench's folder and returns its log text and CPU seconds. The seconds are the run's
+    own, so that runs which a bench starts side by side each count their own."""
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(body)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode or problems:
-        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {problems[:2]}; see {log}")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if process.returncode or problems:
+        raise BenchError(f"ngspice {name} failed (exit {process.returncode}): {problems[:2]}; see {log}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def ngspice_klu(name, body, folder):

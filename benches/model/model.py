@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ import pump_charge  # noqa: E402
 from loop import (FREF, KICK, SERIALIZER, BenchError, header, measured, ngspice, ngspice_klu,  # noqa: E402
                   point_runs, pump_core)
 from measure import corner_setup, read_wave  # noqa: E402
+from solver import without_klu  # noqa: E402
 
 # This folder holds model.py, which hides the package model from any later import while the folder is on
 # the path, so it is there only while its own modules load.
@@ -85,7 +87,9 @@ def clock_circuit(vforce):
 
 
 def oscillator(corner, points, folder, name="oscillator"):
-    """Frequency of each (band, vctrl) point from a short kicked run."""
+    """Frequency of each (band, vctrl) point from a short kicked run. Once a deck has failed under KLU in folder,
+    the later ones go straight to the default solver: at ss_hot every oscillator deck failed under KLU, and each
+    failed run took 80 to 204 s before it stopped."""
     time_step = 1 / (NOMINAL_N * FREF * OSCILLATOR_STEPS)
     control = ["set noaskquit", *point_runs(corner, points, f"{OSCILLATOR_STOP:.4e}", FIRST_RISE, PERIODS, time_step)]
     body = "\n".join([
@@ -93,7 +97,10 @@ def oscillator(corner, points, folder, name="oscillator"):
         ".option klu",
         ".control", *control, ".endc", ".end", "",
     ])
-    text, seconds = ngspice_klu(name, body, folder)
+    if any(folder.glob("*_sparse.sp")):
+        text, seconds = ngspice(f"{name}_sparse", without_klu(body), folder)
+    else:
+        text, seconds = ngspice_klu(name, body, folder)
     hertz = [measured(text, f"f{index}") for index in range(len(points))]
     for (band, vctrl), value in zip(points, hertz):
         if not 2e9 < value < 5e9:
@@ -443,11 +450,10 @@ def jitter(folder, loop):
 
 
 # BENCH
-def measure(corner, folder):
-    """Block figures, parameter file and the linear loop's figures; returns what the model steps need and
-    the failures that leave the figures readable."""
-    vmid = corner["vdd"] / 2
-
+def oscillator_runs(corner, vmid, folder):
+    """Band fit, the case bands' end slopes checked with each band held out, and the lock points' Kvco, all from
+    the transistor oscillator. Returns the tables, the check, its failures, the Kvco by N and the CPU seconds of
+    the three stages."""
     points = oscillator_plan(vmid)
     hertz, oscillator_seconds = oscillator(corner, points, folder)
     coefficients, held_out, residual = band_fit(points, hertz, vmid)
@@ -474,18 +480,39 @@ def measure(corner, folder):
     lock_kvco, lock_seconds = lock_slopes(corner, tables, folder)
     for n, value in lock_kvco.items():
         print(f"kvco_lock_{label(n)}_mhz_per_v = {value / 1e6:.2f}")
+    return tables, checked, failures, lock_kvco, (oscillator_seconds, end_seconds, lock_seconds)
 
+
+def pump_runs(corner, vmid, folder):
+    """The filter and varactor load, the pump's charge curves at vmid and the window ends, and the PFD's reset
+    time. Returns them and the CPU seconds of the filter and pump runs. Its figures print once it has ended, since
+    it runs beside the oscillator's stages."""
     filter_found, passive_seconds = passives(corner, folder)
-    for key in ("c1", "c2", "c3", "cvar", "cvar_low", "cvar_high"):
-        print(f"{key}_pf = {filter_found[key] * 1e12:.4f}")
-    for key in ("r2", "r3"):
-        print(f"{key}_kohm = {filter_found[key] / 1e3:.4f}")
-
     runs = {"mid": pump_curve(corner, vmid, pump_charge.STEPS, folder, RESET_PROBES),
             "low": pump_curve(corner, vmid - WINDOW, END_STEPS, folder),
             "high": pump_curve(corner, vmid + WINDOW, END_STEPS, folder)}
     curves = {where: curve for where, (curve, _) in runs.items()}
     pump_seconds = sum(seconds for _, seconds in runs.values())
+    reset = reset_time(corner, vmid, folder)
+    return filter_found, curves, reset, (passive_seconds, pump_seconds)
+
+
+def measure(corner, folder):
+    """Block figures, parameter file and the linear loop's figures; returns what the model steps need and
+    the failures that leave the figures readable."""
+    vmid = corner["vdd"] / 2
+
+    # The filter, pump and reset runs need nothing from the oscillator's, so they run beside them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pump_part = pool.submit(pump_runs, corner, vmid, folder)
+        tables, checked, failures, lock_kvco, oscillator_cpu = oscillator_runs(corner, vmid, folder)
+        filter_found, curves, reset, pump_cpu = pump_part.result()
+    oscillator_seconds, end_seconds, lock_seconds = oscillator_cpu
+    passive_seconds, pump_seconds = pump_cpu
+    for key in ("c1", "c2", "c3", "cvar", "cvar_low", "cvar_high"):
+        print(f"{key}_pf = {filter_found[key] * 1e12:.4f}")
+    for key in ("r2", "r3"):
+        print(f"{key}_kohm = {filter_found[key] / 1e3:.4f}")
     print(f"Simulation CPU: oscillator {oscillator_seconds / 60:.2f} min, end slopes {end_seconds / 60:.2f} min, "
           f"lock slopes {lock_seconds / 60:.2f} min, passives {passive_seconds / 60:.2f} min, "
           f"pump {pump_seconds / 60:.2f} min")
@@ -496,7 +523,6 @@ def measure(corner, folder):
         print(f"pump_lag_slope_{where}_ua = {slopes[where]['lag'] * 1e6:.2f}")
         print(f"pump_lead_slope_{where}_ua = {slopes[where]['lead'] * 1e6:.2f}")
         print(f"pump_slope_difference_pct = {slope_difference(slopes[where]):.2f}")
-    reset = reset_time(corner, vmid, folder)
     print(f"pfd_reset_ps = {reset * 1e12:.1f}")
 
     lock_band = nearest_band(tables, NOMINAL_N * FREF, vmid)

@@ -23,14 +23,15 @@ from loop_response import LoopError, closed_loop, response_figures  # noqa: E402
 
 # Ratio words (integer part of N/2, fraction times 2^20) of the cases: the top of the output range and N = 31.25.
 CASES = {"n32": (16, 0), "n31p25": (15, 655360)}
-# Two tones at the upper limit of the bandwidth row and below it. Their sum has the rms of one 100 ps tone. The loop's
-# gain depends on the spread of the phase error, because the PFD's pulses exceed the phase error with its sign by
-# about 10 ps, and at integer N about half the modulator's phase errors lie within 25 ps of zero.
-TONES = (0.9375e6, 1.25e6)
+# Two tones at the upper limit of the bandwidth row and half as far again, two and three periods of the fit span.
+# Their sum has the rms of one 100 ps tone. The loop's gain depends on the spread of the phase error, because the
+# PFD's pulses exceed the phase error with its sign by about 10 ps, and at integer N about half the modulator's phase
+# errors lie within 25 ps of zero.
+TONES = (1.25e6, 1.875e6)
 AMPLITUDE = 70e-12
 RAMP = 0.3e-6                         # raised-cosine start of the tones from the PFD enable
 SETTLE = 0.4e-6                       # PFD enable to the start of the fit
-SPAN = 3.2e-6                         # fit span, three and four periods of the tones
+SPAN = 1.6e-6                         # fit span
 SAMPLE = 1e-9                         # the div edge's deviation is fitted on this grid
 # vctrl points of the fitted oscillator about the preset, read at the model bench's finer time step; the preset's
 # own runs read Kvco to about 2% and the band about 1 MHz low. The tones swing vctrl by about 30 mV, so the loop

@@ -100,7 +100,7 @@ at every corner. Benches share no results, so each one first finds its own oscil
 | `settle` | phase runs, 62 ns and 2 us, PFD held off | the fitted oscillator (with its varactor load) and dividers, kit reference and div buffers, vctrl forced | `start_phase_cycles`, `start_drift_ps_per_us`, `start_three_cycle_error_ps`, `start_put_off_cycles`, `reference_delay_ns`, `pfd_enable_ns` |
 | `settle` | lock offset run, 0.4 us | two copies of bias, PFD and pump with the settling run's buffers, outputs held at the preset vctrl, references 50 ps either side of the mean div edge, beside the fitted oscillator and dividers | `lock_offset_estimate_ps`, `lock_offset_slope_fc_per_ps`, `lock_offset_cpu_minutes` |
 | `settle` | settling run, 3 us | bias, PFD, pump and filter, with the oscillator and dividers as XSPICE models fitted across vmid +/- 0.2 V at that corner and the varactor load on vctrl | `freq_error_ppm` (last two 0.5 us windows), `lock_div_offset_ps`, `lock_offset_estimate_error_ps`, `answered_step_ps`, `start_lead_ps`, `agreement_pct`, `cpu_minutes` |
-| `transfer` | at N = 32 and N = 31.25 side by side: the preset, the lock band at vmid +/- 0.1 V about it at 100 steps a cycle, phase runs, then 3.6 us with the reference's edges moved by 70 ps tones at 0.9375 and 1.25 MHz | bias, PFD, pump and filter, with the oscillator and dividers fitted at the lock point and the modulator in Icarus | `transfer_*mhz_db` and `_degrees` at each tone, `loop_gain_ua` and `loop_fit_error_pct` of the linear loop fitted to both tones, `bandwidth_mhz`, `peaking_db` |
+| `transfer` | at N = 32 and N = 31.25 side by side: the preset, the lock band at vmid +/- 0.1 V about it at 100 steps a cycle, phase runs, then 2.3 us with the reference's edges moved by 70 ps tones at 1.25 and 1.875 MHz, fitted over the last 1.6 us | bias, PFD, pump and filter, with the oscillator and dividers fitted at the lock point and the modulator in Icarus | `transfer_*mhz_db` and `_degrees` at each tone, `loop_gain_ua` and `loop_fit_error_pct` of the linear loop fitted to both tones, `bandwidth_mhz`, `peaking_db` |
 | `loop` | idle stretch and ten reference cycles, one run | the whole deck with the modulator in Icarus; the reference is moved during the idle stretch to lead the mean div edge of three cycles by 100 ps, then the PFD is enabled | `ten_cycle_count_error`, `ten_cycle_right_sign`, `ten_cycle_lead_ps`, `ten_cycle_c2_step_mv`, `ten_cycle_pump_slope_ua` (with its standard error), `ten_cycle_pump_slope_ratio`, `ten_cycle_pump_intercept_ps`, `ten_cycle_pump_cycles`, `ten_cycle_gain_ratio`, `ten_cycle_flop_skew_ps` (with its least and largest cycle), `power_mw`, `ten_cycle_cpu_minutes` |
 
 The project row `transfer_bandwidth` holds the `transfer` bench's bandwidth at ff_cold, where the pump
