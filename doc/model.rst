@@ -206,6 +206,10 @@ scenarios of the rows and calls the noise budget. At each corner it takes:
   from an AC analysis at 1 MHz with the tank at rest;
 - the PFD and pump's charge against phase error (``pump_charge`` deck) at vmid and at both window ends.
 
+The filter and pump decks need nothing from the oscillator decks and run beside them, in a second
+ngspice process. Once an oscillator deck has failed under KLU at a corner, as each did at ss_hot, the
+later ones go straight to the default solver.
+
 The linear loop is worked for N from 30.5 to 32 in steps of 0.25, each in the band nearest its target
 at vmid, at the lock point and at both window ends, with half a reference period of sampling delay.
 A window end takes the pump gain and the varactor load measured at that end, and the Kvco measured
@@ -364,11 +368,11 @@ tap1 at 0.58 vdd) read:
 These runs shared the machine with five to seven other simulations. The lead less lag slope across the
 quiet point is held to 5% by the project row ``pump_slope_difference`` (design review DR51).
 
-At ff_cold the ``transfer`` bench reads the transistor loop's bandwidth at 1.119 MHz at N = 32 and
-0.971 MHz at N = 31.25 (``signoff sim signoff/wurtx.toml transfer --corner ff_cold``, schematic). The
+At ff_cold the ``transfer`` bench reads the transistor loop's bandwidth at 1.139 MHz at N = 32 and
+0.964 MHz at N = 31.25 (``signoff sim signoff/wurtx.toml transfer --corner ff_cold``, schematic). The
 model bench's linear loop, with its own pump gain and lock Kvco there, reads 1.054 and 0.957 MHz. The
 Kvco agrees within 0.4%. At integer N the pump's gain in the loop exceeds the gain across the quiet point by
-about 6%, because half the modulator's phase errors then lie within 25 ps of zero, where the PFD's
+about 8%, because half the modulator's phase errors then lie within 25 ps of zero, where the PFD's
 pulse width steps with the sign of the phase error (open item ``model_integer_n_gain``).
 
 Not modelled

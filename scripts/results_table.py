@@ -20,6 +20,7 @@ OFFSET_POINTS = (("low", "vmid - 0.2 V"), ("mid", "vmid"), ("high", "vmid + 0.2 
 SOURCES = {
     "model": "model, parameters from schematic runs at the corner",
     "settle": "schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted)",
+    "transfer": "schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted at the lock point)",
     "logic": "logic simulation",
     "flow": "OpenROAD flow",
 }

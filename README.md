@@ -19,25 +19,25 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 <!-- results:begin -->
 | Row | Figure | Limit | Value | Status | Run | Source |
 |---|---|---|---|---|---|---|
-| range_low | vco.fmin_ghz | <= 3.05 GHz | 3.016 | met | signoff run, bench vco, worst at ff_cold | schematic (transistors) |
-| range_high | vco.fmax_ghz | >= 3.2 GHz | 3.256 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
-| band_overlap | vco.band_overlap_pct | >= 20 % | 45.46 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
-| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -89.35 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
-| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -89.35 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
+| range_low | vco.fmin_ghz | <= 3.05 GHz | 3.02 | met | signoff run, bench vco, worst at ff_cold | schematic (transistors) |
+| range_high | vco.fmax_ghz | >= 3.2 GHz | 3.257 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
+| band_overlap | vco.band_overlap_pct | >= 20 % | 38.38 | met | signoff run, bench vco, worst at ss_hot | schematic (transistors) |
+| ref_spur | pump_spur.ref_spur_dbc | <= -45 dBc | -89.57 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
+| ref_spur_stretch (stretch) | pump_spur.ref_spur_dbc | <= -50 dBc | -89.57 | met | signoff run, bench pump_spur, worst at ff_cold | schematic (transistors) |
 | static_phase_error | pump_offset.static_phase_error_ps | -25 to 25 ps | 61.53 | pending | signoff run, bench pump_offset, worst at ss_hot, 3sigma of 20 samples | schematic (transistors) |
-| jitter | model.jitter_rms_ps | <= 1.5 ps | 1.152 | met | signoff run, bench model, worst at ff_cold | model estimate: noise budget from schematic sensitivities and device noise |
-| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.8185 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
-| peaking | model.peaking_db | <= 1.5 dB | 1.261 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
-| lock_time | model.lock_time_us | <= 30 us | 21.91 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| jitter | model.jitter_rms_ps | <= 1.5 ps | 1.017 | met | signoff run, bench model, worst at ss_hot | model estimate: noise budget from schematic sensitivities and device noise |
+| bandwidth | model.bandwidth_mhz | 0.75 to 1.25 MHz | 0.8285 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| peaking | model.peaking_db | <= 1.5 dB | 1.277 | met | signoff run, bench model, worst at ff_cold | model, parameters from schematic runs at the corner |
+| lock_time | model.lock_time_us | <= 30 us | 21.86 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_flags_offset | model.monitor_missed | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
 | monitor_quiet_locked | model.monitor_false_flags | <= 0 | 0 | met | signoff run, bench model, worst at tt | model, parameters from schematic runs at the corner |
-| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -48.04 | missed | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
-| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -7.712 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
-| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.712 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| frac_spur_stretch (stretch) | model.frac_spur_dbc | <= -50 dBc | -47.99 | missed | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
+| lock_transistors_tt | settle.freq_error_ppm | -20 to 20 ppm | -7.955 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| lock_transistors | settle.freq_error_ppm | -20 to 20 ppm | -7.955 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | lock_ten_cycles_count | loop.ten_cycle_count_error | 0 to 0 | 0 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | lock_ten_cycles_sign | loop.ten_cycle_right_sign | >= 1 | 1 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
 | power | loop.power_mw | <= 90 mW | 16.78 | met | signoff run, bench loop, worst at tt | schematic (transistors) |
-| model_agreement | settle.agreement_pct | <= 20 % | 8.49 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| model_agreement | settle.agreement_pct | <= 20 % | 8.52 | met | signoff run, bench settle, worst at tt | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | logic_failures | logic.failures | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unreachable_target | logic.unreachable_target_reported | >= 1 | 1 | met | signoff run, bench logic, worst at tt | logic simulation |
 | logic_unknown_outputs | logic.unknown_outputs | <= 0 | 0 | met | signoff run, bench logic, worst at tt | logic simulation |
@@ -50,8 +50,9 @@ The table is written by `scripts/results_table.py` from the last sign-off run's 
 | out_duty | outbuf.duty_error_pct | -2 to 2 % | 0 | met | signoff run, bench outbuf, worst at tt | schematic (transistors) |
 | out_duty_mismatch | outbuf.duty_error_pct | -2 to 2 % | -0.8734 | met | signoff run, bench outbuf, worst at tt, 3sigma of 20 samples | schematic (transistors) |
 | chargepump_area (stretch) | chargepump.area_um2 | none |  | pending | no value in the last run |  |
+| transfer_bandwidth | transfer.bandwidth_mhz | 0.75 to 1.25 MHz | 1.139 | met | signoff run, bench transfer, worst at ff_cold | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted at the lock point) |
 | mmd_period_errors | mmd.period_errors | <= 0 | 0 | met | signoff run, bench mmd, worst at tt | schematic (transistors) |
-| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 104.8 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
+| settle_answered_step | settle.answered_step_ps | 85 to 115 ps | 105.3 | met | signoff run, bench settle, worst at ss_hot | schematic (bias, PFD, pump and filter as transistors; oscillator and dividers fitted) |
 | pump_slope_difference | model.pump_slope_difference_pct | -5 to 5 % | 3.79 | met | signoff run, bench model, worst at ss_hot | model, parameters from schematic runs at the corner |
 | startup_off_current | startup.startup_off_current_pct | <= 1 % | 0.5058 | met | signoff run, bench startup, worst at ff_cold temp=125 | schematic (transistors) |
 | startup_enable | startup.startup_enable_ns | <= 200 ns | 113.3 | met | signoff run, bench startup, worst at ss_hot temp=-40 | schematic (transistors) |
@@ -115,19 +116,19 @@ reference edges and regressed on that cycle's lead at the PFD, which the modulat
 hundreds of picoseconds of both signs. The sign reads 1 only when the slope lies within 0.5 to 1.5 of
 the programmed Icp, so a dead pump, a pump stuck on and one at twice its gain read 0, while a static
 offset goes into the intercept (design review DR45, DR70, DR79, note "Loop: ten-cycle sign from each
-cycle's pump charge against its lead"). In the clean-clone CI run of dc7ed78 the slope read 78.2, 70.5 and 81.2 uA (0.782, 0.705 and 0.812 of Icp) with intercepts of +17.0, +13.6 and +28.3 ps at tt, ss_hot and ff_cold (schematic). The row `model_agreement` compares the
+cycle's pump charge against its lead"). In the clean-clone CI run of f842370 the slope read 78.7, 68.0 and 80.8 uA (0.787, 0.680 and 0.808 of Icp) with intercepts of +18.6, +10.4 and +31.2 ps at tt, ss_hot and ff_cold (schematic). The row `model_agreement` compares the
 real-number model with the settling run on the step that the settling run answers (`agreement_pct`),
 and the project's row `settle_answered_step` holds that step to 100 +/- 15 ps. With `WURTX_LOOP=full` the loop
 bench runs the whole transistor deck for 3 us in place of the ten cycles. That run is recorded
 outside CI.
 
-In the last `.ci/run` on a clean clone (`signoff run`, schematic) the two benches gave:
+In the last `.ci/run` on a clean clone (of f842370, `signoff run`, schematic) the two benches gave:
 
-| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Lock offset estimate, start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step, pump part against expected, gain ratio, CPU | Power (ten-cycle run) |
+| Corner | Band, preset vctrl | Settling run: last two windows, CPU | Lock offset estimate, start lead, lock offset of the div edge, step answered, agreement with the model | Ten transistor cycles: count error, reference lead, C2 step against expected, pump slope, gain ratio, CPU | Power (ten-cycle run) |
 |---|---|---|---|---|---|
-| tt | 15, 0.6745 V | +3.9 ppm, -7.8 ppm, 7.7 min | -8.4 ps, 88.9 ps, -15.3 ps, 104.3 ps, 8.2 % | 0, 80.8 ps, +0.273 mV, +0.232 against +0.233 mV, 1.00, 15.1 min | 16.8 mW |
-| ss_hot | 7, 0.5447 V | +4.7 ppm, -7.4 ppm, 6.7 min | -10.8 ps, 86.8 ps, -18.3 ps, 105.1 ps, 8.1 % | 0, 78.9 ps, +0.183 mV, +0.156 against +0.181 mV, 0.88, 11.2 min | 11.5 mW |
-| ff_cold | 24, 0.7046 V | +1.3 ppm, -5.3 ppm, 8.0 min | -4.6 ps, 94.2 ps, -10.4 ps, 104.6 ps, 6.9 % | 0, 93.9 ps, +0.433 mV, +0.382 against +0.346 mV, 1.09, 17.7 min | 21.7 mW |
+| tt | 15, 0.6476 V | +3.9 ppm, -8.0 ppm, 20.2 min | -8.5 ps, 88.6 ps, -16.5 ps, 105.1 ps, 8.5 % | 0, 90.0 ps, +0.302 against +0.303 mV, 78.7 uA, 1.00, 33.7 min | 16.8 mW |
+| ss_hot | 7, 0.5106 V | +4.5 ppm, -7.1 ppm, 16.9 min | -6.0 ps, 91.4 ps, -13.9 ps, 105.3 ps, 8.2 % | 0, 77.1 ps, +0.163 against +0.198 mV, 68.0 uA, 0.82, 24.7 min | 11.5 mW |
+| ff_cold | 24, 0.6719 V | +1.2 ppm, -6.7 ppm, 20.5 min | -3.9 ps, 93.9 ps, -11.0 ps, 104.9 ps, 8.1 % | 0, 102.7 ps, +0.468 against +0.431 mV, 80.8 uA, 1.08, 34.2 min | 21.7 mW |
 
 The settling run's start is taken from the mean div edge of 200 idle cycles, read from a weighted
 line through them so that the oscillator's drift and the modulator's wander drop out, and the PFD is
@@ -169,7 +170,7 @@ so all of them run on the schematic.
 | `chargepump` | up and down currents over the output range and trim codes, dummy tracking, preset; the replica amplifier's AC loop gain at every trim code at three output voltages and in preset mode; 1.3 ns and 10 ns full leads and lags at every trim code with out held at vmid; the pump's current with en low | `replica_pm_deg`, `dummy_departure_mv`, `pump_en_low_pct`, the split and each code's currents |
 | `pfd` | five phase cases from zero to +/-1.3 ns, the release of en with both clocks high, the current with en low | `pulse_count_error`, `overlap_min_ps`, `idd_en_low_static_ua`, the widths and the reset time |
 
-In the last `.ci/run` on a clean clone (of dc7ed78, `signoff run`, schematic) the static phase error
+In the last `.ci/run` on a clean clone (of f842370, `signoff run`, schematic) the static phase error
 row read +61.5 ps at ss_hot as the mean plus 3 sigma of the worst point, each sample taking the worse
 of its crossing and its modulated zero, and stays open. Each window point's mean and 3 sigma over the
 20 samples of that run, written by `make readme`:
@@ -182,32 +183,33 @@ of its crossing and its modulated zero, and stays open. Each window point's mean
 | tt | 20 | -8.94 ps, 26.05 ps | +8.55 ps, 23.85 ps | +0.98 ps, 26.95 ps |
 <!-- offset points:end -->
 
-The reference spur, the worse of integer lock and the modulator running, read -89.35 dBc at worst
-(ff_cold), met with about 39 dB to spare against the stretch row. The replica's dummy departure row
+The reference spur, the worse of integer lock and the modulator running, read -89.57 dBc at worst
+(ff_cold), met with about 40 dB to spare against the stretch row. The replica's dummy departure row
 reads 82.8 to 99.5 mV against 1.2 mV and stays open (`signoff/pending`). The start-up, PFD and pump
 block rows are met at every corner and temperature.
 
 ## CPU time
 
-The last `.ci/run` on a clean clone (of dc7ed78) took 54 minutes of wall time and 372 CPU-minutes
+The last `.ci/run` on a clean clone (of f842370) took 116 minutes of wall time and 840 CPU-minutes
 (user and system time of the whole run, pytest included), with the benches of `signoff run` in
-parallel on 8 cores and nothing else on the machine. That is inside the project's budget of about
-420 CPU-minutes and 80 minutes of wall time. Read from the times of the files that each bench wrote,
-the longest was the `loop` bench's ff_cold run at about 20 minutes (21% of its 95-minute limit),
-`settle` took at most 16 minutes (32%), `pump_spur` 10 (24%) and `model` 9 (21%). A 2-core machine
-would need about 120 minutes for the same run, at the edge of CI's 120 minutes; no check is dropped
-for it (open item `ci_time`). The ten-cycle run alone takes 11 to 18 CPU-minutes a corner, so CI
-cannot meet the specification's aim of 30 minutes. The benches printed, in CPU-minutes:
+parallel on 8 cores and nothing else on the machine. That is far over the project's budget of about
+420 CPU-minutes and 80 minutes of wall time, and within 4 minutes of CI's 120-minute limit (open item
+`ci_time`). The same benches took about 2 to 2.5 times the CPU time of the clean-clone run of
+59eee48 on this machine (ten transistor cycles 24.7 to 34.2 CPU-minutes a corner against 11.2 to
+17.7, `mmd` 14.8 to 15.7 against 6.2 to 6.6); by those ratios the `model` bench's oscillator decks at
+100 steps a cycle and the `transfer` bench add about 85 of the 840, an estimate. Read from the times of the files that each bench wrote, the 60 `pump_offset` samples ran first
+and ended after 48 minutes, and the `loop` bench's ff_cold run, which waited for a slot until the
+`model` bench ended, ran last, from minute 74 to 116. The benches printed, in CPU-minutes:
 
 | Bench | tt | ss_hot | ff_cold | What is counted |
 |---|---|---|---|---|
-| `loop` | 15.1 | 11.2 | 17.7 | the one run of idle stretch and ten cycles; the preset adds about 3 to 4 |
-| `settle` | 14.8 | 12.9 | 15.5 | the whole bench: preset, phase runs (1.2 to 1.3), lock offset run (2.0 to 2.9), settling run (6.7 to 8.0) and the model's step (1.2 to 1.3) |
-| `mmd` | 6.6 | 6.2 | 6.4 | the whole bench |
-| `model` | 8.2 | 8.5 | 8.4 | the whole bench, with the window-end slopes and the noise budget at every corner |
-| `pump_spur` | 8.3 | 9.5 | 7.7 | the whole bench |
-| `pump_offset` | 0.96 | 0.81 | 0.98 | mean of a sample run, 20 a corner |
-| `logic` | 1.1 | | | one run, no corner |
+| `loop` | 33.7 | 24.7 | 34.2 | the one run of idle stretch and ten cycles; the preset is not counted |
+| `settle` | 38.5 | 35.4 | 40.0 | the whole bench; its settling run took 20.2, 16.9 and 20.5 |
+| `model` | 32.2 | 34.6 | 32.0 | the whole bench, with the filter and pump decks beside the oscillator decks |
+| `pump_spur` | 28.7 | 32.0 | 28.4 | the whole bench |
+| `mmd` | 15.7 | 15.3 | 14.8 | the whole bench |
+| `transfer` | | | 14.6 and 16.1 | the phase and transfer runs of N = 32 and N = 31.25; each case's preset and lock table are not counted |
+| `pump_offset` | | | | 262 for the 60 samples, 4.4 a sample on average and 5.3 at most |
 
 The `vco` and `outbuf` benches make up most of the rest. The ten-cycle run keeps ngspice's trtol of
 1, which any XSPICE device sets: `.option xtrtol` at 3 and 7 cut its time points by a quarter and
